@@ -1,0 +1,3 @@
+* tomxp top (stub)
+.include tomxp_bitcell.sp
+.include tomxp_array.sp
