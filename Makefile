@@ -1,0 +1,53 @@
+# tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
+# make typ | corners | mc | test | netlists | check-generated
+# Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
+
+CONFIG   := signoff/tomxp.toml
+CORNERS  := tt,ss_cold,ff_hot,sf_cold,fs_hot
+MACRO    := func read sbl energy power leak
+MISMATCH := snm wm readmc
+PYTHON   ?= python3
+OUT      := build/signoff/make
+
+.PHONY: all typ corners mc test netlists check-generated tools layout pex model bist datasheet
+
+all: typ
+
+tools:
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH (the project's sign-off tool)"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v $(PYTHON) >/dev/null || { echo "error: $(PYTHON) is not on PATH"; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit lives in \$$PDK_ROOT/ihp-sg13g2)"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: the kit ihp-sg13g2 is missing under $$PDK_ROOT"; exit 1; }
+
+# The write/read pattern at 0.6 V and 27 C, schematic: func and read at tt.
+typ: tools
+	signoff sim $(CONFIG) func read --corner tt --out $(OUT)/typ
+
+# The macro benches over the five corners.
+corners: tools
+	signoff sim $(CONFIG) $(MACRO) --corner $(CORNERS) --out $(OUT)/corners
+
+# The mismatch rows (hold SNM, write margin, half-select SNM, column-slice read margins), fixed seeds.
+mc: tools
+	signoff sim $(CONFIG) $(MISMATCH) --out $(OUT)/mc
+
+# Regenerate the generated netlists, decks and .ic files.
+netlists:
+	$(PYTHON) tools/gen_netlists.py
+	$(PYTHON) benches/gen_decks.py
+
+# The committed generated files must equal what their generators write now.
+check-generated:
+	@$(PYTHON) tools/gen_netlists.py && $(PYTHON) benches/gen_decks.py
+	@git diff --exit-code --stat -- cells benches || { echo "error: generated files differ from their generators' output"; exit 1; }
+	@echo "generated files: up to date"
+
+# The README's test command: the whole sign-off, then the list of what is not met or not built yet.
+test: tools check-generated
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending: not met or not built yet ----"
+	@cat signoff/pending
+
+layout pex model bist datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
