@@ -1,23 +1,30 @@
-* tomxp_bitcell: 9T near-threshold SRAM cell (first cut)
+* tomxp_bitcell: 9T near-threshold SRAM cell
 * A 6T latch (Q, QB) written through two access nMOS from BL/BLB, and a read stack
 * SBL-[RBL]-X-[RWL]-Y-[QB]-VSS that discharges SBL only where the row (RWL), the column (RBL)
 * and the stored value (QB = 1, that is Q = 0) all select it.
-* Sizes: first cut from the device bench (benches/devices.sp); figures are per device at 0.57 V
-* or 0.60 V as marked, |VGS| = |VDS| = VDD.
+* Sizes from the device bench (benches/devices.sp, |VGS| = |VDS| = VDD, at 0.57 V unless
+* marked; the 0.60/0.13 figure is interpolated in width between 0.40 and 1.00) and from
+* benches/snm.sp and benches/wm.sp (50 mismatch samples): hold SNM, write margin and write
+* half-select SNM.
 .subckt tomxp_bitcell WL RWL RBL BL BLB SBL VDD VSS
-* pull-up: minimum width, long L so that the access device wins a write at sf_cold
-* (0.15/1.0: 0.54 uA at sf_cold against 2.3 uA for a 0.40/0.13 nMOS access).
+* pull-up: minimum width, long L, the weakest pMOS of the bench, so a small access wins a
+* write: 0.54 uA at sf_cold (the access carries 4.3 x that), 0.18 uA at ss_cold (7.4 x);
+* 30 pA off at ff_hot, 0.66 V
 xpu_q  Q  QB VDD VDD sg13_lv_pmos w=0.15u l=1.0u
 xpu_qb QB Q  VDD VDD sg13_lv_pmos w=0.15u l=1.0u
-* pull-down: 1.6 x the access width, for read-free half-select stability (pull-down/access >= 1.5)
-xpd_q  Q  QB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-* access: 0.50/0.13, about 3 uA at sf_cold, over 5 x the pull-up
-xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.50u l=0.13u
-xax_qb BLB WL QB VSS sg13_lv_nmos w=0.50u l=0.13u
-* read stack: three minimum-L devices just above the narrow-width threshold rise (0.40 um:
-* 6.4 uA on, 5 pA off at tt); top device gated by the column's RBL, so an unselected column
-* shares no charge onto its SBL when RWL rises
+* pull-down: 1.5 x the access width for half-select stability: about 13 uA at fs_hot and 0.57 V
+* against 8.15 uA for the access (1.6:1); wider only adds WL-pulse current and leakage
+xpd_q  Q  QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+* access: 0.40/0.13, 2.31 uA at sf_cold, 1.33 uA at ss_cold, 8.15 uA at fs_hot and 0.57 V.
+* Below the plan's 6:1 over the pull-up at sf_cold (4.3:1), yet the write margin holds there
+* and at ss_cold under mismatch. Each of the 12 half-selected cells of a written row draws its
+* current for the whole WL pulse, so it is no wider than the margins need (0.50 draws 25 %
+* more, and no row needs it)
+xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.40u l=0.13u
+xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u
+* read stack: three minimum-L devices of 0.40 um (6.4 uA on, 5 pA off at tt, 0.60 V); top device
+* gated by the column's RBL, so an unselected column shares no charge onto its SBL when RWL rises
 xrd_c SBL RBL X  VSS sg13_lv_nmos w=0.40u l=0.13u
 xrd_r X   RWL Y  VSS sg13_lv_nmos w=0.40u l=0.13u
 xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
