@@ -94,6 +94,7 @@ def t_stop(ops, extra=0.0):
 
 def save_common():
     return [".save v(vdd) v(clk) i(vvdd) i(vvdda) " + " ".join(f"v({q})" for q in QS) +
+            " " + " ".join(f"v({p})" for p in INPUTS) +
             " " + " ".join(f"i(v{p})" for p in INPUTS) + " i(vclk) v(xdut.sae) v(xdut.eval) v(xdut.rdone)"]
 
 
@@ -108,20 +109,14 @@ def energy_lets():
 
 
 def q_checks(checks):
-    """checks: list of (time_ns, bits '0101'). Counts wrong Q bits, reading Q just before the next edge."""
-    ts = " ".join(f"{t:g}n" for t, _ in checks)
-    lines = [f"compose tchk values {ts}"]
-    for i, q in enumerate(QS):
-        lines.append(f"compose e_{q} values " + " ".join(bits[i] for _, bits in checks))
-    lines += ["let read_errors = 0",
-              "let k = 0",
-              "while k lt length(tchk)",
-              "  let tk = tchk[k]"]
-    for q in QS:
-        lines += ["  let qv = -1",
-                  f"  meas tran qv find v({q}) at=$&tk",
-                  f"  let read_errors = read_errors + (abs(qv - e_{q}[k]*2*vh) gt vh)"]
-    lines += ["  let k = k + 1", "end"]
+    """checks: list of (time_ns, bits '0101'). Counts wrong Q bits, read just before the next edge;
+    a measure that fails leaves qv at -1, which counts as wrong."""
+    lines = ["let read_errors = 0"]
+    for t, bits in checks:
+        for q, bit in zip(QS, bits):
+            lines += ["let qv = -1",
+                      f"meas tran qv find v({q}) at={t:g}n",
+                      f"let read_errors = read_errors + (abs(qv - {bit}*2*vh) gt vh)"]
     return lines
 
 
@@ -134,22 +129,31 @@ def cell_checks(data):
     return lines
 
 
-def trip_lines():
-    """DC sweep of a copy of a sense column: the sense inverter's trip, before the transient."""
-    return [f"xtrip tin vdd vdd tso vdd 0 {SENSE_COL}", "vtin tin 0 0", ".save v(tso)"]
+def trip_lines(tstop):
+    """A copy of a sense column whose SBL ramps from 0 to VDD over the whole run: the sense inverter's
+    trip is its input when its output crosses VDD/2. The ramp is slow (VDD over the run, under
+    0.4 mV/ns), so the trip is read within the copy's delay times the slope, a few mV at ss_cold."""
+    return [f"xtrip tin vdd vdd tso vdd 0 {SENSE_COL}",
+            f"vtin tin 0 pwl(0 0 {tstop:g}n {{vdd}})", ".save v(tso) v(tin)"]
 
 
 def trip_control():
-    return ["dc vtin 0 $&vsup 0.5m",
-            "meas dc trip when v(tso)=$&vhalf fall=1",
+    return ["meas tran trip find v(tin) when v(tso)=$&vh fall=1",
             "let trip_mv = trip*1000",
-            'echo "sense_trip_mv = $&trip_mv"',
-            'set trip_s = "$&trip"']
+            'echo "sense_trip_mv = $&trip_mv"']
 
 
-def control_open(tstop, extra=()):
-    return [".control", "set num_threads=1", "let vsup = @vvdd[dc]", "let vhalf = vsup/2"] + list(extra) + [
-        f"tran 0.2n {tstop:g}n", "let vh = v(vdd)[0]*0.5", "let nlast = length(time)-1"]
+# The run starts from the .ic state without an operating point (uic): the array from its .ic file,
+# the control's one-shot and registers at idle (GO low, its slave node high, RDONE's latch clear, WE
+# register low); every other node starts at 0 V and settles in the first CE = 0 cycle.
+CTRL_IC = (".ic v(xdut.xctrl.go)=0 v(xdut.xctrl.xgo.s1)={vdd} v(xdut.xctrl.rdl)=0 "
+           "v(xdut.xctrl.rdlb)={vdd} v(xdut.xctrl.wer)=0")
+
+
+def control_open(tstop, trip=False):
+    out = [CTRL_IC, ".control", "set num_threads=1", f"tran 0.2n {tstop:g}n 0 5n uic",
+           "let vh = v(vdd)[0]*0.5", "let nlast = length(time)-1"]
+    return out + (trip_control() if trip else [])
 
 
 def edge(k):
@@ -224,12 +228,12 @@ def read():
              "after a read of 1010 at address 0, then write both inverses and read 1010 after 0101.",
              "t_access_ns: CLK at 50% to the last Q at 50%, the worse of the two far reads. read0_margin_mv:",
              "sense trip minus V(SBL) when the output latch closes (SAE falls), for the slowest discharging",
-             "column of both far reads; the trip from a DC sweep of a copy of the sense column in this deck.",
+             "column of both far reads; the trip from a copy of the sense column whose input ramps slowly.",
              "Every other cell stores 1, so no other cell of a read column helps discharge it."]
-    lines = header("read", about, "read.ic") + trip_lines() + sources(ops) + save_common()
+    lines = header("read", about, "read.ic") + trip_lines(t_stop(ops)) + sources(ops) + save_common()
     disch = {3: [15, 7], 7: [11, 3]}   # cycle -> discharging columns (bits that read 0)
     lines += [".save " + " ".join(f"v(xdut.sbl{c})" for c in (15, 11, 7, 3))]
-    lines += control_open(t_stop(ops), trip_control()) + ["let trip = $trip_s"] + q_checks(checks)
+    lines += control_open(t_stop(ops), trip=True) + q_checks(checks)
     lines += ["let bit_errors = read_errors"]
     acc = []
     for k in (3, 7):
@@ -239,7 +243,7 @@ def read():
             acc.append(f"ta_{q}_{k}-{t0:g}n")
         lines += strobe_lines(k, str(k))
         for c in disch[k]:
-            lines.append(f"meas tran vs_{c}_{k} find v(xdut.sbl{c}) at=t_sae_{k}")
+            lines.append(f"meas tran vs_{c}_{k} find v(xdut.sbl{c}) at=$&t_sae_{k}")
     lines.append("let t_acc = " + " ".join(f"max({a}," for a in acc[:-1]) + acc[-1] + ")" * (len(acc) - 1))
     ms = [f"vs_{c}_{k}" for k in (3, 7) for c in disch[k]]
     lines.append("let vs_slow = " + " ".join(f"max({m}," for m in ms[:-1]) + ms[-1] + ")" * (len(ms) - 1))
@@ -265,27 +269,29 @@ def sbl():
              "columns store 0 (QB = 1), with their stack nodes X at 0 V (xinit = 0: the worst case, left by",
              "a read of their row at another column position) and then charged (xinit = 1), printed beside it.",
              "read1_margin_mv = V(SBL) when the output latch closes (SAE falls) minus the sense trip, the",
-             "lowest of the four read columns; the trip from a DC sweep of a copy of the sense column."]
-    lines = header("sbl", about, "sbl.ic", "xinit=0") + trip_lines() + sources(ops) + save_common()
+             "lowest of the four read columns; the trip from a copy of the sense column whose input ramps slowly."]
+    lines = header("sbl", about, "sbl.ic", "xinit=0") + trip_lines(t_stop(ops)) + sources(ops) + save_common()
     cols = ic.word_columns(FAR)
     lines += [".save " + " ".join(f"v(xdut.sbl{c})" for c in cols)]
     body = []
     for tag in ("x0", "xc"):
         body += strobe_lines(2, tag)
         for c in cols:
-            body.append(f"meas tran vs_{c}_{tag} find v(xdut.sbl{c}) at=t_sae_{tag}")
+            body.append(f"meas tran vs_{c}_{tag} find v(xdut.sbl{c}) at=$&t_sae_{tag}")
         body.append(f"let vmin_{tag} = min(min(vs_{cols[0]}_{tag}, vs_{cols[1]}_{tag}), "
                     f"min(vs_{cols[2]}_{tag}, vs_{cols[3]}_{tag}))")
         body.append(f"let m_{tag} = (vmin_{tag} - trip)*1000")
-    lines += control_open(t_stop(ops), trip_control()) + ["let trip = $trip_s"] + q_checks(run_ops(data, ops)[0])
+    lines += control_open(t_stop(ops), trip=True) + q_checks(run_ops(data, ops)[0])
     lines += body[:len(body) // 2]
-    lines += ["let errors_x0 = read_errors", "alterparam xinit=1", "reset",
-              f"tran 0.2n {t_stop(ops):g}n", "let vh = v(vdd)[0]*0.5", "let trip = $trip_s"]
+    # vectors do not outlive their run's plot: carry the first run's figures in variables
+    lines += ['set m_x0_s = "$&m_x0"', 'set t_strobe_x0_s = "$&t_strobe_x0_ns"',
+              'set errors_x0_s = "$&read_errors"', "alterparam xinit=1", "reset",
+              f"tran 0.2n {t_stop(ops):g}n 0 5n uic", "let vh = v(vdd)[0]*0.5"] + trip_control()
     lines += q_checks(run_ops(data, ops)[0]) + body[len(body) // 2:]
-    lines += ["let bit_errors = errors_x0 + read_errors",
-              'echo "read1_margin_mv = $&m_x0"',
+    lines += ["let bit_errors = $errors_x0_s + read_errors",
+              'echo "read1_margin_mv = $m_x0_s"',
               'echo "read1_margin_xcharged_mv = $&m_xc"',
-              'echo "t_strobe_ns = $&t_strobe_x0_ns"',
+              'echo "t_strobe_ns = $t_strobe_x0_s"',
               'echo "bit_errors = $&bit_errors"']
     write_deck("sbl", lines)
 
@@ -400,21 +406,23 @@ def leak():
                  f"{edge(2) + 100.5:g}n 0 {edge(3) - 0.5:g}n 0 {edge(3) + 0.5:g}n {{vdd}} {edge(3) + 99.5:g}n {{vdd}} "
                  f"{edge(3) + 100.5:g}n 0 {t_hold - 0.5:g}n 0 {t_hold + 0.5:g}n {{clk_hold*vdd}})")
     t_from, t_to = t_hold + 2000.0, t_hold + 3000.0
-    lines += [".control", "set num_threads=1"]
+    lines += [CTRL_IC, ".control", "set num_threads=1"]
     runs = [(0, 0), (0, 1), (1, 0), (1, 1)]
     names = []
     for ones, ch in runs:
         tag = f"{'ones' if ones else 'zeros'}_clk{'high' if ch else 'low'}"
         names.append(tag)
         lines += [f"alterparam ones={ones}", f"alterparam clk_hold={ch}", "reset",
-                  f"tran 1n {t_to:g}n",
+                  f"tran 1n {t_to:g}n 0 5n uic",
                   "let i_sup = -(i(vvdd) + i(vvdda))",
                   f"meas tran i_{tag} avg i_sup from={t_from:g}n to={t_to:g}n",
                   f"let i_{tag}_ua = i_{tag}*1e6",
-                  f'echo "i_{tag}_ua = $&i_{tag}_ua"']
-    expr = f"i_{names[0]}_ua"
+                  f'echo "i_{tag}_ua = $&i_{tag}_ua"',
+                  f'set i_{tag}_s = "$&i_{tag}_ua"']
+    # each run has its own plot: the four figures come back through variables
+    expr = f"$i_{names[0]}_s"
     for n in names[1:]:
-        expr = f"max({expr}, i_{n}_ua)"
+        expr = f"max({expr}, $i_{n}_s)"
     lines += [f"let i_standby_ua = {expr}", 'echo "i_standby_ua = $&i_standby_ua"']
     write_deck("leak", lines)
 

@@ -19,7 +19,8 @@
 *   WLEN = GOD and WE and not RDL: the replica ends the write pulse, before WEN releases BL/BLB.
 *   SAE  = RDL and GO and not WE: the output latches open once the replica has tripped, and close when
 *          GO falls, before EVAL restores any SBL.
-*   END  = RDL through two inverters: resets GO, which sets the SAE pulse width.
+*   END  = RDL through four inverters: resets GO, which sets the SAE pulse width (five gates
+*          from RDL to SAE falling: a three-gate pulse was a runt at ff_hot that the latch missed).
 * Every signal returns to idle (EVAL, SAE, enables low) from any state once END has reset GO.
 *
 * Sizes: a unit gate is n 0.40/0.13 and p 0.80/0.13 (the device bench's FO4 inverter: 0.89 ns at tt,
@@ -177,7 +178,9 @@ xwl1 WLENB WLEN VDD VSS tomxp_ctrl_inv2
 xsa0 RDL GO WERB SAEB VDD VSS tomxp_ctrl_nand3
 xsa1 SAEB SAE VDD VSS tomxp_ctrl_inv2
 
-* end of cycle: END = RDL delayed by two inverters; ENDB for the register's master
-xen1 RDL  ENDB VDD VSS tomxp_ctrl_inv
-xen2 ENDB END  VDD VSS tomxp_ctrl_inv
+* end of cycle: END = RDL delayed by four inverters; ENDB for the register's master
+xen1 RDL  e1   VDD VSS tomxp_ctrl_inv
+xen2 e1   e2   VDD VSS tomxp_ctrl_inv
+xen3 e2   ENDB VDD VSS tomxp_ctrl_inv
+xen4 ENDB END  VDD VSS tomxp_ctrl_inv
 .ends tomxp_ctrl
