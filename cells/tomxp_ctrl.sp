@@ -23,59 +23,65 @@
 *          from RDL to SAE falling: a three-gate pulse was a runt at ff_hot that the latch missed).
 * Every signal returns to idle (EVAL, SAE, enables low) from any state once END has reset GO.
 *
-* Sizes: a unit gate is n 0.40/0.13 and p 0.80/0.13 (the device bench's FO4 inverter: 0.89 ns at tt,
-* 4.4 ns at ss_cold); stacks of two widen to keep their edge near a unit inverter's. Enables that drive a
-* decoder's 16 gates and EVAL (17 precharge gates plus its line) get a 2x driver.
+* Sizes: a unit gate is n 0.20/0.13 and p 0.40/0.13, half the device bench's FO4 inverter (0.89 ns at
+* tt, 4.4 ns at ss_cold), for energy: the block is charged about twice a cycle. Stacks widen to keep
+* their edge near a unit inverter's. Enables that drive a decoder's 16 gates and EVAL (17 precharge
+* gates plus its line) get a 2x driver. The clock tree's gated buffers are 2x too (eight registers).
 
-* Inverter, unit: n 0.40/0.13 (6.4 uA at tt), p 0.80/0.13 (about 8 uA at tt): balanced edges.
+* Inverter, unit: n 0.20/0.13, p 0.40/0.13. Narrow devices carry more current per um here (0.15 um
+* nMOS: 5.0 uA against 6.4 uA at 0.40 um, tt), so half the FO4 inverter's width keeps most of its
+* drive at half its gate charge; inside this block each node drives one to three gates.
 .subckt tomxp_ctrl_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 .ends tomxp_ctrl_inv
 
-* Inverter, 2x: drives the enables and EVAL (tens of fF).
+* Inverter, 2x: drives the enables and EVAL (10 to 20 fF: 16 decoder or 17 precharge gates and a
+* line): the FO4 bench's inverter, n 0.40/0.13, p 0.80/0.13.
 .subckt tomxp_ctrl_inv2 A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=1.60u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 .ends tomxp_ctrl_inv2
 
 * Inverter, small: feedback of latches, loaded by one transmission gate only.
 .subckt tomxp_ctrl_invs A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends tomxp_ctrl_invs
 
-* NAND2: series nMOS at 2x width keep the falling edge of a unit inverter.
+* NAND2: series nMOS at 2x the unit width keep the falling edge of a unit inverter.
 .subckt tomxp_ctrl_nand2 A B Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xna Y A n1 VSS sg13_lv_nmos w=0.80u l=0.13u
-xnb n1 B VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w=0.40u l=0.13u
+xnb n1 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 .ends tomxp_ctrl_nand2
 
-* NAND3: series nMOS at 3x width.
+* NAND3: series nMOS at 3x the unit width.
 .subckt tomxp_ctrl_nand3 A B C Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xpc Y C VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xna Y A n1 VSS sg13_lv_nmos w=1.20u l=0.13u
-xnb n1 B n2 VSS sg13_lv_nmos w=1.20u l=0.13u
-xnc n2 C VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpc Y C VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w=0.60u l=0.13u
+xnb n1 B n2 VSS sg13_lv_nmos w=0.60u l=0.13u
+xnc n2 C VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 .ends tomxp_ctrl_nand3
 
-* NOR2: series pMOS at 2x width (pMOS is the weaker device at ss_cold: 0.90 against 1.33 uA at 0.4 um).
+* NOR2: series pMOS at 2x the unit width (pMOS is the weaker device at ss_cold: 0.90 against 1.33 uA
+* at 0.4 um).
 .subckt tomxp_ctrl_nor2 A B Y VDD VSS
-xpa n1 A VDD VDD sg13_lv_pmos w=1.60u l=0.13u
-xpb Y  B n1  VDD sg13_lv_pmos w=1.60u l=0.13u
-xna Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-xnb Y B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+xpa n1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xpb Y  B n1  VDD sg13_lv_pmos w=0.80u l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+xnb Y B VSS VSS sg13_lv_nmos w=0.20u l=0.13u
 .ends tomxp_ctrl_nor2
 
-* Transmission gate, on while EN is high (ENB low): n 0.40, p 0.40, minimum L; passes both rails near
-* threshold, where a lone nMOS pass device would stop a threshold short of VDD.
+* Transmission gate, on while EN is high (ENB low): n 0.20, p 0.20, minimum L; passes both rails near
+* threshold, where a lone nMOS pass device would stop a threshold short of VDD. It drives one gate, so
+* it stays small: its gates are the clock's load.
 .subckt tomxp_ctrl_tg A Y EN ENB VDD VSS
-xn A EN  Y VSS sg13_lv_nmos w=0.40u l=0.13u
-xp A ENB Y VDD sg13_lv_pmos w=0.40u l=0.13u
+xn A EN  Y VSS sg13_lv_nmos w=0.20u l=0.13u
+xp A ENB Y VDD sg13_lv_pmos w=0.20u l=0.13u
 .ends tomxp_ctrl_tg
 
 * Rising-edge register (no reset): master open while CK is low, slave while CK is high.

@@ -17,3 +17,65 @@ unless marked otherwise.
   high cannot restart the cycle, and a false cycle at power-up also ends by RDONE. ctrl bench at tt:
   with a 20 ns high phase the read strobe comes at 29.4 ns and the write pulse lasts 19.8 ns, the same
   as with a 100 ns high phase (`t_short_sae_ns`, `short_wl_pulse_ns` against `t_sae_ns`, `wl_pulse_ns`).
+- **The SAE pulse was a runt at ff_hot** (sense block's column-slice bench, readmc at ff_hot:
+  `q_errors = 1`; pulse 0.4 ns wide, peaking at 0.54 V). Cause: END was RDL through two inverters,
+  three gates from the latch's set to SAE falling. Fix: END through four inverters, five gates.
+
+## Bitcell (tomxp_bitcell)
+
+- No design failure: the first cut (pull-down 0.80, access 0.50) met every bitcell row; it was cut to
+  pull-down 0.60 and access 0.40 to lower the write half-select current and the WL load, and still
+  meets them (snm and wm benches, 50 samples; figures in the README).
+- **Bench faults on the way, fixed in the benches:** a `dc` sweep end given as a vector did not
+  substitute (fixed sweep end, the swept line clamped at 0 V); a measure lived only in its own
+  analysis's plot and was lost after the second sweep (read back as `dc1.NAME`); with a +-0.7 V sweep
+  the forced node left the rails in the tails and a broken test cell showed a false lobe of -312 mV
+  (points outside 0..VDD masked out).
+
+## Row decoder, column decoder, write drivers
+
+Figures from `signoff sim signoff/tomxp.toml periph --corner C` (the unit bench, lumped loads).
+- **ss_cold far too slow with minimum-L nMOS** (RWLEN to RWL 14.8 ns, RBLEN to RBL 13.2 ns). Cause: at
+  ss_cold an nMOS at L = 0.13 carries less than half of one at L = 0.18 (reverse short-channel effect:
+  1.33 against 3.1 uA at 0.40 um), and three-stacks of 0.30/0.13 starve. Fix: every decoder nMOS at
+  L = 0.18 and wider pMOS drivers: 5.7 and 5.5 ns.
+- **WL fell 15 ns after WLEN at ss_cold.** Cause: the minimum NAND3 pMOS (0.20/0.13) charged the
+  driver's gate slowly. Fix: a larger enable pMOS only (WL 0.50, RWL 0.20); the predecode pMOS only
+  hold and stay minimum.
+- **Half-selected BL/BLB drooped to 0.43 V at tt and drew 465 fJ in a 20 ns write** (12 cells against
+  a 0.40/0.13 hold pMOS). Fix: hold pMOS 0.15/0.30, 274 fJ; the line that droops is on the cell's 0 side,
+  which steadies the cell. Cost: BL restores in 10 ns at tt and 31 ns at ss_cold after a write.
+- **Missed budget lines, still open:** column decode read energy 47.6 fJ against 30 (four RBL lines
+  of about 22 fF each cost 32 fJ alone), row decode 28.1 fJ against 25, RBL rise 5.5 ns against 5 at
+  ss_cold. They count against the 35 fJ reserve of the read budget; the measured total is in the README.
+
+## Sense block (tomxp_sense)
+
+Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, ideal control).
+- **Read 0 took 115 ns at ss_cold and nearly stalled at sf_cold.** Cause: a 0.15/1.0 keeper carried
+  177 nA against 275 nA of stack at ss_cold (518 against 525 at sf_cold). Fix: a minimum switch gated
+  by SO in series with a 0.15/3.0 limiter: 40 nA keeper against 279 nA stack at ss_cold.
+- **The sense output was slow.** Cause: the long keeper gate (about 4 fF) sat on SO, and near
+  threshold SO moves only once SBL is near 0.15 V. Fix: the keeper's minimum switch keeps SO light;
+  the sense pMOS is 1.0 um.
+- **The latch missed the strobe** (`q_errors = 7`). Cause: a three-gate SAE pulse and a slow latch.
+  Fix: a two-stage latch with its own output buffer, a 2x SAEB inverter, and the five-gate pulse above.
+- **A low-trip replica did not track:** r was 1.1-1.4 at ss_cold but 2.7 at ff_hot, and one mismatch
+  sample's RDONE came 30 ns late. Cause: the data sense already needs SBL near 0 V at ss_cold; a weak
+  pMOS stage is slow and mismatch-sensitive. Fix: the replica sense is a copy of the data column on
+  RSBL, loaded by eight off nMOS (16 um of drain): r = 1.67 to 1.76 over the corners.
+- **SBL restored too slowly** with a 0.15 um EVAL precharge (0.17 V after 50 ns at ss_cold). Fix: 0.40 um.
+- **Still open: read access at ss_cold.** A nominal cell takes 43 ns from EVAL to flip the sense output
+  there and the replica 71 ns to RDONE, against the plan's 30 ns for the replica: the 60 ns row cannot be
+  met at ss_cold with this cell and SBL load (about 22 fF). To be worked in the corners step.
+
+## Macro benches
+
+- **A full-macro read took over 15 minutes at tt.** Cause: the sense trip was taken by a 1 mV DC sweep,
+  and every point of a DC sweep solves the whole macro (about 3,700 PSP devices, 20-60 ms an
+  iteration); the operating point then needed source stepping. Fix: the trip is read from a copy of the
+  sense column whose input ramps slowly through the whole transient, and the transient starts from
+  the .ic state (uic) with the control's one-shot set to idle: 4 minutes for the read bench at tt.
+- **'Timestep too small' at node xdut.xctrl.clkb** in func (1.62 us) and energy (0.82 us) at tt.
+  Variants run from the same deck to 0.9 us all passed (tmax 1 ns, rshunt, maxord = 2); the benches
+  take `maxord=2`, which changes no device.
