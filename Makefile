@@ -8,6 +8,7 @@ MACRO    := func read sbl energy power leak
 MISMATCH := snm wm readmc
 PYTHON   ?= python3
 OUT      := build/signoff/make
+GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/ic/*.ic
 
 .PHONY: all typ corners mc test netlists check-generated tools layout pex model bist datasheet
 
@@ -40,7 +41,7 @@ netlists:
 # The committed generated files must equal what their generators write now.
 check-generated:
 	@$(PYTHON) tools/gen_netlists.py && $(PYTHON) benches/gen_decks.py
-	@git diff --exit-code --stat -- cells benches || { echo "error: generated files differ from their generators' output"; exit 1; }
+	@git diff --exit-code --stat -- $(GENERATED) || { echo "error: generated files differ from their generators' output"; exit 1; }
 	@echo "generated files: up to date"
 
 # The README's test command: the whole sign-off, then the list of what is not met or not built yet.

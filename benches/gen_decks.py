@@ -151,7 +151,7 @@ CTRL_IC = (".ic v(xdut.xctrl.go)=0 v(xdut.xctrl.xgo.s1)={vdd} v(xdut.xctrl.rdl)=
 
 
 def control_open(tstop, trip=False):
-    out = [CTRL_IC, ".control", "set num_threads=1", f"tran 0.2n {tstop:g}n 0 5n uic",
+    out = [CTRL_IC, ".control", "set num_threads=1", f"tran 0.2n {tstop:g}n 0 1n uic",
            "let vh = v(vdd)[0]*0.5", "let nlast = length(time)-1"]
     return out + (trip_control() if trip else [])
 
@@ -286,7 +286,7 @@ def sbl():
     # vectors do not outlive their run's plot: carry the first run's figures in variables
     lines += ['set m_x0_s = "$&m_x0"', 'set t_strobe_x0_s = "$&t_strobe_x0_ns"',
               'set errors_x0_s = "$&read_errors"', "alterparam xinit=1", "reset",
-              f"tran 0.2n {t_stop(ops):g}n 0 5n uic", "let vh = v(vdd)[0]*0.5"] + trip_control()
+              f"tran 0.2n {t_stop(ops):g}n 0 1n uic", "let vh = v(vdd)[0]*0.5"] + trip_control()
     lines += q_checks(run_ops(data, ops)[0]) + body[len(body) // 2:]
     lines += ["let bit_errors = $errors_x0_s + read_errors",
               'echo "read1_margin_mv = $m_x0_s"',
@@ -413,7 +413,7 @@ def leak():
         tag = f"{'ones' if ones else 'zeros'}_clk{'high' if ch else 'low'}"
         names.append(tag)
         lines += [f"alterparam ones={ones}", f"alterparam clk_hold={ch}", "reset",
-                  f"tran 1n {t_to:g}n 0 5n uic",
+                  f"tran 1n {t_to:g}n 0 1n uic",
                   "let i_sup = -(i(vvdd) + i(vvdda))",
                   f"meas tran i_{tag} avg i_sup from={t_from:g}n to={t_to:g}n",
                   f"let i_{tag}_ua = i_{tag}*1e6",

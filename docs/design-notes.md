@@ -76,6 +76,26 @@ Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, i
   iteration); the operating point then needed source stepping. Fix: the trip is read from a copy of the
   sense column whose input ramps slowly through the whole transient, and the transient starts from
   the .ic state (uic) with the control's one-shot set to idle: 4 minutes for the read bench at tt.
-- **'Timestep too small' at node xdut.xctrl.clkb** in func (1.62 us) and energy (0.82 us) at tt.
-  Variants run from the same deck to 0.9 us all passed (tmax 1 ns, rshunt, maxord = 2); the benches
-  take `maxord=2`, which changes no device.
+- **'Timestep too small' with the control's clock buffer named** (nodes xdut.xctrl.clkb, gckb) aborted
+  func and energy at tt (0.818 us), and func and read at sf_cold (0.509 and 1.109 us), in the first
+  whole sign-off run. The deck fails at the same time point every run; at tt it is the moment RDONE
+  starts to rise, right after a 1.9 ns step. Cause: with a 5 ns step limit the integrator stepped over
+  the start of the replica sense's fast edge and could not shrink back. `maxord=2` and `rshunt=1e12`
+  alone did not help; trapezoidal integration passed that deck but failed func at ss_cold with a
+  180 ns CLK high phase (5.23 us). Fix: gear (`maxord=2`) with a 1 ns step limit, which passed the tt
+  deck through 0.83 us in 3.5 minutes against 2.3 with the 5 ns limit. The circuit's own part in this
+  (which device model the solver stalls on) is not yet found.
+
+## Rows missed in the first cut (attempts recorded)
+
+- **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
+  FO4 inverter's sizes; its part was 113.9 fJ (budget 30 for registers, one-shot and clock). Cause:
+  every control gate at n 0.40 / p 0.80 and 2x drivers, charged about twice a cycle. Change: the unit
+  gate halved (n 0.20 / p 0.40, transmission gates 0.20): 232.9 fJ, the control's part 66.5 fJ. Still
+  over 200 fJ: the sense block's part is 94.2 fJ (budget lines 55 to 65) and the column decoder's 50.4
+  (budget 30: four RBL lines of about 22 fF). Next: the sense inverters' crowbar current on a slowly
+  falling SBL, the replica's drain load, RBL line load.
+- **Read access at ss_cold** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at 153.4 ns.
+  Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and the replica
+  71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q. Not yet attempted: it is the
+  corners step's first row.
