@@ -393,7 +393,7 @@ def power():
 
 def leak():
     data = ic.fill("ones")
-    ops = [("idle",), ("w", FAR, ["ones"] * 4), ("r", FAR)]
+    ops = [("idle",), ("w", FAR, ["ones"] * 4), ("r", FAR), ("idle",)]
     write_ic("leak", ic.ic_lines(data), "leak: every cell stores {ones} (0 or 1, a deck parameter)")
     about = ["Standby leakage: after one write and one read (of the stored pattern, at address 63), CE = 0;",
              "the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling (a transient, not .op). Four runs:",

@@ -85,6 +85,10 @@ Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, i
   180 ns CLK high phase (5.23 us). Fix: gear (`maxord=2`) with a 1 ns step limit, which passed the tt
   deck through 0.83 us in 3.5 minutes against 2.3 with the 5 ns limit. The circuit's own part in this
   (which device model the solver stalls on) is not yet found.
+- **The leak bench left CE at 1 after its read** (first sign-off run): with CLK held high, the rising
+  edge at 0.8 us started one more read before the 2 us settling, and the standby state was taken with
+  CE = 1 rather than the CE = 0 that the bench defines. Fix: one CE = 0 cycle after the read, so the
+  held clock edge finds CE = 0. The first run's 0.450 uA at ff_hot came from the faulty bench.
 
 ## Rows missed in the first cut (attempts recorded)
 
