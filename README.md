@@ -56,8 +56,15 @@ load), none from an extracted layout or the model. Runs:
 - **T**: `signoff sim signoff/tomxp.toml read --corner tt,sf_cold` and `func --corner ss_cold --at
   clk_high=20n` with the benches integrated by the trapezoidal rule, after S1's func and read runs at tt
   and sf_cold stopped on 'timestep too small' (design notes).
+- **CI**: the whole sign-off as `.ci/run` runs it (`make test`) on a fresh clone with the final benches:
+  SIGNOFF OPEN, every failing item on `signoff/pending`, the R5 fault caught; 61 minutes on 8 cores
+  (over the 45 minutes that the first-cut issue set: the seven func runs of about 15 to 20 minutes each
+  and the four 3.8 us leak runs dominate). Its figures agree with S1, T and V within 2 ns and 0.2 fJ:
+  read access 26.2 ns at tt, 147.8 at ss_cold, 62.0 at sf_cold, 7.5 at ff_hot, 12.4 at fs_hot; read energy
+  233.1 fJ; standby 0.450 uA; func 0 bit errors at every corner and with both short clock phases.
 - **V**: `signoff sim signoff/tomxp.toml BENCH --corner C` with the final benches (gear, 1 ns step
-  limit): func at tt and sf_cold, func at ss_cold with `--at clk_high=180n`, read at sf_cold.
+  limit): func at tt and sf_cold, func at ss_cold with `--at clk_high=180n`, read at sf_cold, and leak
+  at ff_hot after its CE fix (design notes).
 - **L**: `signoff sim signoff/tomxp.toml BENCH --corner C` one bench at one corner, named in the cell.
 - **hA**, **hC**: the bitcell's and the sense block's own runs (`--out build/signoff/hA/...`, `hC/...`),
   reported in `docs/design-notes.md`.
@@ -74,7 +81,7 @@ the row itself is judged at other corners.
 | read_energy (energy.read_fj) | max 200 fJ, tt, extracted | **232.9** | | | | | S1 | **no** |
 | sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt, extracted | 2.57 | | | | | S1 | met on the schematic |
 | average_power (power.avg_uw) | max 2 uW, tt | 1.36 | | | | | S1 | met |
-| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot | 0.0096 (L leak tt, control at its first sizes) | | 0.450 | | | S1 | met |
+| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot | 0.0096 (L leak tt, control at its first sizes, bench before its CE fix) | | 0.450 | | | V | met |
 | write_margin, stretch (wm.write_margin_mv) | min 40 mV, mean - 3 sigma, ss_cold 0 and 70 C | 176.6 nominal (L wm tt) | 50.5 (0 C), 94.4 (70 C) | | | | S1, hA | met |
 | model_read_access | max 15 % | | | | | | | not built |
 | bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_drc, bist_clock_period | as specified | | | | | | | not built |

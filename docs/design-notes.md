@@ -88,7 +88,8 @@ Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, i
 - **The leak bench left CE at 1 after its read** (first sign-off run): with CLK held high, the rising
   edge at 0.8 us started one more read before the 2 us settling, and the standby state was taken with
   CE = 1 rather than the CE = 0 that the bench defines. Fix: one CE = 0 cycle after the read, so the
-  held clock edge finds CE = 0. The first run's 0.450 uA at ff_hot came from the faulty bench.
+  held clock edge finds CE = 0. The first run's 0.450 uA at ff_hot came from the faulty bench;
+  the fixed bench gives 0.450 uA as well (leak ff_hot, 0.449 uA with every cell 0 and CLK low).
 
 ## Rows missed in the first cut (attempts recorded)
 

@@ -11,7 +11,7 @@ benches at every row's corners and prints `signoff/pending`.
 
 | finding | fix in the design | test | figure at tt | run | still open |
 |---|---|---|---|---|---|
-| R1 replica stack always on | replica cell in the array, its stack gated by the row's RWL and by RRBL, both low outside the evaluate window; no static path in idle | leak at ff_hot, energy at tt, both on the whole macro with the replica column | read_fj = 232.9 fJ at tt (replica branch included); i_standby_ua = 0.450 at ff_hot | energy tt; leak ff_hot (first sign-off run) | read energy over its limit (below) |
+| R1 replica stack always on | replica cell in the array, its stack gated by the row's RWL and by RRBL, both low outside the evaluate window; no static path in idle | leak at ff_hot, energy at tt, both on the whole macro with the replica column | read_fj = 232.9 fJ at tt (replica branch included); i_standby_ua = 0.450 at ff_hot | energy tt (first sign-off run); leak ff_hot (after the bench's CE fix) | read energy over its limit (below) |
 | R2 replica did not track the SBL | replica column inside the array at the far end of the rows, fired by the real RWL, sensed by a copy of the data sense column; r = 1.67 to 1.76 | read prints bit_errors and read0_margin_mv at every corner; readmc at ss_cold and sf_cold | read bit_errors = 0, read0_margin_mv = 354.5 (0 errors at all five corners); readmc mean - 3 sigma of 50 samples 462.3 (ss_cold) and 244.7 mV (sf_cold) | read tt; readmc in the first sign-off run | r = 1.7, not the plan's 3: to be rechecked with the write Monte Carlo (second review, case 2) |
 | R3 keeper window at 0.66 V only | keeper (minimum switch plus 0.15/3.0 limiter) checked at 0.57 V too | project row read1_margin_low_supply: sbl at ff_hot and fs_hot, 0.57 V | 242.3 (ff_hot) and 267.7 mV (fs_hot) at 0.57 V; 204.5 at tt, 0.57 V | sbl, first sign-off run; sbl tt --at vdd=0.57 | keeper window 2.93 at fs_hot 0.57 V against the plan's 3 (sense block's own run), margin still 267.7 mV |
 | R4 write half-select and sf writability | cell ratios from the device bench (access/pull-up 4.3:1 at sf_cold, pull-down/access 1.6:1 at fs, 0.57 V) | project rows halfsel_snm (ss_cold, fs_hot, 0.57 V, 0 and 70 C) and write_margin_sf | halfsel mean - 3 sigma 50.2 mV at fs_hot 70 C; write margin 46.1 mV at sf_cold (50 samples each) | wm ss_cold, fs_hot, sf_cold | open: a transient write under mismatch (second review, case 2) |
