@@ -71,7 +71,7 @@ def value(v):
     return "{vdd}" if v else "0"
 
 
-def sources(ops, clk="pulse", tail_ns=0.0):
+def sources(ops, clk="pulse"):
     """Input PWL sources for ops (one per cycle, edge k at k * TPER) and the clock."""
     levels = ops_to_levels(ops)
     out = []
@@ -88,8 +88,8 @@ def sources(ops, clk="pulse", tail_ns=0.0):
     return out
 
 
-def t_stop(ops, extra=0.0):
-    return (len(ops) + 1) * TPER + extra
+def t_stop(ops):
+    return (len(ops) + 1) * TPER
 
 
 def save_common():
