@@ -16,7 +16,8 @@ unless marked otherwise.
   END (RDONE caught and delayed); END clears its master latch too, so a reset released while CLK is
   high cannot restart the cycle, and a false cycle at power-up also ends by RDONE. ctrl bench at tt:
   with a 20 ns high phase the read strobe comes at 29.4 ns and the write pulse lasts 19.8 ns, the same
-  as with a 100 ns high phase (`t_short_sae_ns`, `short_wl_pulse_ns` against `t_sae_ns`, `wl_pulse_ns`).
+  as with a 100 ns high phase (`t_short_sae_ns`, `short_wl_pulse_ns` against `t_sae_ns`, `wl_pulse_ns`),
+  with the control at its first sizes; at its final sizes 27.7 ns and 18.1 ns, again equal for both phases.
 - **The SAE pulse was a runt at ff_hot** (sense block's column-slice bench, readmc at ff_hot:
   `q_errors = 1`; pulse 0.4 ns wide, peaking at 0.54 V). Cause: END was RDL through two inverters,
   three gates from the latch's set to SAE falling. Fix: END through four inverters, five gates.
