@@ -23,9 +23,13 @@ xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 * more, and no row needs it)
 xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.40u l=0.13u
 xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u
-* read stack: three minimum-L devices of 0.40 um (6.4 uA on, 5 pA off at tt, 0.60 V); top device
-* gated by the column's RBL, so an unselected column shares no charge onto its SBL when RWL rises
-xrd_c SBL RBL X  VSS sg13_lv_nmos w=0.40u l=0.13u
-xrd_r X   RWL Y  VSS sg13_lv_nmos w=0.40u l=0.13u
-xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+* read stack: three 0.30/0.25 devices. Near threshold a longer channel carries more current (reverse
+* short-channel effect): a three-stack of 0.30/0.25 carries 1.00 uA at ss_cold against 0.30 uA for
+* 0.40/0.13 and 0.59 uA for 0.30/0.18 (|VGS| = |VDS| = VDD), for 1.44 x the gate area of 0.40/0.13 on
+* RWL and RBL, and a smaller drain on SBL (0.30 um). Its off current with the RWL device off is
+* 0.99 nA at ff_hot (0.21 nA for 0.40/0.13): 15 leaking cells stay under 1/20 of the keeper. Top
+* device gated by the column's RBL, so an unselected column shares no charge onto its SBL when RWL rises
+xrd_c SBL RBL X  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_r X   RWL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 .ends tomxp_bitcell
