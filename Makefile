@@ -5,10 +5,10 @@
 CONFIG   := signoff/tomxp.toml
 CORNERS  := tt,ss_cold,ff_hot,sf_cold,fs_hot
 MACRO    := func read sbl energy power leak
-MISMATCH := snm wm readmc
+MISMATCH := snm wm readmc writemc
 PYTHON   ?= python3
 OUT      := build/signoff/make
-GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/ic/*.ic
+GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/writemc.sp benches/ic/*.ic
 
 .PHONY: all typ corners mc test netlists check-generated tools layout pex model bist datasheet
 
@@ -37,10 +37,11 @@ mc: tools
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 	$(PYTHON) benches/gen_decks.py
+	$(PYTHON) benches/gen_writemc.py
 
 # The committed generated files must equal what their generators write now.
 check-generated:
-	@$(PYTHON) tools/gen_netlists.py && $(PYTHON) benches/gen_decks.py
+	@$(PYTHON) tools/gen_netlists.py && $(PYTHON) benches/gen_decks.py && $(PYTHON) benches/gen_writemc.py
 	@git diff --exit-code --stat -- $(GENERATED) || { echo "error: generated files differ from their generators' output"; exit 1; }
 	@echo "generated files: up to date"
 
