@@ -369,9 +369,15 @@ def sbl():
     write_deck("sbl", lines)
 
 
+def window(k):
+    """Cycle k's energy window: from the input change half a cycle before its edge (where the self-test
+    controller launches the inputs; the predecode and RBL rise follow it) to the next one."""
+    return edge(k) - TPER / 2, edge(k) + TPER / 2
+
+
 def energy_block(k, tag):
-    """Energy of cycle k (one TPER from its edge), total and by part."""
-    t0, t1 = edge(k), edge(k) + TPER
+    """Energy of cycle k over its window, total and by part."""
+    t0, t1 = window(k)
     parts = ["all", "vdd", "vdda", "in", "ctrl", "rowdec", "coldec", "wdrv", "sense"]
     out = [f"meas tran e_{p}_{tag} integ p_{p} from={t0:g}n to={t1:g}n" for p in parts]
     out += [f"let e_{p}_{tag}_fj = e_{p}_{tag}*1e15" for p in parts]
@@ -387,7 +393,8 @@ def energy():
     write_ic("energy", ic.ic_lines(data), "energy: every cell 0 (QB = 1, the discharging value) but 1111 at address 0")
     about = ["Read energy: every cell stores 0 (QB = 1, the discharging value) except the word 1111 at",
              "address 0. Reads: 1111 at address 0, then 0000 at address 63 (the far word), then 1111 at 0.",
-             "read_fj = the larger of the last two reads, each over one 200 ns cycle from its CLK edge,",
+             "read_fj = the larger of the last two reads, each over one 200 ns window from the input change",
+             "half a cycle before its CLK edge (where its predecode and RBL rise start) to the next one,",
              "counting VDD, VDDA and the input sources; the parts: VDD, VDDA, inputs and each periphery",
              "block (by the top's per-block VDD branches). q_toggles: Q bits that change in each measured",
              "read (must be 4). sbl_droop_mv: VDD minus the lowest voltage of the 12 unselected SBLs over",
@@ -436,21 +443,22 @@ def power():
     write_ic("power", ic.ic_lines(data), "power: every cell 0")
     about = ["Average power at 5 MHz: two settling cycles (write 0000 and read it at address 63), then 8",
              "alternating write and read cycles, each write flipping all four bits; avg_uw over those 8",
-             "cycles (VDD, VDDA and the input sources); e_write_fj and e_read_fj, the mean of the four",
+             "cycles (VDD, VDDA and the pins), each cycle's window from the input change half a cycle before",
+             "its edge to the next; e_write_fj and e_read_fj, the mean of the four",
              "writes and of the four reads; wl_pulse_ns, the WL pulse of the first measured write; and",
              "e_idle_fj, the energy of a CE = 0 cycle after them."]
     lines = header("power", about, "power.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"i(v.xdut.vs_{b})" for b in ("ctrl", "rowdec", "coldec", "wdrv", "sense")) +
               " v(xdut.wl15)"]
     lines += control_open(t_stop(ops)) + energy_lets() + q_checks(checks)
-    t0, t8 = edge(4), edge(12)
+    t0, t8 = window(4)[0], window(12)[0]
     lines += [f"meas tran e8 integ p_all from={t0:g}n to={t8:g}n",
               f"let avg_uw = e8/({t8 - t0:g}n)*1e6"]
-    for i, k in enumerate(range(4, 12)):
-        lines.append(f"meas tran ec_{k} integ p_all from={edge(k):g}n to={edge(k) + TPER:g}n")
+    for k in range(4, 12):
+        lines.append(f"meas tran ec_{k} integ p_all from={window(k)[0]:g}n to={window(k)[1]:g}n")
     lines += ["let e_write_fj = (ec_4 + ec_6 + ec_8 + ec_10)/4*1e15",
               "let e_read_fj = (ec_5 + ec_7 + ec_9 + ec_11)/4*1e15",
-              f"meas tran e_idle integ p_all from={edge(12):g}n to={edge(13):g}n",
+              f"meas tran e_idle integ p_all from={window(12)[0]:g}n to={window(12)[1]:g}n",
               "let e_idle_fj = e_idle*1e15",
               f"meas tran wl_r when v(xdut.wl15)=$&vh rise=1 from={edge(4):g}n to={edge(5):g}n",
               f"meas tran wl_f when v(xdut.wl15)=$&vh fall=1 from={edge(4):g}n to={edge(5):g}n",
