@@ -125,7 +125,7 @@ def deck():
              + " ".join(f"v(xa{r}.q) v(xb{r}.q)" for r in range(ROWS)))
     tend = T0 + len(CYCLES) * TW
     ends = [T0 + (k + 1) * TW - 2 for k in range(len(CYCLES))]   # just before each window's end
-    L += [".control", "set num_threads=1", f"tran 0.5n {tend:g}n", "let hv = v(half)[0]",
+    L += [".control", "set num_threads=1", f"tran 0.5n {tend:g}n 0 5n", "let hv = v(half)[0]",
           "let nlast = length(time)-1"]
     wr = [(k, op) for k, op in enumerate(CYCLES) if op != "r"]
     for k, op in wr:
