@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -10,7 +10,7 @@ PYTHON   ?= python3
 OUT      := build/signoff/make
 GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout pex model bist datasheet
+.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist datasheet
 
 all: typ
 
@@ -21,12 +21,29 @@ tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit lives in \$$PDK_ROOT/ihp-sg13g2)"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: the kit ihp-sg13g2 is missing under $$PDK_ROOT"; exit 1; }
 
-# The write/read pattern at 0.6 V and 27 C, schematic: func and read at tt.
-typ: tools
+# The drawn array (never committed): build/layout/tomxp_array.gds, by the klayout.db script.
+layout:
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: the klayout Python module is missing ($(PYTHON) -m pip install klayout)"; exit 1; }
+	$(PYTHON) layout/tomxp_array.py
+
+# The committed pictures of the cell and of an array corner (doc/array_cell.png, doc/array_corner.png).
+layout-png: layout
+	$(PYTHON) layout/tomxp_array.py --png
+
+# The extracted array (capacitance), build/extracted/tomxp_array.spice, after its LVS match.
+pex: layout
+	signoff extract signoff/array.toml tomxp_array
+
+# Crossings of process, supply and temperature outside the five corners (outside CI).
+crossings: tools layout
+	$(PYTHON) tools/crossings.py -j 6
+
+# The write/read pattern at 0.6 V and 27 C on the extracted array: func and read at tt.
+typ: tools layout
 	signoff sim $(CONFIG) func read --corner tt --out $(OUT)/typ
 
 # The macro benches over the five corners.
-corners: tools
+corners: tools layout
 	signoff sim $(CONFIG) $(MACRO) --corner $(CORNERS) --out $(OUT)/corners
 
 # The mismatch rows (hold SNM, write margin, half-select SNM, column-slice read margins), fixed seeds.
@@ -45,11 +62,13 @@ check-generated:
 	@git diff --exit-code --stat -- $(GENERATED) || { echo "error: generated files differ from their generators' output"; exit 1; }
 	@echo "generated files: up to date"
 
-# The README's test command: the whole sign-off, then the list of what is not met or not built yet.
-test: tools check-generated
+# The README's test command: the whole sign-off of the macro and of the drawn array, then the list
+# of what is not met or not built yet. Both verdicts are printed; the first failure stops it.
+test: tools check-generated layout
 	signoff run $(CONFIG)
+	signoff run signoff/array.toml
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-layout pex model bist datasheet:
+model bist datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

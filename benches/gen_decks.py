@@ -143,7 +143,7 @@ def cell_checks(data):
     lines = ["let cell_errors = 0"]
     for r in range(ic.ROWS):
         for c in range(ic.COLS):
-            lines.append(f"let cell_errors = cell_errors + (abs(v({ic.cell(r, c)}.q)[nlast] - "
+            lines.append(f"let cell_errors = cell_errors + (abs(v({ic.node(r, c, 'q')})[nlast] - "
                          f"{data[r][c]}*2*vh) gt vh)")
     return lines
 
@@ -216,7 +216,7 @@ def flip_lines(flips):
     for k, r, c in flips:
         t0 = edge(k)
         out += [f"meas tran twl_{k}_{c} when v(xdut.wl{r})=$&vh fall=1 from={t0:g}n to={t0 + TPER:g}n",
-                f"meas tran tfl_{k}_{c} when v({ic.cell(r, c)}.q)=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n"]
+                f"meas tran tfl_{k}_{c} when v({ic.node(r, c, 'q')})=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n"]
         slacks.append(f"(twl_{k}_{c} - tfl_{k}_{c})")
     return out + ["let flip_slack_ns = " + maxexpr("min", slacks) + "*1e9"]
 
@@ -241,7 +241,7 @@ def func():
              "every write against its WL fall (review finding R9).",
              "Parameter clk_high: the CLK high time (100 ns; the short-phase runs set 20 ns and 180 ns)."]
     lines = header("func", about, "func.ic") + sources(ops) + save_common()
-    lines += [".save " + " ".join(f"v({ic.cell(r, c)}.q)" for c in range(ic.COLS)) for r in range(ic.ROWS)]
+    lines += [".save " + " ".join(f"v({ic.node(r, c, 'q')})" for c in range(ic.COLS)) for r in range(ic.ROWS)]
     lines += [".save " + " ".join(sorted({f"v(xdut.wl{r})" for _, r, _ in flips}))]
     lines += control_open(t_stop(ops)) + q_checks(checks) + cell_checks(final) + flip_lines(flips)
     lines += ["let bit_errors = read_errors + cell_errors",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the two regular netlists of tomxp: the cell array and its estimated wire load.
+"""Writes the two regular netlists of tomxp: the cell array and the slice benches' line loads.
 
     python3 tools/gen_netlists.py        (make netlists)
 
@@ -42,16 +42,18 @@ def array():
     out = [HEAD, """* tomxp_array: 16 x 16 9T cells, a replica column at the far end of the rows, an edge-dummy ring.
 * Column c = 4b + j holds bit b of word j = A[1:0] of its row (4:1 interleave). Each row, from the
 * decoder side: dummy, columns 0..15, replica cell, dummy; rows 0..15 lie between a dummy row below
-* and one above. Dummies are the same cell with every pin at VSS: on no data line and unpowered, so
-* they add neither leakage nor line load. Wire capacitance is not here: until the array is drawn it
-* comes from tomxp_wireload.
+* and one above. Dummies are the bitcell's devices with every terminal at VSS but the pMOS bulk: on
+* no data line and unpowered, so they add no line load, and leak only through reverse-biased
+* junctions. Wire capacitance is not here: it comes from tomxp_wireload for the schematic, and from
+* extraction of the drawn array. The drawn array (layout/tomxp_array.py) puts every pMOS in the
+* rows' n-wells, which are VDDA, so the pMOS bulk of the replica and dummy cells is VDDA here too.
 
 * Replica cell: the bitcell's devices at the bitcell's sizes, with the read stack's QB gate tied to
 * VDDA and the latch unpowered (its supply, access gates and bit lines at VSS). Its stack, gated by
 * RRBL and the row's RWL, discharges RSBL as a cell storing 0 discharges its SBL, at the far end of RWL.
 """, ".subckt tomxp_repcell RWL RRBL RSBL VDDA VSS",
-           f"xpu_q  Q  QB VSS VSS sg13_lv_pmos {dev('xpu_q')}",
-           f"xpu_qb QB Q  VSS VSS sg13_lv_pmos {dev('xpu_qb')}",
+           f"xpu_q  Q  QB VSS VDDA sg13_lv_pmos {dev('xpu_q')}",
+           f"xpu_qb QB Q  VSS VDDA sg13_lv_pmos {dev('xpu_qb')}",
            f"xpd_q  Q  QB VSS VSS sg13_lv_nmos {dev('xpd_q')}",
            f"xpd_qb QB Q  VSS VSS sg13_lv_nmos {dev('xpd_qb')}",
            f"xax_q  VSS VSS Q  VSS sg13_lv_nmos {dev('xax_q')}",
@@ -60,72 +62,83 @@ def array():
            f"xrd_r X    RWL  Y   VSS sg13_lv_nmos {dev('xrd_r')}",
            f"xrd_d Y    VDDA VSS VSS sg13_lv_nmos {dev('xrd_d')}",
            ".ends tomxp_repcell", "",
+           "* Dummy cell: the bitcell's devices, every terminal at VSS but the pMOS bulk (the n-well, VDDA).",
+           ".subckt tomxp_dummy VDDA VSS",
+           f"xpu_q  Q  QB VSS VDDA sg13_lv_pmos {dev('xpu_q')}",
+           f"xpu_qb QB Q  VSS VDDA sg13_lv_pmos {dev('xpu_qb')}",
+           f"xpd_q  Q  QB VSS VSS sg13_lv_nmos {dev('xpd_q')}",
+           f"xpd_qb QB Q  VSS VSS sg13_lv_nmos {dev('xpd_qb')}",
+           f"xax_q  VSS VSS Q  VSS sg13_lv_nmos {dev('xax_q')}",
+           f"xax_qb VSS VSS QB VSS sg13_lv_nmos {dev('xax_qb')}",
+           f"xrd_c VSS VSS X   VSS sg13_lv_nmos {dev('xrd_c')}",
+           f"xrd_r X   VSS Y   VSS sg13_lv_nmos {dev('xrd_r')}",
+           f"xrd_d Y   QB  VSS VSS sg13_lv_nmos {dev('xrd_d')}",
+           ".ends tomxp_dummy", "",
            "* One row: its dummy, 16 cells, its replica cell and its far dummy.",
            f".subckt tomxp_arow WL RWL {bus('RBL', 16)} RRBL\n+ {bus('BL', 16)}\n+ {bus('BLB', 16)}\n"
            f"+ {bus('SBL', 16)} RSBL VDDA VSS",
-           "xdl VSS VSS VSS VSS VSS VSS VSS VSS tomxp_bitcell"]
+           "xdl VDDA VSS tomxp_dummy"]
     out += [f"xc{c} WL RWL RBL{c} BL{c} BLB{c} SBL{c} VDDA VSS tomxp_bitcell" for c in range(16)]
     out += ["xrep RWL RRBL RSBL VDDA VSS tomxp_repcell",
-            "xdr VSS VSS VSS VSS VSS VSS VSS VSS tomxp_bitcell", ".ends tomxp_arow", "",
-            "* Edge-dummy row: 19 cells with every pin at VSS.", ".subckt tomxp_adummy VSS"]
-    out += [f"xd{c} VSS VSS VSS VSS VSS VSS VSS VSS tomxp_bitcell" for c in range(19)]
-    out += [".ends tomxp_adummy", "", f".subckt tomxp_array {LINES} VDDA VSS", "xdbot VSS tomxp_adummy"]
+            "xdr VDDA VSS tomxp_dummy", ".ends tomxp_arow", "",
+            "* Edge-dummy row: 19 dummy cells.", ".subckt tomxp_adummy VDDA VSS"]
+    out += [f"xd{c} VDDA VSS tomxp_dummy" for c in range(19)]
+    out += [".ends tomxp_adummy", "", f".subckt tomxp_array {LINES} VDDA VSS", "xdbot VDDA VSS tomxp_adummy"]
     cols = f"{bus('RBL', 16)} RRBL\n+ {bus('BL', 16)}\n+ {bus('BLB', 16)}\n+ {bus('SBL', 16)} RSBL VDDA VSS"
     out += [f"xr{r} WL{r} RWL{r} {cols} tomxp_arow" for r in range(16)]
-    out += ["xdtop VSS tomxp_adummy", ".ends tomxp_array"]
+    out += ["xdtop VDDA VSS tomxp_adummy", ".ends tomxp_array"]
     return "\n".join(out) + "\n"
 
 
-# Estimated wire load. Figures from the kit's process specification, section on parasitic
-# capacitances: Metal1-Activ 59 aF/um2, Metal1-Metal2 and Metal2-Metal3 68 aF/um2 (targets). It gives
-# no fringe or lateral figures; those below are this project's estimates for 0.2 um lines at minimum
-# space, to be replaced by extraction.
-CELL_W_UM = 3.6      # estimated 9T cell width (row direction)
-CELL_H_UM = 2.6      # estimated cell height (column direction)
-LINE_W_UM = 0.2      # line width
-AREA_AF = 68.0       # aF/um2, Metal2 to the metals above and below (process specification)
-FRINGE_AF = 40.0     # aF/um per edge to ground, estimate
-COUPLE_AF = 60.0     # aF/um to a neighbour line at minimum space, estimate
-SECOND_AF = 6.0      # aF/um to the line beyond a neighbour, estimate (a tenth of COUPLE_AF)
+# Line loads of the column-slice benches (readmc, writemc), which simulate a few schematic cells and
+# not the drawn array. Figures: wiring capacitance of the extracted array (`signoff extract
+# signoff/array.toml tomxp_array`, build/extracted/tomxp_array.spice, layout/tomxp_array.py with the
+# 7.12 x 2.92 um cell), for a middle column (7) and row (7), in fF: each line's coupling to its
+# drawn neighbours, and the rest of its total to ground. The macro benches do not use this file: they
+# simulate the extracted array itself.
+EXTRACTED_FF = {          # line: total wiring capacitance
+    "SBL": 9.38, "RBL": 17.29, "RBL15": 14.09, "BL": 13.81, "BLB": 9.28,
+    "RSBL": 7.38, "RRBL": 13.50, "WL": 27.52, "RWL": 18.57}
+COUPLE_FF = {             # neighbour pair in the drawn track plan: coupling
+    ("BLB", "SBL"): 3.54, ("SBL", "RBL"): 1.91, ("RBL", "BL+1"): 6.63, ("BL", "BLB"): 0.41,
+    ("RRBL", "RSBL"): 1.91, ("WL", "RWL"): 4.60, ("WL", "WL+1"): 8.44, ("RWL", "RWL+1"): 2.28}
 
 
 def wireload():
-    col_um = 18 * CELL_H_UM          # column lines cross 16 rows and both dummy rows
-    row_um = 19 * CELL_W_UM          # row lines cross 16 columns, the replica and both dummies
-    ground = lambda um: (LINE_W_UM * AREA_AF + 2 * FRINGE_AF) * um * 1e-3  # fF
-    cg_col, cg_row = ground(col_um), ground(row_um)
-    cc_col, cs_col = COUPLE_AF * col_um * 1e-3, SECOND_AF * col_um * 1e-3
-    cc_row = COUPLE_AF * row_um * 1e-3
-    out = [HEAD, f"""* tomxp_wireload: estimated wire capacitance of the array's lines, used only until the array is
-* drawn. Column lines (BL, BLB, RBL, SBL, RSBL, RRBL) run {col_um:.1f} um, row lines (WL, RWL) {row_um:.1f} um.
-* Ground capacitance per um: a {LINE_W_UM} um line at {AREA_AF:.0f} aF/um2 (Metal1-Metal2 and Metal2-Metal3 area
-* capacitance, the kit's process specification, section on parasitic capacitances) plus two edges at
-* an estimated {FRINGE_AF:.0f} aF/um: {cg_col:.2f} fF a column line, {cg_row:.2f} fF a row line.
-* Neighbour coupling, estimated {COUPLE_AF:.0f} aF/um at minimum space: {cc_col:.2f} fF between column neighbours,
-* {cc_row:.2f} fF between WL and RWL of a row; {cs_col:.2f} fF to the line beyond a neighbour.
-* Track plan of column c (left to right): BL, RBL, SBL, BLB; then column c+1. No two SBLs are side by
-* side: an SBL's neighbours are its own RBL and BLB, and the SBL of the next column is three tracks away
-* (coupled through the line beyond a neighbour, {cs_col:.2f} fF). The replica column: RRBL, RSBL.
-* Row of r: WL then RWL, rows alternating.
+    def ground(line):
+        own = [v for (a, b), v in COUPLE_FF.items()
+               if line in (a, b.replace("+1", "")) or line in (a.replace("+1", ""), b)]
+        return EXTRACTED_FF[line] - sum(own)
+    g = {n: ground(n) for n in ("SBL", "BL", "BLB", "WL", "RWL", "RSBL", "RRBL")}
+    g["RBL"] = EXTRACTED_FF["RBL"] - COUPLE_FF[("SBL", "RBL")] - COUPLE_FF[("RBL", "BL+1")]
+    g["RBL15"] = EXTRACTED_FF["RBL15"] - COUPLE_FF[("SBL", "RBL")]
+    out = [HEAD, """* tomxp_wireload: line loads of the column-slice benches (readmc, writemc), from the extracted array.
+* The macro benches simulate the extracted array itself and do not use this file. Per line: its
+* coupling to its drawn neighbours and the rest of its extracted wiring capacitance to ground.
+* Track plan of column c on Metal2, left to right: BL, BLB, SBL, RBL; then column c+1. An SBL's
+* neighbours are its own BLB (0.62 um) and its own RBL (1.18 um); the next SBL is 7.12 um away.
+* Rows on Metal3, mirrored in pairs: WL of rows 2k+1 and 2k+2 lie side by side, and so do the RWL
+* of rows 2k and 2k+1.
 """]
     out.append(f".subckt tomxp_wireload {LINES} VSS")
     for c in range(16):
-        for n in ("BL", "RBL", "SBL", "BLB"):
-            out.append(f"cg_{n}{c} {n}{c} VSS {cg_col:.3f}f")
-        out.append(f"cc_bl_rbl{c} BL{c} RBL{c} {cc_col:.3f}f")
-        out.append(f"cc_rbl_sbl{c} RBL{c} SBL{c} {cc_col:.3f}f")
-        out.append(f"cc_sbl_blb{c} SBL{c} BLB{c} {cc_col:.3f}f")
-        nxt = f"BL{c + 1}" if c < 15 else "RRBL"
-        out.append(f"cc_blb_next{c} BLB{c} {nxt} {cc_col:.3f}f")
-        nsbl = f"SBL{c + 1}" if c < 15 else "RSBL"
-        out.append(f"cs_sbl_next{c} SBL{c} {nsbl} {cs_col:.3f}f")
-    out += [f"cg_RRBL RRBL VSS {cg_col:.3f}f", f"cg_RSBL RSBL VSS {cg_col:.3f}f",
-            f"cc_rrbl_rsbl RRBL RSBL {cc_col:.3f}f"]
+        for n in ("BL", "BLB", "SBL"):
+            out.append(f"cg_{n}{c} {n}{c} VSS {g[n]:.3f}f")
+        out.append(f"cg_RBL{c} RBL{c} VSS {g['RBL15' if c == 15 else 'RBL']:.3f}f")
+        out.append(f"cc_bl_blb{c} BL{c} BLB{c} {COUPLE_FF[('BL', 'BLB')]:.3f}f")
+        out.append(f"cc_blb_sbl{c} BLB{c} SBL{c} {COUPLE_FF[('BLB', 'SBL')]:.3f}f")
+        out.append(f"cc_sbl_rbl{c} SBL{c} RBL{c} {COUPLE_FF[('SBL', 'RBL')]:.3f}f")
+        if c < 15:
+            out.append(f"cc_rbl_next{c} RBL{c} BL{c + 1} {COUPLE_FF[('RBL', 'BL+1')]:.3f}f")
+    out += [f"cg_RRBL RRBL VSS {g['RRBL']:.3f}f", f"cg_RSBL RSBL VSS {g['RSBL']:.3f}f",
+            f"cc_rrbl_rsbl RRBL RSBL {COUPLE_FF[('RRBL', 'RSBL')]:.3f}f"]
     for r in range(16):
-        out += [f"cg_WL{r} WL{r} VSS {cg_row:.3f}f", f"cg_RWL{r} RWL{r} VSS {cg_row:.3f}f",
-                f"cc_wl_rwl{r} WL{r} RWL{r} {cc_row:.3f}f"]
-        if r < 15:
-            out.append(f"cc_rwl_wl{r} RWL{r} WL{r + 1} {cc_row:.3f}f")
+        out += [f"cg_WL{r} WL{r} VSS {g['WL']:.3f}f", f"cg_RWL{r} RWL{r} VSS {g['RWL']:.3f}f",
+                f"cc_wl_rwl{r} WL{r} RWL{r} {COUPLE_FF[('WL', 'RWL')]:.3f}f"]
+        if r < 15 and r % 2 == 1:
+            out.append(f"cc_wl_next{r} WL{r} WL{r + 1} {COUPLE_FF[('WL', 'WL+1')]:.3f}f")
+        if r < 15 and r % 2 == 0:
+            out.append(f"cc_rwl_next{r} RWL{r} RWL{r + 1} {COUPLE_FF[('RWL', 'RWL+1')]:.3f}f")
     out.append(".ends tomxp_wireload")
     return "\n".join(out) + "\n"
 
