@@ -30,20 +30,23 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/tomxp_array.py --png
 
-# The extracted array (capacitance), build/extracted/tomxp_array.spice, after its LVS match.
+# The extracted array (capacitance), build/extracted/tomxp_array.spice, after its LVS match, and the
+# netlist that the macro benches simulate, build/extracted/tomxp_array_reduced.spice (couplings under
+# 0.1 fF split to VSS; tools/reduce_extraction.py says why).
 pex: layout
 	signoff extract signoff/array.toml tomxp_array
+	$(PYTHON) tools/reduce_extraction.py
 
 # Crossings of process, supply and temperature outside the five corners (outside CI).
-crossings: tools layout
+crossings: tools pex
 	$(PYTHON) tools/crossings.py -j 6
 
 # The write/read pattern at 0.6 V and 27 C on the extracted array: func and read at tt.
-typ: tools layout
+typ: tools pex
 	signoff sim $(CONFIG) func read --corner tt --out $(OUT)/typ
 
 # The macro benches over the five corners.
-corners: tools layout
+corners: tools pex
 	signoff sim $(CONFIG) $(MACRO) --corner $(CORNERS) --out $(OUT)/corners
 
 # The mismatch rows (hold SNM, write margin, half-select SNM, column-slice read margins), fixed seeds.
@@ -64,7 +67,7 @@ check-generated:
 
 # The README's test command: the whole sign-off of the macro and of the drawn array, then the list
 # of what is not met or not built yet. Both verdicts are printed; the first failure stops it.
-test: tools check-generated layout
+test: tools check-generated pex
 	signoff run $(CONFIG)
 	signoff run signoff/array.toml
 	@echo "---- signoff/pending: not met or not built yet ----"

@@ -35,7 +35,7 @@ def deck():
 * the writes (its row-0 cell xb0 sees WL with its BL and BLB held high) and stores 0. Rows 1..15 of
 * both columns store the opposite of xa0's first value in column 0 (1, so that read 0 has no help)
 * and 0 in column 1. The whole write-driver block (WSEL0 only), the replica column (16 tomxp_repcell)
-* and the whole sense block; line loads from the estimated wire-load file.
+* and the whole sense block; line loads of the drawn array's extraction (the wire-load file).
 *
 * Control: the macro's order (the changed plan), from active-low window sources through a line
 * driver (NOR2, inverter, 2x inverter) on every line, so that the relative timing follows the corner:

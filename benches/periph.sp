@@ -2,16 +2,15 @@ tomxp periphery bench: row decoder, column decoder and write drivers with lumped
 * Plain ngspice deck; signoff supplies the models, the corner's temperature and {vdd}.
 * The three blocks have their own supply sources (vrow, vcol, vwd), so energy and idle current are
 * taken per block; the loads and the one real row of cells sit on vload (the array's VDDA).
-* Line loads as the array presents them (architecture.md, tomxp_wireload.sp). Gate and drain loads are
-* equivalent capacitances: the charge a device draws when its gate (drain) goes from 0 to VDD, divided
-* by VDD, with drain, source and bulk at VSS (pMOS at VDD), the largest of tt, ss_cold and ff_hot
-* (measured on single sg13_lv devices at those corners): n 0.40/0.13 gate 0.63 fF,
-* n 0.50/0.13 gate 0.79 fF, p 0.40/0.13 gate 0.53 fF, n 0.50/0.13 drain (gate low) 0.50 fF.
-* - WL: 32 access gates and 6.4 fF of wire: 31.7 fF; RWL: 17 read-stack gates (16 cells and the
-*   replica) and 6.4 fF of wire: 17.1 fF; 4.1 fF between the WL and RWL of a row;
-* - RBL: 16 read-stack gates, one sense NAND2 input (n and p 0.40/0.13, an assumption while
-*   tomxp_sense is a placeholder) and 4.4 fF of wire: 15.6 fF; 2.8 fF to its SBL (held at VDD), 2.8 fF to its BL;
-* - RRBL: 16 replica read gates and 4.4 fF of wire: 14.5 fF; 2.8 fF to RSBL (held at VDD);
+* Line loads as the array presents them (architecture.md, tomxp_wireload.sp). Gate loads are the
+* devices themselves (with m = the number of gates; drain, source and bulk at VSS, pMOS at VDD), so
+* that they follow the corner and the cell's sizes; drain loads are equivalent capacitances (the
+* charge a drain draws from 0 to VDD, divided by VDD: n 0.50/0.13 drain 0.50 fF):
+* - WL: 32 access gates (0.40/0.13) and 6.4 fF of wire; RWL: 17 read-stack gates (0.30/0.25: 16
+*   cells and the replica) and 6.4 fF of wire; 4.1 fF between the WL and RWL of a row;
+* - RBL: 16 read-stack gates, the sense's RBL precharge gate (p 0.40/0.13) and 4.38 fF of wire;
+*   2.8 fF to its SBL (held at VDD), 2.8 fF to its BL;
+* - RRBL: 16 replica read gates, the replica's precharge gate and 4.38 fF of wire; 2.8 fF to RSBL;
 * - BL, BLB: 16 access drains and 4.4 fF of wire: 12.4 fF; BLB of column c couples 2.8 fF to BL of
 *   column c + 1 and 2.8 fF to its SBL;
 * - WSEL: the write drivers themselves and 5 fF of wire.
@@ -35,6 +34,9 @@ vsup vsup 0 {vdd}
 * Phases: 100 row read (RWLEN), 200 column read (RBLEN), 300 RREN alone; 400, 550, 700 writes to
 * row 3 (WEN at +5 ns, WLEN and RWLEN from +15 to +35 ns, WEN low at +80 ns); 850 read of row 0 at
 * position 0; 950 WLEN of row 15 with RBLEN at position 2; idle from 1050 ns to 2 us.
+* As in the control, the address and the column enables settle first and the row enable comes last.
+* errors = dec_errors (a line off its expected rail at a check time) + write_errors (a real cell of
+* row 3 not holding what was written); t_pre_ns is the address edge to the selected row's SEL.
 vra3 ra3 0 pwl(0 0 100n 0 101n {vdd} 400n {vdd} 401n 0 950n 0 951n {vdd})
 vra2 ra2 0 pwl(0 {vdd} 100n {vdd} 101n 0 950n 0 951n {vdd})
 vra1 ra1 0 pwl(0 0 100n 0 101n {vdd} 850n {vdd} 851n 0 950n 0 951n {vdd})
@@ -62,167 +64,232 @@ xwd din3 din2 din1 din0 wsel3 wsel2 wsel1 wsel0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 vdd_wd 0 tomxp_wdrv
 
 * row lines: lumped rows; row 3 is the real row (its lumped part: wire, and the replica's read gate)
-clwl15 wl15 0 31.7f
-clrwl15 rwl15 0 17.1f
+clwl15 wl15 0 6.4f
+xlwl15 0 wl15 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl15 rwl15 0 6.4f
+xlrwl15 0 rwl15 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw15 wl15 rwl15 4.1f
-clwl14 wl14 0 31.7f
-clrwl14 rwl14 0 17.1f
+clwl14 wl14 0 6.4f
+xlwl14 0 wl14 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl14 rwl14 0 6.4f
+xlrwl14 0 rwl14 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw14 wl14 rwl14 4.1f
-clwl13 wl13 0 31.7f
-clrwl13 rwl13 0 17.1f
+clwl13 wl13 0 6.4f
+xlwl13 0 wl13 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl13 rwl13 0 6.4f
+xlrwl13 0 rwl13 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw13 wl13 rwl13 4.1f
-clwl12 wl12 0 31.7f
-clrwl12 rwl12 0 17.1f
+clwl12 wl12 0 6.4f
+xlwl12 0 wl12 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl12 rwl12 0 6.4f
+xlrwl12 0 rwl12 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw12 wl12 rwl12 4.1f
-clwl11 wl11 0 31.7f
-clrwl11 rwl11 0 17.1f
+clwl11 wl11 0 6.4f
+xlwl11 0 wl11 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl11 rwl11 0 6.4f
+xlrwl11 0 rwl11 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw11 wl11 rwl11 4.1f
-clwl10 wl10 0 31.7f
-clrwl10 rwl10 0 17.1f
+clwl10 wl10 0 6.4f
+xlwl10 0 wl10 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl10 rwl10 0 6.4f
+xlrwl10 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw10 wl10 rwl10 4.1f
-clwl9 wl9 0 31.7f
-clrwl9 rwl9 0 17.1f
+clwl9 wl9 0 6.4f
+xlwl9 0 wl9 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl9 rwl9 0 6.4f
+xlrwl9 0 rwl9 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw9 wl9 rwl9 4.1f
-clwl8 wl8 0 31.7f
-clrwl8 rwl8 0 17.1f
+clwl8 wl8 0 6.4f
+xlwl8 0 wl8 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl8 rwl8 0 6.4f
+xlrwl8 0 rwl8 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw8 wl8 rwl8 4.1f
-clwl7 wl7 0 31.7f
-clrwl7 rwl7 0 17.1f
+clwl7 wl7 0 6.4f
+xlwl7 0 wl7 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl7 rwl7 0 6.4f
+xlrwl7 0 rwl7 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw7 wl7 rwl7 4.1f
-clwl6 wl6 0 31.7f
-clrwl6 rwl6 0 17.1f
+clwl6 wl6 0 6.4f
+xlwl6 0 wl6 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl6 rwl6 0 6.4f
+xlrwl6 0 rwl6 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw6 wl6 rwl6 4.1f
-clwl5 wl5 0 31.7f
-clrwl5 rwl5 0 17.1f
+clwl5 wl5 0 6.4f
+xlwl5 0 wl5 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl5 rwl5 0 6.4f
+xlrwl5 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw5 wl5 rwl5 4.1f
-clwl4 wl4 0 31.7f
-clrwl4 rwl4 0 17.1f
+clwl4 wl4 0 6.4f
+xlwl4 0 wl4 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl4 rwl4 0 6.4f
+xlrwl4 0 rwl4 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw4 wl4 rwl4 4.1f
 clwl3 wl3 0 6.4f
-clrwl3 rwl3 0 7.03f
+clrwl3 rwl3 0 6.4f
+xlrwl3 0 rwl3 0 0 sg13_lv_nmos w=0.30u l=0.25u
 ccw3 wl3 rwl3 4.1f
-clwl2 wl2 0 31.7f
-clrwl2 rwl2 0 17.1f
+clwl2 wl2 0 6.4f
+xlwl2 0 wl2 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl2 rwl2 0 6.4f
+xlrwl2 0 rwl2 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw2 wl2 rwl2 4.1f
-clwl1 wl1 0 31.7f
-clrwl1 rwl1 0 17.1f
+clwl1 wl1 0 6.4f
+xlwl1 0 wl1 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl1 rwl1 0 6.4f
+xlrwl1 0 rwl1 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw1 wl1 rwl1 4.1f
-clwl0 wl0 0 31.7f
-clrwl0 rwl0 0 17.1f
+clwl0 wl0 0 6.4f
+xlwl0 0 wl0 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
+clrwl0 rwl0 0 6.4f
+xlrwl0 0 rwl0 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 ccw0 wl0 rwl0 4.1f
-* column lines: lumped part without the row-3 cell: RBL 15.0 fF, BL and BLB 11.9 fF
-clrbl15 rbl15 0 15.0f
+* column lines: lumped part without the row-3 cell: RBL 15 read gates, BL and BLB 11.9 fF
+clrbl15 rbl15 0 4.38f
+xlrbl15 0 rbl15 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp15 vload rbl15 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl15 rbl15 vload 2.81f
 ccrb15 rbl15 bl15 2.81f
 clbl15 bl15 0 11.9f
 clblb15 blb15 0 11.9f
 ccbs15 blb15 vload 2.81f
-clrbl14 rbl14 0 15.0f
+clrbl14 rbl14 0 4.38f
+xlrbl14 0 rbl14 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp14 vload rbl14 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl14 rbl14 vload 2.81f
 ccrb14 rbl14 bl14 2.81f
 clbl14 bl14 0 11.9f
 clblb14 blb14 0 11.9f
 ccbs14 blb14 vload 2.81f
 ccbb14 blb14 bl15 2.81f
-clrbl13 rbl13 0 15.0f
+clrbl13 rbl13 0 4.38f
+xlrbl13 0 rbl13 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp13 vload rbl13 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl13 rbl13 vload 2.81f
 ccrb13 rbl13 bl13 2.81f
 clbl13 bl13 0 11.9f
 clblb13 blb13 0 11.9f
 ccbs13 blb13 vload 2.81f
 ccbb13 blb13 bl14 2.81f
-clrbl12 rbl12 0 15.0f
+clrbl12 rbl12 0 4.38f
+xlrbl12 0 rbl12 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp12 vload rbl12 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl12 rbl12 vload 2.81f
 ccrb12 rbl12 bl12 2.81f
 clbl12 bl12 0 11.9f
 clblb12 blb12 0 11.9f
 ccbs12 blb12 vload 2.81f
 ccbb12 blb12 bl13 2.81f
-clrbl11 rbl11 0 15.0f
+clrbl11 rbl11 0 4.38f
+xlrbl11 0 rbl11 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp11 vload rbl11 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl11 rbl11 vload 2.81f
 ccrb11 rbl11 bl11 2.81f
 clbl11 bl11 0 11.9f
 clblb11 blb11 0 11.9f
 ccbs11 blb11 vload 2.81f
 ccbb11 blb11 bl12 2.81f
-clrbl10 rbl10 0 15.0f
+clrbl10 rbl10 0 4.38f
+xlrbl10 0 rbl10 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp10 vload rbl10 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl10 rbl10 vload 2.81f
 ccrb10 rbl10 bl10 2.81f
 clbl10 bl10 0 11.9f
 clblb10 blb10 0 11.9f
 ccbs10 blb10 vload 2.81f
 ccbb10 blb10 bl11 2.81f
-clrbl9 rbl9 0 15.0f
+clrbl9 rbl9 0 4.38f
+xlrbl9 0 rbl9 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp9 vload rbl9 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl9 rbl9 vload 2.81f
 ccrb9 rbl9 bl9 2.81f
 clbl9 bl9 0 11.9f
 clblb9 blb9 0 11.9f
 ccbs9 blb9 vload 2.81f
 ccbb9 blb9 bl10 2.81f
-clrbl8 rbl8 0 15.0f
+clrbl8 rbl8 0 4.38f
+xlrbl8 0 rbl8 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp8 vload rbl8 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl8 rbl8 vload 2.81f
 ccrb8 rbl8 bl8 2.81f
 clbl8 bl8 0 11.9f
 clblb8 blb8 0 11.9f
 ccbs8 blb8 vload 2.81f
 ccbb8 blb8 bl9 2.81f
-clrbl7 rbl7 0 15.0f
+clrbl7 rbl7 0 4.38f
+xlrbl7 0 rbl7 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp7 vload rbl7 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl7 rbl7 vload 2.81f
 ccrb7 rbl7 bl7 2.81f
 clbl7 bl7 0 11.9f
 clblb7 blb7 0 11.9f
 ccbs7 blb7 vload 2.81f
 ccbb7 blb7 bl8 2.81f
-clrbl6 rbl6 0 15.0f
+clrbl6 rbl6 0 4.38f
+xlrbl6 0 rbl6 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp6 vload rbl6 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl6 rbl6 vload 2.81f
 ccrb6 rbl6 bl6 2.81f
 clbl6 bl6 0 11.9f
 clblb6 blb6 0 11.9f
 ccbs6 blb6 vload 2.81f
 ccbb6 blb6 bl7 2.81f
-clrbl5 rbl5 0 15.0f
+clrbl5 rbl5 0 4.38f
+xlrbl5 0 rbl5 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp5 vload rbl5 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl5 rbl5 vload 2.81f
 ccrb5 rbl5 bl5 2.81f
 clbl5 bl5 0 11.9f
 clblb5 blb5 0 11.9f
 ccbs5 blb5 vload 2.81f
 ccbb5 blb5 bl6 2.81f
-clrbl4 rbl4 0 15.0f
+clrbl4 rbl4 0 4.38f
+xlrbl4 0 rbl4 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp4 vload rbl4 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl4 rbl4 vload 2.81f
 ccrb4 rbl4 bl4 2.81f
 clbl4 bl4 0 11.9f
 clblb4 blb4 0 11.9f
 ccbs4 blb4 vload 2.81f
 ccbb4 blb4 bl5 2.81f
-clrbl3 rbl3 0 15.0f
+clrbl3 rbl3 0 4.38f
+xlrbl3 0 rbl3 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp3 vload rbl3 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl3 rbl3 vload 2.81f
 ccrb3 rbl3 bl3 2.81f
 clbl3 bl3 0 11.9f
 clblb3 blb3 0 11.9f
 ccbs3 blb3 vload 2.81f
 ccbb3 blb3 bl4 2.81f
-clrbl2 rbl2 0 15.0f
+clrbl2 rbl2 0 4.38f
+xlrbl2 0 rbl2 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp2 vload rbl2 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl2 rbl2 vload 2.81f
 ccrb2 rbl2 bl2 2.81f
 clbl2 bl2 0 11.9f
 clblb2 blb2 0 11.9f
 ccbs2 blb2 vload 2.81f
 ccbb2 blb2 bl3 2.81f
-clrbl1 rbl1 0 15.0f
+clrbl1 rbl1 0 4.38f
+xlrbl1 0 rbl1 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp1 vload rbl1 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl1 rbl1 vload 2.81f
 ccrb1 rbl1 bl1 2.81f
 clbl1 bl1 0 11.9f
 clblb1 blb1 0 11.9f
 ccbs1 blb1 vload 2.81f
 ccbb1 blb1 bl2 2.81f
-clrbl0 rbl0 0 15.0f
+clrbl0 rbl0 0 4.38f
+xlrbl0 0 rbl0 0 0 sg13_lv_nmos w=0.30u l=0.25u m=15
+xlrbp0 vload rbl0 vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccsbl0 rbl0 vload 2.81f
 ccrb0 rbl0 bl0 2.81f
 clbl0 bl0 0 11.9f
 clblb0 blb0 0 11.9f
 ccbs0 blb0 vload 2.81f
 ccbb0 blb0 bl1 2.81f
-clrrbl rrbl 0 14.5f
+clrrbl rrbl 0 4.38f
+xlrrbl 0 rrbl 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrrbp vload rrbl vload vload sg13_lv_pmos w=0.40u l=0.13u
 ccrsbl rrbl vload 2.81f
 cwsel3 wsel3 0 5f
 cwsel2 wsel2 0 5f
@@ -287,7 +354,7 @@ eq0 q0 0 xc0.q 0 1
 + v(bl15) v(bl14) v(bl13) v(bl12) v(bl11) v(bl10) v(bl9) v(bl8) v(bl7) v(bl6) v(bl5) v(bl4) v(bl3) v(bl2) v(bl1) v(bl0)
 + v(blb15) v(blb14) v(blb13) v(blb12) v(blb11) v(blb10) v(blb9) v(blb8) v(blb7) v(blb6) v(blb5) v(blb4) v(blb3) v(blb2) v(blb1) v(blb0)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(xrow.ph2) v(xrow.pl2) v(xcol.d3) v(xrow.rwlb10) v(xcol.rsb3) v(xrow.wlb3)
++ v(xrow.xr10.sel) v(xrow.xr10.rwlb) v(xcol.xp3.rsb) v(xrow.xr3.wlb)
 + i(vrow) i(vcol) i(vwd) i(vra3) i(vra2) i(vra1) i(vra0) i(vca1) i(vca0) i(vrwlen) i(vrblen) i(vrren)
 
 .control
@@ -307,12 +374,11 @@ let t_rwl_fall_ns = (t_rwl10f - t_rwlenf)*1e9
 meas tran t_wlenf when v(wlen)=vhalf fall=1
 meas tran t_wl3f when v(wl3)=vhalf fall=1
 let t_wl_fall_ns = (t_wl3f - t_wlenf)*1e9
-meas tran t_rwlb10 when v(xrow.rwlb10)=vhalf fall=1
+meas tran t_rwlb10 when v(xrow.xr10.rwlb)=vhalf fall=1
 let t_rwl_nand_ns = (t_rwlb10 - t_rwlen)*1e9
 meas tran t_ra3 when v(ra3)=vhalf rise=1
-meas tran t_ph2 when v(xrow.ph2)=vhalf rise=1
-meas tran t_pl2 when v(xrow.pl2)=vhalf rise=1
-let t_pre_ns = (max(t_ph2, t_pl2) - t_ra3)*1e9
+meas tran t_sel10 when v(xrow.xr10.sel)=vhalf rise=1
+let t_pre_ns = (t_sel10 - t_ra3)*1e9
 meas tran t_wlen when v(wlen)=vhalf rise=1
 meas tran t_wl3 when v(wl3)=vhalf rise=1
 let t_wl_ns = (t_wl3 - t_wlen)*1e9
@@ -322,11 +388,8 @@ meas tran t_rbl7 when v(rbl7)=vhalf rise=1
 meas tran t_rbl11 when v(rbl11)=vhalf rise=1
 meas tran t_rbl15 when v(rbl15)=vhalf rise=1
 let t_rbl_ns = (max(max(t_rbl3, t_rbl7), max(t_rbl11, t_rbl15)) - t_rblen)*1e9
-meas tran t_rsb3 when v(xcol.rsb3)=vhalf fall=1
+meas tran t_rsb3 when v(xcol.xp3.rsb)=vhalf fall=1
 let t_rbl_nand_ns = (t_rsb3 - t_rblen)*1e9
-meas tran t_ca0 when v(ca0)=vhalf rise=1
-meas tran t_d3 when v(xcol.d3)=vhalf rise=1
-let t_cdec_ns = (t_d3 - t_ca0)*1e9
 meas tran t_rren when v(rren)=vhalf rise=1
 meas tran t_rrbl when v(rrbl)=vhalf rise=1
 let t_rrbl_ns = (t_rrbl - t_rren)*1e9
@@ -508,7 +571,6 @@ echo "t_rbl_nand_ns = $&t_rbl_nand_ns"
 echo "t_pre_ns = $&t_pre_ns"
 echo "t_wl_ns = $&t_wl_ns"
 echo "t_rbl_ns = $&t_rbl_ns"
-echo "t_cdec_ns = $&t_cdec_ns"
 echo "t_rrbl_ns = $&t_rrbl_ns"
 echo "t_wen_wsel_ns = $&t_wen_wsel_ns"
 echo "t_bl_fall_ns = $&t_bl_fall_ns"
@@ -530,5 +592,7 @@ echo "v_halfsel_blb_mv = $&v_halfsel_blb_mv"
 echo "e_write_wdrv_fj = $&e_write_wdrv_fj"
 echo "dec_errors = $&dec_errors"
 echo "write_errors = $&write_errors"
+let errors = dec_errors + write_errors
+echo "errors = $&errors"
 .endc
 .end

@@ -1,32 +1,35 @@
-tomxp readmc: one column slice under mismatch, read 1 then read 0, margins at the latch close
+tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at the latch close
 * Plain ngspice deck; signoff supplies the models (with mismatch when sampled), temperature, seed
 * and {vdd}.
 *
-* Slice: bit group 0 of the macro with two data columns and the replica column.
+* Slice: the whole tomxp_sense block with five data columns and the replica column, each with 16
+* cells (row 0 a whole cell, rows 1 to 15 their read stacks: rmc_rstack, below), and the line loads
+* of the drawn array's extraction (the wire-load file, instantiated whole).
 *   column 1 (SBL1, RBL1), read in cycle 1 (A[1:0] = 1): the read-1 worst case. Its cell in row 0
 *     stores 1 (QB = 0); the 15 others store 0 (QB = 1) with their stack node X at 0 V, as a read of
-*     their rows at another column position leaves them, so they draw the X creep.
-*   column 0 (SBL0, RBL0), read in cycle 2 (A[1:0] = 0): the read-0 case. Its cell in row 0 stores 0
-*     (QB = 1); the 15 others store 1 and draw only leakage.
-*   replica column: 16 tomxp_repcell on RSBL/RRBL; row 0's RWL fires its cell.
-*   the whole tomxp_sense block; columns 2..15 are unselected (RBL low): their own precharge holds
-*   their SBLs. Line loads: the estimated wire-load file, instantiated whole.
-* Q0 must read 1 after cycle 1 and 0 after cycle 2 (Q starts at 0 from .ic); Q3..Q1 read 1 (their
-* columns stay precharged).
+*     their rows at another column position leaves them, so they draw the X creep. Columns 5, 9
+*     and 13 have no cells here and stay precharged: cycle 1 reads 1111.
+*   columns 0, 4, 8 and 12 (bit 0..3 at position 0), read in cycle 2 (A[1:0] = 0): the read-0 case,
+*     four RBLs up as the column decoder raises them. The cell in row 0 stores 0 (QB = 1); the 15
+*     others store 1 and draw only leakage. Cycle 2 reads 0000, the worst-case data for energy.
+*   replica column: row 0 a tomxp_repcell, rows 1 to 15 replica stacks, on RSBL/RRBL; row 0's RWL
+*     fires its cell.
+*   columns 2, 3, 6, 7, 10, 11, 14 and 15 are unselected (RBL low): their own precharge holds them.
+* Q3..Q0 must read 1111 after cycle 1 and 0000 after cycle 2 (Q starts at 0000 from .ic).
 *
-* Control: the macro's order, from 1 ns source edges through the same line driver (NOR2, inverter,
-* 2x inverter) on every line, so that the lines' relative timing scales with the corner:
-*   RBL1 (cycle 1) or RBL0 (cycle 2) and RRBL rise two unit-inverter delays before RWL0 and EVAL,
-*   which rise together (tomxp_ctrl: RBL at GO + 4 gates, EVAL at GO + 6).
-*   RDONE sets a NOR latch RDL (cleared at the end of the 200 ns window); SAE = RDL and not (RDL
-*   through five inverters): SAE rises 4 gates after RDONE (NOR2, NOR2, NAND2, 2x inverter) and falls
-*   9 gates after it, a pulse of 5 gate delays. EVAL falls 11 gates after RDONE (two after SAE), and
-*   RWL0, RBL and RRBL two gates after EVAL. tomxp_ctrl's SAE pulse is 3 gate delays (RDONE + 4 to
-*   RDONE + 7); at ff_hot that is a runt (0.4 ns, peak 0.54 V) that no latch here captures, so this
-*   bench takes 5 and the difference is reported to the control's owner.
-*   Gates are tomxp_ctrl's unit sizes (n 0.40/0.13, p 0.80/0.13; NAND2 nMOS and NOR2 pMOS at 2x).
-*   The strobe must fall inside its window (SAE fall measured before 190 ns and 440 ns), or the run
-*   fails.
+* Control: the changed plan's order (the plan changes, sections 3 and 4), from 1 ns source edges
+* through the same line driver (NOR2, inverter, driver inverter: the column decoder's RBL driver,
+* p 1.50/0.13, n 0.50/0.18) on every line, so that the lines' relative timing scales with the corner.
+* Logic gates are tomxp_ctrl's unit gates with L = 0.18 nMOS, as the new control has them.
+*   RBL1 (cycle 1) or RBL0, 4, 8, 12 (cycle 2) and RRBL rise first; RWL0 and EVAL rise together four
+*     unit inverters later, once RBL and RRBL have settled (t_rbl_lead_ns, below, must stay positive).
+*   SAE = NAND3(RDONE, OK, WIN) and the driver inverter: SAE rises two gates after RDONE. RDONE sets a
+*     NOR latch RDL (cleared at the end of the window); OK = RDL through three inverters,
+*     so SAE falls seven gates after RDONE (a pulse of five gate delays). EVAL falls two gates after
+*     SAE (nine after RDONE), and RWL0, RBL and RRBL two gates after EVAL.
+*   The strobe must fall inside its window (SAE fall measured before 100 ns and 345 ns), or the run
+*   fails. Cycle 2's times are measured from 150 ns.
+* The sense block has its own supply ammeter (vms): e_sense_fj is its energy over cycle 2.
 *
 * Figures:
 *   trip0_mv, trip1_mv: input of the actual sense inverters of columns 0 and 1 (their own mismatch
@@ -35,10 +38,22 @@ tomxp readmc: one column slice under mismatch, read 1 then read 0, margins at th
 *   read1_margin_mv = V(SBL1) - trip1 at the fall of SAE in cycle 1.
 *   read0_margin_mv = trip0 - V(SBL0) at the fall of SAE in cycle 2.
 *   t_strobe_ns: EVAL rise to SAE fall (50 %), the later of the two reads.
-*   r_replica: EVAL rise to RDONE rise, over EVAL rise to the rise of column 0's sense output SO0
-*     (read 0): how much slower the replica is than this column's cell (nominal: r).
-*   t_sense_slack_ns: SO0 rise to SAE rise in read 0: the merge has settled before the latch opens
-*     (must stay positive, so that Q changes once, at the strobe).
+*   t_eval_so_ns: EVAL rise to the rise of column 0's sense output SO0 (read 0).
+*   t_eval_rdone_ns: EVAL rise to RDONE rise (read 0).
+*   r_replica = t_eval_rdone_ns / t_eval_so_ns: how much slower the replica is than this column's
+*     cell (nominal: r).
+*   t_sense_slack_ns: the last of the four merges M3..M0 (the latches' inputs, of columns 0, 4, 8 and
+*     12) to fall, to SAE rise, in read 0: the latch inputs have settled before the latches open (must
+*     stay positive, so that Q changes once, at the strobe).
+*   t_sae_q_ns: SAE rise to the last Q at 50 %, the worse of the two reads (Q into 10 fF);
+*     t_gate_ns: a unit inverter's delay in the strobe chain (RDL to OK over three stages);
+*     sae_q_gates = t_sae_q_ns / t_gate_ns.
+*   t_rbl_lead_ns: EVAL at 50 % less the last of the read's RBLs and RRBL at 90 % of VDD, the worse
+*     cycle.
+*   t_rdone_restore_ns: RRBL fall to RDONE fall after cycle 1: the replica column's restore, which
+*     must end before the next cycle starts.
+*   e_sense_fj: the sense block's supply energy over the 200 ns of cycle 2 (read 0000 after 1111);
+*     e_sense1_fj over the 100 ns of cycle 1 (1111 after 0000).
 *   q_errors: latched bits wrong at the end of each cycle (Q3..Q0, two cycles).
 *   keeper window (copies of the column's devices, nominal in an unsampled run): i_keep_on_na
 *     (|VGS| = |VDS| = VDD), i_keep_hold_na (SBL at VDD - 50 mV), i_keep_trip_na and i_stack_trip_na
@@ -54,130 +69,213 @@ tomxp readmc: one column slice under mismatch, read 1 then read 0, margins at th
 
 vvdd vdd 0 {vdd}
 ehalf half 0 vdd 0 0.5
+* the sense block's supply, through its ammeter
+vms vdd vdds 0
 
-* unit gates of the control (tomxp_ctrl's sizes)
+* tomxp_ctrl's unit gates, nMOS at L = 0.18 (inverter n 0.20, p 0.40; NAND2 n 0.40 x2, p 0.40;
+* NAND3 n 0.60 x3, p 0.40; NOR2 n 0.20, p 0.80 x2)
 .subckt rmc_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.20u l=0.18u
 .ends rmc_inv
-.subckt rmc_inv2 A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=1.60u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-.ends rmc_inv2
 .subckt rmc_nand2 A B Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xna Y A n1 VSS sg13_lv_nmos w=0.80u l=0.13u
-xnb n1 B VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w=0.40u l=0.18u
+xnb n1 B VSS VSS sg13_lv_nmos w=0.40u l=0.18u
 .ends rmc_nand2
+.subckt rmc_nand3 A B C Y VDD VSS
+xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xpc Y C VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w=0.60u l=0.18u
+xnb n1 B n2 VSS sg13_lv_nmos w=0.60u l=0.18u
+xnc n2 C VSS VSS sg13_lv_nmos w=0.60u l=0.18u
+.ends rmc_nand3
 .subckt rmc_nor2 A B Y VDD VSS
-xpa n1 A VDD VDD sg13_lv_pmos w=1.60u l=0.13u
-xpb Y  B n1  VDD sg13_lv_pmos w=1.60u l=0.13u
-xna Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-xnb Y B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+xpa n1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xpb Y  B n1  VDD sg13_lv_pmos w=0.80u l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w=0.20u l=0.18u
+xnb Y B VSS VSS sg13_lv_nmos w=0.20u l=0.18u
 .ends rmc_nor2
-* line driver: OUT = (not INB) and (not OFF), through NOR2, inverter, 2x inverter
+* driver inverter: the column decoder's RBL driver (p 1.50/0.13, n 0.50/0.18) for every line and SAE
+.subckt rmc_inv4 A Y VDD VSS
+xp Y A VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=0.50u l=0.18u
+.ends rmc_inv4
+* line driver: OUT = (not INB) and (not OFF), through NOR2, an inverter (n 0.30, p 0.60) and the
+* driver inverter
 .subckt rmc_drv INB OFF OUT VDD VSS
-x1 INB OFF d1 VDD VSS rmc_nor2
-x2 d1 d2 VDD VSS rmc_inv
-x3 d2 OUT VDD VSS rmc_inv2
+xpa n1 INB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+xpb d1 OFF n1  VDD sg13_lv_pmos w=0.80u l=0.13u
+xna d1 INB VSS VSS sg13_lv_nmos w=0.20u l=0.18u
+xnb d1 OFF VSS VSS sg13_lv_nmos w=0.20u l=0.18u
+xp2 d2 d1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xn2 d2 d1 VSS VSS sg13_lv_nmos w=0.30u l=0.18u
+x3 d2 OUT VDD VSS rmc_inv4
 .ends rmc_drv
 
-* sources, active low, 1 ns edges: cycle 1 from 5 ns, cycle 2 from 255 ns, 200 ns windows
-vgb1 gb1 0 pwl(0 {vdd} 5n {vdd} 6n 0 205n 0 206n {vdd})
-vgb0 gb0 0 pwl(0 {vdd} 255n {vdd} 256n 0 455n 0 456n {vdd})
-vgbr gbr 0 pwl(0 {vdd} 5n {vdd} 6n 0 205n 0 206n {vdd} 255n {vdd} 256n 0 455n 0 456n {vdd})
-* RWL0 and EVAL follow RRBL by two unit inverters (tomxp_ctrl: RBL at GO + 4 gates, EVAL at GO + 6)
-xgd1 gbr gbd vdd 0 rmc_inv
-xgd2 gbd gbe vdd 0 rmc_inv
+* Rows 1 to 15 of each column: the cell's read stack alone (SBL-[RBL]-[RWL]-[QB]-VSS, the bitcell's
+* three 0.30/0.25 devices and their names), with QB held at the stored value's rail (VSS for a stored
+* 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip in a read, and only
+* their stacks touch SBL, RBL and RWL: their latches and access devices load nothing that a read
+* sees. Dropping them (540 of the slice's devices) halves each run; row 0's cells, the ones read,
+* are whole bitcells.
+.subckt rmc_rstack RWL RBL QB SBL VSS
+xrd_c SBL RBL X  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_r X   RWL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
+.ends rmc_rstack
 
-* column and row lines: they fall once D8 (RDL through eight inverters) rises, two gates after EVAL
-xdrb1 gb1 d8 rbl1 vdd 0 rmc_drv
-xdrb0 gb0 d8 rbl0 vdd 0 rmc_drv
-xdrr  gbr d8 rrbl vdd 0 rmc_drv
-xdrw  gbe d8 rwl0 vdd 0 rmc_drv
-* EVAL: falls once D6 (RDL through six inverters) rises; its line across the 17 columns
-xdev  gbe d6 eval vdd 0 rmc_drv
+* sources, active low, 1 ns edges: cycle 1 from 5 ns (a 100 ns window, then 50 ns for the replica's
+* RDONE to return low and the strobe logic to clear), cycle 2 from 155 ns (the 200 ns cycle of 5 MHz,
+* over which e_sense_fj is taken)
+vgb1 gb1 0 pwl(0 {vdd} 5n {vdd} 6n 0 105n 0 106n {vdd})
+vgb0 gb0 0 pwl(0 {vdd} 155n {vdd} 156n 0 355n 0 356n {vdd})
+vgbr gbr 0 pwl(0 {vdd} 5n {vdd} 6n 0 105n 0 106n {vdd} 155n {vdd} 156n 0 355n 0 356n {vdd})
+* RWL0 and EVAL follow RBL and RRBL by four unit inverters, so that RBL has settled
+xgd1 gbr gbd1 vdd 0 rmc_inv
+xgd2 gbd1 gbd2 vdd 0 rmc_inv
+xgd3 gbd2 gbd3 vdd 0 rmc_inv
+xgd4 gbd3 gbe vdd 0 rmc_inv
+
+* column and row lines: they fall once D6 rises (two gates after EVAL falls)
+xdrb1  gb1 d6 rbl1  vdd 0 rmc_drv
+xdrb0  gb0 d6 rbl0  vdd 0 rmc_drv
+xdrb4  gb0 d6 rbl4  vdd 0 rmc_drv
+xdrb8  gb0 d6 rbl8  vdd 0 rmc_drv
+xdrb12 gb0 d6 rbl12 vdd 0 rmc_drv
+xdrr   gbr d6 rrbl  vdd 0 rmc_drv
+xdrw   gbe d6 rwl0  vdd 0 rmc_drv
+* EVAL: falls once D4 rises (two gates after SAE falls); its line across the 17 columns
+xdev   gbe d4 eval  vdd 0 rmc_drv
 ceval eval 0 6.4f
 
-* strobe: RDL set by RDONE, cleared by the end of the window (gbe high)
+* strobe: RDL set by RDONE, cleared by the end of the window (gbe high); SAE only inside the window
+* (WIN = not gbe), so that an RDONE still high after the window cannot strobe again
 xl1 rdone rdl rdlb vdd 0 rmc_nor2
 xl2 gbe rdlb rdl vdd 0 rmc_nor2
 xd1 rdl d1 vdd 0 rmc_inv
 xd2 d1 d2 vdd 0 rmc_inv
-xd3 d2 d3 vdd 0 rmc_inv
-xd4 d3 d4 vdd 0 rmc_inv
-xd5 d4 d5b vdd 0 rmc_inv
-xd6 d5b d6 vdd 0 rmc_inv
-xd7 d6 d7 vdd 0 rmc_inv
-xd8 d7 d8 vdd 0 rmc_inv
-xsa1 rdl d5b saeb vdd 0 rmc_nand2
-xsa2 saeb sae vdd 0 rmc_inv2
+xd3 d2 ok vdd 0 rmc_inv
+xd4 ok d4 vdd 0 rmc_inv
+xd5 d4 d5 vdd 0 rmc_inv
+xd6 d5 d6 vdd 0 rmc_inv
+xwin gbe win vdd 0 rmc_inv
+xsa1 rdone ok win saeb vdd 0 rmc_nand3
+xsa2 saeb sae vdd 0 rmc_inv4
 csae sae 0 6.4f
 
-* column 0: read 0 (row 0 stores 0); ammeter vma between the cells and the sense pin
-xa0 0 rwl0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa1 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa2 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa3 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa4 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa5 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa6 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa7 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa8 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa9 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa10 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa11 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa12 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa13 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa14 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-xa15 0 0 rbl0 vdd vdd cola vdd 0 tomxp_bitcell
-vma sbl0 cola 0
-* column 1: read 1 (row 0 stores 1, the 15 others 0 with X at 0 V)
+* read-0 columns 0, 4, 8 and 12 (bit 0..3 at position 0): row 0 stores 0 (QB = 1), the 15 others 1
+xa0 0 rwl0 rbl0 vdd vdd sbl0 vdd 0 tomxp_bitcell
+xa1 0 rbl0 0 sbl0 0 rmc_rstack
+xa2 0 rbl0 0 sbl0 0 rmc_rstack
+xa3 0 rbl0 0 sbl0 0 rmc_rstack
+xa4 0 rbl0 0 sbl0 0 rmc_rstack
+xa5 0 rbl0 0 sbl0 0 rmc_rstack
+xa6 0 rbl0 0 sbl0 0 rmc_rstack
+xa7 0 rbl0 0 sbl0 0 rmc_rstack
+xa8 0 rbl0 0 sbl0 0 rmc_rstack
+xa9 0 rbl0 0 sbl0 0 rmc_rstack
+xa10 0 rbl0 0 sbl0 0 rmc_rstack
+xa11 0 rbl0 0 sbl0 0 rmc_rstack
+xa12 0 rbl0 0 sbl0 0 rmc_rstack
+xa13 0 rbl0 0 sbl0 0 rmc_rstack
+xa14 0 rbl0 0 sbl0 0 rmc_rstack
+xa15 0 rbl0 0 sbl0 0 rmc_rstack
+xc0 0 rwl0 rbl4 vdd vdd sbl4 vdd 0 tomxp_bitcell
+xc1 0 rbl4 0 sbl4 0 rmc_rstack
+xc2 0 rbl4 0 sbl4 0 rmc_rstack
+xc3 0 rbl4 0 sbl4 0 rmc_rstack
+xc4 0 rbl4 0 sbl4 0 rmc_rstack
+xc5 0 rbl4 0 sbl4 0 rmc_rstack
+xc6 0 rbl4 0 sbl4 0 rmc_rstack
+xc7 0 rbl4 0 sbl4 0 rmc_rstack
+xc8 0 rbl4 0 sbl4 0 rmc_rstack
+xc9 0 rbl4 0 sbl4 0 rmc_rstack
+xc10 0 rbl4 0 sbl4 0 rmc_rstack
+xc11 0 rbl4 0 sbl4 0 rmc_rstack
+xc12 0 rbl4 0 sbl4 0 rmc_rstack
+xc13 0 rbl4 0 sbl4 0 rmc_rstack
+xc14 0 rbl4 0 sbl4 0 rmc_rstack
+xc15 0 rbl4 0 sbl4 0 rmc_rstack
+xd0 0 rwl0 rbl8 vdd vdd sbl8 vdd 0 tomxp_bitcell
+xd1 0 rbl8 0 sbl8 0 rmc_rstack
+xd2 0 rbl8 0 sbl8 0 rmc_rstack
+xd3 0 rbl8 0 sbl8 0 rmc_rstack
+xd4 0 rbl8 0 sbl8 0 rmc_rstack
+xd5 0 rbl8 0 sbl8 0 rmc_rstack
+xd6 0 rbl8 0 sbl8 0 rmc_rstack
+xd7 0 rbl8 0 sbl8 0 rmc_rstack
+xd8 0 rbl8 0 sbl8 0 rmc_rstack
+xd9 0 rbl8 0 sbl8 0 rmc_rstack
+xd10 0 rbl8 0 sbl8 0 rmc_rstack
+xd11 0 rbl8 0 sbl8 0 rmc_rstack
+xd12 0 rbl8 0 sbl8 0 rmc_rstack
+xd13 0 rbl8 0 sbl8 0 rmc_rstack
+xd14 0 rbl8 0 sbl8 0 rmc_rstack
+xd15 0 rbl8 0 sbl8 0 rmc_rstack
+xe0 0 rwl0 rbl12 vdd vdd sbl12 vdd 0 tomxp_bitcell
+xe1 0 rbl12 0 sbl12 0 rmc_rstack
+xe2 0 rbl12 0 sbl12 0 rmc_rstack
+xe3 0 rbl12 0 sbl12 0 rmc_rstack
+xe4 0 rbl12 0 sbl12 0 rmc_rstack
+xe5 0 rbl12 0 sbl12 0 rmc_rstack
+xe6 0 rbl12 0 sbl12 0 rmc_rstack
+xe7 0 rbl12 0 sbl12 0 rmc_rstack
+xe8 0 rbl12 0 sbl12 0 rmc_rstack
+xe9 0 rbl12 0 sbl12 0 rmc_rstack
+xe10 0 rbl12 0 sbl12 0 rmc_rstack
+xe11 0 rbl12 0 sbl12 0 rmc_rstack
+xe12 0 rbl12 0 sbl12 0 rmc_rstack
+xe13 0 rbl12 0 sbl12 0 rmc_rstack
+xe14 0 rbl12 0 sbl12 0 rmc_rstack
+xe15 0 rbl12 0 sbl12 0 rmc_rstack
+* column 1: read 1 (row 0 stores 1, the 15 others 0 with X at 0 V); ammeter vmb between the cells and the line
 xb0 0 rwl0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb1 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb2 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb3 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb4 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb5 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb6 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb7 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb8 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb9 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb10 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb11 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb12 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb13 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb14 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb15 0 0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
+xb1 0 rbl1 vdd colb 0 rmc_rstack
+xb2 0 rbl1 vdd colb 0 rmc_rstack
+xb3 0 rbl1 vdd colb 0 rmc_rstack
+xb4 0 rbl1 vdd colb 0 rmc_rstack
+xb5 0 rbl1 vdd colb 0 rmc_rstack
+xb6 0 rbl1 vdd colb 0 rmc_rstack
+xb7 0 rbl1 vdd colb 0 rmc_rstack
+xb8 0 rbl1 vdd colb 0 rmc_rstack
+xb9 0 rbl1 vdd colb 0 rmc_rstack
+xb10 0 rbl1 vdd colb 0 rmc_rstack
+xb11 0 rbl1 vdd colb 0 rmc_rstack
+xb12 0 rbl1 vdd colb 0 rmc_rstack
+xb13 0 rbl1 vdd colb 0 rmc_rstack
+xb14 0 rbl1 vdd colb 0 rmc_rstack
+xb15 0 rbl1 vdd colb 0 rmc_rstack
 vmb sbl1 colb 0
 * replica column
 xr0 rwl0 rrbl rsbl vdd 0 tomxp_repcell
-xr1 0 rrbl rsbl vdd 0 tomxp_repcell
-xr2 0 rrbl rsbl vdd 0 tomxp_repcell
-xr3 0 rrbl rsbl vdd 0 tomxp_repcell
-xr4 0 rrbl rsbl vdd 0 tomxp_repcell
-xr5 0 rrbl rsbl vdd 0 tomxp_repcell
-xr6 0 rrbl rsbl vdd 0 tomxp_repcell
-xr7 0 rrbl rsbl vdd 0 tomxp_repcell
-xr8 0 rrbl rsbl vdd 0 tomxp_repcell
-xr9 0 rrbl rsbl vdd 0 tomxp_repcell
-xr10 0 rrbl rsbl vdd 0 tomxp_repcell
-xr11 0 rrbl rsbl vdd 0 tomxp_repcell
-xr12 0 rrbl rsbl vdd 0 tomxp_repcell
-xr13 0 rrbl rsbl vdd 0 tomxp_repcell
-xr14 0 rrbl rsbl vdd 0 tomxp_repcell
-xr15 0 rrbl rsbl vdd 0 tomxp_repcell
+xr1 0 rrbl vdd rsbl 0 rmc_rstack
+xr2 0 rrbl vdd rsbl 0 rmc_rstack
+xr3 0 rrbl vdd rsbl 0 rmc_rstack
+xr4 0 rrbl vdd rsbl 0 rmc_rstack
+xr5 0 rrbl vdd rsbl 0 rmc_rstack
+xr6 0 rrbl vdd rsbl 0 rmc_rstack
+xr7 0 rrbl vdd rsbl 0 rmc_rstack
+xr8 0 rrbl vdd rsbl 0 rmc_rstack
+xr9 0 rrbl vdd rsbl 0 rmc_rstack
+xr10 0 rrbl vdd rsbl 0 rmc_rstack
+xr11 0 rrbl vdd rsbl 0 rmc_rstack
+xr12 0 rrbl vdd rsbl 0 rmc_rstack
+xr13 0 rrbl vdd rsbl 0 rmc_rstack
+xr14 0 rrbl vdd rsbl 0 rmc_rstack
+xr15 0 rrbl vdd rsbl 0 rmc_rstack
 * wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS; BL, BLB held high
 xwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rbl1 rbl0 rrbl
++ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 rrbl
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sbl15 sbl14 sbl13 sbl12 sbl11 sbl10 sbl9 sbl8 sbl7 sbl6 sbl5 sbl4 sbl3 sbl2 sbl1 sbl0 rsbl 0 tomxp_wireload
 * the sense block: SBL15..0 RSBL RBL15..0 RRBL EVAL SAE Q3..0 RDONE VDD VSS
 xs sbl15 sbl14 sbl13 sbl12 sbl11 sbl10 sbl9 sbl8 sbl7 sbl6 sbl5 sbl4 sbl3 sbl2 sbl1 sbl0 rsbl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rbl1 rbl0 rrbl eval sae q3 q2 q1 q0 rdone vdd 0 tomxp_sense
++ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 rrbl eval sae q3 q2 q1 q0 rdone vdds 0 tomxp_sense
 cq3 q3 0 10f
 cq2 q2 0 10f
 cq1 q1 0 10f
@@ -207,47 +305,40 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 
 * cells and output latches start from .ic (Q3..Q0 = 0)
 .ic v(xa0.q)=0 v(xa0.qb)={vdd}
+.ic v(xc0.q)=0 v(xc0.qb)={vdd}
+.ic v(xd0.q)=0 v(xd0.qb)={vdd}
+.ic v(xe0.q)=0 v(xe0.qb)={vdd}
 .ic v(xb0.q)={vdd} v(xb0.qb)=0
-.ic v(xa1.q)={vdd} v(xa1.qb)=0
-.ic v(xb1.q)=0 v(xb1.qb)={vdd} v(xb1.x)=0
-.ic v(xa2.q)={vdd} v(xa2.qb)=0
-.ic v(xb2.q)=0 v(xb2.qb)={vdd} v(xb2.x)=0
-.ic v(xa3.q)={vdd} v(xa3.qb)=0
-.ic v(xb3.q)=0 v(xb3.qb)={vdd} v(xb3.x)=0
-.ic v(xa4.q)={vdd} v(xa4.qb)=0
-.ic v(xb4.q)=0 v(xb4.qb)={vdd} v(xb4.x)=0
-.ic v(xa5.q)={vdd} v(xa5.qb)=0
-.ic v(xb5.q)=0 v(xb5.qb)={vdd} v(xb5.x)=0
-.ic v(xa6.q)={vdd} v(xa6.qb)=0
-.ic v(xb6.q)=0 v(xb6.qb)={vdd} v(xb6.x)=0
-.ic v(xa7.q)={vdd} v(xa7.qb)=0
-.ic v(xb7.q)=0 v(xb7.qb)={vdd} v(xb7.x)=0
-.ic v(xa8.q)={vdd} v(xa8.qb)=0
-.ic v(xb8.q)=0 v(xb8.qb)={vdd} v(xb8.x)=0
-.ic v(xa9.q)={vdd} v(xa9.qb)=0
-.ic v(xb9.q)=0 v(xb9.qb)={vdd} v(xb9.x)=0
-.ic v(xa10.q)={vdd} v(xa10.qb)=0
-.ic v(xb10.q)=0 v(xb10.qb)={vdd} v(xb10.x)=0
-.ic v(xa11.q)={vdd} v(xa11.qb)=0
-.ic v(xb11.q)=0 v(xb11.qb)={vdd} v(xb11.x)=0
-.ic v(xa12.q)={vdd} v(xa12.qb)=0
-.ic v(xb12.q)=0 v(xb12.qb)={vdd} v(xb12.x)=0
-.ic v(xa13.q)={vdd} v(xa13.qb)=0
-.ic v(xb13.q)=0 v(xb13.qb)={vdd} v(xb13.x)=0
-.ic v(xa14.q)={vdd} v(xa14.qb)=0
-.ic v(xb14.q)=0 v(xb14.qb)={vdd} v(xb14.x)=0
-.ic v(xa15.q)={vdd} v(xa15.qb)=0
-.ic v(xb15.q)=0 v(xb15.qb)={vdd} v(xb15.x)=0
+.ic v(xb1.x)=0
+.ic v(xb2.x)=0
+.ic v(xb3.x)=0
+.ic v(xb4.x)=0
+.ic v(xb5.x)=0
+.ic v(xb6.x)=0
+.ic v(xb7.x)=0
+.ic v(xb8.x)=0
+.ic v(xb9.x)=0
+.ic v(xb10.x)=0
+.ic v(xb11.x)=0
+.ic v(xb12.x)=0
+.ic v(xb13.x)=0
+.ic v(xb14.x)=0
+.ic v(xb15.x)=0
 .ic v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}
 
-.save v(sbl0) v(sbl1) v(rsbl) v(eval) v(sae) v(rdone) v(q0) v(q1) v(q2) v(q3) v(half) v(vdd)
-+ v(xs.so0) v(xs.so1) v(force) v(rbl0) v(rbl1) v(rrbl) v(rwl0)
-+ i(vma) i(vmb) i(vkon) i(vkh) i(vkt) i(vst) i(vsl)
+.save v(sbl0) v(sbl1) v(sbl4) v(sbl8) v(sbl12) v(rsbl) v(eval) v(sae) v(rdone) v(q0) v(q1) v(q2) v(q3)
++ v(half) v(vdd) v(xs.so0) v(xs.so1) v(force)
++ v(rbl0) v(rbl1) v(rbl4) v(rbl8) v(rbl12) v(rrbl) v(rwl0) v(rdl) v(ok)
++ v(xs.m0) v(xs.m1) v(xs.m2) v(xs.m3)
++ i(vmb) i(vms) i(vkon) i(vkh) i(vkt) i(vst) i(vsl)
 
 .control
 set num_threads=1
 * trip of the actual sense inverters of columns 0 and 1
-dc vf 0 0.7 2m
+* 10 mV steps over 0.15 to 0.55 V (the trips lie at 0.30 to 0.38 V over the corners, +-40 mV under
+* mismatch), the trip interpolated between them: 0.5 mV from the 5 mV sweep over 0.10 to 0.60 V
+* (ss_cold, seed 1), at half its cost (each point solves the whole slice)
+dc vf 0.15 0.55 10m
 meas dc trip0 find v(sbl0) when v(xs.so0)=v(half)
 meas dc trip1 find v(sbl1) when v(xs.so1)=v(half)
 let trip0_mv = trip0*1000
@@ -270,27 +361,53 @@ set ist = $&i_stack_trip_na
 * the reads
 alter @rf0[resistance] = 1e15
 alter @rf1[resistance] = 1e15
-tran 1n 500n
+tran 2n 365n
+* cycle 1: read 1111
 meas tran te1 when v(eval)=v(half) rise=1
-meas tran ts1 when v(sae)=v(half) fall=1 from=0 to=190n
-meas tran tef1 when v(eval)=v(half) fall=1
-meas tran te2 when v(eval)=v(half) rise=2
-meas tran tr2 when v(rdone)=v(half) rise=2
-meas tran tsr2 when v(sae)=v(half) rise=2
-meas tran tso2 when v(xs.so0)=v(half) rise=1
-meas tran ts2 when v(sae)=v(half) fall=1 from=250n to=440n
-meas tran tef2 when v(eval)=v(half) fall=2
+meas tran tsr1 when v(sae)=v(half) rise=1
+meas tran ts1 when v(sae)=v(half) fall=1 from=0 to=100n
+meas tran tq1a when v(q0)=v(half) rise=1
+meas tran tq1b when v(q1)=v(half) rise=1
+meas tran tq1c when v(q2)=v(half) rise=1
+meas tran tq1d when v(q3)=v(half) rise=1
+meas tran tb1 when v(rbl1)=0.9*v(vdd) rise=1
+meas tran tbr1 when v(rrbl)=0.9*v(vdd) rise=1
 meas tran vs1 find v(sbl1) at=ts1
-meas tran vs0 find v(sbl0) at=ts2
 meas tran icol find i(vmb) at=ts1
-meas tran q0a find v(q0) at=240n
-meas tran q1a find v(q1) at=240n
-meas tran q2a find v(q2) at=240n
-meas tran q3a find v(q3) at=240n
-meas tran q0b find v(q0) at=495n
-meas tran q1b find v(q1) at=495n
-meas tran q2b find v(q2) at=495n
-meas tran q3b find v(q3) at=495n
+meas tran q0a find v(q0) at=150n
+meas tran q1a find v(q1) at=150n
+meas tran q2a find v(q2) at=150n
+meas tran q3a find v(q3) at=150n
+meas tran trrf1 when v(rrbl)=v(half) fall=1
+meas tran trdf1 when v(rdone)=v(half) fall=1
+meas tran qsen1 integ i(vms) from=5n to=105n
+* cycle 2: read 0000
+meas tran te2 when v(eval)=v(half) rise=1 from=150n
+meas tran tr2 when v(rdone)=v(half) rise=1 from=150n
+meas tran tsr2 when v(sae)=v(half) rise=1 from=150n
+meas tran tso0 when v(xs.so0)=v(half) rise=1
+meas tran tm0 when v(xs.m0)=v(half) fall=1
+meas tran tm1 when v(xs.m1)=v(half) fall=1
+meas tran tm2 when v(xs.m2)=v(half) fall=1
+meas tran tm3 when v(xs.m3)=v(half) fall=1
+meas tran ts2 when v(sae)=v(half) fall=1 from=150n to=345n
+meas tran tq2a when v(q0)=v(half) fall=1 from=150n
+meas tran tq2b when v(q1)=v(half) fall=1 from=150n
+meas tran tq2c when v(q2)=v(half) fall=1 from=150n
+meas tran tq2d when v(q3)=v(half) fall=1 from=150n
+meas tran tb0 when v(rbl0)=0.9*v(vdd) rise=1
+meas tran tb4 when v(rbl4)=0.9*v(vdd) rise=1
+meas tran tb8 when v(rbl8)=0.9*v(vdd) rise=1
+meas tran tb12 when v(rbl12)=0.9*v(vdd) rise=1
+meas tran tbr2 when v(rrbl)=0.9*v(vdd) rise=1 from=150n
+meas tran trdl2 when v(rdl)=v(half) rise=1 from=150n
+meas tran tok2 when v(ok)=v(half) fall=1 from=150n
+meas tran vs0 find v(sbl0) at=ts2
+meas tran q0b find v(q0) at=360n
+meas tran q1b find v(q1) at=360n
+meas tran q2b find v(q2) at=360n
+meas tran q3b find v(q3) at=360n
+meas tran qsen2 integ i(vms) from=155n to=355n
 let read1_margin_mv = (vs1 - $trip1s)*1000
 let read0_margin_mv = ($trip0s - vs0)*1000
 let t_strobe_ns = (ts1 - te1)*1e9
@@ -298,17 +415,81 @@ let t_strobe2_ns = (ts2 - te2)*1e9
 if t_strobe2_ns > t_strobe_ns
   let t_strobe_ns = t_strobe2_ns
 end
-let r_replica = (tr2 - te2)/(tso2 - te2)
-let t_sense_slack_ns = (tsr2 - tso2)*1e9
+let t_eval_so_ns = (tso0 - te2)*1e9
+let t_eval_rdone_ns = (tr2 - te2)*1e9
+let r_replica = t_eval_rdone_ns/t_eval_so_ns
+let tm_last = tm0
+if tm1 > tm_last
+  let tm_last = tm1
+end
+if tm2 > tm_last
+  let tm_last = tm2
+end
+if tm3 > tm_last
+  let tm_last = tm3
+end
+let t_sense_slack_ns = (tsr2 - tm_last)*1e9
+* SAE to Q: the last bit of each read
+let tq1 = tq1a
+if tq1b > tq1
+  let tq1 = tq1b
+end
+if tq1c > tq1
+  let tq1 = tq1c
+end
+if tq1d > tq1
+  let tq1 = tq1d
+end
+let tq2 = tq2a
+if tq2b > tq2
+  let tq2 = tq2b
+end
+if tq2c > tq2
+  let tq2 = tq2c
+end
+if tq2d > tq2
+  let tq2 = tq2d
+end
+let t_sae_q_ns = (tq1 - tsr1)*1e9
+let t_sae_q2_ns = (tq2 - tsr2)*1e9
+if t_sae_q2_ns > t_sae_q_ns
+  let t_sae_q_ns = t_sae_q2_ns
+end
+let t_gate_ns = (tok2 - trdl2)*1e9/3
+let sae_q_gates = t_sae_q_ns/t_gate_ns
+* RBL and RRBL settled before EVAL
+let tbl1 = tb1
+if tbr1 > tbl1
+  let tbl1 = tbr1
+end
+let tbl2 = tbr2
+if tb0 > tbl2
+  let tbl2 = tb0
+end
+if tb4 > tbl2
+  let tbl2 = tb4
+end
+if tb8 > tbl2
+  let tbl2 = tb8
+end
+if tb12 > tbl2
+  let tbl2 = tb12
+end
+let t_rbl_lead_ns = (te1 - tbl1)*1e9
+let t_rbl_lead2_ns = (te2 - tbl2)*1e9
+if t_rbl_lead2_ns < t_rbl_lead_ns
+  let t_rbl_lead_ns = t_rbl_lead2_ns
+end
+let t_rdone_restore_ns = (trdf1 - trrf1)*1e9
+let vddv = v(vdd)[0]
+let e_sense_fj = qsen2*vddv*1e15
+let e_sense1_fj = qsen1*vddv*1e15
 let i_col_strobe_na = icol*1e9
 let keep_window_hold = $ikt/i_col_strobe_na
 let keep_window_stack = $ist/$ikt
 let hv = v(half)[0]
 let q_errors = 0
 if q0a < hv
-  let q_errors = q_errors + 1
-end
-if q0b > hv
   let q_errors = q_errors + 1
 end
 if q1a < hv
@@ -320,16 +501,20 @@ end
 if q3a < hv
   let q_errors = q_errors + 1
 end
-if q1b < hv
+if q0b > hv
   let q_errors = q_errors + 1
 end
-if q2b < hv
+if q1b > hv
   let q_errors = q_errors + 1
 end
-if q3b < hv
+if q2b > hv
   let q_errors = q_errors + 1
 end
-print read0_margin_mv read1_margin_mv t_strobe_ns r_replica t_sense_slack_ns q_errors i_col_strobe_na
-print keep_window_hold keep_window_stack
+if q3b > hv
+  let q_errors = q_errors + 1
+end
+print read0_margin_mv read1_margin_mv t_strobe_ns t_eval_so_ns t_eval_rdone_ns r_replica
+print t_sense_slack_ns t_sae_q_ns t_gate_ns sae_q_gates t_rbl_lead_ns e_sense_fj e_sense1_fj
+print t_rdone_restore_ns q_errors i_col_strobe_na keep_window_hold keep_window_stack
 .endc
 .end

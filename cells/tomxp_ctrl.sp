@@ -1,192 +1,274 @@
-* tomxp_ctrl: input registers gated by CE, and the self-timed one-shot of each cycle.
+* tomxp_ctrl: input latches gated by CE and the one-shot idle, and the self-timed one-shot.
 *
-* Registers. CE and CE.WE are caught in latches that are open while CLK is low; CLK is ANDed with
-* them (clock gating), so a CE = 0 cycle moves nothing past the clock input buffer. The address and WE
-* registers take GCLK, the four data registers WCLK (writes only): a read clocks seven registers.
+* Input latches (changed plan, section 2). A5..A0 and WE pass while OPEN is high, D3..D0 while OPEN
+* and the WE pin are high (their clock gates stay still in reads):
+*   OPEN = CLK low and CE (the pin) and IDLE,
+*   IDLE = GO low and RDLB high (RDONE low, RDL low).
+* They hold from the rising CLK edge (the CLK pin closes them through OPEN, two gates) until the
+* cycle has ended and CLK is low again, whatever CLK does in between. So the row and column
+* predecoders settle in the low phase, before the edge, and so do the column lines:
+*   ARM  = set by OPEN (two gates later), reset once a started cycle is over (GO low, RDL caught)
+*          or CE latches 0;
+*   RREN = ARM or GO; RBLEN = (ARM or GO) and not WE; WEN = (ARM or GO) and WE.
+* RRBL, the four read RBLs (reads) and the write drivers (writes) are up before the edge when the low
+* phase allows; when it is too short to set ARM (20 ns at ss_cold after a CE = 0 cycle) they rise with
+* GO, and EVAL waits for them (RDY).
+* CE = 0: the CE pin holds OPEN off, CEL = 0 holds ARM and SB off; only the clock input inverter and
+* the gates that the CLK pin itself drives see the clock. The data latches also need the WE pin high
+* (writes only).
 *
-* One-shot. GO is a register with D tied high, clocked by GCLK, reset only by END. So a cycle starts on
-* a rising edge with CE = 1 and only the replica (RDONE) ends it, whatever the clock does: a short high
-* phase does not cut the cycle, and a reset released while CLK is still high cannot restart it, because
-* END clears the master latch too (it then reloads only while CLK is low). A false cycle at power-up
-* also ends by RDONE.
-*   GOD  = GO through four inverters: the row-enable timing, after RA has settled in the predecoders.
-*   GX   = GO or GOD: rises with GO, falls with GOD.
-*   RREN = GX; RBLEN = GX and not WE; WEN = GX and WE: RBL, RRBL and the write drivers lead the row
-*          lines, and fall after them.
-*   RWLEN = GOD; EVAL = GO and GOD: EVAL rises with the row lines and falls first, at GO.
-*   RDL  = RDONE caught until GX falls (set-reset latch), so a write's WL cannot reopen when RSBL is
-*          restored before GOD has fallen.
-*   WLEN = GOD and WE and not RDL: the replica ends the write pulse, before WEN releases BL/BLB.
-*   SAE  = RDL and GO and not WE: the output latches open once the replica has tripped, and close when
-*          GO falls, before EVAL restores any SBL.
-*   END  = RDL through four inverters: resets GO, which sets the SAE pulse width (five gates
-*          from RDL to SAE falling: a three-gate pulse was a runt at ff_hot that the latch missed).
-* Every signal returns to idle (EVAL, SAE, enables low) from any state once END has reset GO.
+* One-shot. GO is a register with D tied high: M (its master) is set while CLK is low and cleared by
+* END2; GO is set while CLK and CEL and M are high (SB low), and cleared only by END2. A short high or
+* low CLK phase never cuts a started cycle; END2 holds M and GO clear until RDONE has fallen again, and
+* a reset released while CLK is high cannot restart the cycle (M reloads only while CLK is low).
+* After the edge only two paths travel:
+*   CLK -> SB -> RWLEN (a copy of the GO gate, sized as the row-enable driver) -> row NAND2 -> RWL,
+*   CLK -> SB -> GO -> EVALB -> EVAL (EVAL also waits for RDY, the column lines' settling after the
+*   latches open, which only a short CLK low phase makes late).
+* End of a cycle, in gate delays from RDONE (the replica):
+*   +2 SAE rises   SAE  = RDONE and GO and not WE and not END1 (two gates: NAND2 and driver)
+*   +2 RDL         RDONE caught (NOR set-reset latch), held until ARM and GO are both low
+*   +3 WLEN falls  WLEN = GO and WE and not RDL: the replica ends the write pulse
+*   +7 SAE falls   END1 = RDL through two inverters (a five-gate SAE pulse: a three-gate one was a
+*                  runt at ff_hot in the first cut)
+*   +9 EVAL falls  EVAL = GO and (not END1 delayed, or SAE): EVAL falls two gates after SAE
+*  +13 RWLEN, GO   END2 = RDL and not EVAL clears M, then GO and RWLEN: RWL falls after EVAL
+*  +15 ARM falls   RBL, RRBL and the write drivers' enable fall last
+* Every signal returns to idle from any state: a false GO at power-up raises RRBL (RREN = ARM or GO)
+* and RWLEN, so it also ends by RDONE.
 *
-* Sizes: a unit gate is n 0.20/0.13 and p 0.40/0.13, half the device bench's FO4 inverter (0.89 ns at
-* tt, 4.4 ns at ss_cold), for energy: the block is charged about twice a cycle. Stacks widen to keep
-* their edge near a unit inverter's. Enables that drive a decoder's 16 gates and EVAL (17 precharge
-* gates plus its line) get a 2x driver. The clock tree's gated buffers are 2x too (eight registers).
+* Sizes: nMOS at L = 0.18 (reverse short-channel effect: 2.3 x the current of L = 0.13 at ss_cold for
+* 1.4 x the gate), pMOS at L = 0.13. Off the timed paths gates are near minimum (n 0.15/0.18, p 0.30):
+* the block is charged once or twice a cycle and its energy is a budget line. On the timed paths
+* (CLK -> RWLEN, CLK -> EVAL, RDONE -> SAE) each stage is sized for its load, named beside it.
 
-* Inverter, unit: n 0.20/0.13, p 0.40/0.13. Narrow devices carry more current per um here (0.15 um
-* nMOS: 5.0 uA against 6.4 uA at 0.40 um, tt), so half the FO4 inverter's width keeps most of its
-* drive at half its gate charge; inside this block each node drives one to three gates.
-.subckt tomxp_ctrl_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+* Inverter: nMOS L = 0.18, pMOS L = 0.13; default near minimum (off the timed paths)
+.subckt tomxp_ctrl_inv A Y VDD VSS wp=0.30u wn=0.15u
+xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_inv
 
-* Inverter, 2x: drives the enables and EVAL (10 to 20 fF: 16 decoder or 17 precharge gates and a
-* line): the FO4 bench's inverter, n 0.40/0.13, p 0.80/0.13.
-.subckt tomxp_ctrl_inv2 A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-.ends tomxp_ctrl_inv2
-
-* Inverter, small: feedback of latches, loaded by one transmission gate only.
-.subckt tomxp_ctrl_invs A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xn Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends tomxp_ctrl_invs
-
-* NAND2: series nMOS at 2x the unit width keep the falling edge of a unit inverter.
-.subckt tomxp_ctrl_nand2 A B Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xna Y A n1 VSS sg13_lv_nmos w=0.40u l=0.13u
-xnb n1 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+* NAND2, A next to the output (the later input); the B pMOS may be sized apart (wpb)
+.subckt tomxp_ctrl_nand2 A B Y VDD VSS wp=0.30u wn=0.30u wpb=0.30u
+xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w={wpb} l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w={wn} l=0.18u
+xnb n1 B VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_nand2
 
-* NAND3: series nMOS at 3x the unit width.
-.subckt tomxp_ctrl_nand3 A B C Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xpb Y B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xpc Y C VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xna Y A n1 VSS sg13_lv_nmos w=0.60u l=0.13u
-xnb n1 B n2 VSS sg13_lv_nmos w=0.60u l=0.13u
-xnc n2 C VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+* NAND3, A next to the output
+.subckt tomxp_ctrl_nand3 A B C Y VDD VSS wp=0.30u wn=0.40u
+xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y A n1 VSS sg13_lv_nmos w={wn} l=0.18u
+xnb n1 B n2 VSS sg13_lv_nmos w={wn} l=0.18u
+xnc n2 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_nand3
 
-* NOR2: series pMOS at 2x the unit width (pMOS is the weaker device at ss_cold: 0.90 against 1.33 uA
-* at 0.4 um).
-.subckt tomxp_ctrl_nor2 A B Y VDD VSS
-xpa n1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xpb Y  B n1  VDD sg13_lv_pmos w=0.80u l=0.13u
-xna Y A VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-xnb Y B VSS VSS sg13_lv_nmos w=0.20u l=0.13u
+* NOR2, A next to the output (series pMOS: the pMOS is the weaker device near threshold)
+.subckt tomxp_ctrl_nor2 A B Y VDD VSS wp=0.60u wn=0.15u
+xpb n1 B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpa Y  A n1  VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_nor2
 
-* Transmission gate, on while EN is high (ENB low): n 0.20, p 0.20, minimum L; passes both rails near
-* threshold, where a lone nMOS pass device would stop a threshold short of VDD. It drives one gate, so
-* it stays small: its gates are the clock's load.
-.subckt tomxp_ctrl_tg A Y EN ENB VDD VSS
-xn A EN  Y VSS sg13_lv_nmos w=0.20u l=0.13u
-xp A ENB Y VDD sg13_lv_pmos w=0.20u l=0.13u
-.ends tomxp_ctrl_tg
+* NOR3, A next to the output
+.subckt tomxp_ctrl_nor3 A B C Y VDD VSS wp=0.80u wn=0.15u
+xpc n2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb n1 B n2  VDD sg13_lv_pmos w={wp} l=0.13u
+xpa Y  A n1  VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnc Y C VSS VSS sg13_lv_nmos w={wn} l=0.18u
+.ends tomxp_ctrl_nor3
 
-* Rising-edge register (no reset): master open while CK is low, slave while CK is high.
-* Q = D sampled at the rising edge of CK.
-.subckt tomxp_ctrl_dff D Q CK CKB VDD VSS
-xt1 D  m1 CKB CK VDD VSS tomxp_ctrl_tg
-xi1 m1 m2 VDD VSS tomxp_ctrl_inv
-xf1 m2 m3 VDD VSS tomxp_ctrl_invs
-xt2 m3 m1 CK CKB VDD VSS tomxp_ctrl_tg
-xt3 m2 s1 CK CKB VDD VSS tomxp_ctrl_tg
-xi2 s1 Q  VDD VSS tomxp_ctrl_inv
-xf2 Q  s3 VDD VSS tomxp_ctrl_invs
-xt4 s3 s1 CKB CK VDD VSS tomxp_ctrl_tg
-.ends tomxp_ctrl_dff
+* OAI21: Y = not (A and (B or C)); A's nMOS next to the output
+.subckt tomxp_ctrl_oai21 A B C Y VDD VSS wp=0.30u wn=0.30u
+xpa Y  A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb n2 B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpc Y  C n2  VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y  A n1  VSS sg13_lv_nmos w={wn} l=0.18u
+xnb n1 B VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnc n1 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
+.ends tomxp_ctrl_oai21
 
-* Rising-edge register with an asynchronous reset R (RB = not R) that clears master and slave:
-* the master's NAND2 forces m2 high (as if D = 0 were stored), the slave's NOR2 forces Q low. After R
-* is released while CK is high, Q stays low until CK has been low and risen again.
-.subckt tomxp_ctrl_dffr D Q CK CKB R RB VDD VSS
-xt1 D  m1 CKB CK VDD VSS tomxp_ctrl_tg
-xg1 m1 RB m2 VDD VSS tomxp_ctrl_nand2
-xf1 m2 m3 VDD VSS tomxp_ctrl_invs
-xt2 m3 m1 CK CKB VDD VSS tomxp_ctrl_tg
-xt3 m2 s1 CK CKB VDD VSS tomxp_ctrl_tg
-xg2 s1 R  Q  VDD VSS tomxp_ctrl_nor2
-xf2 Q  s3 VDD VSS tomxp_ctrl_invs
-xt4 s3 s1 CKB CK VDD VSS tomxp_ctrl_tg
-.ends tomxp_ctrl_dffr
+* OAI211: Y = not (A and B and (C or D)); A's nMOS next to the output
+.subckt tomxp_ctrl_oai211 A B C D Y VDD VSS wp=0.30u wn=0.30u
+xpa Y  A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb Y  B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpc n3 C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpd Y  D n3  VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y  A n1  VSS sg13_lv_nmos w={wn} l=0.18u
+xnb n1 B n2  VSS sg13_lv_nmos w={wn} l=0.18u
+xnc n2 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnd n2 D VSS VSS sg13_lv_nmos w={wn} l=0.18u
+.ends tomxp_ctrl_oai211
 
-* Latch open while CK is low (CKB high): the clock gate's enable latch. QB = not D while open.
-.subckt tomxp_ctrl_latchl D QB CK CKB VDD VSS
-xt1 D  l1 CKB CK VDD VSS tomxp_ctrl_tg
+* AOI21: Y = not (A or (B and C))
+.subckt tomxp_ctrl_aoi21 A B C Y VDD VSS wp=0.60u wn=0.15u
+xpa n2 A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb Y  B n2  VDD sg13_lv_pmos w={wp} l=0.13u
+xpc Y  C n2  VDD sg13_lv_pmos w={wp} l=0.13u
+xna Y  A VSS VSS sg13_lv_nmos w={wn} l=0.18u
+xnb Y  B n1  VSS sg13_lv_nmos w={wn} l=0.18u
+xnc n1 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
+.ends tomxp_ctrl_aoi21
+
+* Latch, transparent while EN is high (ENB low): Q = D. Transmission gates at minimum width pass
+* both rails near threshold (a lone nMOS would stop a threshold short of VDD); their gates are OPEN's
+* load, eleven latches of them. l1 drives the small QB inverter only; Q is a separate output
+* inverter for the decoder inputs (default p 0.40, n 0.20/0.18 for about 4 fF; wider for CA).
+.subckt tomxp_ctrl_latch D Q QB EN ENB VDD VSS wpo=0.40u wno=0.20u
+xtn D  EN  l1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xtp D  ENB l1 VDD sg13_lv_pmos w=0.15u l=0.13u
 xi1 l1 QB VDD VSS tomxp_ctrl_inv
-xf1 QB l3 VDD VSS tomxp_ctrl_invs
-xt2 l3 l1 CK CKB VDD VSS tomxp_ctrl_tg
-.ends tomxp_ctrl_latchl
+xf1 QB l3 VDD VSS tomxp_ctrl_inv wp=0.15u wn=0.15u
+xfn l3 ENB l1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xfp l3 EN  l1 VDD sg13_lv_pmos w=0.15u l=0.13u
+xo  QB Q  VDD VSS tomxp_ctrl_inv wp={wpo} wn={wno}
+.ends tomxp_ctrl_latch
+
+* GO register's slave: SB = not (CK and CEL and M) sets it; GO = not (SB and s1), s1 = not (RSTB and
+* GO) (a NAND set-reset latch, reset by RSTB low). RWLEN is a second copy of the GO gate with the same
+* inputs, sized as the row-enable driver, so the row enable is two gates from the CLK pin.
+* The latch's two nodes are GO and s1, the nodes that the macro benches start from .ic (GO = 0,
+* s1 = VDD): every other node of the block is then set by its inputs at the first time point.
+* SB: three 1.0/0.18 nMOS, CK next to the output (it comes last), pull SB (about 5 fF: both GO gates)
+* down in one stage; pMOS 1.00: SB rises when CLK falls or M is cleared; GO's end waits for it, and
+* while it rises the RWLEN copy's pMOS still conducts against its nMOS, so it rises quickly.
+.subckt tomxp_ctrl_go CK CEL M RSTB GO RWLEN VDD VSS
+xsb CK CEL M sb VDD VSS tomxp_ctrl_nand3 wp=0.60u wn=0.70u
+* GO: loaded by EVALB, WLENB, RRENB, ARST, GOB and s1 (about 4 fF); the s1 pMOS only holds GO high
+* once SB has risen, so it is minimum
+xgo sb s1 GO VDD VSS tomxp_ctrl_nand2 wp=0.50u wn=0.30u wpb=0.15u
+xgx RSTB GO s1 VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.30u
+* RWLEN: 16 row NAND2 enable inputs and the line (about 18 fF); the SB pMOS (1.6) lifts it in one
+* stage, about 4.5 ns at ss_cold (CLK to RWL 8.8 ns there with 2.0, against 18); the s1 pMOS only holds it (0.30: a 3.0 one here cost 2.5 fJ a cycle
+* on s1); the series nMOS (0.40/0.18) end the pulse, off the timed path
+xrw sb s1 RWLEN VDD VSS tomxp_ctrl_nand2 wp=1.60u wn=0.40u wpb=0.30u
+.ends tomxp_ctrl_go
 
 .subckt tomxp_ctrl CLK CE WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE
 + RA3 RA2 RA1 RA0 CA1 CA0 DIN3 DIN2 DIN1 DIN0 RWLEN WLEN RBLEN RREN WEN EVAL SAE VDD VSS
 
-* clock input buffer: the only nodes that move in a CE = 0 cycle
-xck0 CLK  CLKB VDD VSS tomxp_ctrl_inv
-xck1 CLKB CLKI VDD VSS tomxp_ctrl_inv
+* clock input inverter: CLKL = not CLK, for the CE latch and M; the only node that a CE = 0 cycle
+* moves (besides the CLK pin's own gates)
+xck CLK CLKL VDD VSS tomxp_ctrl_inv
 
-* clock gates: enables latched while CLK is low; GCLK = CLK and CE, WCLK = CLK and CE and WE
-xcew CE WE CEWB VDD VSS tomxp_ctrl_nand2
-xcewi CEWB CEW VDD VSS tomxp_ctrl_inv
-xlce CE  CELB CLKI CLKB VDD VSS tomxp_ctrl_latchl
-xlwe CEW CWLB CLKI CLKB VDD VSS tomxp_ctrl_latchl
-xgc  CLKB CELB GCLK VDD VSS tomxp_ctrl_nor2
-xwc  CLKB CWLB WCLK VDD VSS tomxp_ctrl_nor2
-xgb1 GCLK GCKB VDD VSS tomxp_ctrl_inv2
-xgb2 GCKB GCK  VDD VSS tomxp_ctrl_inv2
-xwb1 WCLK WCKB VDD VSS tomxp_ctrl_inv
-xwb2 WCKB WCK  VDD VSS tomxp_ctrl_inv
+* CE latch, open while CLK is low: CELB, CEL
+xlce CE CEL CELB CLKL CLK VDD VSS tomxp_ctrl_latch
 
-* input registers: A5..A2 -> RA3..RA0 (row), A1..A0 -> CA1..CA0 (column position), WE, D3..D0
-xra3 A5 RA3 GCK GCKB VDD VSS tomxp_ctrl_dff
-xra2 A4 RA2 GCK GCKB VDD VSS tomxp_ctrl_dff
-xra1 A3 RA1 GCK GCKB VDD VSS tomxp_ctrl_dff
-xra0 A2 RA0 GCK GCKB VDD VSS tomxp_ctrl_dff
-xca1 A1 CA1 GCK GCKB VDD VSS tomxp_ctrl_dff
-xca0 A0 CA0 GCK GCKB VDD VSS tomxp_ctrl_dff
-xwer WE WER GCK GCKB VDD VSS tomxp_ctrl_dff
-xdi3 D3 DIN3 WCK WCKB VDD VSS tomxp_ctrl_dff
-xdi2 D2 DIN2 WCK WCKB VDD VSS tomxp_ctrl_dff
-xdi1 D1 DIN1 WCK WCKB VDD VSS tomxp_ctrl_dff
-xdi0 D0 DIN0 WCK WCKB VDD VSS tomxp_ctrl_dff
-xweri WER WERB VDD VSS tomxp_ctrl_inv
+* GO's master: M = set while CLK is low (CLKL high), cleared by END2 (END2 wins)
+xmb CLKL M MB VDD VSS tomxp_ctrl_nor2
+xm  END2 MB M VDD VSS tomxp_ctrl_nor2
 
-* one-shot: GO set on the gated rising edge, reset only by END
-xgo VDD GO GCK GCKB END ENDB VDD VSS tomxp_ctrl_dffr
-xgd1 GO   GOB  VDD VSS tomxp_ctrl_inv
-xgd2 GOB  g2   VDD VSS tomxp_ctrl_inv
-xgd3 g2   GODB VDD VSS tomxp_ctrl_inv
-xgd4 GODB GOD  VDD VSS tomxp_ctrl_inv
+* GO register (set on the rising CLK edge with CEL and M), RWLEN its driver copy
+xgo CLK CEL M END2B GO RWLEN VDD VSS tomxp_ctrl_go
+xgob GO GOB VDD VSS tomxp_ctrl_inv
 
-* GX = GO or GOD (GXB = not GX); RREN, RBLEN, WEN
-xgx  GO GOD GXB VDD VSS tomxp_ctrl_nor2
-xrr  GXB RREN VDD VSS tomxp_ctrl_inv2
-xrb  GXB WER  RBLEN VDD VSS tomxp_ctrl_nor2
-xwen GXB WERB WEN   VDD VSS tomxp_ctrl_nor2
+* OPEN = CLK low and CE and IDLE (GO low, RDL low, RDONE low): the input latches' enable, a NOR3 of
+* the CLK pin, XB = not IDLE and CEPB = not CE (the pin). The CE pin, not CEL (CE as latched for the
+* clock gate), opens them: CEL follows CE only a latch delay after CLK falls, and a CE that falls with
+* CLK (the self-test launches it there) must not open them for that delay (ARM and RBLEN rose once in
+* the CE = 0 cycle that followed a read, ctrl bench at tt, while only CEL was in OPEN); and after a
+* CE = 0 cycle, waiting for CEL left the latches open for 4 ns of a 20 ns low phase at ss_cold (OPEN
+* 17 ns after CLK fell), too short for ARM (a read with no RBL: read at ss_cold with a 180 ns high
+* phase, 2 bit errors). Series pMOS 0.80, CLK next to the output. The CLK pin's nMOS closes the
+* latches within two gates of the edge (the hold time).
+xxb RDLB GOB XB VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.30u
+xcep CE CEPB VDD VSS tomxp_ctrl_inv
+xopn CLK XB CEPB OPEN VDD VSS tomxp_ctrl_nor3 wp=0.80u wn=0.20u
+* OPENB: seven latches' transmission gates (about 2 fF)
+xopb OPEN OPENB VDD VSS tomxp_ctrl_inv wp=0.40u wn=0.20u
+* DOPEN = OPEN and WE (the pin): the data latches open for writes only, so a read does not charge
+* their four latches' clock gates; D is captured at the edge as the other inputs are, and its setup
+* includes WE's (one NOR2 more)
+xwep WE WEP VDD VSS tomxp_ctrl_inv
+xdop OPENB WEP DOPEN VDD VSS tomxp_ctrl_nor2
+xdob DOPEN DOPENB VDD VSS tomxp_ctrl_inv
 
-* row enable and EVAL
-xrwl GODB RWLEN VDD VSS tomxp_ctrl_inv2
-* EVAL = GO and GOD, as NAND2 and a 2x driver: it rises with GOD (as RWL does, two gates after
-* RWLEN) and falls two gates after GO, while RWL falls only after GOD has.
-xev0 GO GOD EVALB VDD VSS tomxp_ctrl_nand2
-xev1 EVALB EVAL VDD VSS tomxp_ctrl_inv2
+* input latches: A5..A2 -> RA3..RA0 (row), A1..A0 -> CA1..CA0 (column position), WE -> WER; D3..D0
+* (writes only)
+xla5 A5 RA3  a5b  OPEN OPENB VDD VSS tomxp_ctrl_latch
+xla4 A4 RA2  a4b  OPEN OPENB VDD VSS tomxp_ctrl_latch
+xla3 A3 RA1  a3b  OPEN OPENB VDD VSS tomxp_ctrl_latch
+xla2 A2 RA0  a2b  OPEN OPENB VDD VSS tomxp_ctrl_latch
+* CA drives eight column NAND3 inputs and a complement inverter (about 10 fF): output p 0.80, n 0.40
+xla1 A1 CA1  a1b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.80u wno=0.40u
+xla0 A0 CA0  a0b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.80u wno=0.40u
+xlwe WE WER  WERB OPEN OPENB VDD VSS tomxp_ctrl_latch
+xld3 D3 DIN3 d3b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
+xld2 D2 DIN2 d2b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
+xld1 D1 DIN1 d1b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
+xld0 D0 DIN0 d0b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 
-* RDONE caught until GX falls: NOR set-reset latch, set by RDONE, reset by GXB
-xrl1 RDONE RDL RDLB VDD VSS tomxp_ctrl_nor2
-xrl2 GXB RDLB RDL   VDD VSS tomxp_ctrl_nor2
+* ARM: set by OPEN, reset by ARST = not (GO or (RDLB and CEL)): once GO is low, RDL caught (or RDONE
+* still high) or CE latched 0 clears it. Where OPEN rises before CEL (CE rises in the high phase
+* after a CE = 0 cycle), both hold ARM and ARMB low until CEL rises; ARM then sets, or, if the edge
+* comes first, the enables follow GO (below).
+xars GO RDLB CEL ARST VDD VSS tomxp_ctrl_aoi21
+* ARM is set by OPD, OPEN two gates later, so that WE's latch (a transmission gate and two inverters)
+* has passed the new WE before ARM raises an enable: set straight by OPEN, ARM raised WEN with the
+* previous write's WE in a read's low phase (ctrl bench at ss_cold, 3 errors). ARM's pMOS pair 1.0:
+* ARM rises within one gate delay of ARMB (the minimum CLK low time holds it)
+xopd OPENB OPD VDD VSS tomxp_ctrl_inv
+xamb OPD ARM ARMB VDD VSS tomxp_ctrl_nor2
+xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=1.00u wn=0.15u
 
-* write pulse: WLEN = GOD and WE and not RDL
-xwl0 GOD WER RDLB WLENB VDD VSS tomxp_ctrl_nand3
-xwl1 WLENB WLEN VDD VSS tomxp_ctrl_inv2
+* column enables, one gate from ARMB each (the low phase's path: OPEN, OPENB, OPD, ARMB, enable,
+* column NAND3, RBL driver), and each also raised by GO, so that a cycle whose low phase was too short
+* to set ARM still raises its lines (EVAL waits for RDY, RREN delayed):
+*   RREN = ARM or GO = NAND2(ARMB, GOB) into the RRBL buffer (one inverter input);
+*   RBLEN = (ARM or GO) and not WE = AOI21(WER, ARMB, GOB), WEN = (ARM or GO) and WE =
+*   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20.
+* RRENB = not RREN resets RDL.
+xrr  ARMB GOB RREN VDD VSS tomxp_ctrl_nand2 wp=0.40u wn=0.30u
+xrrb ARM GO RRENB VDD VSS tomxp_ctrl_nor2
+xrb  WER ARMB GOB RBLEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
+xwen WERB ARMB GOB WEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
 
-* output strobe: SAE = RDL and GO and not WE
-xsa0 RDL GO WERB SAEB VDD VSS tomxp_ctrl_nand3
-xsa1 SAEB SAE VDD VSS tomxp_ctrl_inv2
+* RDONE caught: NOR set-reset latch, set by RDONE, reset while RRENB is high (ARM and GO both low)
+xrl1 RDONE RDL RDLB VDD VSS tomxp_ctrl_nor2 wp=0.60u wn=0.30u
+xrl2 RRENB RDLB RDL VDD VSS tomxp_ctrl_nor2
+* END1 = RDL through two inverters; e3 = not END1, one gate later
+xe1 RDL e1 VDD VSS tomxp_ctrl_inv
+xe2 e1 END1 VDD VSS tomxp_ctrl_inv
+xe3 END1 e3 VDD VSS tomxp_ctrl_inv
+* END2 = RDL (RDLB low) and EVAL low: clears M and GO after EVAL has fallen; while RDONE stays high it
+* holds them clear
+xen2 EVAL RDLB END2 VDD VSS tomxp_ctrl_nor2
+xen2b END2 END2B VDD VSS tomxp_ctrl_inv
 
-* end of cycle: END = RDL delayed by four inverters; ENDB for the register's master
-xen1 RDL  e1   VDD VSS tomxp_ctrl_inv
-xen2 e1   e2   VDD VSS tomxp_ctrl_inv
-xen3 e2   ENDB VDD VSS tomxp_ctrl_inv
-xen4 ENDB END  VDD VSS tomxp_ctrl_inv
+* output strobe: SAE = RDONE and RGO, RGO = GO and not WE and not END1 (settled long before RDONE).
+* RDONE is on the nMOS next to SAEB (0.60/0.18 pair); the driver (p 1.50, n 0.30/0.18) lifts SAE: the
+* four output latches' set and reset nMOS (4 x 1.0/0.18) and the line, about 14 fF, 2.6 ns from
+* RDONE at ss_cold with p 2.0 (aim 5 ns), so p 1.5; SAEB's pMOS 0.80 end the pulse sharply
+xrgo GOB WER END1 RGO VDD VSS tomxp_ctrl_nor3 wp=0.60u wn=0.15u
+xsab RDONE RGO SAEB VDD VSS tomxp_ctrl_nand2 wp=0.80u wn=0.60u
+xsae SAEB SAE VDD VSS tomxp_ctrl_inv wp=1.50u wn=0.30u
+
+* RDY = RREN delayed, about as long as RREN's and RBLEN's way to the RBL lines (column NAND3 and
+* driver): an inverter, then an inverter whose pull-up runs through an always-on 0.15/3.0 pMOS (the
+* keeper's limiter: about 40 nA at ss_cold). With a normal low phase RDY is up long before the edge;
+* when CLK is low for only 20 ns the RBLs are still rising at the edge, and EVAL waits for RDY, so that
+* no SBL is released while its RBL couples onto it (read at ss_cold with a 180 ns high phase:
+* sbl_overshoot_mv 119.7 without RDY). From RREN, so a false GO at power-up also raises it.
+xrd1 RREN RDYB VDD VSS tomxp_ctrl_inv
+xrdl rdyl VSS VDD VDD sg13_lv_pmos w=0.15u l=3.0u
+xrdp RDY RDYB rdyl VDD sg13_lv_pmos w=0.15u l=0.13u
+xrdn RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.18u
+
+* EVAL = GO and RDY and (e3 or SAE): rises two gates after GO (GO's nMOS 0.60/0.18 next to EVALB),
+* falls two gates after SAE (reads) or after e3 (writes). Driver p 1.20, n 0.30/0.18: 17 precharge
+* gates and the line, about 10 fF; CLK to EVAL 7.7 ns at ss_cold with p 1.5 (aim 18 with RWL), so
+* p 1.2. The OAI's pMOS are 0.80: at 0.30 EVAL fell 15 ns after SAE at ss_cold, which lengthened
+* every cycle
+xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.60u
+xev  EVALB EVAL VDD VSS tomxp_ctrl_inv wp=1.20u wn=0.30u
+
+* write pulse: WLEN = GO and WE and not RDL; driver p 1.20, n 0.30/0.18 into the 16 WL NAND2 inputs
+xwlb RDLB GO WER WLENB VDD VSS tomxp_ctrl_nand3 wp=0.30u wn=0.40u
+xwl  WLENB WLEN VDD VSS tomxp_ctrl_inv wp=1.20u wn=0.30u
 .ends tomxp_ctrl

@@ -5,23 +5,28 @@
 * but by leakage. Figures are from benches/readmc.sp (nominal unless marked), at 0.57 V where it
 * says ss_cold or sf_cold; device currents from benches/devices.sp.
 
-* One column. The two precharge pMOS in parallel are the pull-up of NAND2(RBL, EVAL) with SBL as
-* its output: SBL is released only while RBL and EVAL are both high (a pMOS gated by AND(RBL, EVAL)),
-* with no gate delay and no internal node; an unselected column (RBL low) stays held at VDD.
+* One column. SBL is released only while RBL and EVAL are both high: the RBL precharge pMOS holds an
+* unselected column (RBL low) at VDD, and the EVAL precharge (through the keeper switch) holds a
+* selected one until EVAL rises; no gate delay and no internal node on the release.
 .subckt tomxp_sense_col SBL RBL EVAL SO VDD VSS
-* precharge on EVAL: restores a discharged SBL (about 21 fF) after EVAL falls, 0.90 uA at ss_cold:
-* back above 0.85 VDD within 30 ns at ss_cold; its gate is one of the 17 on the EVAL line
-xpe SBL EVAL VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-* precharge on RBL: holds an unselected SBL against leakage and neighbour coupling; minimum width
-xpr SBL RBL  VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* precharge on RBL: restores a discharged SBL (about 19 fF) once RBL falls, when the stack's top device
+* turns off with it, so the restore draws no current through the cell: 0.90 uA at ss_cold, back above
+* 0.85 VDD within 30 ns; it also holds an unselected SBL against leakage and neighbour coupling
+xpr SBL RBL  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 * keeper switch, gated by SO: minimum gate, so that SO carries 0.2 fF and not a long-L gate
 xk  SBL SO   kn  VDD sg13_lv_pmos w=0.15u l=0.13u
-* keeper current limit, always on (gate at VSS): the long channel sets the keeper current with SBL at
-* the trip: 40 nA ss_cold, 161 nA sf_cold (stack 279 and 531 nA: 6.9 and 3.3 times), 177 nA fs_hot
-* 0.66 V, 88 nA fs_hot 0.57 V, 350 nA ff_hot
+* precharge on EVAL, through the keeper switch: holds a selected SBL while RBL is up and EVAL still
+* low (the X nodes of the unselected rows share charge from it as RBL rises). In series with the
+* switch, it is off in a read 0 once SO has risen, so when EVAL falls first at the end of a read (RWL
+* and RBL still up) it does not fight the cell's stack (it did, 0.40 um straight on SBL: about 2.5 uA
+* a column at tt for two gate delays); minimum, one of the 17 gates on the EVAL line
+xpe kn  EVAL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* keeper current limit, always on (gate at VSS), beside the EVAL precharge: the long channel sets the
+* keeper current with SBL at the trip: 40 nA ss_cold, 161 nA sf_cold (the 0.30/0.25 stack carries 962
+* and 1483 nA there: 24 and 9.2 times), 177 nA fs_hot 0.66 V, 88 nA fs_hot 0.57 V, 350 nA ff_hot
 xkl kn  VSS  VDD VDD sg13_lv_pmos w=0.15u l=3.0u
 * sense pMOS: wide, because near threshold SO rises only once this device conducts (SBL near
-* 0.15 V at ss_cold); 1.0 um adds about 1 fF to SBL
+* 0.15 V at ss_cold); 1.0 um adds about 2 fF to SBL
 xip SO  SBL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 * sense pull-down: two minimum nMOS in series, weak, to raise the trip (0.35 V tt, 0.34 V ss_cold,
 * 0.38 V sf_cold, 0.38 V ff_hot 0.66 V, 0.30 V fs_hot 0.57 V) and hold SO low in a read 1
@@ -32,39 +37,46 @@ xin2 ns SBL  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
 * NOR4 merge: M = 1 (read 1) unless the selected column of the group discharged (its SO high); the
 * three others are held precharged, their SO low.
 .subckt tomxp_sense_nor4 A B C D M VDD VSS
-* series pMOS: they only restore M after the precharge returns, never on the read's path
-xpa n1 A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpb n2 B n1  VDD sg13_lv_pmos w=0.30u l=0.13u
-xpc n3 C n2  VDD sg13_lv_pmos w=0.30u l=0.13u
-xpd M  D n3  VDD sg13_lv_pmos w=0.30u l=0.13u
-* parallel nMOS, minimum: one alone pulls M (about 2 fF) low well before the strobe
-xna M A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xnb M B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xnc M C VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xnd M D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* series pMOS: they only restore M after the precharge returns, never on the read's path; 0.20, so
+* that each SO carries a light gate
+xpa n1 A VDD VDD sg13_lv_pmos w=0.20u l=0.13u
+xpb n2 B n1  VDD sg13_lv_pmos w=0.20u l=0.13u
+xpc n3 C n2  VDD sg13_lv_pmos w=0.20u l=0.13u
+xpd M  D n3  VDD sg13_lv_pmos w=0.20u l=0.13u
+* parallel nMOS, minimum width at L = 0.18 (2.3 times the current of L = 0.13 at ss_cold): one alone
+* pulls M (about 3 fF) low within a gate delay of its SO
+xna M A VSS VSS sg13_lv_nmos w=0.15u l=0.18u
+xnb M B VSS VSS sg13_lv_nmos w=0.15u l=0.18u
+xnc M C VSS VSS sg13_lv_nmos w=0.15u l=0.18u
+xnd M D VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 .ends tomxp_sense_nor4
 
 * Output latch: transparent while SAE is high, holding while SAE is low; Q = M.
-* The capture path is two light stages (NL, L), so that it completes within a few gate delays of SAE.
+* The capture path is SAE -> NL -> Q (read 1: NL falls through the SAE nMOS) or SAE -> SAEB -> NL -> Q
+* (read 0: NL rises through the SAEB pMOS); NL drives Q's inverter directly, and the holding inverter L
+* and the feedback hang on NL as minimum gates. nMOS on the capture path at L = 0.18 (2.3 times the
+* current of L = 0.13 at ss_cold). SAE rise to Q at 50 %: 6.4 ns ss_cold, 1.6 ns tt. A set/reset latch
+* on SAE alone (no SAEB) was tried and was slower (7.0 ns ss_cold): its stacks fight the cross-coupled
+* pMOS and leave NL 50 to 100 mV off the rail, which near threshold cuts Q's driver current severalfold.
 .subckt tomxp_sense_latch M Q SAE SAEB VDD VSS
-* input clocked inverter M -> NL: twice a unit gate, so that NL swings within the SAE pulse
-xp1 t1 M    VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-xp2 NL SAEB t1  VDD sg13_lv_pmos w=1.00u l=0.13u
-xn2 NL SAE  t2  VSS sg13_lv_nmos w=0.50u l=0.13u
-xn1 t2 M    VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-* NL -> L: the only load on NL besides the feedback's drains
-xfp L  NL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xfn L  NL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* input clocked inverter M -> NL, the clock devices next to NL: NL (about 6 fF: Q's inverter and the
+* drains) swings in about 2 ns at ss_cold
+xp1 t1 M    VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+xp2 NL SAEB t1  VDD sg13_lv_pmos w=0.70u l=0.13u
+xn2 NL SAE  t2  VSS sg13_lv_nmos w=0.40u l=0.18u
+xn1 t2 M    VSS VSS sg13_lv_nmos w=0.40u l=0.18u
+* holding inverter NL -> L: minimum, it drives only the feedback
+xfp L  NL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xfn L  NL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * feedback clocked inverter L -> NL, on while SAE is low: minimum, it only holds NL
 xbp1 t3 L   VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xbp2 NL SAE t3  VDD sg13_lv_pmos w=0.15u l=0.13u
 xbn2 NL SAEB t4 VSS sg13_lv_nmos w=0.15u l=0.13u
 xbn1 t4 L   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* output buffer L -> LB -> Q: a small stage, then a unit inverter into the 10 fF of Q
-xo1p LB L  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xo1n LB L  VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-xop Q  LB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xon Q  LB VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+* output inverter NL -> Q into the 10 fF of Q: about 4.7 uA each way at ss_cold (|VGS| = |VDS| = VDD);
+* with 1.00/0.40 here and a 0.80 input stage the capture took 7.2 ns at ss_cold, 0.8 ns more
+xop Q  NL VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+xon Q  NL VSS VSS sg13_lv_nmos w=0.45u l=0.18u
 .ends tomxp_sense_latch
 
 .subckt tomxp_sense SBL15 SBL14 SBL13 SBL12 SBL11 SBL10 SBL9 SBL8 SBL7 SBL6 SBL5 SBL4 SBL3 SBL2 SBL1 SBL0 RSBL
@@ -90,9 +102,10 @@ xm0 SO0  SO1  SO2  SO3  M0 VDD VSS tomxp_sense_nor4
 xm1 SO4  SO5  SO6  SO7  M1 VDD VSS tomxp_sense_nor4
 xm2 SO8  SO9  SO10 SO11 M2 VDD VSS tomxp_sense_nor4
 xm3 SO12 SO13 SO14 SO15 M3 VDD VSS tomxp_sense_nor4
-* SAEB for the four latches: 2x unit, so that it falls within a gate delay of SAE rising
-xsp SAEB SAE VDD VDD sg13_lv_pmos w=1.60u l=0.13u
-xsn SAEB SAE VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+* SAEB for the four latches (four 1.00 and four 0.15 gates, about 7 fF): it falls through the nMOS
+* (0.80 at L = 0.18) within a gate delay of SAE rising, which opens the latches' pMOS side
+xsp SAEB SAE VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn SAEB SAE VSS VSS sg13_lv_nmos w=0.60u l=0.18u
 xl0 M0 Q0 SAE SAEB VDD VSS tomxp_sense_latch
 xl1 M1 Q1 SAE SAEB VDD VSS tomxp_sense_latch
 xl2 M2 Q2 SAE SAEB VDD VSS tomxp_sense_latch
@@ -101,23 +114,28 @@ xl3 M3 Q3 SAE SAEB VDD VSS tomxp_sense_latch
 * columns' keeper fight and sense threshold at every corner, and extra load on RSBL, so that the
 * replica discharges r times slower than a nominal cell. A lower replica trip was tried and gives
 * almost no delay at ss_cold, where SO already waits for SBL to fall near 0.15 V; the load does.
-* r = (EVAL to RDONE) / (EVAL to a nominal column's SO), from benches/readmc.sp: 1.78 ss_cold,
-* 1.78 sf_cold, 1.89 tt, 1.95 ff_hot, 1.90 fs_hot; chosen from its Monte Carlo (SO of the read-0
-* column rises before SAE, mean - 3 sigma, and both margin rows).
+* r = (EVAL to RDONE) / (EVAL to a nominal column's SO), from benches/readmc.sp, nominal: 1.50
+* ss_cold, 1.62 sf_cold, 1.54 tt, 1.56 ff_hot, 1.49 fs_hot (1.58 and 1.49 at 0.57 V). Chosen from its
+* Monte Carlo at ss_cold (50 samples): the four latch inputs settle 7.5 ns before SAE rises on average,
+* 2.4 ns sigma, 2.2 ns the least, mean - 3 sigma 0.4 ns; both margin rows hold far above 30 mV. The
+* replica's own mismatch (EVAL to RDONE: 2.0 ns sigma of 22.6) sets the sigma, so a lighter load takes
+* mean - 3 sigma below zero. EVAL to RDONE, nominal: 22.2 ns ss_cold, 6.3 ns tt.
 xrc RSBL RRBL EVAL RSO VDD VSS tomxp_sense_col
-* extra RSBL load: eight off nMOS drains (gate, source, bulk at VSS), 16 um, the same junctions as
-* the cells' stack drains, so the load tracks SBL's over corners and supply
-xrl0 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl1 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl2 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl3 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl4 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl5 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl6 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrl7 RSBL VSS VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-* RDONE: RSO through two inverters (small, then unit) to drive the control's input
-xrb1p RLB RSO VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-xrb1n RLB RSO VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-xrb2p RDONE RLB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-xrb2n RDONE RLB VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+* extra RSBL load: eight off nMOS drains (gate, source, bulk at VSS), 12 um, the same junctions as
+* the cells' stack drains, so the load tracks SBL's over corners and supply (16 um gave r = 1.63
+* and 24.2 ns EVAL to RDONE at ss_cold)
+xrl0 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl1 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl2 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl3 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl4 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl5 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl6 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xrl7 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* RDONE: RSO through two inverters into the control's input, nMOS at L = 0.18: RLB falls through the
+* nMOS (0.40, 3.1 uA at ss_cold), RDONE rises through the pMOS (1.20)
+xrb1p RLB RSO VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xrb1n RLB RSO VSS VSS sg13_lv_nmos w=0.40u l=0.18u
+xrb2p RDONE RLB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+xrb2n RDONE RLB VSS VSS sg13_lv_nmos w=0.30u l=0.18u
 .ends tomxp_sense

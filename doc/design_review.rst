@@ -1,35 +1,227 @@
-# tomxp review table
+==================
+tomxp review table
+==================
 
-Each finding of the design review of the plan, and each case of its second review, with the test or
-run that shows it fixed, its figure at the typical corner, the run that made the figure, and what is
-still open. Every figure is from the schematic (the array is not drawn yet), with the estimated wire
-load of `tomxp_wireload`. "Run" names the bench and corner of
-`signoff sim signoff/tomxp.toml BENCH --corner C`; the whole sign-off (`make test`) runs the same
-benches at every row's corners and prints `signoff/pending`.
+Each finding of the reviews of tomxp, with the test or run that shows it fixed, its figure, the run
+that made the figure, and what is still open. "Run" names the bench and corner of
+``signoff sim signoff/tomxp.toml BENCH --corner C``; **S2** is the whole sign-off of the corners step,
+``signoff run signoff/tomxp.toml`` (2026-12-24), whose macro benches simulate the drawn array's
+extraction (Magic's capacitance, couplings under 0.1 fF split to ground; the README says why), and
+**CI** the same sign-off as ``.ci/run`` runs it on a fresh clone. Figures marked "extracted" come from
+the extracted array in the whole macro, "schematic" from schematic blocks (the block benches and
+the Monte Carlo slices). No figure comes from the model, which is not built yet.
 
-## Design review
+Design review of the plan
+-------------------------
 
-| finding | fix in the design | test | figure at tt | run | still open |
-|---|---|---|---|---|---|
-| R1 replica stack always on | replica cell in the array, its stack gated by the row's RWL and by RRBL, both low outside the evaluate window; no static path in idle | leak at ff_hot, energy at tt, both on the whole macro with the replica column | read_fj = 232.9 fJ at tt (replica branch included); i_standby_ua = 0.450 at ff_hot | energy tt (first sign-off run); leak ff_hot (after the bench's CE fix) | read energy over its limit (below) |
-| R2 replica did not track the SBL | replica column inside the array at the far end of the rows, fired by the real RWL, sensed by a copy of the data sense column; r = 1.67 to 1.76 | read prints bit_errors and read0_margin_mv at every corner; readmc at ss_cold and sf_cold | read bit_errors = 0, read0_margin_mv = 354.5 (0 errors at all five corners); readmc mean - 3 sigma of 50 samples 462.3 (ss_cold) and 244.7 mV (sf_cold) | read tt; readmc in the first sign-off run | r = 1.7, not the plan's 3: to be rechecked with the write Monte Carlo (second review, case 2) |
-| R3 keeper window at 0.66 V only | keeper (minimum switch plus 0.15/3.0 limiter) checked at 0.57 V too | project row read1_margin_low_supply: sbl at ff_hot and fs_hot, 0.57 V | 242.3 (ff_hot) and 267.7 mV (fs_hot) at 0.57 V; 204.5 at tt, 0.57 V | sbl, first sign-off run; sbl tt --at vdd=0.57 | keeper window 2.93 at fs_hot 0.57 V against the plan's 3 (sense block's own run), margin still 267.7 mV |
-| R4 write half-select and sf writability | cell ratios from the device bench (access/pull-up 4.3:1 at sf_cold, pull-down/access 1.6:1 at fs, 0.57 V) | project rows halfsel_snm (ss_cold, fs_hot, 0.57 V, 0 and 70 C) and write_margin_sf | halfsel mean - 3 sigma 50.2 mV at fs_hot 70 C; write margin 46.1 mV at sf_cold (50 samples each) | wm ss_cold, fs_hot, sf_cold | open: a transient write under mismatch (second review, case 2) |
-| R5 checkerboard blind to bit order | one bus order everywhere; func adds 0101 and 0011, read reads 0101 and 1010 | deliberate test bug `tests/faults/swap_q_bits.patch` (Q1 and Q0 swapped in the top) must fail read_errors | read bit_errors = 0 clean | read tt; the fault runs in the sign-off | - |
-| R6 stack nodes X draw charge after release | RBL rises first, under precharge; keeper covers the creep | sbl with every X node of the read columns at 0 V, and charged | read1_margin_mv = 230.2 (X at 0 V), 255.6 (X charged) | sbl tt | - |
-| R7 selected SBLs couple onto floating neighbours | per-column precharge, released only while the column's RBL and EVAL are high; track plan with no two SBLs side by side; coupling in the wire load | energy's sbl_droop_mv with neighbour coupling in tomxp_wireload | 2.6 mV (limit 20) | energy tt | to be repeated on the extracted array |
-| R8 budget missed the timing nets | parts printed by block through the top's per-block VDD branches | energy prints VDD, VDDA, input and block parts | ctrl 66.5, sense 94.2, coldec 50.4, rowdec 20.9, wdrv 0.4, VDDA 0.3, inputs 0.2 fJ (reading 0000) | energy tt | the total is over 200 fJ: sense and column decode over their budget lines |
-| R9 write energy and power | WL ended by the replica in writes too | power prints e_write_fj, e_read_fj, wl_pulse_ns | e_write 359.6 fJ, e_read 185.8 fJ, wl_pulse 14.3 ns, avg 1.36 uW | power tt, first sign-off run | func at sf_cold with the slowest flip against WL fall: not built |
-| R10 self-test launched on the sampled edge | the controller will launch on the falling edge | setuphold bench; model setup and hold checks | - | not built | open: controller, model and setuphold bench not built |
-| R11 impossible energy pattern | one 1111 word at address 0, the rest 0; read_fj the larger of 0000 after 1111 and 1111 after 0000 | energy prints q_toggles | q_toggles = 4 | energy tt | - |
+.. list-table::
+   :header-rows: 1
 
-## Second review of the plan
+   * - finding
+     - fix in the design
+     - test
+     - figure
+     - run
+     - still open
+   * - R1 replica stack always on
+     - replica cell in the array, its stack gated by the row's RWL and by RRBL, both low outside the evaluate window; no static path in idle
+     - leak at ff_hot, energy at tt, both on the whole macro with the replica column
+     - {{R1}}
+     - S2 (extracted)
+     - read energy over its limit (on signoff/pending)
+   * - R2 replica did not track the SBL
+     - replica column inside the array at the far end of the rows, fired by the real RWL, sensed by a copy of the data sense column with 12 um of extra drain on RSBL; r = 1.5 at ss_cold
+     - read prints bit_errors and read0_margin_mv at every corner; readmc (read 0 at ss_cold and sf_cold, read 1 at ff_hot and fs_hot, 50 samples each)
+     - {{R2}}
+     - S2
+     - -
+   * - R3 keeper window at 0.66 V only
+     - keeper (minimum switch plus 0.15/3.0 limiter) checked at 0.57 V too
+     - project row read1_margin_low_supply: sbl at ff_hot and fs_hot, 0.57 V
+     - {{R3}}
+     - S2 (extracted)
+     - -
+   * - R4 write half-select and sf writability
+     - cell ratios from the device bench (access/pull-up 4.3:1 at sf_cold, pull-down/access 1.6:1 at fs, 0.57 V)
+     - project rows halfsel_snm and write_margin_sf (DC, 50 samples); writemc_errors (transient write under mismatch, second review case 2)
+     - {{R4}}
+     - S2 (schematic)
+     - -
+   * - R5 checkerboard blind to bit order
+     - one bus order everywhere; func adds 0101 and 0011, read reads 0101 and 1010
+     - deliberate test bug ``tests/faults/swap_q_bits.patch`` (Q1 and Q0 swapped in the top) must fail function_typical (func at tt)
+     - {{R5}}
+     - S2
+     - -
+   * - R6 stack nodes X draw charge after release
+     - RBL rises first, in the low phase, under precharge; keeper covers the creep
+     - sbl with every X node of the read columns at 0 V (the row's worst case)
+     - {{R6}}
+     - S2 (extracted)
+     - -
+   * - R7 selected SBLs couple onto floating neighbours
+     - per-column precharge, released only while the column's RBL and EVAL are high; drawn track order with no two SBLs side by side
+     - energy's sbl_droop_mv on the extracted array
+     - {{R7}}
+     - S2 (extracted)
+     - -
+   * - R8 budget missed the timing nets
+     - parts printed by block through the top's per-block VDD branches
+     - energy prints VDD, VDDA, input and block parts
+     - {{R8}}
+     - S2 (extracted)
+     - the total is over 200 fJ (on signoff/pending, three attempts in the design notes)
+   * - R9 write energy and power
+     - WL ended by the replica in writes too; func prints the slowest flip against WL's fall
+     - power prints e_write_fj, e_read_fj, wl_pulse_ns; func prints flip_slack_ns
+     - {{R9}}
+     - S2 (extracted)
+     - -
+   * - R10 self-test launched on the sampled edge
+     - the controller will launch on the falling edge
+     - setuphold bench; model setup and hold checks
+     - -
+     - not built
+     - open: controller, model and setuphold bench come in the next step (on signoff/pending)
+   * - R11 impossible energy pattern
+     - one 1111 word at address 0, the rest 0; read_fj the larger of 0000 after 1111 and 1111 after 0000
+     - energy prints q_toggles
+     - {{R11}}
+     - S2 (extracted)
+     - -
 
-The cases were read against the plan and the circuits; each was checked by the shortest run named.
 
-| case | held for the plan? | what was done | run | state |
-|---|---|---|---|---|
-| 1. A level clear while CLK is low aborts a cycle with a short CLK high phase | held: the plan cleared the one-shot's state while CLK was low | GO is a register with D tied high, reset only by END (RDONE caught); END also clears its master, so a reset released while CLK is high does not restart the cycle. Project row function_short_clock: func at ss_cold with 20 ns and 180 ns CLK high phases | ctrl tt: strobe at 27.7 ns and write pulse 18.1 ns with a 20 ns high phase, equal to a 100 ns one; func ss_cold: 0 bit errors with a 20 ns and with a 180 ns high phase | fixed; the row is met on the schematic |
-| 2. No bench shows that the replica-timed write pulse flips a mismatched cell | held: func has no mismatch, wm is DC, readmc only reads | not built: a transient write Monte Carlo with the replica path, writing both values over their opposites and reading them back, zero errors at ss_cold and sf_cold, and r set from both Monte Carlo benches | - | not built yet (on signoff/pending) |
-| 3. Rows marked extracted could run on the schematic array without wire load | held: the top included the schematic array | the top no longer includes tomxp_array; it comes only from the netlist that signoff supplies. The bench check that fails on a second definition, or on a drawn array without parasitics, comes with the layout | read tt: the array is supplied by signoff alone | top fixed; the bench check is not built yet (on signoff/pending) |
-| 4. CI does not run the benches behind the model's energy and leakage at most corners | held for the plan's model table | not built: `.ci/run` is to run `make model` at all five corners and fail when a regenerated access, energy or leakage figure differs from the committed table beyond a stated tolerance | - | not built yet (on signoff/pending) |
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - held for the plan?
+     - what was done
+     - run
+     - state
+   * - 1. A level clear while CLK is low aborts a cycle with a short CLK high phase
+     - held: the plan cleared the one-shot's state while CLK was low
+     - GO is a register with D tied high, reset only by END2 (RDONE caught, EVAL fallen); its master reloads only while CLK is low. Project row function_short_clock: the read bench's writes and reads at ss_cold with a 20 ns and a 180 ns CLK high phase; the ctrl bench's short-phase cycles
+     - {{C1}}
+     - fixed
+   * - 2. No bench shows that the replica-timed write pulse flips a mismatched cell
+     - held: func had no mismatch, wm is DC, readmc only reads
+     - writemc: a column slice with the write drivers and the replica path writes each value over its opposite and reads it back, 50 fixed-seed samples; project row writemc_errors at ss_cold and sf_cold; r chosen from readmc and writemc together
+     - {{C2}}
+     - fixed
+   * - 3. Rows marked extracted could run on the schematic array without wire load
+     - held: the top included the schematic array
+     - the top no longer includes tomxp_array; signoff supplies the drawn array's extraction; benches/array_check.py, after every macro bench, voids the run when tomxp_array is defined other than once or carries no capacitance
+     - {{C3}}
+     - fixed
+   * - 4. CI does not run the benches behind the model's energy and leakage at most corners
+     - held for the plan's model table
+     - not built: the model and its table check come in the next step
+     - -
+     - not built yet (on signoff/pending)
+
+
+Review of the first cut (the corners step's six points)
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - what was done
+     - test
+     - figure
+     - run
+     - state
+   * - 1. Access 147.8 ns at ss_cold (limit 60)
+     - read stack at 0.30/0.25; inputs latched and decoded in the CLK low phase, two gates from CLK to RWLEN; control nMOS at L = 0.18; SAE two gates after RDONE; r = 1.5 from both Monte Carlo benches
+     - locked row read_access at all five corners (extracted)
+     - {{P1}}
+     - S2 (extracted)
+     - met
+   * - 2. EVAL rose before RBL; SBL overshoot 0.77 V at tt
+     - RBL and RRBL rise in the low phase; EVAL also waits for RDY (RREN delayed) when the low phase is short
+     - project rows sbl_overshoot (all corners) and sbl_overshoot_short_low (ss_cold, ff_hot, 20 ns low phase), at most 30 mV
+     - {{P2}}
+     - S2 (extracted)
+     - met
+   * - 3. Read energy 233 fJ at tt (limit 200)
+     - three attempts (design notes): control gates halved, the latch-based control with an earlier strobe and a lighter replica, the widest control and latch devices narrowed
+     - locked row read_energy (extracted)
+     - {{P3}}
+     - S2 (extracted)
+     - missed: on signoff/pending with its best figure
+   * - 4. Benches drove the pins from ideal sources
+     - every input pin of every macro bench, the ctrl bench and the periph bench is driven through an sg13_lv inverter pair (tb_buf) on its own supply, through an ammeter; Q keeps 10 fF
+     - the benches' own text; the pins' energy is counted (energy's e_in part)
+     - {{P4}}
+     - S2 (extracted)
+     - fixed
+   * - 5. CI took 61 minutes (bar 45)
+     - 20 ns step limit in place of 1 ns; rshunt for the near-floating nodes that stopped the solver; the reduced extraction (couplings under 0.1 fF to ground); the read-1 bench's second run moved out of CI; the trip sweep of readmc halved; each bench's CPU time in the README
+     - the whole sign-off's wall time on 8 cores
+     - {{P5}}
+     - CI
+     - {{P5S}}
+   * - 6. Decoders and write drivers typed gate by gate; documents in two folders
+     - tomxp_rowdec, tomxp_coldec and tomxp_wdrv written as gate subcircuits with their size reasons once and one instance a row, position or column; every document in ``doc/``, the review table here
+     - reading the files
+     - -
+     - -
+     - fixed
+
+
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read the plan changes (the plan changes document) against the specification
+before they were built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - what was done
+     - test
+     - figure
+     - run
+     - state
+   * - F1 access about 85 ns at ss_cold with the change as first written (CLK to GO 20.8, GO to RBLEN 12.2, RBLEN to RBL 7.3, EVAL to RSO 18.4, RDL to SAE 15.2 ns)
+     - RBL and RRBL rise in the low phase, not after the edge; L = 0.18 on the critical paths; an access budget in the plan (18 + 22 + 5 + 6 = 51 ns)
+     - read_access at ss_cold
+     - {{F1}}
+     - S2 (extracted)
+     - met
+   * - F2 RBL before EVAL by a delay chain fails at ff_hot
+     - RBL rises in the low phase; where the low phase is too short, EVAL waits for RDY
+     - sbl_overshoot_short_low at ss_cold and ff_hot with a 20 ns low phase
+     - {{F2}}
+     - S2 (extracted)
+     - met
+   * - F3 the latches reopen when GO falls while the enables are still up
+     - the latches open only when the one-shot is idle (GO low, RDL and RDONE low) and CLK is low
+     - ctrl bench: inputs change 5 ns after CLK falls while the cycle may still run; lines judged at RDONE
+     - errors = 0 at tt, ss_cold and ff_hot (lines, DIN and pulse counts at each cycle, short-phase cycles included)
+     - ctrl at tt, ss_cold, ff_hot (schematic)
+     - met
+   * - F4 energy window from edge to edge misses the low-phase work
+     - each read's window runs from the input change before its edge to the next one
+     - energy and power benches
+     - {{F4}}
+     - S2 (extracted)
+     - fixed
+   * - Q1 EVAL fell before SAE in the first cut (0.17 ns at tt, 0.67 ns at ss_cold)
+     - SAE falls first; EVAL two gates after it
+     - ctrl bench errors (EVAL falling before SAE counts one) and t_sae_eval_min_ns
+     - SAE falls before EVAL by at least 2.04 ns (tt), 8.61 ns (ss_cold), 0.73 ns (ff_hot); errors = 0
+     - ctrl at tt, ss_cold, ff_hot (schematic)
+     - met
+   * - Q2 CE = 0 with a simultaneous address change may move the predecoders once
+     - the plan states the exception; the CE pin closes the latches with CLK
+     - ctrl bench's CE = 0 cycles (e_idle_ctrl_fj)
+     - a CE = 0 cycle takes 0.77 fJ in the control at tt (0.62 at ss_cold, 7.8 at ff_hot, mostly leakage)
+     - ctrl at tt (schematic)
+     - accepted as stated in the plan

@@ -22,6 +22,52 @@ unless marked otherwise.
   `q_errors = 1`; pulse 0.4 ns wide, peaking at 0.54 V). Cause: END was RDL through two inverters,
   three gates from the latch's set to SAE falling. Fix: END through four inverters, five gates.
 
+### The corners step: control, decoders and write drivers rebuilt
+
+The first cut's read access at ss_cold (147.8 ns; 14 gates from CLK to RWL) led to the changed plan
+(the plan changes document, sections 2 to 4): inputs held in latches that are open in the CLK low
+phase, predecode and RBL before the edge, two gates from CLK to RWLEN. Figures from
+`signoff sim signoff/tomxp.toml ctrl --corner C` (control with the decoders and write drivers, lumped
+line loads), schematic.
+- **ARM raised WEN with the previous write's WE in a read's low phase** (ctrl at ss_cold, 3 errors).
+  Cause: ARM was set straight by OPEN, before WE's latch (a transmission gate and two inverters) had
+  passed the new WE. Fix: ARM is set by OPD, OPEN two gates later.
+- **ARM and RBLEN rose once in the CE = 0 cycle that followed a read** (ctrl at tt). Cause: CEL
+  follows CE only a latch delay after CLK falls, so a CE that falls with CLK left the latches open for
+  that delay. Fix: the CE pin itself is an input of OPEN's NOR3 too.
+- **SBL overshoot with a 20 ns low phase** (read at ss_cold, 180 ns CLK high phase:
+  `sbl_overshoot_mv` 119.7 mV). Cause: with a short low phase the RBLs were still rising at the edge,
+  and EVAL released their SBLs while RBL coupled onto them. Fix: EVAL also waits for RDY, RREN
+  delayed through an inverter whose pull-up runs through an always-on 0.15/3.0 pMOS, about as long as
+  the enables' way to the RBL lines.
+- **EVAL fell 15 ns after SAE at ss_cold** with 0.30 pMOS in the EVAL gate (OAI211), which lengthened
+  every cycle. Fix: its pMOS at 0.80.
+- **A 3.0 um s1 pMOS on RWLEN cost 2.5 fJ a cycle** (ctrl at tt) for nothing on the timed path: it
+  only holds RWLEN high. Fix: 0.30.
+- **The enables pulse on stale inputs in the low phase** (ctrl at ff_hot: RBLEN after a read, WEN
+  after a write, 4 bench errors). Cause: the input latches are open through the low phase once a
+  cycle has ended, so where the inputs change after CLK falls (the bench's short-phase cycles, 5 ns
+  after CLK falls) the previous WE passes until the new one arrives. No WL, RWL, EVAL or SAE moves in
+  the low phase, so this is energy only, not a fault: the bench now counts enable pulses from the
+  cycle's input change and judges the lines at RDONE (0 errors at tt, ss_cold and ff_hot).
+- **A read with no RBL after a CE = 0 cycle with a 20 ns low phase** (read at ss_cold with a 180 ns
+  CLK high phase, extracted array: `bit_errors` 2, EVAL never rose in that cycle's window). Cause:
+  OPEN waited for CEL, the CE latch's output, which rose 8.5 ns after CLK fell; OPEN then rose 17 ns
+  after CLK fell and the edge closed it 3 ns later, too soon to set ARM, and RBLEN followed ARM alone.
+  Fix: OPEN takes the CE pin (not CEL), and RBLEN and WEN, like RREN, also rise with GO: a cycle whose
+  low phase was too short still raises its lines, and EVAL waits for them (RDY). Read at ss_cold with
+  a 180 ns and a 20 ns high phase: 0 bit errors, overshoot -1.3 and 3.3 mV (extracted array).
+- **Crossings: the ctrl bench counted one error at sf, 0.57 V, 70 C** (`make crossings`: `rblen rose 1
+  times in the cycle of the edge at 200 ns, expected 0`). Cause: the bench starts from .ic, and its
+  first enable window began at 0 ns, so a pulse of RBLEN while the block settled from that start state
+  (EVAL, RWL and WL low: no SBL or cell moves) was counted. Fix, in the bench: the first window starts
+  at 100 ns; the one-shot's own pulses are still counted from the first edge. ctrl at sf_cold, 0.57 V,
+  70 C: errors = 0. The case is kept as the project row control_crossing_sf_hot.
+- The row decoder, column decoder and write drivers are written as gate subcircuits with their size
+  reasons once and one instance a row or column (the first cut typed 312 devices one by one); the row
+  select SEL = NOR2(PLB, PHB) settles in the low phase, and after the edge only the enable travels
+  (one NAND2 and the driver).
+
 ## Bitcell (tomxp_bitcell)
 
 - No design failure: the first cut (pull-down 0.80, access 0.50) met every bitcell row; it was cut to
@@ -70,6 +116,46 @@ Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, i
   there and the replica 71 ns to RDONE, against the plan's 30 ns for the replica: the 60 ns row cannot be
   met at ss_cold with this cell and SBL load (about 22 fF). To be worked in the corners step.
 
+### The corners step: sense block
+
+Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice), schematic.
+- **The EVAL precharge fought the cell's stack at the end of a read.** With the control's new order
+  EVAL falls first, while RWL and RBL are still up; a 0.40 um EVAL precharge straight on SBL then drew
+  about 2.5 uA a column at tt for two gate delays. Fix: the EVAL precharge is a minimum device in series
+  with the keeper switch, which SO has turned off in a read 0.
+- **A set/reset output latch on SAE alone was slower** (SAE to Q 7.0 ns at ss_cold, against 6.4 ns):
+  its stacks fight the cross-coupled pMOS and leave NL 50 to 100 mV off the rail. Kept: a clocked
+  inverter latch on SAE and SAEB.
+- **The replica's load set its tail under mismatch.** 16 um of extra drain on RSBL gave r = 1.63 and
+  EVAL to RDONE 24.2 ns at ss_cold; 12 um gives r = 1.50 there. A lighter load takes the latch inputs'
+  settling before SAE (mean - 3 sigma over 50 samples at ss_cold) below zero, because the replica's
+  own mismatch (2.0 ns sigma of 22.6) sets that sigma. r is therefore chosen from readmc (the latch
+  inputs settle 2.9 ns before SAE rises in the worst of 50 samples at ss_cold) and writemc (the slowest
+  mismatched flip still ends 31.7 ns before WL falls, nominal ss_cold).
+
+## Drawn array (layout/tomxp_array.py)
+
+Figures from `signoff run signoff/array.toml` (DRC, LVS) and `make pex` (Magic's extraction,
+capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extracted array.
+- **DRC: Act.c, V1.c1 and M1.b in the first drawing** (the kit's KLayout deck): the pull-down's
+  diffusion widening, the dummy tie's via landing and a first-metal notch. Fixed in the script: zero
+  markers.
+- **SBL 16.42 fF in the first extraction, 11.07 fF of it to BLB**: the two Metal2 tracks were 0.22 um
+  apart. Fix: the tracks moved and the cell widened from 6.72 to 7.12 um: SBL 9.19 fF in the cell's
+  column (9.38 fF with the replica side), 3.54 fF to its own BLB (0.62 um apart) and 1.91 fF to its own
+  RBL (1.18 um apart). No SBL lies beside another SBL.
+- **RWL 21.7 fF, 9.3 fF of it to WL**: the RWL Metal3 track moved away from WL: 18.6 fF (4.60 fF to WL).
+- **RBL moved nearer SBL was tried and reverted**: RBL 15.3 fF but SBL 10.0 fF, and the coupling that
+  lifts SBL when RBL rises grew.
+- **The read bench's .ic failed on the extracted array** ('.ic syntax error'): the extracted netlist is
+  flat, so the cells' nodes are xr<R>_xc<C>_q rather than xr<R>.xc<C>.q. The .ic generator writes the
+  flat names (benches/ic/gen_ic.py), so the macro benches now run only on the extracted array.
+- **ngspice keeps the first of two definitions of a subcircuit** ('redefinition of .subckt, ignored'),
+  so with a stray schematic array only one of the two copies is simulated, and which one depends on the order of the includes: benches/array_check.py, run
+  after each macro bench, counts the definitions of tomxp_array in the run's netlists and sums its
+  capacitors, and voids the run when there is not exactly one definition or no capacitance (second
+  review of the plan, case 3; extracted sbl at tt: 1 definition, 1851.8 fF).
+
 ## Macro benches
 
 - **A full-macro read took over 15 minutes at tt.** Cause: the sense trip was taken by a 1 mV DC sweep,
@@ -86,22 +172,93 @@ Figures from `signoff sim signoff/tomxp.toml readmc --corner C` (column slice, i
   180 ns CLK high phase (5.23 us). Fix: gear (`maxord=2`) with a 1 ns step limit, which passed the tt
   deck through 0.83 us in 3.5 minutes against 2.3 with the 5 ns limit. The circuit's own part in this
   (which device model the solver stalls on) is not yet found.
+- **The write Monte Carlo bench's first runs failed** (writemc at ss_cold): started with uic, RDONE
+  stayed high from the start state, and a 5 ns gap between its windows did not clear RDL at ss_cold.
+  Fix: no uic (an operating point first), the first window at 20 ns, a 50 ns low gap between windows.
+  A 5 ns step limit in place of the 0.5 ns print step: 32 s a run against about 120, the same figures.
+- **The macro benches were slow on the extracted array.** The extracted array holds 11,729
+  capacitors, 10,262 of them between two signal nets; each Newton iteration of the read bench at tt
+  took 54 ms against 31 ms with every coupling capacitor split to ground (a timing experiment, not a
+  bench), and the 1 ns step limit forced a point every nanosecond through idle stretches: 97 s to
+  400 ns. With a 20 ns step limit the same deck took 53 s, and the whole read deck (1600 ns) gave the
+  same figures as with 1 ns (access 10.764 against 10.760 ns, read-0 margin 360.10 mV both,
+  overshoot 5.16 against 5.14 mV). With the new control no 'timestep too small' stops it. ngspice's
+  KLU solver was tried and was slower than SPARSE (over 10 minutes against 53 s to 400 ns).
+- **reltol 1e-3 stops on 'timestep too small'** at 829.9 ns of the read deck at tt (node
+  xdut.xctrl.clkl, the control's clock input inverter), where reltol 1e-4 runs through: the benches
+  keep 1e-4. This is the same node family that the first cut's 'timestep too small' named, and
+  1e-4 with gear passes every deck run here; the device model behind it is not found.
+- **The column-slice Monte Carlo took 72 s a sample** (readmc at ss_cold, 50 samples, 60 CPU minutes
+  a corner); 12.6 s of it was the trip's DC sweep, 101 points each solving the whole slice. A 10 mV
+  sweep over 0.15 to 0.55 V gives trips within 0.5 mV at half the cost. A 10 ns transient step limit
+  was tried there and was slower (the same iterations, 57 s against 22 s under the same load), so the
+  slice keeps its 2 ns limit.
+- **'Timestep too small' in func at ss_cold with the 20 ns step limit** (326.1 ns, node
+  xdut.xctrl.clkl, at the moment the first write's input latches open: DOPEN, WE's latch and ARM
+  switch there). The deck failed there on every run; a larger gmin (1e-11) or abstol (1e-10) did not
+  help; a 10 ns step limit, vntol 1e-5 or rshunt 1e12 each ran through. Cause, as far as found: nodes
+  that only off devices touch (the stack nodes of unselected cells, latch nodes between two off
+  transmission gates, the series nodes of stacks) have almost no conductance to anything in the
+  kit's models, so the circuit matrix is close to singular when many devices switch at once. Fix:
+  rshunt 1e12 (1 pA/V from every node to ground) in every macro bench: at most 9.3 nA over the about
+  14,000 nodes (2 % of the standby current at ff_hot) and 1.0 fJ a cycle at tt, on the side of the
+  limits. The function deck at ss_cold ran past that point with it (14.7 CPU minutes, stopped there to
+  free the cores, not run to its end); the whole sign-off then ran every macro deck with it.
+- **The function deck timed out at tt** on Magic's full extraction (over 30 minutes, the default time-out;
+  the 20 ns step limit, the control before the fixes above). Cause: the array's 10,262 coupling
+  capacitors, 7,988 of them under 0.1 fF (9.7 % of its capacitance), make each Newton iteration
+  about twice as costly (75 s against 35 s to 400 ns of a read deck, the same 241 time points and
+  1,150 iterations, both decks run together). Fix: the macro benches simulate Magic's extraction
+  with its couplings under 0.1 fF split to VSS at both ends (tools/reduce_extraction.py, through the
+  array cell's `extracted` key, which signoff matches against the schematic); every net keeps its
+  capacitance and every coupling of 0.1 fF or more stays. Read at tt on both netlists (the same
+  control): access 10.944 against 10.947 ns, read-0 margin 360.01 against 360.03 mV, overshoot 2.19
+  against 4.70 mV (the overshoot is the figure that the small couplings move; both far under 30 mV).
+  The func bench's time-out is raised to 60 minutes.
+- **The column-slice Monte Carlo cost 150 CPU minutes of the sign-off** (readmc, 200 runs of about
+  45 s on 8 busy cores). Cause: each of its 90 unread cells (rows 1 to 15 of the five data columns and
+  the replica column) carried its whole latch and access devices, 540 devices that no read moves.
+  Fix: those rows keep the cell's read stack only (the bitcell's three devices and names), with QB
+  held at the stored value's rail; row 0's cells, the ones read, stay whole bitcells. readmc at
+  ss_cold, nominal: every printed figure equal to the last digit (trips 337.55 mV, read-0 margin
+  337.50 mV, read-1 margin 224.16 mV, strobe 38.03 ns, r 1.510, sense energy 58.38 fJ), in 10.6 s
+  against 28.3 s. Under mismatch the samples draw differently (fewer devices take the seeds), so the
+  Monte Carlo figures are a new draw.
 - **The leak bench left CE at 1 after its read** (first sign-off run): with CLK held high, the rising
   edge at 0.8 us started one more read before the 2 us settling, and the standby state was taken with
   CE = 1 rather than the CE = 0 that the bench defines. Fix: one CE = 0 cycle after the read, so the
   held clock edge finds CE = 0. The first run's 0.450 uA at ff_hot came from the faulty bench;
   the fixed bench gives 0.450 uA as well (leak ff_hot, 0.449 uA with every cell 0 and CLK low).
 
-## Rows missed in the first cut (attempts recorded)
+## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
   FO4 inverter's sizes; its part was 113.9 fJ (budget 30 for registers, one-shot and clock). Cause:
   every control gate at n 0.40 / p 0.80 and 2x drivers, charged about twice a cycle. Change: the unit
   gate halved (n 0.20 / p 0.40, transmission gates 0.20): 232.9 fJ, the control's part 66.5 fJ. Still
   over 200 fJ: the sense block's part is 94.2 fJ (budget lines 55 to 65) and the column decoder's 50.4
-  (budget 30: four RBL lines of about 22 fF). Next: the sense inverters' crowbar current on a slowly
-  falling SBL, the replica's drain load, RBL line load.
-- **Read access at ss_cold** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at 153.4 ns.
-  Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and the replica
-  71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q. Not yet attempted: it is the
-  corners step's first row.
+  (budget 30: four RBL lines of about 22 fF).
+- **Read energy, attempt 2** (energy tt, Magic's full extraction of the drawn array): 244.1 fJ with the
+  corners step's circuits: the latch-based control (inputs in the low phase, no registers), an earlier
+  strobe (SAE two gates after RDONE), the replica's extra drain cut from 16 to 12 um, the EVAL
+  precharge in series with the keeper switch. Parts: control 72.6, column decoder 66.7, sense 70.2,
+  row decoder 23.8, pins 9.1, array supply 1.1 fJ. The sense block fell by 24 fJ, but the drawn array's
+  lines added their wire (RBL 17.3 fF each) and the control stayed at 73 fJ: about 40 of its nodes move
+  once a cycle (an estimate from the ctrl bench's node voltages and device areas: GO 14 fF, ARMB 14,
+  SB 12, CLK 12, RDLB 11, OPEN 10, OPENB 9 fF and so on).
+- **Read energy, attempt 3** (energy tt, full extraction): 237.0 fJ with the control's widest gates
+  off the CLK-to-RWL path narrowed (SB 1.00/1.00 to 0.60/0.70, GO 0.80 to 0.50, OPEN 1.20 to 0.80 and
+  its inverter, ARMB, RREN) and the output latch and its SAEB inverter narrowed: control 69.1 fJ
+  (ctrl bench 73.3 to 70.3 fJ; CLK to EVAL 10.1 to 12.0 ns at ss_cold), sense 67.4 fJ (readmc at tt
+  70.9 to 68.2 fJ; SAE to Q 1.58 to 1.79 ns). What remains is structural: the four RBL lines (16 read
+  gates of 0.30/0.25 and 17.3 fF of wire each, about 58 fJ), four SBLs and RSBL swung fully in a read
+  0 (about 35 fJ), and the control's some 40 nodes. Meeting 200 fJ needs a narrower read device on
+  RBL (a redrawn cell) or a control with fewer nodes per cycle; the row stays on signoff/pending with
+  this figure (the sign-off's own figure on the reduced extraction is in the README).
+- **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
+  153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
+  the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
+- **Read access at ss_cold, the corners step** (read ss_cold, full extraction): 41.0 ns, met. The read
+  stack at 0.30/0.25 (3.4 times the current at ss_cold), inputs latched and decoded in the low phase
+  (CLK to RWL 9.5 ns and CLK to EVAL 12.0 ns at ss_cold, ctrl bench), the replica at r = 1.5 (EVAL to
+  RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns).

@@ -45,6 +45,13 @@ CLK -> gated clock -> GO -> RWLEN -> RWL, and GO -> EVAL.
   closed while the one-shot is not idle, whatever CLK does, so the enables of a cycle never see the
   next cycle's inputs.
 
+- As built (the control's subcircuit and the design notes): the latches open with the CE pin rather
+  than with CE as latched for the clock gate, so that after a CE = 0 cycle they do not wait a latch
+  delay into the low phase; and RBLEN and WEN, like RREN, also rise with GO, so that a cycle whose
+  low phase was too short to set ARM (20 ns at ss_cold after a CE = 0 cycle) still raises its lines.
+  EVAL then waits for them (RDY), so that cycle's access is longer than with a normal low phase. The
+  order below is unchanged.
+
 ## 3. Order after the edge, with margin
 
 RBL (read columns) and RRBL rise in the low phase, so they have settled before the edge. RWL and EVAL
