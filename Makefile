@@ -66,10 +66,16 @@ check-generated:
 	@echo "generated files: up to date"
 
 # The README's test command: the whole sign-off of the macro and of the drawn array, then the list
-# of what is not met or not built yet. Both verdicts are printed; the first failure stops it.
+# of what is not met or not built yet. The array's sign-off (a few minutes of DRC, LVS and extraction)
+# runs beside the macro's, its output kept in build/signoff/array.log and printed after; either
+# failing fails the target.
 test: tools check-generated pex
-	signoff run $(CONFIG)
-	signoff run signoff/array.toml
+	@mkdir -p build/signoff
+	@signoff run signoff/array.toml > build/signoff/array.log 2>&1 & apid=$$!; \
+	signoff run $(CONFIG); mrc=$$?; \
+	wait $$apid; arc=$$?; \
+	echo "---- signoff run signoff/array.toml ----"; cat build/signoff/array.log; \
+	test $$mrc -eq 0 && test $$arc -eq 0
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 

@@ -61,6 +61,10 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: leakage and X creep);
 *     keep_window_hold = i_keep_trip / i_col_strobe, keep_window_stack = i_stack_trip / i_keep_trip.
 .option method=gear reltol=1e-4
+* part: 0 (default) runs both reads; 1 runs read 1 only (cycle 1, to 160 ns), for the read-1 row at
+* the fast corners, where the read-0 figures are not judged (half the run)
+.param part=0
+.csparam part={part}
 
 .include ../cells/tomxp_bitcell.sp
 .include ../cells/tomxp_array.sp
@@ -361,7 +365,11 @@ set ist = $&i_stack_trip_na
 * the reads
 alter @rf0[resistance] = 1e15
 alter @rf1[resistance] = 1e15
-tran 2n 365n
+if part = 1
+  tran 2n 160n
+else
+  tran 2n 365n
+end
 * cycle 1: read 1111
 meas tran te1 when v(eval)=v(half) rise=1
 meas tran tsr1 when v(sae)=v(half) rise=1
@@ -381,140 +389,184 @@ meas tran q3a find v(q3) at=150n
 meas tran trrf1 when v(rrbl)=v(half) fall=1
 meas tran trdf1 when v(rdone)=v(half) fall=1
 meas tran qsen1 integ i(vms) from=5n to=105n
-* cycle 2: read 0000
-meas tran te2 when v(eval)=v(half) rise=1 from=150n
-meas tran tr2 when v(rdone)=v(half) rise=1 from=150n
-meas tran tsr2 when v(sae)=v(half) rise=1 from=150n
-meas tran tso0 when v(xs.so0)=v(half) rise=1
-meas tran tm0 when v(xs.m0)=v(half) fall=1
-meas tran tm1 when v(xs.m1)=v(half) fall=1
-meas tran tm2 when v(xs.m2)=v(half) fall=1
-meas tran tm3 when v(xs.m3)=v(half) fall=1
-meas tran ts2 when v(sae)=v(half) fall=1 from=150n to=345n
-meas tran tq2a when v(q0)=v(half) fall=1 from=150n
-meas tran tq2b when v(q1)=v(half) fall=1 from=150n
-meas tran tq2c when v(q2)=v(half) fall=1 from=150n
-meas tran tq2d when v(q3)=v(half) fall=1 from=150n
-meas tran tb0 when v(rbl0)=0.9*v(vdd) rise=1
-meas tran tb4 when v(rbl4)=0.9*v(vdd) rise=1
-meas tran tb8 when v(rbl8)=0.9*v(vdd) rise=1
-meas tran tb12 when v(rbl12)=0.9*v(vdd) rise=1
-meas tran tbr2 when v(rrbl)=0.9*v(vdd) rise=1 from=150n
-meas tran trdl2 when v(rdl)=v(half) rise=1 from=150n
-meas tran tok2 when v(ok)=v(half) fall=1 from=150n
-meas tran vs0 find v(sbl0) at=ts2
-meas tran q0b find v(q0) at=360n
-meas tran q1b find v(q1) at=360n
-meas tran q2b find v(q2) at=360n
-meas tran q3b find v(q3) at=360n
-meas tran qsen2 integ i(vms) from=155n to=355n
-let read1_margin_mv = (vs1 - $trip1s)*1000
-let read0_margin_mv = ($trip0s - vs0)*1000
-let t_strobe_ns = (ts1 - te1)*1e9
-let t_strobe2_ns = (ts2 - te2)*1e9
-if t_strobe2_ns > t_strobe_ns
-  let t_strobe_ns = t_strobe2_ns
+if part = 1
+* read 1 only
+  let read1_margin_mv = (vs1 - $trip1s)*1000
+  let t_strobe_ns = (ts1 - te1)*1e9
+  let tq1 = tq1a
+  if tq1b > tq1
+    let tq1 = tq1b
+  end
+  if tq1c > tq1
+    let tq1 = tq1c
+  end
+  if tq1d > tq1
+    let tq1 = tq1d
+  end
+  let t_sae_q_ns = (tq1 - tsr1)*1e9
+  let tbl1 = tb1
+  if tbr1 > tbl1
+    let tbl1 = tbr1
+  end
+  let t_rbl_lead_ns = (te1 - tbl1)*1e9
+  let t_rdone_restore_ns = (trdf1 - trrf1)*1e9
+  let vddv = v(vdd)[0]
+  let e_sense1_fj = qsen1*vddv*1e15
+  let i_col_strobe_na = icol*1e9
+  let keep_window_hold = $ikt/i_col_strobe_na
+  let keep_window_stack = $ist/$ikt
+  let hv = v(half)[0]
+  let q_errors = 0
+  if q0a < hv
+    let q_errors = q_errors + 1
+  end
+  if q1a < hv
+    let q_errors = q_errors + 1
+  end
+  if q2a < hv
+    let q_errors = q_errors + 1
+  end
+  if q3a < hv
+    let q_errors = q_errors + 1
+  end
+  print read1_margin_mv t_strobe_ns t_sae_q_ns t_rbl_lead_ns e_sense1_fj
+  print t_rdone_restore_ns q_errors i_col_strobe_na keep_window_hold keep_window_stack
+else
+  * cycle 2: read 0000
+  meas tran te2 when v(eval)=v(half) rise=1 from=150n
+  meas tran tr2 when v(rdone)=v(half) rise=1 from=150n
+  meas tran tsr2 when v(sae)=v(half) rise=1 from=150n
+  meas tran tso0 when v(xs.so0)=v(half) rise=1
+  meas tran tm0 when v(xs.m0)=v(half) fall=1
+  meas tran tm1 when v(xs.m1)=v(half) fall=1
+  meas tran tm2 when v(xs.m2)=v(half) fall=1
+  meas tran tm3 when v(xs.m3)=v(half) fall=1
+  meas tran ts2 when v(sae)=v(half) fall=1 from=150n to=345n
+  meas tran tq2a when v(q0)=v(half) fall=1 from=150n
+  meas tran tq2b when v(q1)=v(half) fall=1 from=150n
+  meas tran tq2c when v(q2)=v(half) fall=1 from=150n
+  meas tran tq2d when v(q3)=v(half) fall=1 from=150n
+  meas tran tb0 when v(rbl0)=0.9*v(vdd) rise=1
+  meas tran tb4 when v(rbl4)=0.9*v(vdd) rise=1
+  meas tran tb8 when v(rbl8)=0.9*v(vdd) rise=1
+  meas tran tb12 when v(rbl12)=0.9*v(vdd) rise=1
+  meas tran tbr2 when v(rrbl)=0.9*v(vdd) rise=1 from=150n
+  meas tran trdl2 when v(rdl)=v(half) rise=1 from=150n
+  meas tran tok2 when v(ok)=v(half) fall=1 from=150n
+  meas tran vs0 find v(sbl0) at=ts2
+  meas tran q0b find v(q0) at=360n
+  meas tran q1b find v(q1) at=360n
+  meas tran q2b find v(q2) at=360n
+  meas tran q3b find v(q3) at=360n
+  meas tran qsen2 integ i(vms) from=155n to=355n
+  let read1_margin_mv = (vs1 - $trip1s)*1000
+  let read0_margin_mv = ($trip0s - vs0)*1000
+  let t_strobe_ns = (ts1 - te1)*1e9
+  let t_strobe2_ns = (ts2 - te2)*1e9
+  if t_strobe2_ns > t_strobe_ns
+    let t_strobe_ns = t_strobe2_ns
+  end
+  let t_eval_so_ns = (tso0 - te2)*1e9
+  let t_eval_rdone_ns = (tr2 - te2)*1e9
+  let r_replica = t_eval_rdone_ns/t_eval_so_ns
+  let tm_last = tm0
+  if tm1 > tm_last
+    let tm_last = tm1
+  end
+  if tm2 > tm_last
+    let tm_last = tm2
+  end
+  if tm3 > tm_last
+    let tm_last = tm3
+  end
+  let t_sense_slack_ns = (tsr2 - tm_last)*1e9
+  * SAE to Q: the last bit of each read
+  let tq1 = tq1a
+  if tq1b > tq1
+    let tq1 = tq1b
+  end
+  if tq1c > tq1
+    let tq1 = tq1c
+  end
+  if tq1d > tq1
+    let tq1 = tq1d
+  end
+  let tq2 = tq2a
+  if tq2b > tq2
+    let tq2 = tq2b
+  end
+  if tq2c > tq2
+    let tq2 = tq2c
+  end
+  if tq2d > tq2
+    let tq2 = tq2d
+  end
+  let t_sae_q_ns = (tq1 - tsr1)*1e9
+  let t_sae_q2_ns = (tq2 - tsr2)*1e9
+  if t_sae_q2_ns > t_sae_q_ns
+    let t_sae_q_ns = t_sae_q2_ns
+  end
+  let t_gate_ns = (tok2 - trdl2)*1e9/3
+  let sae_q_gates = t_sae_q_ns/t_gate_ns
+  * RBL and RRBL settled before EVAL
+  let tbl1 = tb1
+  if tbr1 > tbl1
+    let tbl1 = tbr1
+  end
+  let tbl2 = tbr2
+  if tb0 > tbl2
+    let tbl2 = tb0
+  end
+  if tb4 > tbl2
+    let tbl2 = tb4
+  end
+  if tb8 > tbl2
+    let tbl2 = tb8
+  end
+  if tb12 > tbl2
+    let tbl2 = tb12
+  end
+  let t_rbl_lead_ns = (te1 - tbl1)*1e9
+  let t_rbl_lead2_ns = (te2 - tbl2)*1e9
+  if t_rbl_lead2_ns < t_rbl_lead_ns
+    let t_rbl_lead_ns = t_rbl_lead2_ns
+  end
+  let t_rdone_restore_ns = (trdf1 - trrf1)*1e9
+  let vddv = v(vdd)[0]
+  let e_sense_fj = qsen2*vddv*1e15
+  let e_sense1_fj = qsen1*vddv*1e15
+  let i_col_strobe_na = icol*1e9
+  let keep_window_hold = $ikt/i_col_strobe_na
+  let keep_window_stack = $ist/$ikt
+  let hv = v(half)[0]
+  let q_errors = 0
+  if q0a < hv
+    let q_errors = q_errors + 1
+  end
+  if q1a < hv
+    let q_errors = q_errors + 1
+  end
+  if q2a < hv
+    let q_errors = q_errors + 1
+  end
+  if q3a < hv
+    let q_errors = q_errors + 1
+  end
+  if q0b > hv
+    let q_errors = q_errors + 1
+  end
+  if q1b > hv
+    let q_errors = q_errors + 1
+  end
+  if q2b > hv
+    let q_errors = q_errors + 1
+  end
+  if q3b > hv
+    let q_errors = q_errors + 1
+  end
+  print read0_margin_mv read1_margin_mv t_strobe_ns t_eval_so_ns t_eval_rdone_ns r_replica
+  print t_sense_slack_ns t_sae_q_ns t_gate_ns sae_q_gates t_rbl_lead_ns e_sense_fj e_sense1_fj
+  print t_rdone_restore_ns q_errors i_col_strobe_na keep_window_hold keep_window_stack
 end
-let t_eval_so_ns = (tso0 - te2)*1e9
-let t_eval_rdone_ns = (tr2 - te2)*1e9
-let r_replica = t_eval_rdone_ns/t_eval_so_ns
-let tm_last = tm0
-if tm1 > tm_last
-  let tm_last = tm1
-end
-if tm2 > tm_last
-  let tm_last = tm2
-end
-if tm3 > tm_last
-  let tm_last = tm3
-end
-let t_sense_slack_ns = (tsr2 - tm_last)*1e9
-* SAE to Q: the last bit of each read
-let tq1 = tq1a
-if tq1b > tq1
-  let tq1 = tq1b
-end
-if tq1c > tq1
-  let tq1 = tq1c
-end
-if tq1d > tq1
-  let tq1 = tq1d
-end
-let tq2 = tq2a
-if tq2b > tq2
-  let tq2 = tq2b
-end
-if tq2c > tq2
-  let tq2 = tq2c
-end
-if tq2d > tq2
-  let tq2 = tq2d
-end
-let t_sae_q_ns = (tq1 - tsr1)*1e9
-let t_sae_q2_ns = (tq2 - tsr2)*1e9
-if t_sae_q2_ns > t_sae_q_ns
-  let t_sae_q_ns = t_sae_q2_ns
-end
-let t_gate_ns = (tok2 - trdl2)*1e9/3
-let sae_q_gates = t_sae_q_ns/t_gate_ns
-* RBL and RRBL settled before EVAL
-let tbl1 = tb1
-if tbr1 > tbl1
-  let tbl1 = tbr1
-end
-let tbl2 = tbr2
-if tb0 > tbl2
-  let tbl2 = tb0
-end
-if tb4 > tbl2
-  let tbl2 = tb4
-end
-if tb8 > tbl2
-  let tbl2 = tb8
-end
-if tb12 > tbl2
-  let tbl2 = tb12
-end
-let t_rbl_lead_ns = (te1 - tbl1)*1e9
-let t_rbl_lead2_ns = (te2 - tbl2)*1e9
-if t_rbl_lead2_ns < t_rbl_lead_ns
-  let t_rbl_lead_ns = t_rbl_lead2_ns
-end
-let t_rdone_restore_ns = (trdf1 - trrf1)*1e9
-let vddv = v(vdd)[0]
-let e_sense_fj = qsen2*vddv*1e15
-let e_sense1_fj = qsen1*vddv*1e15
-let i_col_strobe_na = icol*1e9
-let keep_window_hold = $ikt/i_col_strobe_na
-let keep_window_stack = $ist/$ikt
-let hv = v(half)[0]
-let q_errors = 0
-if q0a < hv
-  let q_errors = q_errors + 1
-end
-if q1a < hv
-  let q_errors = q_errors + 1
-end
-if q2a < hv
-  let q_errors = q_errors + 1
-end
-if q3a < hv
-  let q_errors = q_errors + 1
-end
-if q0b > hv
-  let q_errors = q_errors + 1
-end
-if q1b > hv
-  let q_errors = q_errors + 1
-end
-if q2b > hv
-  let q_errors = q_errors + 1
-end
-if q3b > hv
-  let q_errors = q_errors + 1
-end
-print read0_margin_mv read1_margin_mv t_strobe_ns t_eval_so_ns t_eval_rdone_ns r_replica
-print t_sense_slack_ns t_sae_q_ns t_gate_ns sae_q_gates t_rbl_lead_ns e_sense_fj e_sense1_fj
-print t_rdone_restore_ns q_errors i_col_strobe_na keep_window_hold keep_window_stack
 .endc
 .end

@@ -26,55 +26,55 @@ Design review of the plan
    * - R1 replica stack always on
      - replica cell in the array, its stack gated by the row's RWL and by RRBL, both low outside the evaluate window; no static path in idle
      - leak at ff_hot, energy at tt, both on the whole macro with the replica column
-     - {{R1}}
+     - read_fj = 238.5 fJ at tt (replica included); standby 0.557 uA at ff_hot (limit 2)
      - S2 (extracted)
      - read energy over its limit (on signoff/pending)
    * - R2 replica did not track the SBL
      - replica column inside the array at the far end of the rows, fired by the real RWL, sensed by a copy of the data sense column with 12 um of extra drain on RSBL; r = 1.5 at ss_cold
      - read prints bit_errors and read0_margin_mv at every corner; readmc (read 0 at ss_cold and sf_cold, read 1 at ff_hot and fs_hot, 50 samples each)
-     - {{R2}}
+     - read: bit_errors 0 and read-0 margin 340.3 to 437.6 mV at the five corners; readmc mean - 3 sigma of 50 samples: read 0 305.2 (ss_cold), 330.7 mV (sf_cold); read 1 210.0 (ff_hot), 258.3 mV (fs_hot); r = 1.51 nominal at ss_cold
      - S2
      - -
    * - R3 keeper window at 0.66 V only
      - keeper (minimum switch plus 0.15/3.0 limiter) checked at 0.57 V too
      - project row read1_margin_low_supply: sbl at ff_hot and fs_hot, 0.57 V
-     - {{R3}}
+     - read-1 margin at 0.57 V: 227.5 mV (ff_hot), 256.6 mV (fs_hot); at 0.66 V: 272.6 and 308.7 mV
      - S2 (extracted)
      - -
    * - R4 write half-select and sf writability
      - cell ratios from the device bench (access/pull-up 4.3:1 at sf_cold, pull-down/access 1.6:1 at fs, 0.57 V)
      - project rows halfsel_snm and write_margin_sf (DC, 50 samples); writemc_errors (transient write under mismatch, second review case 2)
-     - {{R4}}
+     - half-select SNM mean - 3 sigma 50.2 mV (fs_hot, 70 C, 0.57 V); write margin at sf_cold 46.1 mV; writemc 0 errors in 100 samples (ss_cold, sf_cold), slowest flip 10.3 ns before WL falls (sf_cold)
      - S2 (schematic)
      - -
    * - R5 checkerboard blind to bit order
      - one bus order everywhere; func adds 0101 and 0011, read reads 0101 and 1010
      - deliberate test bug ``tests/faults/swap_q_bits.patch`` (Q1 and Q0 swapped in the top) must fail function_typical (func at tt)
-     - {{R5}}
+     - read bit_errors 0 clean at all five corners; the fault swap_q_bits is caught (faults 1 of 1)
      - S2
      - -
    * - R6 stack nodes X draw charge after release
      - RBL rises first, in the low phase, under precharge; keeper covers the creep
      - sbl with every X node of the read columns at 0 V (the row's worst case)
-     - {{R6}}
+     - read-1 margin 272.6 mV (ff_hot), 308.7 mV (fs_hot) with every X node of the read columns at 0 V
      - S2 (extracted)
      - -
    * - R7 selected SBLs couple onto floating neighbours
      - per-column precharge, released only while the column's RBL and EVAL are high; drawn track order with no two SBLs side by side
      - energy's sbl_droop_mv on the extracted array
-     - {{R7}}
+     - sbl_droop_mv = 1.10 (limit 20)
      - S2 (extracted)
      - -
    * - R8 budget missed the timing nets
      - parts printed by block through the top's per-block VDD branches
      - energy prints VDD, VDDA, input and block parts
-     - {{R8}}
+     - reading 0000: control 70.7, column decoder 66.5, sense 67.4, row decoder 23.8, pins 8.3, array supply 1.1, write drivers 0.7 fJ
      - S2 (extracted)
      - the total is over 200 fJ (on signoff/pending, three attempts in the design notes)
    * - R9 write energy and power
      - WL ended by the replica in writes too; func prints the slowest flip against WL's fall
      - power prints e_write_fj, e_read_fj, wl_pulse_ns; func prints flip_slack_ns
-     - {{R9}}
+     - power at tt: write 329.4 fJ, read 190.6 fJ, WL pulse 8.5 ns, 1.30 uW (limit 2); func: slowest flip 2.1 ns (ff_hot) to 17.8 ns (ss_cold) before WL falls, 0 bit errors at all five corners
      - S2 (extracted)
      - -
    * - R10 self-test launched on the sampled edge
@@ -86,7 +86,7 @@ Design review of the plan
    * - R11 impossible energy pattern
      - one 1111 word at address 0, the rest 0; read_fj the larger of 0000 after 1111 and 1111 after 0000
      - energy prints q_toggles
-     - {{R11}}
+     - q_toggles = 4
      - S2 (extracted)
      - -
 
@@ -105,17 +105,17 @@ Second review of the plan
    * - 1. A level clear while CLK is low aborts a cycle with a short CLK high phase
      - held: the plan cleared the one-shot's state while CLK was low
      - GO is a register with D tied high, reset only by END2 (RDONE caught, EVAL fallen); its master reloads only while CLK is low. Project row function_short_clock: the read bench's writes and reads at ss_cold with a 20 ns and a 180 ns CLK high phase; the ctrl bench's short-phase cycles
-     - {{C1}}
+     - read at ss_cold with a 20 ns and a 180 ns CLK high phase: 0 bit errors each (extracted, CI); ctrl bench short-phase cycles: errors 0 at tt, ss_cold, ff_hot
      - fixed
    * - 2. No bench shows that the replica-timed write pulse flips a mismatched cell
      - held: func had no mismatch, wm is DC, readmc only reads
      - writemc: a column slice with the write drivers and the replica path writes each value over its opposite and reads it back, 50 fixed-seed samples; project row writemc_errors at ss_cold and sf_cold; r chosen from readmc and writemc together
-     - {{C2}}
+     - writemc_errors 0 in all 100 samples (CI); nominal ss_cold: flip 31.7 ns before WL falls, WL pulse 41.1 ns
      - fixed
    * - 3. Rows marked extracted could run on the schematic array without wire load
      - held: the top included the schematic array
      - the top no longer includes tomxp_array; signoff supplies the drawn array's extraction; benches/array_check.py, after every macro bench, voids the run when tomxp_array is defined other than once or carries no capacitance
-     - {{C3}}
+     - every macro run in the CI: array_definitions = 1, array_wire_ff = 2032.4 (the reduced netlist counts each split coupling at both ends; Magic extracted 1851.8 fF); the check run by hand on a schematic-array deck (0 fF) and on a deck with two definitions: exit 1 both
      - fixed
    * - 4. CI does not run the benches behind the model's energy and leakage at most corners
      - held for the plan's model table
@@ -139,33 +139,33 @@ Review of the first cut (the corners step's six points)
    * - 1. Access 147.8 ns at ss_cold (limit 60)
      - read stack at 0.30/0.25; inputs latched and decoded in the CLK low phase, two gates from CLK to RWLEN; control nMOS at L = 0.18; SAE two gates after RDONE; r = 1.5 from both Monte Carlo benches
      - locked row read_access at all five corners (extracted)
-     - {{P1}}
+     - 40.98 ns at ss_cold, 18.44 sf_cold, 10.94 tt, 6.39 fs_hot, 4.01 ff_hot (limit 60)
      - S2 (extracted)
      - met
    * - 2. EVAL rose before RBL; SBL overshoot 0.77 V at tt
      - RBL and RRBL rise in the low phase; EVAL also waits for RDY (RREN delayed) when the low phase is short
      - project rows sbl_overshoot (all corners) and sbl_overshoot_short_low (ss_cold, ff_hot, 20 ns low phase), at most 30 mV
-     - {{P2}}
+     - overshoot 1.1 to 2.6 mV at the five corners; 2.28 mV (ff_hot) and -1.5 mV (ss_cold) with a 20 ns low phase (limit 30)
      - S2 (extracted)
      - met
    * - 3. Read energy 233 fJ at tt (limit 200)
      - three attempts (design notes): control gates halved, the latch-based control with an earlier strobe and a lighter replica, the widest control and latch devices narrowed
      - locked row read_energy (extracted)
-     - {{P3}}
+     - 238.5 fJ at tt (limit 200)
      - S2 (extracted)
      - missed: on signoff/pending with its best figure
    * - 4. Benches drove the pins from ideal sources
      - every input pin of every macro bench, the ctrl bench and the periph bench is driven through an sg13_lv inverter pair (tb_buf) on its own supply, through an ammeter; Q keeps 10 fF
      - the benches' own text; the pins' energy is counted (energy's e_in part)
-     - {{P4}}
+     - the pins take 8.3 fJ of the 0000 read at tt
      - S2 (extracted)
      - fixed
    * - 5. CI took 61 minutes (bar 45)
      - 20 ns step limit in place of 1 ns; rshunt for the near-floating nodes that stopped the solver; the reduced extraction (couplings under 0.1 fF to ground); the read-1 bench's second run moved out of CI; the trip sweep of readmc halved; each bench's CPU time in the README
      - the whole sign-off's wall time on 8 cores
-     - {{P5}}
+     - CI1 (commit 829554f): 48.6 minutes, SIGNOFF OPEN, every failing item on signoff/pending
      - CI
-     - {{P5S}}
+     - the first whole CI after these changes took 48.6 minutes, over the bar; the read-1 Monte Carlo halved and the array sign-off run beside the macro's afterwards (README, CI times)
    * - 6. Decoders and write drivers typed gate by gate; documents in two folders
      - tomxp_rowdec, tomxp_coldec and tomxp_wdrv written as gate subcircuits with their size reasons once and one instance a row, position or column; every document in ``doc/``, the review table here
      - reading the files
@@ -192,13 +192,13 @@ before they were built.
    * - F1 access about 85 ns at ss_cold with the change as first written (CLK to GO 20.8, GO to RBLEN 12.2, RBLEN to RBL 7.3, EVAL to RSO 18.4, RDL to SAE 15.2 ns)
      - RBL and RRBL rise in the low phase, not after the edge; L = 0.18 on the critical paths; an access budget in the plan (18 + 22 + 5 + 6 = 51 ns)
      - read_access at ss_cold
-     - {{F1}}
+     - 40.98 ns at ss_cold (limit 60)
      - S2 (extracted)
      - met
    * - F2 RBL before EVAL by a delay chain fails at ff_hot
      - RBL rises in the low phase; where the low phase is too short, EVAL waits for RDY
      - sbl_overshoot_short_low at ss_cold and ff_hot with a 20 ns low phase
-     - {{F2}}
+     - 2.28 mV (ff_hot) and -1.5 mV (ss_cold) with a 20 ns low phase (limit 30)
      - S2 (extracted)
      - met
    * - F3 the latches reopen when GO falls while the enables are still up
@@ -210,7 +210,7 @@ before they were built.
    * - F4 energy window from edge to edge misses the low-phase work
      - each read's window runs from the input change before its edge to the next one
      - energy and power benches
-     - {{F4}}
+     - read_fj 238.5 fJ over the window from the input change before the edge to the next; power 1.30 uW
      - S2 (extracted)
      - fixed
    * - Q1 EVAL fell before SAE in the first cut (0.17 ns at tt, 0.67 ns at ss_cold)
