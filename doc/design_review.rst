@@ -165,7 +165,7 @@ Review of the first cut (the corners step's six points)
      - the whole sign-off's wall time on 8 cores
      - CI1 (commit 829554f): 48.6 minutes, SIGNOFF OPEN, every failing item on signoff/pending
      - CI
-     - the first whole CI after these changes took 48.6 minutes, over the bar; the read-1 Monte Carlo halved and the array sign-off run beside the macro's afterwards (README, CI times)
+     - met: CI2 (commit 526f077) took 42.4 minutes after the read-1 Monte Carlo was halved and the array's sign-off run beside the macro's; CI1 had taken 48.6
    * - 6. Decoders and write drivers typed gate by gate; documents in two folders
      - tomxp_rowdec, tomxp_coldec and tomxp_wdrv written as gate subcircuits with their size reasons once and one instance a row, position or column; every document in ``doc/``, the review table here
      - reading the files

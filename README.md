@@ -91,8 +91,8 @@ slices with the extraction's line loads. No figure comes from the model. signoff
   829554f, 2026-12-24): SIGNOFF OPEN, the only failing rows the read energy and the model step's rows,
   all on `signoff/pending`; the R5 fault caught; `signoff/array.toml` SIGNOFF PASS with its layout
   fault caught. 48.6 minutes on 8 cores.
-- **CI2**: the same after the read-1 Monte Carlo was halved and the array's sign-off moved beside the
-  macro's (the figures do not change; its time is under "CI time" below).
+- **CI2**: the same on commit 526f077, after the read-1 Monte Carlo was halved and the array's
+  sign-off moved beside the macro's: 42.4 minutes, the same verdicts and figures.
 - **X**: `make crossings` (below). **L**: `signoff sim signoff/tomxp.toml BENCH --corner C`, named in
   the text.
 
@@ -165,7 +165,8 @@ Each bench's time in CI1, the sum over its runs (8 runs at once on 8 cores, so e
 ctrl 1.6 (1), snm 0.7 (100): 305 minutes; the R5 fault 5.0 minutes (two read runs), the drawn
 array's sign-off 2.5 minutes. CI1 took 48.6 minutes, over the 45-minute bar. Then the read-1 half of
 readmc runs only its read (the row's `part = 1`, 160 ns instead of 365 ns of transient), the rows
-whose runs are long come first, and the array's sign-off runs beside the macro's: CI2, on the commit that carries this README, is timed in the next section's last line.
+whose runs are long come first, and the array's sign-off runs beside the macro's: CI2 (commit 526f077, fresh clone beside the project): 42.4 minutes, SIGNOFF OPEN and the array's
+SIGNOFF PASS, the same figures as CI1 (readmc read 1: 210.0 mV at ff_hot, 258.6 mV at fs_hot).
 
 ## Crossings
 

@@ -203,9 +203,10 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   rshunt 1e12 (1 pA/V from every node to ground) in every macro bench: at most 9.3 nA over the about
   14,000 nodes (2 % of the standby current at ff_hot) and 1.0 fJ a cycle at tt, on the side of the
   limits. The function deck at ss_cold ran past that point with it (14.7 CPU minutes, stopped there to
-  free the cores, not run to its end); the whole sign-off then ran every macro deck with it.
+  free the cores, not run to its end); CI1 then ran every macro deck with it, none stopping.
 - **The function deck timed out at tt** on Magic's full extraction (over 30 minutes, the default time-out;
-  the 20 ns step limit, the control before the fixes above). Cause: the array's 10,262 coupling
+  the 20 ns step limit, the control before the fixes above; part of that time was the nested
+  expression below, found later). Cause: the array's 10,262 coupling
   capacitors, 7,988 of them under 0.1 fF (9.7 % of its capacitance), make each Newton iteration
   about twice as costly (75 s against 35 s to 400 ns of a read deck, the same 241 time points and
   1,150 iterations, both decks run together). Fix: the macro benches simulate Magic's extraction
@@ -224,6 +225,17 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   337.50 mV, read-1 margin 224.16 mV, strobe 38.03 ns, r 1.510, sense energy 58.38 fJ), in 10.6 s
   against 28.3 s. Under mismatch the samples draw differently (fewer devices take the seeds), so the
   Monte Carlo figures are a new draw.
+- **The function deck held ngspice for over 40 minutes after its transient** (the first whole
+  sign-off of this step: every func run hit the 60-minute time-out; its transient had ended after
+  about 23 minutes). Cause: the slowest-flip figure was one nested expression of 72 two-argument
+  min() calls, and ngspice's evaluation of a nested expression doubles with each level. Fix: the
+  generator folds such figures one pair at a time (`let m = min(m, x)`), in func and in read. CI1:
+  func 24.8 minutes at the longest, 0 bit errors at the five corners.
+- **CI1 took 48.6 minutes** (bar 45), 305 bench-minutes on 8 cores, the read runs with a short
+  CLK phase last, then the fault's two read runs and the array's sign-off one after the other. Fix:
+  readmc's read-1 row runs only its read (`part = 1`: 160 ns of transient, not 365; ff_hot nominal:
+  read-1 margin 245.4 mV, q_errors 0), the rows with long runs come first in the configuration, and
+  `make test` runs the array's sign-off beside the macro's. CI2 (commit 526f077): 42.4 minutes.
 - **The leak bench left CE at 1 after its read** (first sign-off run): with CLK held high, the rising
   edge at 0.8 us started one more read before the 2 us settling, and the standby state was taken with
   CE = 1 rather than the CE = 0 that the bench defines. Fix: one CE = 0 cycle after the read, so the
@@ -254,11 +266,13 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   gates of 0.30/0.25 and 17.3 fF of wire each, about 58 fJ), four SBLs and RSBL swung fully in a read
   0 (about 35 fJ), and the control's some 40 nodes. Meeting 200 fJ needs a narrower read device on
   RBL (a redrawn cell) or a control with fewer nodes per cycle; the row stays on signoff/pending with
-  this figure (the sign-off's own figure on the reduced extraction is in the README).
+  this figure. On the reduced extraction, with the later fix of the control's OPEN and enables,
+  CI1 gives 238.5 fJ (control 70.7, column decoder 66.5, sense 67.4 fJ).
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
 - **Read access at ss_cold, the corners step** (read ss_cold, full extraction): 41.0 ns, met. The read
   stack at 0.30/0.25 (3.4 times the current at ss_cold), inputs latched and decoded in the low phase
   (CLK to RWL 9.5 ns and CLK to EVAL 12.0 ns at ss_cold, ctrl bench), the replica at r = 1.5 (EVAL to
-  RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns).
+  RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns at its
+  sizes before the third energy attempt). CI1 on the reduced extraction: 40.98 ns.
