@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | layout | pex | crossings | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | model | bist | curves | datasheet | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -8,9 +8,9 @@ MACRO    := func read sbl energy power leak
 MISMATCH := snm wm readmc writemc
 PYTHON   ?= python3
 OUT      := build/signoff/make
-GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/writemc.sp benches/ic/*.ic
+GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/model.sp benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist datasheet
+.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist curves curves-png datasheet
 
 all: typ
 
@@ -79,5 +79,37 @@ test: tools check-generated pex
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-model bist datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The model's table (model/tomxp_corners.svh, generated): the model bench at the five corners (block
+# benches, the model deck, the model in Icarus), its rows collected. CI runs the same bench and fails
+# when the committed table differs from what it builds (row model_table).
+model: tools pex
+	@command -v iverilog >/dev/null || { echo "error: iverilog (Icarus Verilog) is not on PATH"; exit 1; }
+	@# signoff exits 1 when a row misses, as model_table does once the circuit has moved from the
+	@# committed table; the table is then written anew. A run that failed left no row file, and the
+	@# collection fails on it.
+	-signoff sim $(CONFIG) model setuphold --corner $(CORNERS) -j 5 --out $(OUT)/model
+	$(PYTHON) benches/model.py --collect $(OUT)/model
+
+# The March C- controller: its Icarus benches on the model at the five model corners, then the
+# stock OpenROAD flow (build/flow, two threads, about a minute and a half).
+bist:
+	@command -v iverilog >/dev/null || { echo "error: iverilog (Icarus Verilog) is not on PATH"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME does not name OpenROAD-flow-scripts' flow directory"; exit 1; }
+	$(PYTHON) tb/run_bist.py --check
+	$(PYTHON) flow/run_flow.py --check
+
+# The datasheet's curves (outside CI): read access and energy against VDD at 0, 27 and 70 C (tt) and one
+# far read's waveforms at ss_cold, on the extracted array; writes doc/curves/*.csv (25 signoff runs, 3 at once).
+curves: tools pex
+	$(PYTHON) tools/curves.py -j 3
+
+# Draws doc/access_vs_vdd.png, doc/read_energy_vs_vdd.png, doc/read_waveform_ss_cold.png from the
+# committed CSVs, with no simulation.
+curves-png:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_curves.py
+
+# doc/datasheet.md from its text (doc/datasheet.in.md) and the committed model table, after the curves
+# are redrawn from their committed CSVs (make curves reruns the sweeps, make model the table).
+datasheet: curves-png
+	$(PYTHON) tools/datasheet.py

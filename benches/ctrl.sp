@@ -28,7 +28,9 @@ tomxp ctrl bench: the control with the row and column decoders and write drivers
 * that the block is shown to reach idle from that start. e_read_ctrl_fj is the control's VDD over the
 * read of 42 after 21 (every address bit changes), from the input change before its edge to the next
 * one (900 to 1100 ns); e_write_ctrl_fj the write of 63 (500 to 700 ns), e_idle_ctrl_fj a CE = 0
-* cycle (1300 to 1500 ns).
+* cycle (1300 to 1500 ns). For the model (benches/model.py): t_rdone_end_ns, RDONE to the read
+* column's RBL falling in the read of 42 (the cycle's end); t_rdone_wlf_ns, RDONE to WL falling in the
+* write of 63.
 .option method=gear reltol=1e-4
 .include ../cells/tomxp_ctrl.sp
 .include ../cells/tomxp_rowdec.sp
@@ -555,6 +557,9 @@ let t_clk_rwl_ns = (trw - tck)*1e9
 let t_rdone_sae_ns = (tsa - trd)*1e9
 let t_eval_rdone_ns = (trd - tev)*1e9
 let sae_pulse_ns = (tsf - tsa)*1e9
+* the cycle's end for the model: RDONE to the read column's RBL falling (the last line back to idle)
+meas tran trbe when v(rbl14)=$&vh fall=1 from=1000n to=1200n
+let t_rdone_end_ns = (trbe - trd)*1e9
 * low phase before that edge: CLK falls at 900 ns, the inputs change with it; the latches open when
 * CLK has fallen and the cycle of 800 ns has ended (OPEN), then the row select and the lines settle
 meas tran tcf when v(clk)=$&vh fall=1 from=890n to=910n
@@ -570,6 +575,9 @@ let t_open_rrbl_ns = (trr - top)*1e9
 meas tran twr when v(wl15)=$&vh rise=1 from=600n to=700n
 meas tran twf when v(wl15)=$&vh fall=1 from=600n to=800n
 let wl_pulse_ns = (twf - twr)*1e9
+* the write's end for the model: RDONE to WL falling
+meas tran trdw when v(rdone)=$&vh rise=1 from=600n to=800n
+let t_rdone_wlf_ns = (twf - trdw)*1e9
 * with a 20 ns CLK high phase (write of 21 at 1800 ns, read of 42 at 2000 ns)
 meas tran twr when v(wl5)=$&vh rise=1 from=1800n to=1900n
 meas tran twf when v(wl5)=$&vh fall=1 from=1800n to=2000n
@@ -600,6 +608,8 @@ echo "t_clk_rwl_ns = $&t_clk_rwl_ns"
 echo "t_rdone_sae_ns = $&t_rdone_sae_ns"
 echo "t_eval_rdone_ns = $&t_eval_rdone_ns"
 echo "sae_pulse_ns = $&sae_pulse_ns"
+echo "t_rdone_end_ns = $&t_rdone_end_ns"
+echo "t_rdone_wlf_ns = $&t_rdone_wlf_ns"
 echo "t_clk_eval_max_ns = $&t_clk_eval_max_ns"
 echo "t_clk_rwl_max_ns = $&t_clk_rwl_max_ns"
 echo "t_rdone_sae_max_ns = $&t_rdone_sae_max_ns"

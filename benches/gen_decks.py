@@ -510,6 +510,73 @@ def leak():
     write_deck("leak", lines)
 
 
+def model():
+    """The model deck (benches/model.py runs it at each corner, through signoff's header and netlist):
+    the read bench's pattern for the transistors' access, then the energy bench's reads at two other
+    column positions, a CE = 0 cycle and a standby tail, in one transient."""
+    data = ic.fill(1)
+    ic.write_word(data, FAR, "0101")
+    ic.write_word(data, NEAR, "1010")
+    e_near, e_far = 1, 62          # row 0 position 1, row 15 position 2
+    for a in range(64):
+        if a % 4 in (1, 2):
+            ic.write_word(data, a, "0000")
+    ic.write_word(data, e_near, "1111")
+    ops = [("idle",), ("r", NEAR), ("r", FAR), ("w", FAR, "1010"), ("w", NEAR, "0101"), ("r", NEAR), ("r", FAR),
+           ("r", e_near), ("r", e_far), ("idle",)]
+    checks, _ = run_ops(data, ops)
+    write_ic("model", ic.ic_lines(data), "model: positions 0 and 3 as the read bench (0101 at 63, 1010 at 0, "
+             "others 1); positions 1 and 2 as the energy bench (every cell 0 but 1111 at address 1)")
+    about = ["Model deck (run by benches/model.py at each corner; it is not a sign-off bench of its own).",
+             "Cycles 1-7: the read bench's pattern at positions 0 and 3 (read 1010 at 0, 0101 at 63, write both",
+             "inverses, read 0101 at 0, 1010 at 63); t_access_ns as the read bench measures it (CLK pin at 50% to",
+             "the last Q at 50%, the worse far read). Cycles 8-9: the energy bench's read of 0000 after 1111 (the",
+             "larger of its two reads: 238.5 against 197.7 fJ at tt) at positions 1 and 2, whose cells store 0",
+             "but 1111 at address 1: 1111 at 1, then 0000 at 62 (row 15): cycle 9 is the read energy; the write",
+             "energy the larger of cycles 4 and 5 (each flips four bits); each over the 200 ns window from the",
+             "input change before its edge, by part: each periphery block's VDD, VDDA (the array), the pins.",
+             "Cycle 10: CE = 0 (e_idle). Then CLK stays low",
+             "with CE = 0: i_leak_ua is the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling."]
+    lines = header("model", about, "model.ic") + sources(ops, clk=None) + save_common()
+    n = len(ops)
+    pts = ["0 0"]
+    for k in range(1, n + 1):
+        e = edge(k)
+        pts.append(f"{e - 0.5:g}n 0 {e + 0.5:g}n {{vdd}} {e + 99.5:g}n {{vdd}} {e + 100.5:g}n 0")
+    lines += pin_source("clk", f"pwl({' '.join(pts)})")
+    lines += [".save " + " ".join(f"i(v.xdut.vs_{b})" for b in ("ctrl", "rowdec", "coldec", "wdrv", "sense"))]
+    t_hold = edge(n) + TPER
+    t_from, t_to = t_hold + 2000.0, t_hold + 3000.0
+    lines += control_open(t_to) + energy_lets() + q_checks(checks)
+    acc = []
+    for k in (3, 7):
+        t0 = edge(k)
+        lines += clk_edge(k, str(k))
+        for q in QS:
+            lines.append(f"meas tran ta_{q}_{k} when v({q})=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n")
+            acc.append(f"ta_{q}_{k}-t_clk_{k}")
+    lines += fold("max", "t_acc", acc) + ["let t_access_ns = t_acc*1e9", 'echo "t_access_ns = $&t_access_ns"']
+    parts = ["all", "ctrl", "rowdec", "coldec", "wdrv", "sense", "vdda", "in"]
+    for k in (4, 5, 9, 10):
+        t0, t1 = window(k)
+        lines += [f"meas tran e_{p}_{k} integ p_{p} from={t0:g}n to={t1:g}n" for p in parts]
+    names = {"ctrl": "ctrl", "rowdec": "rowdec", "coldec": "coldec", "wdrv": "wdrv", "sense": "sense",
+             "vdda": "array", "in": "pins"}
+    for op, (ka, kb) in (("rd", (9, 9)), ("wr", (4, 5))):
+        # the parts of the larger cycle: sel = 1 when cycle kb is the larger
+        lines.append(f"let sel_{op} = e_all_{kb} gt e_all_{ka}")
+        for p, nm in names.items():
+            lines += [f"let e_{op}_{nm} = (sel_{op}*e_{p}_{kb} + (1 - sel_{op})*e_{p}_{ka})*1e15",
+                      f'echo "e_{op}_{nm} = $&e_{op}_{nm}"']
+        lines += [f"let e_{op}_total = max(e_all_{ka}, e_all_{kb})*1e15", f'echo "e_{op}_total = $&e_{op}_total"']
+    lines += ["let e_idle = e_all_10*1e15", 'echo "e_idle = $&e_idle"',
+              "let i_sup = -(i(vvdd) + i(vvdda))",
+              f"meas tran i_lk avg i_sup from={t_from:g}n to={t_to:g}n",
+              "let i_leak_ua = i_lk*1e6", 'echo "i_leak_ua = $&i_leak_ua"',
+              "let bit_errors = read_errors", 'echo "bit_errors = $&bit_errors"']
+    write_deck("model", lines)
+
+
 if __name__ == "__main__":
     func()
     read()
@@ -517,3 +584,4 @@ if __name__ == "__main__":
     energy()
     power()
     leak()
+    model()

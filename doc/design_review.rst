@@ -78,11 +78,11 @@ Design review of the plan
      - S2 (extracted)
      - -
    * - R10 self-test launched on the sampled edge
-     - the controller will launch on the falling edge
-     - setuphold bench; model setup and hold checks
-     - -
-     - not built
-     - open: controller, model and setuphold bench come in the next step (on signoff/pending)
+     - the controller (rtl/tomxp_bist.sv) launches A, D, CE, WE on the falling CLK edge and samples Q on the next rising edge; the model turns Q (or the written word) to X on a setup or hold violation, including a change in the edge's own time step
+     - setuphold bench (bisection on the control block, both sides of the edge, both data values) at the five corners; the bist benches count the model's violations
+     - setup at most 23.9 (WE, ss_cold) ns and hold at most 6.6 (D, ss_cold) ns over the five corners (the worst of A, D, CE, WE), against 100 ns of each from the falling-edge launch; bist failures 0 and model violations 0 at every model corner
+     - M (setuphold, schematic control); B and CI3 (bist)
+     - fixed
    * - R11 impossible energy pattern
      - one 1111 word at address 0, the rest 0; read_fj the larger of 0000 after 1111 and 1111 after 0000
      - energy prints q_toggles
@@ -119,9 +119,9 @@ Second review of the plan
      - fixed
    * - 4. CI does not run the benches behind the model's energy and leakage at most corners
      - held for the plan's model table
-     - not built: the model and its table check come in the next step
-     - -
-     - not built yet (on signoff/pending)
+     - the model bench runs in CI at all five corners: the control bench and the column slice (the access parts), the model deck on the extracted macro (energy by part, the CE = 0 cycle, standby current), the model in Icarus; project row model_table fails when a committed figure differs from the one just built by more than 2 % (times 0.05 ns); project row ctrl_table checks the control's part alone on the control bench (about 2 minutes a corner), which the planted fault sae_driver_narrow must fail. Setup and hold are not rerun in CI (about 19 CPU minutes a corner): they are checked only by make model
+     - model_table and ctrl_table at CI3 (README); the fault sae_driver_narrow (CI3)
+     - fixed, setup and hold aside
 
 
 Review of the first cut (the corners step's six points)

@@ -10,9 +10,11 @@ each self-timed cycle.
 
 State: every block is closed at the five corners on the schematic, and the array is drawn
 (`layout/tomxp_array.py`), checked (DRC, LVS) and extracted; every macro bench simulates the whole
-macro with the extracted array. One locked row is still missed, the read energy (three attempts in
-the design notes); the timed model, the self-test controller and the datasheet come next. No
-figure below comes from the model, which is not built yet.
+macro with the extracted array. The timed SystemVerilog model (`model/tomxp.sv`) agrees with the
+transistors' read access within 10.4 % at every corner; the March C- self-test controller
+(`rtl/tomxp_bist.sv`) passes its Icarus benches and closes the stock OpenROAD flow; the datasheet is
+`doc/datasheet.md`. One locked row is still missed, the read energy (three attempts in the design
+notes).
 
 ## Block diagram
 
@@ -85,7 +87,7 @@ carries capacitance (second review of the plan, case 3).
 
 Every macro row is judged on the extracted array (the reduced netlist above) with the periphery as
 schematic transistors; the block rows (bitcell, column slices, control) on schematic blocks, the
-slices with the extraction's line loads. No figure comes from the model. signoff's own table says
+slices with the extraction's line loads. Only the rows marked model come from the model. signoff's own table says
 "on the schematic" for every row, because every block but the array is still a schematic. Runs:
 - **CI1**: the whole sign-off as `.ci/run` runs it on a fresh clone beside the project (commit
   829554f, 2026-12-24): SIGNOFF OPEN, the only failing rows the read energy and the model step's rows,
@@ -95,6 +97,10 @@ slices with the extraction's line loads. No figure comes from the model. signoff
   sign-off moved beside the macro's: 42.4 minutes, the same verdicts and figures.
 - **X**: `make crossings` (below). **L**: `signoff sim signoff/tomxp.toml BENCH --corner C`, named in
   the text.
+- **M**: `make model` (2026-12-24): the model bench and the setup and hold search at the five
+  corners; it wrote `model/tomxp_corners.svh`. **B**: `make bist`'s two parts (the Icarus benches on
+  the model at its five corners, and the OpenROAD flow), run by the controller's author before the
+  final table; the CI run below reruns both.
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
 sample to hold.
@@ -110,7 +116,16 @@ sample to hold.
 | average_power (power.avg_uw) | max 2 uW, tt | 1.30 | | | | | extracted, CI1 | met |
 | standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot | | | 0.557 | | | extracted, CI1 | met |
 | write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C | | 50.5 (0 C), 94.4 (70 C) | | | | schematic, CI1 | met |
-| model_read_access, bist_* (six rows) | as specified | | | | | | - | not built (pending) |
+| model_read_access (model.access_error_pct) | max 15 % | 7.86 | 9.29 | 8.57 | 4.44 | 10.34 | model against extracted, M | met |
+| (model's read access, ns) | | 11.89 | 45.02 | 4.38 | 19.29 | 7.10 | model, M | |
+| bist_bench (bist.failures) | max 0 | 0 | | | | | model, Icarus, B | met |
+| bist_reset (bist.reset_failures) | max 0 | 0 | | | | | model, Icarus, B | met |
+| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 | | | | | OpenROAD, 1.08 V slow, B | met |
+| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.086 | | | | | OpenROAD, 1.32 V fast, B | met |
+| bist_drc (flow.drc_violations) | max 0 | 0 | | | | | OpenROAD routed, B | met |
+| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 | | | | | OpenROAD, B | met |
+| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | @CI3_MT@ | model bench against the committed table, CI3 | @CI3_MTM@ |
+| ctrl_table (project) | max 0 figures outside 0.05 ns | @CI3_CT@ | schematic control against the committed table, CI3 | @CI3_CTM@ |
 | function_typical (project) | max 0 bits, tt | 0 | | | | | extracted, CI1 | met |
 | function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns | | 0, 0 | | | | extracted, CI1 | met |
 | sbl_overshoot (project) | max 30 mV | 2.19 | 1.11 | 2.58 | 1.93 | 2.41 | extracted, CI1 | met |
@@ -128,6 +143,9 @@ sample to hold.
 The drawn array alone (`signoff/array.toml`, CI1): DRC 0 markers, LVS match, extraction 1851.8 fF,
 its locked read-1 row met (274.4 mV at ff_hot, 310.5 mV at fs_hot, on Magic's full extraction),
 the layout fault caught.
+
+The model rows' figures are from run M and B; the bist rows are judged once (one Icarus run covers
+every model corner, and the flow times the kit's own standard-cell corners).
 
 Other figures (CI1, tt unless named): strobe 12.6 ns after CLK; write energy 329.4 fJ and read energy
 190.6 fJ a cycle in the power bench (the mean of four each), WL pulse 8.5 ns, a CE = 0 cycle 9.8 fJ;
@@ -204,7 +222,14 @@ nominal; their mismatch rows run at the corners.
   (outside CI; results below).
 - `make netlists` and `make check-generated`: the generated array schematic, slice line loads, macro
   decks, write Monte Carlo deck and .ic files, and the check that the committed ones are current.
-- `make model`, `make bist` and `make datasheet` are not built yet: each says so and exits non-zero.
+- `make model`: the model bench (`benches/model.py`) and the setup and hold search
+  (`benches/setuphold.py`) at the five corners, then `model/tomxp_corners.svh` written from them
+  (about 20 minutes on 8 cores).
+- `make bist`: the controller's Icarus benches on the model at its five corners
+  (`tb/run_bist.py`) and the stock OpenROAD flow (`flow/run_flow.py`, in `build/flow`).
+- `make curves`: the datasheet's sweeps (read access and energy against VDD at 0, 27 and 70 C; one
+  read's waveforms at ss_cold), outside CI; `make datasheet` redraws the PNGs from the committed
+  CSVs and writes `doc/datasheet.md` from `doc/datasheet.in.md` and the model table.
 
 ## Tools
 
@@ -214,9 +239,12 @@ for the layout script); Magic and Netgen (which signoff runs for LVS and extract
 git. `signoff` supplies the kit's models, the corners and the mismatch seeds to every bench; no deck
 loads the kit itself.
 
+Icarus Verilog (`iverilog`, `vvp`) runs the model and the controller's benches; OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2, `sg13g2_stdcell`) runs the controller's
+flow; `make datasheet` needs matplotlib (it installs it with pip when missing).
+
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item
-that failed is on `signoff/pending`; the macro's sign-off ends there until the read energy is met and
-the model step is built.
+that failed is on `signoff/pending`; the macro's sign-off ends there until the read energy is met.
 
 ## Files
 
@@ -230,12 +258,26 @@ the model step is built.
   benches func, read, sbl, energy, power and leak, generated with their `.ic` files (`benches/ic/`)
   by `benches/gen_decks.py`; `array_check.py`, the macro benches' check of the array they simulate.
 - `tools/`: `gen_netlists.py`, `reduce_extraction.py` (the netlist the macro benches simulate),
-  `crossings.py` (`make crossings`).
+  `crossings.py` (`make crossings`), `curves.py` and `plot_curves.py` (the datasheet's curves),
+  `datasheet.py` (`doc/datasheet.md`).
+- `model/`: `tomxp.sv` (the timed real-number model), `tomxp_corners.svh` (its per-corner table,
+  generated by `make model`), `table.py` (the table's fields), `tomxp_read_tb.sv` (the read bench's
+  pattern on the model).
+- `benches/model.py` (the model bench), `benches/model.sp` (its macro deck, generated),
+  `benches/setuphold.py` and `setuphold.sp` (setup and hold), `benches/ctrl_table.py` (the control
+  bench's check against the model table).
+- `rtl/tomxp_bist.sv` (the March C- controller), `tb/` (its self-checking and reset benches and
+  `run_bist.py`), `flow/` (the OpenROAD flow's configuration, constraints and `run_flow.py`).
 - `signoff/`: `tomxp.toml` (the macro), `array.toml` (the drawn array), the locked
   `tomxp.limits.toml` and `array.limits.toml`, and `pending`.
 - `doc/`: `design-notes.md` (each failure: what failed, its cause, its fix; the attempts at missed
   rows), `design_review.rst` (the review table), `plan-changes.md` (the plan's changes after the
   first cut and their review), and the array's pictures.
 - `tests/faults/`: deliberate test bugs that the sign-off plants: `swap_q_bits.patch` (review finding
-  R5: Q1 and Q0 swapped in the top; the read bench must catch it) and `replica_qb_from_latch.patch`
-  (the replica's QB gate wired as in a data cell; the array's LVS must catch it).
+  R5: Q1 and Q0 swapped in the top; the read bench must catch it), `replica_qb_from_latch.patch`
+  (the replica's QB gate wired as in a data cell; the array's LVS must catch it),
+  `sae_driver_narrow.patch` (the SAE driver's pMOS at 0.15 um for 1.50 um; the control bench's
+  check against the model table must catch it) and `bist_write_before_read.patch` (the controller's
+  march elements write before they read; the self-checking bench must catch it).
+- `doc/datasheet.md` (generated) and `doc/datasheet.in.md` (its text), `doc/curves/` (the curves'
+  data) and the curves' PNGs.

@@ -242,6 +242,56 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   held clock edge finds CE = 0. The first run's 0.450 uA at ff_hot came from the faulty bench;
   the fixed bench gives 0.450 uA as well (leak ff_hot, 0.449 uA with every cell 0 and CLK low).
 
+## Model, model bench and self-test
+
+- **The model bench's own ngspice runs found no transistor model** (benches/model.py at tt, run by
+  hand with signoff's header and netlist): "Unknown model type psp103va". Cause: the kit's MOS models
+  are compiled PSP (OSDI), which ngspice loads from a `.spiceinit` in the folder it runs in; signoff
+  provides that for its own decks, not for a command's. Fix: the bench writes a `.spiceinit` with the
+  kit's two PSP OSDI files into its run folder and fails when they are missing.
+- **The model's hold check missed a change in the clock edge's own time step** (found by the
+  self-test bench's author on a controller that launched on the rising edge: the march failed
+  functionally while the model counted no violation). Cause: the check required the change to come
+  strictly after the edge (`now > t_edge`), so the ideal-edge race of review finding R10 went
+  unflagged. Fix: `now >= t_edge`; a change in the edge's time step is a setup violation when the
+  edge's block runs after it, a hold violation when it runs before.
+- **Icarus 13 quirks met by the self-test benches** (no design change): `$isunknown` on a
+  concatenation returned 1 even for `00` (the benches use a reduction XOR); comparing a `parameter
+  string` with a literal of another length in a localparam expression crashed the compiler; a reset
+  that starts at 0 gives no negedge event (the benches start it at X).
+- **Two keeper slips planted first were caught by no short row** (read at ss_cold and sf_cold, sbl at
+  ff_hot and fs_hot, each with a patched copy of the sense block): the keeper's current limiter at
+  L = 0.3 um in place of 3.0 um gave no bit error, access 43.4 ns at ss_cold (41.0) and 23.0 ns at
+  sf_cold (18.4); at the minimum 0.13 um, 32.6 ns at sf_cold, still no error (the keeper switch in
+  series still loses to the 0.30/0.25 stack); at 30 um (a keeper ten times weaker), read-1 margins
+  272.8 and 309.0 mV at ff_hot and fs_hot, as without it (the strobe comes 4.9 and 7.8 ns after CLK,
+  too soon for the column's leakage to matter). Only the model bench's table check would see them,
+  and a fault on it reruns the whole model bench at five corners (some 10 minutes each). The planted
+  circuit fault is therefore a slip in the control, whose part of the table the control bench checks
+  alone (row ctrl_table): the SAE driver's pMOS at 0.15 um in place of 1.50 um.
+
+- **The setup and hold search costs 16 to 31 CPU minutes a corner** (setuphold, make model: 1119 s at
+  tt, 1831 s at ss_cold; about 1000 Newton iterations a trial at about 5 ms, 17 trials a lane, 12
+  rounds), against an aim of 1.5. Cause: every trial is a transient of the control block with its
+  decoders and drivers at reltol 1e-4 (1e-3 moved the row-address setup by up to 0.2 ns). Fix, for
+  now: CI does not run it; `make model` does, and the model bench takes setup and hold from the
+  committed table. Ways to cut it (not tried): 0.1 ns resolution, dropping the write cycles' column
+  lanes.
+- **Setup at ss_cold exceeds a 20 ns CLK low phase** (setuphold at ss_cold, make model): WE 23.9 ns,
+  the column address 20.9 ns, because the RBL rise counts in the setup. Inputs that change with the
+  falling edge of a 20 ns low phase then miss their cycle. At 5 MHz with the self-test's launch on
+  the falling edge there are 100 ns; the datasheet gives the figure. The data latches close a gate
+  after the address latches, so D's hold is the longest (6.6 ns at ss_cold) and its setup negative.
+- **The model deck's energy windows at ss_cold** (make model): a read's cycle ends 121 ns after its
+  edge, past its window's end at 100 ns, so its SBL restore lands in the next cycle's window: read
+  178.9 fJ and CE = 0 cycle 59.2 fJ at ss_cold. Not mended: the window is the energy bench's
+  definition; the datasheet says so beside the figures.
+- **The setup and hold bench changed after the make model run** (its author's last edits: a
+  contradiction between two trials resolved on the safe side, and the waveform file deleted once
+  read). The committed table's setup and hold come from the run before; its author reran one round
+  (CE falling, tt) with the new code and got the same figures. The only contradiction seen in that
+  run (D3 and D1 falling hold at sf_cold) was under 0.02 ns, on a lane that is not the worst.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
