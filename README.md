@@ -101,6 +101,11 @@ slices with the extraction's line loads. Only the rows marked model come from th
   corners; it wrote `model/tomxp_corners.svh`. **B**: `make bist`'s two parts (the Icarus benches on
   the model at its five corners, and the OpenROAD flow), run by the controller's author before the
   final table; the CI run below reruns both.
+- **CI3**: the whole sign-off on a fresh clone of commit 5d1ee25 (this step) beside the project:
+  `.ci/run` exit 0 in 48.1 minutes (over the 45-minute bar), SIGNOFF OPEN (the read energy only,
+  on the pending list), the three faults caught, the array's SIGNOFF PASS. The model rows gave the figures of run M again (access error 4.44 to 10.34 %,
+  table_errors 0 at every corner); ctrl_table 0 at every corner; bist failures 0 and reset failures
+  0; the flow's slacks 38.09 and 0.086 ns, 0 DRC violations, 200 ns.
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
 sample to hold.
@@ -124,8 +129,8 @@ sample to hold.
 | bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.086 | | | | | OpenROAD, 1.32 V fast, B | met |
 | bist_drc (flow.drc_violations) | max 0 | 0 | | | | | OpenROAD routed, B | met |
 | bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 | | | | | OpenROAD, B | met |
-| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | @CI3_MT@ | model bench against the committed table, CI3 | @CI3_MTM@ |
-| ctrl_table (project) | max 0 figures outside 0.05 ns | @CI3_CT@ | schematic control against the committed table, CI3 | @CI3_CTM@ |
+| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table, CI3 | met |
+| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table, CI3 | met |
 | function_typical (project) | max 0 bits, tt | 0 | | | | | extracted, CI1 | met |
 | function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns | | 0, 0 | | | | extracted, CI1 | met |
 | sbl_overshoot (project) | max 30 mV | 2.19 | 1.11 | 2.58 | 1.93 | 2.41 | extracted, CI1 | met |
