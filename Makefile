@@ -79,15 +79,16 @@ test: tools check-generated pex
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-# The model's table (model/tomxp_corners.svh, generated): the model bench at the five corners (block
-# benches, the model deck, the model in Icarus), its rows collected. CI runs the same bench and fails
-# when the committed table differs from what it builds (row model_table).
+# The model's table (model/tomxp_corners.svh, generated): the model bench (column slice, model deck,
+# the model in Icarus), the control bench and the setup and hold search at the five corners, their
+# figures collected. CI runs the model and control benches and fails when the committed table differs
+# from what they give (rows model_table and ctrl_table).
 model: tools pex
 	@command -v iverilog >/dev/null || { echo "error: iverilog (Icarus Verilog) is not on PATH"; exit 1; }
 	@# signoff exits 1 when a row misses, as model_table does once the circuit has moved from the
 	@# committed table; the table is then written anew. A run that failed left no row file, and the
 	@# collection fails on it.
-	-signoff sim $(CONFIG) model setuphold --corner $(CORNERS) -j 5 --out $(OUT)/model
+	-signoff sim $(CONFIG) model ctrl setuphold --corner $(CORNERS) -j 5 --out $(OUT)/model
 	$(PYTHON) benches/model.py --collect $(OUT)/model
 
 # The March C- controller: its Icarus benches on the model at the five model corners, then the

@@ -10,7 +10,6 @@ than the model bench's tolerance (0.05 ns), and exits 1 if a figure is missing. 
 table's corners only, so a missing figure there fails it.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,10 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
-from model import TOL_NS  # noqa: E402
-
-PAIRS = [("t_clk_eval", "t_clk_eval_ns"), ("t_rdone_sae", "t_rdone_sae_ns"),
-         ("t_rdone_wlf", "t_rdone_wlf_ns"), ("t_rdone_end", "t_rdone_end_ns")]
+from figures import figures  # noqa: E402
+from model import CTRL_PAIRS, TOL_NS  # noqa: E402
 
 
 def main():
@@ -30,8 +27,7 @@ def main():
     log = work / "run.log"
     if not log.is_file():
         raise SystemExit(f"ctrl_table: {log} is missing")
-    figs = {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)}
+    figs = figures(log.read_text(errors="replace"))
     rows = table.read(ROOT / "model" / "tomxp_corners.svh")
     row = rows.get(corner)
     try:
@@ -42,7 +38,7 @@ def main():
         print("table_corner = 0")
         return 0
     bad = 0
-    for name, fig in PAIRS:
+    for name, fig in CTRL_PAIRS:
         if fig not in figs:
             raise SystemExit(f"ctrl_table: the control bench did not print {fig}")
         if abs(figs[fig] - row[name]) > TOL_NS:

@@ -286,6 +286,16 @@ def fold(fn, name, items):
     return [f"let {name} = {items[0]}"] + [f"let {name} = {fn}({name}, {it})" for it in items[1:]]
 
 
+def far_access(k, edge_lines):
+    """A far read's access in cycle k, as the read bench measures it: the cycle's edge measures
+    (edge_lines(k, tag)), then each Q at 50% after the edge. Returns the lines and the access terms
+    (Q crossing less the CLK pin's crossing) that fold into t_acc."""
+    t0 = edge(k)
+    lines = edge_lines(k, str(k))
+    lines += [f"meas tran ta_{q}_{k} when v({q})=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n" for q in QS]
+    return lines, [f"ta_{q}_{k}-t_clk_{k}" for q in QS]
+
+
 def read():
     """Far row and column: 0101 after a read of 1010 elsewhere, then the inverse."""
     data = ic.fill(1)
@@ -310,11 +320,9 @@ def read():
     lines += ["let bit_errors = read_errors"]
     acc = []
     for k in (3, 7):
-        t0 = edge(k)
-        lines += strobe_lines(k, str(k))
-        for q in QS:
-            lines.append(f"meas tran ta_{q}_{k} when v({q})=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n")
-            acc.append(f"ta_{q}_{k}-t_clk_{k}")
+        far, terms = far_access(k, strobe_lines)
+        lines += far
+        acc += terms
         for c in disch[k]:
             lines.append(f"meas tran vs_{c}_{k} find v(xdut.sbl{c}) at=$&t_sae_{k}")
     over = []
@@ -550,11 +558,9 @@ def model():
     lines += control_open(t_to) + energy_lets() + q_checks(checks)
     acc = []
     for k in (3, 7):
-        t0 = edge(k)
-        lines += clk_edge(k, str(k))
-        for q in QS:
-            lines.append(f"meas tran ta_{q}_{k} when v({q})=$&vh cross=1 from={t0:g}n to={t0 + TPER:g}n")
-            acc.append(f"ta_{q}_{k}-t_clk_{k}")
+        far, terms = far_access(k, clk_edge)
+        lines += far
+        acc += terms
     lines += fold("max", "t_acc", acc) + ["let t_access_ns = t_acc*1e9", 'echo "t_access_ns = $&t_access_ns"']
     parts = ["all", "ctrl", "rowdec", "coldec", "wdrv", "sense", "vdda", "in"]
     for k in (4, 5, 9, 10):
@@ -562,13 +568,15 @@ def model():
         lines += [f"meas tran e_{p}_{k} integ p_{p} from={t0:g}n to={t1:g}n" for p in parts]
     names = {"ctrl": "ctrl", "rowdec": "rowdec", "coldec": "coldec", "wdrv": "wdrv", "sense": "sense",
              "vdda": "array", "in": "pins"}
-    for op, (ka, kb) in (("rd", (9, 9)), ("wr", (4, 5))):
-        # the parts of the larger cycle: sel = 1 when cycle kb is the larger
-        lines.append(f"let sel_{op} = e_all_{kb} gt e_all_{ka}")
-        for p, nm in names.items():
-            lines += [f"let e_{op}_{nm} = (sel_{op}*e_{p}_{kb} + (1 - sel_{op})*e_{p}_{ka})*1e15",
-                      f'echo "e_{op}_{nm} = $&e_{op}_{nm}"']
-        lines += [f"let e_{op}_total = max(e_all_{ka}, e_all_{kb})*1e15", f'echo "e_{op}_total = $&e_{op}_total"']
+    # the read: cycle 9's parts
+    for p, nm in names.items():
+        lines += [f"let e_rd_{nm} = e_{p}_9*1e15", f'echo "e_rd_{nm} = $&e_rd_{nm}"']
+    lines += ["let e_rd_total = e_all_9*1e15", 'echo "e_rd_total = $&e_rd_total"']
+    # the write: the parts of the larger of cycles 4 and 5 (sel = 1 when cycle 5 is the larger)
+    lines.append("let sel_wr = e_all_5 gt e_all_4")
+    for p, nm in names.items():
+        lines += [f"let e_wr_{nm} = (sel_wr*e_{p}_5 + (1 - sel_wr)*e_{p}_4)*1e15", f'echo "e_wr_{nm} = $&e_wr_{nm}"']
+    lines += ["let e_wr_total = max(e_all_4, e_all_5)*1e15", 'echo "e_wr_total = $&e_wr_total"']
     lines += ["let e_idle = e_all_10*1e15", 'echo "e_idle = $&e_idle"',
               "let i_sup = -(i(vvdd) + i(vvdda))",
               f"meas tran i_lk avg i_sup from={t_from:g}n to={t_to:g}n",

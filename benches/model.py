@@ -3,10 +3,14 @@
 
 At the corner that signoff sets (SIGNOFF_CORNER, with SIGNOFF_HEADER and SIGNOFF_NETLIST: the kit's
 models for the corner, and the blocks named in the bench's `cell` key, the array as its extraction):
-  1. runs the block benches that the model's equations take their times from: the control bench
-     (benches/ctrl.sp) and the column slice (benches/readmc.sp, nominal: no mismatch is drawn); the
-     setup and hold search (benches/setuphold.py) is a bench of its own, which `make model` runs and
-     CI does not (it takes about 19 CPU minutes a corner), so here they come from the committed table;
+  1. runs the column slice (benches/readmc.sp, nominal: no mismatch is drawn), the block bench that
+     the model's cell, replica and strobe-to-Q times come from. Two benches of their own give the
+     rest: the control bench (benches/ctrl.sp: CLK to EVAL, RDONE to SAE, RDONE to WL falling, RDONE
+     to the cycle's end), which the sign-off runs at every corner anyway and checks against the
+     committed table (row ctrl_table, benches/ctrl_table.py), and the setup and hold search
+     (benches/setuphold.py, about 19 CPU minutes a corner), which CI does not run. Here both come
+     from the committed table; `make model` runs both benches beside this one and writes their
+     figures into the table (collect, below);
   2. runs the model deck (benches/model.sp, generated): the read bench's pattern on the whole macro
      for the transistors' access, the read and write energy by part, a CE = 0 cycle and the standby
      current;
@@ -15,7 +19,7 @@ models for the corner, and the blocks named in the bench's `cell` key, the array
   4. prints access_error_pct = |model access - transistor access| / transistor access, and
      table_errors: the committed table's figures at this corner (model/tomxp_corners.svh) that differ
      from the ones just built by more than the tolerance below (second review of the plan, case 4);
-     every figure but setup and hold.
+     every figure but the control's times (row ctrl_table) and setup and hold.
 Every ngspice run has one thread; a failed run, a missing figure or an Icarus error exits 1.
 
     make model       runs it at the five corners and writes model/tomxp_corners.svh
@@ -31,6 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
+from figures import figures  # noqa: E402
 
 # The committed table must equal the one just built within 2 % of each figure, or 0.05 ns for the
 # times (setup and hold lie near zero, where a share means nothing). The same netlist and corner give
@@ -38,6 +43,13 @@ import table  # noqa: E402
 # arithmetic, and a slip in a block moves its figure by far more.
 TOL_REL = 0.02
 TOL_NS = 0.05
+
+# The control's times in the table and the control bench's figures that give them (ctrl_table and
+# collect read them from the control bench's log).
+CTRL_PAIRS = [("t_clk_eval", "t_clk_eval_ns"), ("t_rdone_sae", "t_rdone_sae_ns"),
+              ("t_rdone_wlf", "t_rdone_wlf_ns"), ("t_rdone_end", "t_rdone_end_ns")]
+# Figures that this bench takes from the committed table rather than builds
+FROM_TABLE = [name for name, _ in CTRL_PAIRS] + ["t_setup", "t_hold"]
 
 
 def fail(msg):
@@ -97,10 +109,7 @@ def run_deck(deck, name, workdir, header, netlist):
     for bad in ("timestep too small", "simulation(s) aborted", "no such vector", "error:"):
         if bad in out.lower():
             fail(f"{deck}: '{bad}' in {log}")
-    figs = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-        figs[m.group(1)] = float(m.group(2))
-    return figs, sp
+    return figures(out), sp
 
 
 def need(figs, deck, names):
@@ -124,11 +133,12 @@ def main():
         fail(f"the kit's compiled PSP model is missing under {osdi}")
     (work / ".spiceinit").write_text("".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "psp103_nqs.osdi")))
 
-    # 1. block benches
-    ctrl, _ = run_deck("ctrl.sp", "ctrl", work, header, netlist)
-    need(ctrl, "ctrl.sp", ["errors", "t_clk_eval_ns", "t_rdone_sae_ns", "t_rdone_wlf_ns", "t_rdone_end_ns"])
-    if ctrl["errors"] != 0:
-        fail(f"the control bench counted {ctrl['errors']:g} errors")
+    committed_path = ROOT / "model" / "tomxp_corners.svh"
+    committed = table.read(committed_path) if committed_path.is_file() else {}
+    if corner not in committed:
+        fail(f"the committed table has no row for {corner} (make model writes it)")
+
+    # 1. the column slice
     mc, _ = run_deck("readmc.sp", "readmc", work, header, netlist)
     need(mc, "readmc.sp", ["t_eval_so_ns", "r_replica", "t_sae_q_ns", "q_errors"])
     if mc["q_errors"] != 0:
@@ -147,23 +157,16 @@ def main():
 
     # 3. the table row, the whole table, the model in Icarus
     row = {"vdd_v": vdd, "temp_c": temp,
-           "t_clk_eval": ctrl["t_clk_eval_ns"], "t_cell": mc["t_eval_so_ns"], "r_replica": mc["r_replica"],
-           "t_rdone_sae": ctrl["t_rdone_sae_ns"], "t_sae_q": mc["t_sae_q_ns"],
-           "t_rdone_wlf": ctrl["t_rdone_wlf_ns"], "t_rdone_end": ctrl["t_rdone_end_ns"],
+           "t_cell": mc["t_eval_so_ns"], "r_replica": mc["r_replica"], "t_sae_q": mc["t_sae_q_ns"],
            "e_idle": deck["e_idle"], "i_leak_ua": deck["i_leak_ua"]}
     for op in ("rd", "wr"):
         for part in ("ctrl", "rowdec", "coldec", "wdrv", "sense", "array", "pins"):
             need(deck, "model.sp", [f"e_{op}_{part}"])
             row[f"e_{op}_{part}"] = deck[f"e_{op}_{part}"]
     (work / "model_row.json").write_text(json.dumps({corner: row}, indent=1) + "\n")
-    committed_path = ROOT / "model" / "tomxp_corners.svh"
-    committed = table.read(committed_path) if committed_path.is_file() else {}
-    # setup and hold come from the setup and hold search (benches/setuphold.py, about 19 CPU minutes
-    # a corner), which `make model` runs beside this bench and CI does not: here they are the
-    # committed table's, and the table check leaves them out
-    if corner not in committed:
-        fail(f"the committed table has no row for {corner} (make model writes it)")
-    row["t_setup"], row["t_hold"] = committed[corner]["t_setup"], committed[corner]["t_hold"]
+    # the control's times and setup and hold: the committed table's (step 1), left out of the check
+    for name in FROM_TABLE:
+        row[name] = committed[corner][name]
     rows = {c: committed.get(c, row) for c in table.CORNERS}
     rows[corner] = row
     table.write(work / "tomxp_corners.svh", rows, f"benches/model.py at {corner} (this run) and the committed table")
@@ -176,7 +179,7 @@ def main():
         fail("iverilog: " + comp.stderr.strip())
     sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     (work / "read_tb.log").write_text(sim.stdout + sim.stderr)
-    icf = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", sim.stdout, re.M)}
+    icf = figures(sim.stdout)
     if sim.returncode != 0 or "t_access_ns" not in icf or "bit_errors" not in icf:
         fail("the model's read bench did not run through; see read_tb.log")
 
@@ -185,18 +188,15 @@ def main():
 
     # 4. the committed table against the one just built
     bad, worst = [], 0.0
-    if corner not in committed:
-        bad.append("corner missing from the committed table")
-    else:
-        for name in table.NAMES:
-            if name in ("t_setup", "t_hold"):
-                continue
-            a, b = committed[corner][name], row[name]
-            rel = abs(a - b) / abs(b) if b else (0.0 if a == b else 1.0)
-            tol_ok = abs(a - b) <= TOL_NS if name.startswith("t_") else rel <= TOL_REL
-            worst = max(worst, rel)
-            if not tol_ok:
-                bad.append(f"{name}: committed {a:g}, built {b:g}")
+    for name in table.NAMES:
+        if name in FROM_TABLE:
+            continue
+        a, b = committed[corner][name], row[name]
+        rel = abs(a - b) / abs(b) if b else (0.0 if a == b else 1.0)
+        tol_ok = abs(a - b) <= TOL_NS if name.startswith("t_") else rel <= TOL_REL
+        worst = max(worst, rel)
+        if not tol_ok:
+            bad.append(f"{name}: committed {a:g}, built {b:g}")
     for b in bad:
         print(f"model bench: table differs at {corner}: {b}", file=sys.stderr)
 
@@ -215,13 +215,24 @@ def main():
 
 
 def collect(folder):
-    """make model: the table from the five corners' rows of one signoff run (folder: its --out)."""
+    """make model: the table from one signoff run at the five corners (folder: its --out): each
+    corner's row from the model bench, the control's times from the control bench's log, setup and
+    hold from the setup and hold bench."""
     rows, runs = {}, []
     for c in table.CORNERS:
         f = Path(folder) / "spec" / "model" / c / "model_row.json"
         if not f.is_file():
             fail(f"{f} is missing: the model bench did not run through at {c}")
         rows.update(json.loads(f.read_text()))
+        log = Path(folder) / "spec" / "ctrl" / c / "run.log"
+        if not log.is_file():
+            fail(f"{log} is missing: the control bench did not run at {c}")
+        ctrl = figures(log.read_text(errors="replace"))
+        need(ctrl, str(log), ["errors"] + [fig for _, fig in CTRL_PAIRS])
+        if ctrl["errors"] != 0:
+            fail(f"the control bench counted {ctrl['errors']:g} errors at {c}")
+        for name, fig in CTRL_PAIRS:
+            rows[c][name] = ctrl[fig]
         s = Path(folder) / "spec" / "setuphold" / c / "setuphold.json"
         if not s.is_file():
             fail(f"{s} is missing: the setup and hold bench did not run through at {c}")
@@ -230,9 +241,9 @@ def collect(folder):
         if "setup_ns" not in fig or "hold_ns" not in fig:
             fail(f"{s} has no setup_ns or hold_ns")
         rows[c]["t_setup"], rows[c]["t_hold"] = fig["setup_ns"], fig["hold_ns"]
-        runs += [str(f.parent), str(s.parent)]
+        runs += [str(f.parent), str(log.parent), str(s.parent)]
     table.write(ROOT / "model" / "tomxp_corners.svh", rows,
-                f"`signoff sim signoff/tomxp.toml model` at the five corners ({folder})")
+                f"`signoff sim signoff/tomxp.toml model ctrl setuphold` at the five corners ({folder})")
     print(f"model/tomxp_corners.svh written from {', '.join(runs)}")
     return 0
 

@@ -117,12 +117,6 @@ ROUNDS = ([(f"W{k}", {"ce": 1, "we": 1}, [COL_LANES[k], ROW_LANES[k]] + DAT_LANE
           + [("WE_r", {"ce": 1}, [("we", "rise")]), ("WE_f", {"ce": 1}, [("we", "fall")]),
              ("CE_r", {"we": 0}, [("ce", "rise")]), ("CE_f", {"we": 0}, [("ce", "fall")])])
 
-# development only: a subset of rounds and other solver settings (never set in CI)
-if os.environ.get("SETUPHOLD_ROUNDS"):
-    ROUNDS = [r for r in ROUNDS if r[0] in os.environ["SETUPHOLD_ROUNDS"].split(",")]
-OPTIONS = os.environ.get("SETUPHOLD_OPTIONS", OPTIONS)
-TMAX = float(os.environ.get("SETUPHOLD_TMAX", TMAX))
-
 VECS = (["clk", "rdone", "eval", "sae", "rwlen", "wlen", "rrbl"] + PINS
         + [f"din{j}" for j in range(4)] + [f"wsel{j}" for j in range(4)]
         + [f"rwl{i}" for i in range(16)] + [f"wl{i}" for i in range(16)]
@@ -629,7 +623,7 @@ def main():
                           "steps": L["steps"], "notes": L["warn"]})
     figures = {}
     groups = [g for g in ("a", "d", "ce", "we") if any(x["group"] == g for x in lanes)]
-    if len(groups) < 4 and not os.environ.get("SETUPHOLD_ROUNDS"):
+    if len(groups) < 4:
         fail("a pin group has no lane")
     for g in groups:
         ls = [x for x in lanes if x["group"] == g]

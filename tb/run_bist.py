@@ -38,7 +38,7 @@ def run_bench(bench, corner, work):
     exe = os.path.join(work, f"{bench}_{corner}.vvp")
     src = os.path.join(ROOT, "tb", f"{bench}.sv")
     cc = subprocess.run(["iverilog", "-g2012", f'-DCORNER="{corner}"', "-I", os.path.dirname(MODEL),
-                         "-s", bench, "-o", exe, MODEL, RTL, src], capture_output=True, text=True)
+                         "-I", os.path.join(ROOT, "tb"), "-s", bench, "-o", exe, MODEL, RTL, src], capture_output=True, text=True)
     if cc.returncode != 0:
         die(f"{bench} ({corner}) does not compile:\n{cc.stdout}{cc.stderr}")
     sim = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, cwd=work)

@@ -28,15 +28,7 @@ module tb_bist;
   localparam int  N_OPS = 1280;         // 2 backgrounds x 64 words x 10 operations
   localparam int  MAX_CYCLES = 1400;    // a march that takes longer has hung
 
-  logic CLK = 1'b0, RST_N = 1'bx, START = 1'b0;   // RST_N undefined at power-up
-  logic [3:0] Q, D;
-  logic [5:0] A, FAIL_ADDR;
-  logic CE, WE, DONE, FAIL;
-
-  always #(T_CLK / 2) CLK = ~CLK;
-
-  tomxp #(.CORNER(`CORNER)) u_mem (.CLK, .CE, .WE, .A, .D, .Q);
-  tomxp_bist u_bist (.CLK, .RST_N, .START, .Q, .A, .D, .CE, .WE, .DONE, .FAIL, .FAIL_ADDR);
+  `include "tb_bist_harness.svh"
 
   // ---- reference March C- sequence ----
   logic [5:0] ref_a  [N_OPS];

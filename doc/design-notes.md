@@ -292,6 +292,37 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   (CE falling, tt) with the new code and got the same figures. The only contradiction seen in that
   run (D3 and D1 falling hold at sf_cold) was under 0.02 ns, on a lane that is not the worst.
 
+- **CI3 took 48.1 minutes** (bar 45; commit 5d1ee25): 344 bench-minutes over 43.5 minutes of
+  benches on 8 cores, every core busy throughout, then 4.5 minutes of faults (the swap_q_bits
+  fault's two read runs at ss_cold set it). The model step added about 50 bench-minutes: the model
+  bench (five runs of 7.5 to 8.3 minutes, 1.6 to 2.0 of them its own run of the control bench), the
+  control bench at the five corners for ctrl_table, the flow and the fault's five control runs. Fix:
+  the model bench no longer runs the control bench; it takes the control's times from the committed
+  table, which the control bench's own runs check in the same sign-off (row ctrl_table, the same
+  0.05 ns), and `make model` writes them from those runs (8.9 bench-minutes less). Tried, none kept
+  (each against the same run under the same load unless said):
+  - ngspice's KLU solver on the read deck at tt: slower again (33 ns of transient while SPARSE reached
+    706 ns).
+  - reltol 1e-3 on the read deck at tt (CI3's deck, run by hand): 139 s against 259 s, but six wrong
+    Q bits and no access figure: the benches keep 1e-4.
+  - The control bench with a 2 ns step limit in place of 0.5 ns (ctrl tt): 86 s against 113 s, but
+    RDONE to SAE moved from 0.838 to 0.811 ns, over half the table's 0.05 ns: kept at 0.5 ns.
+  - The column slice's operating points (readmc): at the cold corners every operating point (the trip
+    sweep's first point, the keeper op, the transient's start) fails Newton, dynamic and true gmin
+    stepping and is found by source stepping, about a third of a run. gminsteps=0 (straight to source
+    stepping): 3 of 100 cold samples failed (source stepping or the transient's start). gminsteps=2
+    (classic gmin stepping only): sf_cold sample 16's source stepping failed and ngspice fell back to
+    a transient operating point, read-0 margin 173.6 against 332.2 mV. rshunt 1e15: the 200 runs took
+    85 bench-minutes against 47 to 48 for the two runs above, with 162 runs still failing a stepping.
+    `.nodeset` at the .ic values, itl1 400 and 1000, and a sweep from the top end did not avoid the
+    failures. The slice keeps ngspice's default path; that its operating point at the cold corners
+    rests on source stepping after two failed gmin steppings is a weak point, noted and not mended.
+  - The model deck's 3 us standby tail: 13 s of its 386 s at tt (a quiet circuit takes few steps), so
+    shortening it gains nothing.
+  What is left: 335 bench-minutes of rows that the specification and the reviews fix (the function
+  bench at five corners is 115, the two column-slice Monte Carlo benches 115), about 42 minutes on
+  8 cores before the faults.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
