@@ -119,7 +119,7 @@ Second review of the plan
      - fixed
    * - 4. CI does not run the benches behind the model's energy and leakage at most corners
      - held for the plan's model table
-     - the model bench runs in CI at all five corners: the control bench and the column slice (the access parts), the model deck on the extracted macro (energy by part, the CE = 0 cycle, standby current), the model in Icarus; project row model_table fails when a committed figure differs from the one just built by more than 2 % (times 0.05 ns); project row ctrl_table checks the control's part alone on the control bench (about 2 minutes a corner), which the planted fault sae_driver_narrow must fail. Setup and hold are not rerun in CI (about 19 CPU minutes a corner): they are checked only by make model
+     - the model bench runs in CI at all five corners: the column slice (the cell, replica and strobe-to-Q parts), the model deck on the extracted macro (energy by part, the CE = 0 cycle, standby current), the model in Icarus; project row model_table fails when a committed figure differs from the one just built by more than 2 % (times 0.05 ns); the control's part of the table is checked on the control bench's own runs at the five corners (project row ctrl_table, the same 0.05 ns), and the model bench takes it from the committed table; ctrl_table (about 2 minutes a corner) is the row that the planted fault sae_driver_narrow must fail. Setup and hold are not rerun in CI (about 19 CPU minutes a corner): they are checked only by make model
      - model_table and ctrl_table at CI3 (README); the fault sae_driver_narrow (CI3)
      - fixed, setup and hold aside
 

@@ -101,6 +101,12 @@ slices with the extraction's line loads. Only the rows marked model come from th
   corners; it wrote `model/tomxp_corners.svh`. **B**: `make bist`'s two parts (the Icarus benches on
   the model at its five corners, and the OpenROAD flow), run by the controller's author before the
   final table; the CI run below reruns both.
+- **M2**: `make model` on a fresh clone of commit cffd4f7 beside the project (2026-12-24, 38
+  minutes): the model bench, now without its own control run, the control bench and the current
+  setup and hold search at the five corners. Every figure of the table came out equal to run M's to
+  the last digit (the table's header line names the new command); model_read_access 4.44 to
+  10.34 %, model_table and ctrl_table 0 at every corner. `make datasheet` and `make bist` on the same
+  clone: exit 0, the datasheet and its PNGs byte-identical.
 - **CI3**: the whole sign-off on a fresh clone of commit 5d1ee25 (this step) beside the project:
   `.ci/run` exit 0 in 48.1 minutes (over the 45-minute bar), SIGNOFF OPEN (the read energy only,
   on the pending list), the three faults caught, the array's SIGNOFF PASS. The model rows gave the figures of run M again (access error 4.44 to 10.34 %,
@@ -227,9 +233,9 @@ nominal; their mismatch rows run at the corners.
   (outside CI; results below).
 - `make netlists` and `make check-generated`: the generated array schematic, slice line loads, macro
   decks, write Monte Carlo deck and .ic files, and the check that the committed ones are current.
-- `make model`: the model bench (`benches/model.py`) and the setup and hold search
-  (`benches/setuphold.py`) at the five corners, then `model/tomxp_corners.svh` written from them
-  (about 20 minutes on 8 cores).
+- `make model`: the model bench (`benches/model.py`), the control bench and the setup and hold
+  search (`benches/setuphold.py`) at the five corners, then `model/tomxp_corners.svh` written from
+  them (about 35 minutes on 8 cores, the setup and hold search at ss_cold the longest).
 - `make bist`: the controller's Icarus benches on the model at its five corners
   (`tb/run_bist.py`) and the stock OpenROAD flow (`flow/run_flow.py`, in `build/flow`).
 - `make curves`: the datasheet's sweeps (read access and energy against VDD at 0, 27 and 70 C; one

@@ -3,7 +3,9 @@
 Every figure names the run that made it and whether it comes from the schematic, the extracted
 layout or the model. Runs: **CI2** is the sign-off as `.ci/run` ran it on a fresh clone of commit 526f077 (the
 circuits are the same in this release; the README names the later CI runs); **M** is `make model` (the model bench at the five corners: the array's
-extraction with the periphery's schematic, and the model in Icarus); **C** is `make curves` (the
+extraction with the periphery's schematic, and the model in Icarus; run M2, `make model` on a fresh
+clone of a later commit with the control bench and the current setup and hold search, gave every
+figure of the table again to the last digit); **C** is `make curves` (the
 read and energy benches on the extracted array at typical process, swept in VDD and temperature);
 **B** is `make bist`. The tables marked "model table" are written from `model/tomxp_corners.svh`
 by `tools/datasheet.py`.
@@ -230,7 +232,8 @@ Its array `mem[0:63]` may be read and written by a bench.
 ## 9 Runs made and not made
 
 Made, and named above: CI2 (the whole sign-off on a fresh clone, the transistor rows), M (`make
-model`: the model bench and the setup and hold search at the five corners), C (`make curves`: 24
+model`: the model bench and the setup and hold search at the five corners; M2 the same with the
+control bench, on a fresh clone, every table figure equal), C (`make curves`: 24
 sweep runs and one ss_cold waveform, 2026-12-24, about 35 minutes), B (`make bist`). The README lists
 the later CI runs of this release and their verdicts.
 

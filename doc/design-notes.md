@@ -291,6 +291,8 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   read). The committed table's setup and hold come from the run before; its author reran one round
   (CE falling, tt) with the new code and got the same figures. The only contradiction seen in that
   run (D3 and D1 falling hold at sf_cold) was under 0.02 ns, on a lane that is not the worst.
+  Run M2 (`make model` on a fresh clone of cffd4f7, the current setup and hold code at all five
+  corners) gave every setup and hold figure of the table again, to the last digit.
 
 - **CI3 took 48.1 minutes** (bar 45; commit 5d1ee25): 344 bench-minutes over 43.5 minutes of
   benches on 8 cores, every core busy throughout, then 4.5 minutes of faults (the swap_q_bits
