@@ -112,6 +112,14 @@ slices with the extraction's line loads. Only the rows marked model come from th
   on the pending list), the three faults caught, the array's SIGNOFF PASS. The model rows gave the figures of run M again (access error 4.44 to 10.34 %,
   table_errors 0 at every corner); ctrl_table 0 at every corner; bist failures 0 and reset failures
   0; the flow's slacks 38.09 and 0.086 ns, 0 DRC violations, 200 ns.
+- **CI4**: the same on a fresh clone of commit 164792a beside the project (the model bench without
+  its own control run): `.ci/run` exit 0 in 54.0 minutes, over the 45-minute bar. SIGNOFF OPEN (the
+  read energy only, 238.5 fJ, on the pending list), the three faults caught (370 s), the array's
+  SIGNOFF PASS. Every row's figure equal to CI3's (model access error 4.44 to 10.34 %, model_table
+  and ctrl_table 0 at every corner, read-0 and read-1 slice margins 305.25 and 210.03 mV). Its
+  benches took 377 bench-minutes against CI3's 344 with 8.9 fewer to run: every run took about an
+  eighth longer on the same machine that day (func at tt 26.7 against 22.7 minutes); the design notes
+  give the floor that the rows set.
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
 sample to hold.

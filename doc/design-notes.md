@@ -324,6 +324,14 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   What is left: 335 bench-minutes of rows that the specification and the reviews fix (the function
   bench at five corners is 115, the two column-slice Monte Carlo benches 115), about 42 minutes on
   8 cores before the faults.
+- **CI4 took 54.0 minutes** (commit 164792a, the cut above in): 377 bench-minutes over 47.4 minutes of
+  benches, then 6.2 minutes of faults, every figure as in CI3. The same benches ran about an eighth
+  slower than in CI3 (func 25.7 to 27.9 minutes against 22.0 to 24.7; read 4.6 to 5.7 against 4.3
+  to 5.0), so the cut did not show. Not mended: at CI3's speed the rows' own runs need about 42
+  minutes of benches and 4.5 of faults, so the 45-minute bar holds at best by a minute or two, and
+  not on a slower day. What would move it: a leaner write Monte Carlo slice (it carries the whole
+  sense block and 32 whole cells, 53 bench-minutes) and a cheaper column-slice operating point (a
+  third of each cold read-0 sample), or a decision on the bar or on which review rows CI runs.
 
 ## Rows missed: attempts recorded
 
