@@ -115,7 +115,8 @@ slices with the extraction's line loads. Only the rows marked model come from th
 - **CI4**: the same on a fresh clone of commit 164792a beside the project (the model bench without
   its own control run): `.ci/run` exit 0 in 54.0 minutes, over the 45-minute bar. SIGNOFF OPEN (the
   read energy only, 238.5 fJ, on the pending list), the three faults caught (370 s), the array's
-  SIGNOFF PASS. Every row's figure equal to CI3's (model access error 4.44 to 10.34 %, model_table
+  SIGNOFF PASS. The worst, least and greatest figure of every row in the sign-off's table equal to
+  CI3's (model access error 4.44 to 10.34 %, model_table
   and ctrl_table 0 at every corner, read-0 and read-1 slice margins 305.25 and 210.03 mV). Its
   benches took 377 bench-minutes against CI3's 344 with 8.9 fewer to run: every run took about an
   eighth longer on the same machine that day (func at tt 26.7 against 22.7 minutes); the design notes
@@ -243,7 +244,7 @@ nominal; their mismatch rows run at the corners.
   decks, write Monte Carlo deck and .ic files, and the check that the committed ones are current.
 - `make model`: the model bench (`benches/model.py`), the control bench and the setup and hold
   search (`benches/setuphold.py`) at the five corners, then `model/tomxp_corners.svh` written from
-  them (about 35 minutes on 8 cores, the setup and hold search at ss_cold the longest).
+  them (38 minutes on 8 cores in run M2, the setup and hold search at ss_cold the longest).
 - `make bist`: the controller's Icarus benches on the model at its five corners
   (`tb/run_bist.py`) and the stock OpenROAD flow (`flow/run_flow.py`, in `build/flow`).
 - `make curves`: the datasheet's sweeps (read access and energy against VDD at 0, 27 and 70 C; one

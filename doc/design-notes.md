@@ -302,7 +302,10 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   the model bench no longer runs the control bench; it takes the control's times from the committed
   table, which the control bench's own runs check in the same sign-off (row ctrl_table, the same
   0.05 ns), and `make model` writes them from those runs (8.9 bench-minutes less). Tried, none kept
-  (each against the same run under the same load unless said):
+  (each against the same run under the same load unless said; the read deck's trials are ngspice
+  runs by hand on a copy of CI3's run folder, the extracted array; the control bench's likewise, a
+  schematic; the slice's single samples likewise, and its 200-run trials `signoff sim
+  signoff/tomxp.toml readmc` with a patched deck, schematic slices):
   - ngspice's KLU solver on the read deck at tt: slower again (33 ns of transient while SPARSE reached
     706 ns).
   - reltol 1e-3 on the read deck at tt (CI3's deck, run by hand): 139 s against 259 s, but six wrong
@@ -327,7 +330,8 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
 - **CI4 took 54.0 minutes** (commit 164792a, the cut above in): 377 bench-minutes over 47.4 minutes of
   benches, then 6.2 minutes of faults, every figure as in CI3. The same benches ran about an eighth
   slower than in CI3 (func 25.7 to 27.9 minutes against 22.0 to 24.7; read 4.6 to 5.7 against 4.3
-  to 5.0), so the cut did not show. Not mended: at CI3's speed the rows' own runs need about 42
+  to 5.0), so the cut did not show. The worst, least and greatest figure of every row in the
+  sign-off's table came out as in CI3. Not mended: at CI3's speed the rows' own runs need about 42
   minutes of benches and 4.5 of faults, so the 45-minute bar holds at best by a minute or two, and
   not on a slower day. What would move it: a leaner write Monte Carlo slice (it carries the whole
   sense block and 32 whole cells, 53 bench-minutes) and a cheaper column-slice operating point (a
