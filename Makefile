@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | layout | pex | crossings | model | bist | curves | datasheet | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | energy-map | model | bist | curves | datasheet | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -10,7 +10,7 @@ PYTHON   ?= python3
 OUT      := build/signoff/make
 GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/model.sp benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist curves curves-png datasheet
+.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings energy-map model bist curves curves-png datasheet
 
 all: typ
 
@@ -40,6 +40,12 @@ pex: layout
 # Crossings of process, supply and temperature outside the five corners (outside CI).
 crossings: tools pex
 	$(PYTHON) tools/crossings.py -j 6
+
+# The read-energy map (review finding D10): the energy bench at tt on a copy of the periphery in
+# build/energy_map/ with every top-level gate on its own supply branch, printed sorted, the gates'
+# sum checked against each block's part (within 1 %). About 5 minutes; outside CI.
+energy-map: tools pex
+	$(PYTHON) tools/energy_map.py
 
 # The write/read pattern at 0.6 V and 27 C on the extracted array: func and read at tt.
 typ: tools pex
