@@ -45,11 +45,13 @@ def tables(rows):
                            [[c] + [f"{rows[c][k]:.2f}" for k in ("t_clk_eval", "t_cell", "r_replica",
                                                                  "t_rdone_sae", "t_sae_q", "t_rdone_wlf",
                                                                  "t_rdone_end")] for c in ORDER])
+    # power: the mean of a read's and a write's energy over the 200 ns cycle of 5 MHz; 1 fJ per ns
+    # is 1 uW, so fJ / 200 ns is uW / 200 (review finding D7: the column was once 1000 times too large)
     t["energy"] = md(["corner", "read (fJ)", "write (fJ)", "CE = 0 cycle (fJ)", "standby (uA)",
                       "power at 5 MHz, alternating write and read (uW)"],
                      [[c, f"{d[c]['e_read']:.1f}", f"{d[c]['e_write']:.1f}", f"{rows[c]['e_idle']:.1f}",
                        f"{rows[c]['i_leak_ua']:.4f}",
-                       f"{(d[c]['e_read'] + d[c]['e_write']) / 2 / 200.0 * 1e3:.2f}"] for c in ORDER])
+                       f"{(d[c]['e_read'] + d[c]['e_write']) / 2 / 200.0:.3f}"] for c in ORDER])
     t["energy_parts"] = md(["corner", "op"] + list(PARTS),
                            [[c, op] + [f"{rows[c][f'e_{k}_{p}']:.1f}" for p in PARTS]
                             for c in ORDER for op, k in (("read", "rd"), ("write", "wr"))])

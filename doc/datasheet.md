@@ -138,11 +138,11 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 237.9 | 347.0 | 9.8 | 0.0113 | 1462.06 |
-| ss_cold | 178.9 | 281.1 | 59.2 | 0.0020 | 1150.11 |
-| ff_hot | 376.7 | 503.0 | 79.3 | 0.5363 | 2199.33 |
-| sf_cold | 207.8 | 288.8 | 8.1 | 0.0055 | 1241.65 |
-| fs_hot | 311.4 | 429.1 | 26.8 | 0.1437 | 1851.29 |
+| tt | 237.9 | 347.0 | 9.8 | 0.0113 | 1.462 |
+| ss_cold | 178.9 | 281.1 | 59.2 | 0.0020 | 1.150 |
+| ff_hot | 376.7 | 503.0 | 79.3 | 0.5363 | 2.199 |
+| sf_cold | 207.8 | 288.8 | 8.1 | 0.0055 | 1.242 |
+| fs_hot | 311.4 | 429.1 | 26.8 | 0.1437 | 1.851 |
 
 By part (fJ; model table, run M):
 
