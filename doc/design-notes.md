@@ -337,6 +337,42 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   sense block and 32 whole cells, 53 bench-minutes) and a cheaper column-slice operating point (a
   third of each cold read-0 sample), or a decision on the bar or on which review rows CI runs.
 
+## Read energy from the energy map (review of the closed macro, D1 to D11)
+
+`make energy-map` (tools/energy_map.py, review finding D10) runs the energy bench at tt on a copy of
+the periphery under build/energy_map/ in which every top-level instance of the five periphery blocks
+has its own 0 V supply branch, and prints the energy of each branch over the bench's two measured
+windows, sorted, with each block's sum against the block's part (within 1 %, or it fails).
+
+**Map before** (run EM0: `make energy-map` on commit bee80e0, extracted array, schematic periphery,
+tt; read of 0000 at address 63 after 1111 at address 0, read_fj 238.46 fJ; every block's branches
+equal to its part to 0.01 fJ). Top 15:
+
+| # | fJ | block | instance | what it drives |
+|---|---|---|---|---|
+| 1 | 52.30 | coldec | xp3 | position 3: RSB NAND3 and the four RBL drivers with their lines (RBL15, 11, 7, 3) |
+| 2 | 13.71 | rowdec | xr15 | row 15: its RWL NAND2, driver and line |
+| 3 | 13.55 | sense | xrc | replica column sense: RSBL precharge, keeper, sense inverter, 12 um of extra drain |
+| 4 | 12.38 | ctrl | xgo | the GO register with RWLEN (16 row NAND2 inputs) |
+| 5 | 10.65 | coldec | xrr2 | RRBL driver and line (16 replica read gates) |
+| 6-9 | 9.40, 9.39, 9.39, 9.39 | sense | xc15, xc7, xc3, xc11 | the four selected columns: SBL restore, sense inverter |
+| 10 | 4.12 | rowdec | xph0 | predecoder high NAND2 |
+| 11 | 3.91 | rowdec | xpl0 | predecoder low NAND2 |
+| 12 | 3.68 | ctrl | xla0 | CA0 input latch |
+| 13 | 3.50 | ctrl | xla1 | CA1 input latch |
+| 14 | 3.40 | ctrl | xevb | EVALB (OAI211) |
+| 15 | 3.11 | ctrl | xrb | RBLEN (AOI21) |
+
+The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.09 fJ.
+
+- **A lever dropped before it was tried: the latch's VSS islands.** The drawn cell's ring and replica
+  rows hold 726 devices whose every terminal is at VSS (the dummies and the replica cells' unpowered
+  latches). A copy of the reduced extraction without them (2352 devices left, their nets tied to VSS,
+  capacitances kept) was refused by the sign-off's match of extraction against layout ("not an
+  extraction of this cell: sg13_lv_nmos: 1840 in the layout, 2394 in the schematic"): the benches
+  simulate what is drawn, so the lever is the drawing, not the netlist. They draw no charge in a read
+  in any case (array supply 1.09 fJ); it was a simulation-time lever only.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
