@@ -366,7 +366,7 @@ equal to its part to 0.01 fJ). Top 15:
 The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.09 fJ.
 
 - **A lever dropped before it was tried: the latch's VSS islands.** The drawn cell's ring and replica
-  rows hold 726 devices whose every terminal is at VSS (the dummies and the replica cells' unpowered
+  rows hold 726 devices whose drain, gate and source are all at VSS (the dummies and the replica cells' unpowered
   latches). A copy of the reduced extraction without them (2352 devices left, their nets tied to VSS,
   capacitances kept) was refused by the sign-off's match of extraction against layout ("not an
   extraction of this cell: sg13_lv_nmos: 1840 in the layout, 2394 in the schematic"): the benches
