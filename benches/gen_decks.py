@@ -530,8 +530,13 @@ def model():
         if a % 4 in (1, 2):
             ic.write_word(data, a, "0000")
     ic.write_word(data, e_near, "1111")
+    # cycles 10 and 11 idle after the read, 12 a write of 0000 over 1111 at address 1 (every address
+    # bit changes from 62 and four bits flip, as in the writes of cycles 4 and 5), 13 idle after it: an
+    # operation's energy is its window plus the idle window after it, less a quiet idle window
+    # (cycle 11, idle after idle), so that a cycle which ends past its own window (a read at ss_cold
+    # ends 121 ns after its edge) is counted whole (review finding D8)
     ops = [("idle",), ("r", NEAR), ("r", FAR), ("w", FAR, "1010"), ("w", NEAR, "0101"), ("r", NEAR), ("r", FAR),
-           ("r", e_near), ("r", e_far), ("idle",)]
+           ("r", e_near), ("r", e_far), ("idle",), ("idle",), ("w", e_near, "0000"), ("idle",)]
     checks, _ = run_ops(data, ops)
     write_ic("model", ic.ic_lines(data), "model: positions 0 and 3 as the read bench (0101 at 63, 1010 at 0, "
              "others 1); positions 1 and 2 as the energy bench (every cell 0 but 1111 at address 1)")
@@ -539,11 +544,13 @@ def model():
              "Cycles 1-7: the read bench's pattern at positions 0 and 3 (read 1010 at 0, 0101 at 63, write both",
              "inverses, read 0101 at 0, 1010 at 63); t_access_ns as the read bench measures it (CLK pin at 50% to",
              "the last Q at 50%, the worse far read). Cycles 8-9: the energy bench's read of 0000 after 1111 (the",
-             "larger of its two reads: 238.5 against 197.7 fJ at tt) at positions 1 and 2, whose cells store 0",
-             "but 1111 at address 1: 1111 at 1, then 0000 at 62 (row 15): cycle 9 is the read energy; the write",
-             "energy the larger of cycles 4 and 5 (each flips four bits); each over the 200 ns window from the",
-             "input change before its edge, by part: each periphery block's VDD, VDDA (the array), the pins.",
-             "Cycle 10: CE = 0 (e_idle). Then CLK stays low",
+             "larger of its two reads) at positions 1 and 2, whose cells store 0 but 1111 at address 1: 1111 at",
+             "1, then 0000 at 62 (row 15). Cycles 10 and 11: CE = 0; cycle 12: 0000 written over 1111 at 1",
+             "(four bits flip, every address bit changes); cycle 13: CE = 0. Each window is the 200 ns from the input change before its",
+             "edge; by part: each periphery block's VDD, VDDA (the array), the pins. Read energy: cycles 9 and",
+             "10 less cycle 11; write energy: cycles 12 and 13 less cycle 11; e_idle: cycle 11, a CE = 0 cycle",
+             "after a CE = 0 cycle; so each operation is counted whole where it ends past its window (review",
+             "finding D8). Then CLK stays low",
              "with CE = 0: i_leak_ua is the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling."]
     lines = header("model", about, "model.ic") + sources(ops, clk=None) + save_common()
     n = len(ops)
@@ -563,21 +570,16 @@ def model():
         acc += terms
     lines += fold("max", "t_acc", acc) + ["let t_access_ns = t_acc*1e9", 'echo "t_access_ns = $&t_access_ns"']
     parts = ["all", "ctrl", "rowdec", "coldec", "wdrv", "sense", "vdda", "in"]
-    for k in (4, 5, 9, 10):
+    for k in (9, 10, 11, 12, 13):
         t0, t1 = window(k)
         lines += [f"meas tran e_{p}_{k} integ p_{p} from={t0:g}n to={t1:g}n" for p in parts]
     names = {"ctrl": "ctrl", "rowdec": "rowdec", "coldec": "coldec", "wdrv": "wdrv", "sense": "sense",
              "vdda": "array", "in": "pins"}
-    # the read: cycle 9's parts
-    for p, nm in names.items():
-        lines += [f"let e_rd_{nm} = e_{p}_9*1e15", f'echo "e_rd_{nm} = $&e_rd_{nm}"']
-    lines += ["let e_rd_total = e_all_9*1e15", 'echo "e_rd_total = $&e_rd_total"']
-    # the write: the parts of the larger of cycles 4 and 5 (sel = 1 when cycle 5 is the larger)
-    lines.append("let sel_wr = e_all_5 gt e_all_4")
-    for p, nm in names.items():
-        lines += [f"let e_wr_{nm} = (sel_wr*e_{p}_5 + (1 - sel_wr)*e_{p}_4)*1e15", f'echo "e_wr_{nm} = $&e_wr_{nm}"']
-    lines += ["let e_wr_total = max(e_all_4, e_all_5)*1e15", 'echo "e_wr_total = $&e_wr_total"']
-    lines += ["let e_idle = e_all_10*1e15", 'echo "e_idle = $&e_idle"',
+    # each operation: its window and the idle window after it, less the quiet idle window (cycle 11)
+    for op, (k, k1) in (("rd", (9, 10)), ("wr", (12, 13))):
+        for p, nm in list(names.items()) + [("all", "total")]:
+            lines += [f"let e_{op}_{nm} = (e_{p}_{k} + e_{p}_{k1} - e_{p}_11)*1e15", f'echo "e_{op}_{nm} = $&e_{op}_{nm}"']
+    lines += ["let e_idle = e_all_11*1e15", 'echo "e_idle = $&e_idle"',
               "let i_sup = -(i(vvdd) + i(vvdda))",
               f"meas tran i_lk avg i_sup from={t_from:g}n to={t_to:g}n",
               "let i_leak_ua = i_lk*1e6", 'echo "i_leak_ua = $&i_leak_ua"',
