@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | layout | pex | crossings | model | bist | curves | datasheet | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | model | bist | bistpaths | curves | datasheet | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -10,7 +10,7 @@ PYTHON   ?= python3
 OUT      := build/signoff/make
 GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/model.sp benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist curves curves-png datasheet
+.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings model bist bistpaths curves curves-png datasheet
 
 all: typ
 
@@ -91,13 +91,22 @@ model: tools pex
 	-signoff sim $(CONFIG) model ctrl setuphold --corner $(CORNERS) -j 5 --out $(OUT)/model
 	$(PYTHON) benches/model.py --collect $(OUT)/model
 
-# The March C- controller: its Icarus benches on the model at the five model corners, then the
-# stock OpenROAD flow (build/flow, two threads, about a minute and a half).
-bist:
+# The March C- controller: its Icarus benches on the model at the five model corners, the stock
+# OpenROAD flow (build/flow, two threads, about three minutes; it fails when the routed design's
+# timing paths differ from flow/bistpath_paths.txt), then its worst paths simulated from the kit's
+# transistor netlists at 0.57 V (ss_cold, setup) and 0.66 V (ff_hot, hold), about two minutes each.
+bist: tools
 	@command -v iverilog >/dev/null || { echo "error: iverilog (Icarus Verilog) is not on PATH"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME does not name OpenROAD-flow-scripts' flow directory"; exit 1; }
 	$(PYTHON) tb/run_bist.py --check
 	$(PYTHON) flow/run_flow.py --check
+	signoff sim $(CONFIG) bistpath --corner ss_cold,ff_hot --out $(OUT)/bistpath
+
+# Rewrites the committed timing paths (flow/bistpath_paths.txt, generated) from a fresh flow run,
+# after a change to the controller, its constraints or the flow's configuration.
+bistpaths:
+	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME does not name OpenROAD-flow-scripts' flow directory"; exit 1; }
+	$(PYTHON) flow/run_flow.py --write-paths
 
 # The datasheet's curves (outside CI): read access and energy against VDD at 0, 27 and 70 C (tt) and one
 # far read's waveforms at ss_cold, on the extracted array; writes doc/curves/*.csv (25 signoff runs, 3 at once).
