@@ -294,6 +294,21 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   Run M2 (`make model` on a fresh clone of cffd4f7, the current setup and hold code at all five
   corners) gave every setup and hold figure of the table again, to the last digit.
 
+- **The model's energies at ss_cold split a read across two windows** (review finding D8; model
+  table of run M2: read 178.9 fJ, low, and the CE = 0 cycle 59.2 fJ, high, against 8.1 fJ at
+  sf_cold). Cause: each operation was one 200 ns window from the input change before its edge, and a
+  read at ss_cold ends 121 ns after its edge, so its SBL restore fell into the next (CE = 0) window.
+  Fix: the model deck adds a quiet CE = 0 cycle after the one that follows the read, and a write
+  (0000 over 1111 at address 1, every address bit changing) followed by a CE = 0 cycle; an
+  operation's energy is its window plus the idle window after it, less the quiet idle window, which
+  is also the table's CE = 0 figure. First check (run D8a: `signoff sim signoff/tomxp.toml model
+  --corner ss_cold` on the circuits of commit 638c1a5, the write then at address 62 after 62):
+  CE = 0 cycle 2.81 fJ (within twice sf_cold's 8.1), read 235.3 fJ (sense 72.1 against 30.2). The
+  write was then moved to address 1 so that every address bit changes, as in the writes it replaces
+  (the table's figures come from `make model` on the changed circuits, below).
+- **The datasheet's power column was 1000 times too large** (review finding D7: 1462.06 uW at tt for
+  1.46). Cause: fJ per 200 ns was multiplied by 1000 / 200; 1 fJ per ns is 1 uW. Fix: fJ / 200 ns
+  read as uW / 200 in tools/datasheet.py (`make datasheet`).
 - **CI3 took 48.1 minutes** (bar 45; commit 5d1ee25): 344 bench-minutes over 43.5 minutes of
   benches on 8 cores, every core busy throughout, then 4.5 minutes of faults (the swap_q_bits
   fault's two read runs at ss_cold set it). The model step added about 50 bench-minutes: the model
@@ -372,6 +387,14 @@ The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.0
   extraction of this cell: sg13_lv_nmos: 1840 in the layout, 2394 in the schematic"): the benches
   simulate what is drawn, so the lever is the drawing, not the netlist. They draw no charge in a read
   in any case (array supply 1.09 fJ); it was a simulation-time lever only.
+
+- **CI time, a looser time-step control tried** (run by hand on copies of signoff's run folders,
+  this step's circuits before the redraw): trtol 14 in place of ngspice's 7. The write Monte Carlo's
+  sample 1 at ss_cold: 53 s against 64 s, flip slack 34.81 against 34.44 ns; the model deck's first
+  1600 ns at ss_cold (the read bench's pattern): 6.5 against 7.7 minutes, but the access 41.95
+  against 41.20 ns, 15 times the control table's 0.05 ns. Not kept: the benches keep ngspice's
+  default trtol. `uic` on the write Monte Carlo (no operating point): 2 write errors, its RDL latch
+  started wrong; not kept.
 
 ## Rows missed: attempts recorded
 
