@@ -311,11 +311,16 @@ def read():
              "column of both far reads; the trip from a copy of the sense column whose input ramps slowly.",
              "sbl_overshoot_mv: the highest SBL of the read columns minus VDDA while EVAL is high, over all",
              "four reads (review of the first cut, C2: RBL must settle before EVAL releases an SBL).",
+             "sbl_undershoot_mv: the most negative read-column SBL from its RBL's fall (50%) to the next edge,",
+             "in mV below VSS (positive = below), over all four reads (review finding D1). rsbl_min_mv: the",
+             "replica's RSBL at its lowest over the run (review finding D2: the replica stops once RDONE is",
+             "caught). sae_width_ns: the narrowest SAE pulse of the four reads (50% to 50%).",
              "Every other cell stores 1, so no other cell of a read column helps discharge it."]
     lines = header("read", about, "read.ic") + trip_lines(t_stop(ops)) + sources(ops) + save_common()
     disch = {3: [15, 7], 7: [11, 3]}   # cycle -> discharging columns (bits that read 0)
     reads = {k: ic.word_columns(ops[k - 1][1]) for k in (2, 3, 6, 7)}
-    lines += [".save " + " ".join(f"v(xdut.sbl{c})" for c in sorted({c for cs in reads.values() for c in cs}))]
+    rcols = sorted({c for cs in reads.values() for c in cs})
+    lines += [".save " + " ".join(f"v(xdut.sbl{c}) v(xdut.rbl{c})" for c in rcols) + " v(xdut.rsbl)"]
     lines += control_open(t_stop(ops), trip=True) + q_checks(checks)
     lines += ["let bit_errors = read_errors"]
     acc = []
@@ -325,18 +330,30 @@ def read():
         acc += terms
         for c in disch[k]:
             lines.append(f"meas tran vs_{c}_{k} find v(xdut.sbl{c}) at=$&t_sae_{k}")
-    over = []
+    over, under, widths = [], [], []
     for k, cols in reads.items():
         t0 = edge(k)
         lines += [f"meas tran tev_r{k} when v(xdut.eval)=$&vh rise=1 from={t0:g}n to={t0 + TPER:g}n",
-                  f"meas tran tev_f{k} when v(xdut.eval)=$&vh fall=1 from={t0:g}n to={t0 + TPER:g}n"]
+                  f"meas tran tev_f{k} when v(xdut.eval)=$&vh fall=1 from={t0:g}n to={t0 + TPER:g}n",
+                  f"meas tran tsw_r{k} when v(xdut.sae)=$&vh rise=1 from={t0:g}n to={t0 + TPER:g}n",
+                  f"meas tran tsw_f{k} when v(xdut.sae)=$&vh fall=1 from={t0:g}n to={t0 + TPER:g}n"]
+        widths.append(f"(tsw_f{k} - tsw_r{k})")
         for c in cols:
-            lines.append(f"meas tran vo_{c}_{k} max v(xdut.sbl{c}) from=$&tev_r{k} to=$&tev_f{k}")
+            lines += [f"meas tran vo_{c}_{k} max v(xdut.sbl{c}) from=$&tev_r{k} to=$&tev_f{k}",
+                      f"meas tran trbf_{c}_{k} when v(xdut.rbl{c})=$&vh fall=1 from={t0:g}n to={t0 + TPER:g}n",
+                      f"meas tran vu_{c}_{k} min v(xdut.sbl{c}) from=$&trbf_{c}_{k} to={t0 + TPER:g}n"]
             over.append(f"vo_{c}_{k}")
+            under.append(f"vu_{c}_{k}")
     lines += fold("max", "t_acc", acc)
     ms = [f"vs_{c}_{k}" for k in (3, 7) for c in disch[k]]
     lines += fold("max", "vs_slow", ms)
     lines += fold("max", "vo_high", over)
+    lines += fold("min", "vu_low", under)
+    lines += fold("min", "sae_w", widths)
+    lines += [f"meas tran rsbl_min min v(xdut.rsbl) from={edge(1):g}n to={t_stop(ops):g}n",
+              "let sbl_undershoot_mv = -vu_low*1000",
+              "let rsbl_min_mv = rsbl_min*1000",
+              "let sae_width_ns = sae_w*1e9"]
     lines += ["let t_access_ns = t_acc*1e9",
               "let read0_margin_mv = (trip - vs_slow)*1000",
               "let sbl_overshoot_mv = (vo_high - v(vdda)[0])*1000",
@@ -345,6 +362,9 @@ def read():
               'echo "t_strobe_inverse_ns = $&t_strobe_7_ns"',
               'echo "read0_margin_mv = $&read0_margin_mv"',
               'echo "sbl_overshoot_mv = $&sbl_overshoot_mv"',
+              'echo "sbl_undershoot_mv = $&sbl_undershoot_mv"',
+              'echo "rsbl_min_mv = $&rsbl_min_mv"',
+              'echo "sae_width_ns = $&sae_width_ns"',
               'echo "bit_errors = $&bit_errors"']
     write_deck("read", lines)
 
