@@ -10,7 +10,7 @@ tomxp ctrl bench: the control with the row and column decoders and write drivers
 * only and A, WE and D change 5 ns after CLK falls, while the cycle may still be running
 * (review of the changed plan). The replica is stood in for by one replica read stack (below).
 * Line loads: the read-stack gates (0.30/0.25), access gates (0.40/0.13) and precharge gates
-* (sense, p 0.40/0.13 on RBL and RRBL, p 0.15/0.13 on EVAL) as devices, so that they follow the
+* (sense, p 0.40/0.13 on RBL and RPRE, p 0.15/0.13 on EVAL) as devices, so that they follow the
 * corner; SAE carries the four output latches' set and reset nMOS (0.60 and 0.40 at L = 0.18);
 * wire and coupling from tomxp_wireload (RWL 6.4 fF and 4.1 fF to WL, column lines 4.38 fF and
 * 2.81 fF to each neighbour).
@@ -18,7 +18,7 @@ tomxp ctrl bench: the control with the row and column decoders and write drivers
 * (1, 1 and 0 for a read; 1, 0 and 1 for a write; none for CE = 0), RBLEN and WEN pulses that rise
 * after the cycle's inputs reach the pins up to its edge (1 for a read, resp. a write; none else),
 * every RWL, WL,
-* RBL, WSEL and RRBL line and the DIN bits at RDONE's rise against the cycle's address and data, and
+* RBL, WSEL and RPRE line and the DIN bits at RDONE's rise against the cycle's address and data, and
 * EVAL falling before SAE falls or after RWL or RBL fall. The input latches are open through the low
 * phase once the cycle has ended, so where the inputs change after CLK falls (the short-phase cycles)
 * an enable may pulse on the previous cycle's WE until the new one arrives (ff_hot: RBLEN after a read,
@@ -84,18 +84,18 @@ xrow ra3 ra2 ra1 ra0 wlen rwlen
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdec 0 tomxp_rowdec
 xcol ca1 ca0 rblen rren wen
-+ rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 rrbl wsel3 wsel2 wsel1 wsel0 vdec 0 tomxp_coldec
++ rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 rpre wsel3 wsel2 wsel1 wsel0 vdec 0 tomxp_coldec
 xwd din3 din2 din1 din0 wsel3 wsel2 wsel1 wsel0
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 vdec 0 tomxp_wdrv
 
-* replica stand-in: a replica cell's read stack (three 0.30/0.25 nMOS gated by RRBL, EVAL and VDD)
-* discharges 30 fF once EVAL rises; a pMOS gated by RRBL
-* restores it once RRBL falls, as the replica column's RBL precharge does; then a sense inverter and
+* replica stand-in: a replica cell's read stack (three 0.30/0.25 nMOS; the column device held on, as
+* the top holds the array's RRBL, then EVAL and VDD) discharges 30 fF once EVAL rises; a pMOS gated by
+* RPRE restores it once RPRE falls, as the replica column's precharge does; then a sense inverter and
 * the sense's RDONE inverter pair. Its delay follows the corner as the replica's does (EVAL to RDONE
 * printed as t_eval_rdone_ns; the access budget gives 22 ns at ss_cold).
-xrpp rsb rrbl vld vld sg13_lv_pmos w=0.40u l=0.13u
-xrs1 rsb rrbl rx 0 sg13_lv_nmos w=0.30u l=0.25u
+xrpp rsb rpre vld vld sg13_lv_pmos w=0.40u l=0.13u
+xrs1 rsb vld rx 0 sg13_lv_nmos w=0.30u l=0.25u
 xrs2 rx eval ry 0 sg13_lv_nmos w=0.30u l=0.25u
 xrs3 ry vld 0 0 sg13_lv_nmos w=0.30u l=0.25u
 crs rsb 0 30f
@@ -103,16 +103,13 @@ xr0 rsb rso vld 0 tomxp_ctrl_inv
 xr1 rso rdb vld 0 tomxp_ctrl_inv
 xr2 rdb rdone vld 0 tomxp_ctrl_inv wp=1.20u wn=0.30u
 
-* loads of EVAL, SAE and RRBL
+* loads of EVAL, SAE and RPRE (the replica precharge's gate; its wire is in the column decoder)
 xlev vld eval vld vld sg13_lv_pmos w=0.15u l=0.13u m=17
 cwev eval 0 5f
 xlss 0 sae 0 0 sg13_lv_nmos w=0.60u l=0.18u m=4
 xlsr 0 sae 0 0 sg13_lv_nmos w=0.40u l=0.18u m=4
 cwsa sae 0 3f
-xlrr 0 rrbl 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
-xlrp vld rrbl vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrr rrbl 0 4.38f
-ccrr rrbl vld 2.81f
+xlrp vld rpre vld vld sg13_lv_pmos w=0.40u l=0.13u
 * row and column lines
 xlrwl15 0 rwl15 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
 cwrwl15 rwl15 0 6.4f
@@ -308,7 +305,7 @@ cbl0 bl0 0 12f
 cblb0 blb0 0 12f
 
 .save v(vld) v(clk) v(ce) v(we) v(rdone) v(eval) v(sae) v(rwlen) v(wlen) v(rblen) v(rren) v(wen)
-+ v(rrbl) v(din3) v(din2) v(din1) v(din0) v(xc.open) v(xrow.xr10.sel)
++ v(rpre) v(din3) v(din2) v(din1) v(din0) v(xc.open) v(xrow.xr10.sel)
 + v(wl15) v(wl14) v(wl13) v(wl12) v(wl11) v(wl10) v(wl9) v(wl8) v(wl7) v(wl6) v(wl5) v(wl4) v(wl3) v(wl2) v(wl1) v(wl0)
 + v(rwl15) v(rwl14) v(rwl13) v(rwl12) v(rwl11) v(rwl10) v(rwl9) v(rwl8) v(rwl7) v(rwl6) v(rwl5) v(rwl4) v(rwl3) v(rwl2) v(rwl1) v(rwl0)
 + v(rbl15) v(rbl14) v(rbl13) v(rbl12) v(rbl11) v(rbl10) v(rbl9) v(rbl8) v(rbl7) v(rbl6) v(rbl5) v(rbl4) v(rbl3) v(rbl2) v(rbl1) v(rbl0)
@@ -501,10 +498,10 @@ while k lt ncyc
       end
       let jj = jj + 1
     end
-    meas tran vx find v(rrbl) at=$&trd
+    meas tran vx find v(rpre) at=$&trd
     if vx lt vhi
       let errors = errors + 1
-      echo "error: rrbl is $&vx V at RDONE, cycle $&k"
+      echo "error: rpre is $&vx V at RDONE, cycle $&k"
     end
     if wr
       meas tran twlf when v(wl$&xr)=$&vh fall=1 from=$&ta to=$&tb
@@ -566,11 +563,11 @@ meas tran tcf when v(clk)=$&vh fall=1 from=890n to=910n
 meas tran top when v(xc.open)=$&vh rise=1 from=890n to=1000n
 meas tran tsel when v(xrow.xr10.sel)=$&vh rise=1 from=890n to=1000n
 meas tran trb when v(rbl14)=$&vh rise=1 from=890n to=1000n
-meas tran trr when v(rrbl)=$&vh rise=1 from=890n to=1000n
+meas tran trr when v(rpre)=$&vh rise=1 from=890n to=1000n
 let t_fall_open_ns = (top - tcf)*1e9
 let t_open_sel_ns = (tsel - top)*1e9
 let t_open_rbl_ns = (trb - top)*1e9
-let t_open_rrbl_ns = (trr - top)*1e9
+let t_open_rpre_ns = (trr - top)*1e9
 * the write of 63 (edge 600 ns): WL pulse, ended by the replica
 meas tran twr when v(wl15)=$&vh rise=1 from=600n to=700n
 meas tran twf when v(wl15)=$&vh fall=1 from=600n to=800n
@@ -620,7 +617,7 @@ echo "t_wl_wsel_min_ns = $&t_wl_wsel_min_ns"
 echo "t_fall_open_ns = $&t_fall_open_ns"
 echo "t_open_sel_ns = $&t_open_sel_ns"
 echo "t_open_rbl_ns = $&t_open_rbl_ns"
-echo "t_open_rrbl_ns = $&t_open_rrbl_ns"
+echo "t_open_rpre_ns = $&t_open_rpre_ns"
 echo "t_short_rbl_setup_ns = $&t_short_rbl_setup_ns"
 echo "wl_pulse_ns = $&wl_pulse_ns"
 echo "short_wl_pulse_ns = $&short_wl_pulse_ns"

@@ -12,7 +12,8 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *   columns 0, 4, 8 and 12 (bit 0..3 at position 0), read in cycle 2 (A[1:0] = 0): the read-0 case,
 *     four RBLs up as the column decoder raises them. The cell in row 0 stores 0 (QB = 1); the 15
 *     others store 1 and draw only leakage. Cycle 2 reads 0000, the worst-case data for energy.
-*   replica column: row 0 a tomxp_repcell, rows 1 to 15 replica stacks, on RSBL/RRBL; row 0's RWL
+*   replica column: row 0 a tomxp_repcell, rows 1 to 15 replica stacks, on RSBL, their column devices
+*     held on (RRBL at VDD, as the top holds it); RPRE gates the replica's precharge; row 0's RWL
 *     fires its cell.
 *   columns 2, 3, 6, 7, 10, 11, 14 and 15 are unselected (RBL low): their own precharge holds them.
 * Q3..Q0 must read 1111 after cycle 1 and 0000 after cycle 2 (Q starts at 0000 from .ic).
@@ -21,12 +22,12 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 * through the same line driver (NOR2, inverter, driver inverter: the column decoder's RBL driver,
 * p 1.50/0.13, n 0.50/0.18) on every line, so that the lines' relative timing scales with the corner.
 * Logic gates are tomxp_ctrl's unit gates with L = 0.18 nMOS, as the new control has them.
-*   RBL1 (cycle 1) or RBL0, 4, 8, 12 (cycle 2) and RRBL rise first; RWL0 and EVAL rise together four
-*     unit inverters later, once RBL and RRBL have settled (t_rbl_lead_ns, below, must stay positive).
+*   RBL1 (cycle 1) or RBL0, 4, 8, 12 (cycle 2) and RPRE rise first; RWL0 and EVAL rise together four
+*     unit inverters later, once RBL and RPRE have settled (t_rbl_lead_ns, below, must stay positive).
 *   SAE = NAND3(RDONE, OK, WIN) and the driver inverter: SAE rises two gates after RDONE. RDONE sets a
 *     NOR latch RDL (cleared at the end of the window); OK = RDL through three inverters,
 *     so SAE falls seven gates after RDONE (a pulse of five gate delays). EVAL falls two gates after
-*     SAE (nine after RDONE), and RWL0, RBL and RRBL two gates after EVAL.
+*     SAE (nine after RDONE), and RWL0, RBL and RPRE two gates after EVAL.
 *   The strobe must fall inside its window (SAE fall measured before 100 ns and 345 ns), or the run
 *   fails. Cycle 2's times are measured from 150 ns.
 * The sense block has its own supply ammeter (vms): e_sense_fj is its energy over cycle 2.
@@ -48,9 +49,9 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *   t_sae_q_ns: SAE rise to the last Q at 50 %, the worse of the two reads (Q into 10 fF);
 *     t_gate_ns: a unit inverter's delay in the strobe chain (RDL to OK over three stages);
 *     sae_q_gates = t_sae_q_ns / t_gate_ns.
-*   t_rbl_lead_ns: EVAL at 50 % less the last of the read's RBLs and RRBL at 90 % of VDD, the worse
+*   t_rbl_lead_ns: EVAL at 50 % less the last of the read's RBLs and RPRE at 90 % of VDD, the worse
 *     cycle.
-*   t_rdone_restore_ns: RRBL fall to RDONE fall after cycle 1: the replica column's restore, which
+*   t_rdone_restore_ns: RPRE fall to RDONE fall after cycle 1: the replica column's restore, which
 *     must end before the next cycle starts.
 *   e_sense_fj: the sense block's supply energy over the 200 ns of cycle 2 (read 0000 after 1111);
 *     e_sense1_fj over the 100 ns of cycle 1 (1111 after 0000).
@@ -137,7 +138,7 @@ xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 vgb1 gb1 0 pwl(0 {vdd} 5n {vdd} 6n 0 105n 0 106n {vdd})
 vgb0 gb0 0 pwl(0 {vdd} 155n {vdd} 156n 0 355n 0 356n {vdd})
 vgbr gbr 0 pwl(0 {vdd} 5n {vdd} 6n 0 105n 0 106n {vdd} 155n {vdd} 156n 0 355n 0 356n {vdd})
-* RWL0 and EVAL follow RBL and RRBL by four unit inverters, so that RBL has settled
+* RWL0 and EVAL follow RBL and RPRE by four unit inverters, so that RBL has settled
 xgd1 gbr gbd1 vdd 0 rmc_inv
 xgd2 gbd1 gbd2 vdd 0 rmc_inv
 xgd3 gbd2 gbd3 vdd 0 rmc_inv
@@ -149,7 +150,7 @@ xdrb0  gb0 d6 rbl0  vdd 0 rmc_drv
 xdrb4  gb0 d6 rbl4  vdd 0 rmc_drv
 xdrb8  gb0 d6 rbl8  vdd 0 rmc_drv
 xdrb12 gb0 d6 rbl12 vdd 0 rmc_drv
-xdrr   gbr d6 rrbl  vdd 0 rmc_drv
+xdrr   gbr d6 rpre  vdd 0 rmc_drv
 xdrw   gbe d6 rwl0  vdd 0 rmc_drv
 * EVAL: falls once D4 rises (two gates after SAE falls); its line across the 17 columns
 xdev   gbe d4 eval  vdd 0 rmc_drv
@@ -254,32 +255,33 @@ xb14 0 rbl1 vdd colb 0 rmc_rstack
 xb15 0 rbl1 vdd colb 0 rmc_rstack
 vmb sbl1 colb 0
 * replica column
-xr0 rwl0 rrbl rsbl vdd 0 tomxp_repcell
-xr1 0 rrbl vdd rsbl 0 rmc_rstack
-xr2 0 rrbl vdd rsbl 0 rmc_rstack
-xr3 0 rrbl vdd rsbl 0 rmc_rstack
-xr4 0 rrbl vdd rsbl 0 rmc_rstack
-xr5 0 rrbl vdd rsbl 0 rmc_rstack
-xr6 0 rrbl vdd rsbl 0 rmc_rstack
-xr7 0 rrbl vdd rsbl 0 rmc_rstack
-xr8 0 rrbl vdd rsbl 0 rmc_rstack
-xr9 0 rrbl vdd rsbl 0 rmc_rstack
-xr10 0 rrbl vdd rsbl 0 rmc_rstack
-xr11 0 rrbl vdd rsbl 0 rmc_rstack
-xr12 0 rrbl vdd rsbl 0 rmc_rstack
-xr13 0 rrbl vdd rsbl 0 rmc_rstack
-xr14 0 rrbl vdd rsbl 0 rmc_rstack
-xr15 0 rrbl vdd rsbl 0 rmc_rstack
-* wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS; BL, BLB held high
+xr0 rwl0 vdd rsbl vdd 0 tomxp_repcell
+xr1 0 vdd vdd rsbl 0 rmc_rstack
+xr2 0 vdd vdd rsbl 0 rmc_rstack
+xr3 0 vdd vdd rsbl 0 rmc_rstack
+xr4 0 vdd vdd rsbl 0 rmc_rstack
+xr5 0 vdd vdd rsbl 0 rmc_rstack
+xr6 0 vdd vdd rsbl 0 rmc_rstack
+xr7 0 vdd vdd rsbl 0 rmc_rstack
+xr8 0 vdd vdd rsbl 0 rmc_rstack
+xr9 0 vdd vdd rsbl 0 rmc_rstack
+xr10 0 vdd vdd rsbl 0 rmc_rstack
+xr11 0 vdd vdd rsbl 0 rmc_rstack
+xr12 0 vdd vdd rsbl 0 rmc_rstack
+xr13 0 vdd vdd rsbl 0 rmc_rstack
+xr14 0 vdd vdd rsbl 0 rmc_rstack
+xr15 0 vdd vdd rsbl 0 rmc_rstack
+* wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS; BL, BLB and RRBL
+* held high
 xwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0
-+ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 rrbl
++ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sbl15 sbl14 sbl13 sbl12 sbl11 sbl10 sbl9 sbl8 sbl7 sbl6 sbl5 sbl4 sbl3 sbl2 sbl1 sbl0 rsbl 0 tomxp_wireload
-* the sense block: SBL15..0 RSBL RBL15..0 RRBL EVAL SAE Q3..0 RDONE VDD VSS
+* the sense block: SBL15..0 RSBL RBL15..0 RPRE EVAL SAE Q3..0 RDONE VDD VSS
 xs sbl15 sbl14 sbl13 sbl12 sbl11 sbl10 sbl9 sbl8 sbl7 sbl6 sbl5 sbl4 sbl3 sbl2 sbl1 sbl0 rsbl
-+ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 rrbl eval sae q3 q2 q1 q0 rdone vdds 0 tomxp_sense
++ 0 0 0 rbl12 0 0 0 rbl8 0 0 0 rbl4 0 0 rbl1 rbl0 rpre eval sae q3 q2 q1 q0 rdone vdds 0 tomxp_sense
 cq3 q3 0 10f
 cq2 q2 0 10f
 cq1 q1 0 10f
@@ -332,7 +334,7 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 
 .save v(sbl0) v(sbl1) v(sbl4) v(sbl8) v(sbl12) v(rsbl) v(eval) v(sae) v(rdone) v(q0) v(q1) v(q2) v(q3)
 + v(half) v(vdd) v(xs.so0) v(xs.so1) v(force)
-+ v(rbl0) v(rbl1) v(rbl4) v(rbl8) v(rbl12) v(rrbl) v(rwl0) v(rdl) v(ok)
++ v(rbl0) v(rbl1) v(rbl4) v(rbl8) v(rbl12) v(rpre) v(rwl0) v(rdl) v(ok)
 + v(xs.m0) v(xs.m1) v(xs.m2) v(xs.m3)
 + i(vmb) i(vms) i(vkon) i(vkh) i(vkt) i(vst) i(vsl)
 
@@ -379,14 +381,14 @@ meas tran tq1b when v(q1)=v(half) rise=1
 meas tran tq1c when v(q2)=v(half) rise=1
 meas tran tq1d when v(q3)=v(half) rise=1
 meas tran tb1 when v(rbl1)=0.9*v(vdd) rise=1
-meas tran tbr1 when v(rrbl)=0.9*v(vdd) rise=1
+meas tran tbr1 when v(rpre)=0.9*v(vdd) rise=1
 meas tran vs1 find v(sbl1) at=ts1
 meas tran icol find i(vmb) at=ts1
 meas tran q0a find v(q0) at=150n
 meas tran q1a find v(q1) at=150n
 meas tran q2a find v(q2) at=150n
 meas tran q3a find v(q3) at=150n
-meas tran trrf1 when v(rrbl)=v(half) fall=1
+meas tran trrf1 when v(rpre)=v(half) fall=1
 meas tran trdf1 when v(rdone)=v(half) fall=1
 meas tran qsen1 integ i(vms) from=5n to=105n
 if part = 1
@@ -450,7 +452,7 @@ else
   meas tran tb4 when v(rbl4)=0.9*v(vdd) rise=1
   meas tran tb8 when v(rbl8)=0.9*v(vdd) rise=1
   meas tran tb12 when v(rbl12)=0.9*v(vdd) rise=1
-  meas tran tbr2 when v(rrbl)=0.9*v(vdd) rise=1 from=150n
+  meas tran tbr2 when v(rpre)=0.9*v(vdd) rise=1 from=150n
   meas tran trdl2 when v(rdl)=v(half) rise=1 from=150n
   meas tran tok2 when v(ok)=v(half) fall=1 from=150n
   meas tran vs0 find v(sbl0) at=ts2
@@ -508,7 +510,7 @@ else
   end
   let t_gate_ns = (tok2 - trdl2)*1e9/3
   let sae_q_gates = t_sae_q_ns/t_gate_ns
-  * RBL and RRBL settled before EVAL
+  * RBL and RPRE settled before EVAL
   let tbl1 = tb1
   if tbr1 > tbl1
     let tbl1 = tbr1

@@ -1,5 +1,6 @@
 * tomxp_coldec: column decoder of tomxp
-* RBL[4b + j] = RBLEN and (CA == j), b = 0..3, one driver per RBL line; RRBL = RREN, buffered;
+* RBL[4b + j] = RBLEN and (CA == j), b = 0..3, one driver per RBL line; RPRE = RREN, buffered (the
+* replica column's precharge gate in the sense block: the array's RRBL is held high at the top);
 * WSEL[j] = WEN and (CA == j). Static CMOS, no static current in idle.
 * CA, RBLEN, WEN and RREN all settle in the low phase of CLK, before the edge (the control's input
 * latches and its ARM latch), so these lines rise before the edge and none is on the path after it;
@@ -49,7 +50,7 @@ xdw WSB WSEL VDD VSS tomxp_coldec_inv wp=1.50u wn=0.50u
 .ends tomxp_coldec_pos
 
 .subckt tomxp_coldec CA1 CA0 RBLEN RREN WEN
-+ RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 RRBL WSEL3 WSEL2 WSEL1 WSEL0 VDD VSS
++ RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 RPRE WSEL3 WSEL2 WSEL1 WSEL0 VDD VSS
 
 * address complements (p 0.80, n 0.40/0.18): four NAND3 inputs each (about 6 fF), in the low phase
 xica1 CA1 CA1B VDD VSS tomxp_coldec_inv wp=0.80u wn=0.40u
@@ -61,8 +62,13 @@ xp2 CA1  CA0B RBLEN WEN RBL14 RBL10 RBL6 RBL2 WSEL2 VDD VSS tomxp_coldec_pos
 xp1 CA1B CA0  RBLEN WEN RBL13 RBL9  RBL5 RBL1 WSEL1 VDD VSS tomxp_coldec_pos
 xp0 CA1B CA0B RBLEN WEN RBL12 RBL8  RBL4 RBL0 WSEL0 VDD VSS tomxp_coldec_pos
 
-* RRBL buffer: two inverters (p 0.60, n 0.15/0.18; p 1.50, n 0.50/0.18): a small load on RREN and the
-* strength of an RBL driver for 16 replica read gates and the replica's precharge gate
-xrr1 RREN RRENB VDD VSS tomxp_coldec_inv wp=0.60u wn=0.15u
-xrr2 RRENB RRBL VDD VSS tomxp_coldec_inv wp=1.50u wn=0.50u
+* RPRE buffer: two inverters (p 0.30, n 0.15/0.18; p 0.60, n 0.30/0.18) into the replica column's
+* precharge gate (0.40/0.13) and its estimated wire (5 fF). It was the RRBL buffer (p 1.50, n 0.50)
+* into the replica cells' 16 column devices and 13.5 fF of drawn wire: 12.3 fJ a read (energy map at
+* tt), for a line that only has to be high while the replica discharges (review finding D2). The
+* array's RRBL is now held high at the top, and RPRE keeps RSBL's precharge off from the low phase
+* until ARM falls, after RWL, so that precharge and replica stack never conduct together.
+xrr1 RREN RRENB VDD VSS tomxp_coldec_inv wp=0.30u wn=0.15u
+xrr2 RRENB RPRE VDD VSS tomxp_coldec_inv wp=0.60u wn=0.30u
+cwrp RPRE VSS 5f
 .ends tomxp_coldec

@@ -10,9 +10,9 @@
 *   ARM  = set by OPEN (two gates later), reset once a started cycle is over (GO low, RDL caught)
 *          or CE latches 0;
 *   RREN = ARM or GO; RBLEN = (ARM or GO) and not WE; WEN = (ARM or GO) and WE.
-* RRBL, the four read RBLs (reads) and the write drivers (writes) are up before the edge when the low
-* phase allows; when it is too short to set ARM (20 ns at ss_cold after a CE = 0 cycle) they rise with
-* GO, and EVAL waits for them (RDY).
+* RPRE (the replica's precharge off), the four read RBLs (reads) and the write drivers (writes) are up
+* before the edge when the low phase allows; when it is too short to set ARM (20 ns at ss_cold after a
+* CE = 0 cycle) they rise with GO, and EVAL waits for them (RDY).
 * CE = 0: the CE pin holds OPEN off, CEL = 0 holds ARM and SB off; only the clock input inverter and
 * the gates that the CLK pin itself drives see the clock. The data latches also need the WE pin high
 * (writes only).
@@ -33,8 +33,8 @@
 *                  runt at ff_hot in the first cut)
 *   +9 EVAL falls  EVAL = GO and (not END1 delayed, or SAE): EVAL falls two gates after SAE
 *  +13 RWLEN, GO   END2 = RDL and not EVAL clears M, then GO and RWLEN: RWL falls after EVAL
-*  +15 ARM falls   RBL, RRBL and the write drivers' enable fall last
-* Every signal returns to idle from any state: a false GO at power-up raises RRBL (RREN = ARM or GO)
+*  +15 ARM falls   RBL, RPRE and the write drivers' enable fall last: RSBL is restored after RWL fell
+* Every signal returns to idle from any state: a false GO at power-up raises RPRE (RREN = ARM or GO)
 * and RWLEN, so it also ends by RDONE.
 *
 * Sizes: nMOS at L = 0.18 (reverse short-channel effect: 2.3 x the current of L = 0.13 at ss_cold for
@@ -94,10 +94,11 @@ xnb n1 B VSS VSS sg13_lv_nmos w={wn} l=0.18u
 xnc n1 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_oai21
 
-* OAI211: Y = not (A and B and (C or D)); A's nMOS next to the output
-.subckt tomxp_ctrl_oai211 A B C D Y VDD VSS wp=0.30u wn=0.30u
-xpa Y  A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-xpb Y  B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+* OAI211: Y = not (A and B and (C or D)); A's nMOS next to the output; the A and B pMOS sized
+* apart (wpab)
+.subckt tomxp_ctrl_oai211 A B C D Y VDD VSS wp=0.30u wn=0.30u wpab=0.30u
+xpa Y  A VDD VDD sg13_lv_pmos w={wpab} l=0.13u
+xpb Y  B VDD VDD sg13_lv_pmos w={wpab} l=0.13u
 xpc n3 C VDD VDD sg13_lv_pmos w={wp} l=0.13u
 xpd Y  D n3  VDD sg13_lv_pmos w={wp} l=0.13u
 xna Y  A n1  VSS sg13_lv_nmos w={wn} l=0.18u
@@ -144,10 +145,11 @@ xsb CK CEL M sb VDD VSS tomxp_ctrl_nand3 wp=0.60u wn=0.70u
 * once SB has risen, so it is minimum
 xgo sb s1 GO VDD VSS tomxp_ctrl_nand2 wp=0.50u wn=0.30u wpb=0.15u
 xgx RSTB GO s1 VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.30u
-* RWLEN: 16 row NAND2 enable inputs and the line (about 18 fF); the SB pMOS (1.6) lifts it in one
-* stage, about 4.5 ns at ss_cold (CLK to RWL 8.8 ns there with 2.0, against 18); the s1 pMOS only holds it (0.30: a 3.0 one here cost 2.5 fJ a cycle
-* on s1); the series nMOS (0.40/0.18) end the pulse, off the timed path
-xrw sb s1 RWLEN VDD VSS tomxp_ctrl_nand2 wp=1.60u wn=0.40u wpb=0.30u
+* RWLEN: 16 row NAND2 enable inputs (0.20/0.18 and 0.15) and the line; the SB pMOS lifts it in one
+* stage (CLK to RWL 8.8 ns at ss_cold with 2.0 and the 0.30 row inputs, against 18); 1.20 since RWL
+* need not rise before EVAL, which comes 2.5 ns later there; the s1 pMOS only holds it (0.30: a 3.0
+* one here cost 2.5 fJ a cycle on s1); the series nMOS (0.40/0.18) end the pulse, off the timed path
+xrw sb s1 RWLEN VDD VSS tomxp_ctrl_nand2 wp=1.20u wn=0.40u wpb=0.30u
 .ends tomxp_ctrl_go
 
 .subckt tomxp_ctrl CLK CE WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE
@@ -220,7 +222,8 @@ xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=1.00u wn=0.15u
 * column enables, one gate from ARMB each (the low phase's path: OPEN, OPENB, OPD, ARMB, enable,
 * column NAND3, RBL driver), and each also raised by GO, so that a cycle whose low phase was too short
 * to set ARM still raises its lines (EVAL waits for RDY, RREN delayed):
-*   RREN = ARM or GO = NAND2(ARMB, GOB) into the RRBL buffer (one inverter input);
+*   RREN = ARM or GO = NAND2(ARMB, GOB) into the column decoder's RPRE buffer (one inverter input):
+*   the replica's precharge, off from the low phase until RWL has fallen;
 *   RBLEN = (ARM or GO) and not WE = AOI21(WER, ARMB, GOB), WEN = (ARM or GO) and WE =
 *   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20.
 * RRENB = not RREN resets RDL.
@@ -263,9 +266,10 @@ xrdn RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 * EVAL = GO and RDY and (e3 or SAE): rises two gates after GO (GO's nMOS 0.60/0.18 next to EVALB),
 * falls two gates after SAE (reads) or after e3 (writes). Driver p 1.20, n 0.30/0.18: 17 precharge
 * gates and the line, about 10 fF; CLK to EVAL 7.7 ns at ss_cold with p 1.5 (aim 18 with RWL), so
-* p 1.2. The OAI's pMOS are 0.80: at 0.30 EVAL fell 15 ns after SAE at ss_cold, which lengthened
-* every cycle
-xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.60u
+* p 1.2. The OAI's e3 and SAE pMOS are 0.80: at 0.30 EVAL fell 15 ns after SAE at ss_cold, which
+* lengthened every cycle; its GO and RDY pMOS are 0.30: GO and RDY fall only after EVAL, so they
+* only load GO and EVALB
+xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.60u wpab=0.30u
 xev  EVALB EVAL VDD VSS tomxp_ctrl_inv wp=1.20u wn=0.30u
 
 * write pulse: WLEN = GO and WE and not RDL; driver p 1.20, n 0.30/0.18 into the 16 WL NAND2 inputs

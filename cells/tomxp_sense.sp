@@ -1,7 +1,7 @@
 * tomxp_sense: per-column SBL precharge, keeper and skewed-inverter sense; per bit a 4-input merge
 * and an output latch on SAE; the replica column's precharge, sense and RDONE.
 * Column c = 4b + j: bit b of word position j. SBL discharged means the cell stores 0 (Q = 0).
-* Static CMOS: in idle (EVAL, RBL, RRBL, SAE low; every SBL and RSBL at VDD) no device conducts
+* Static CMOS: in idle (EVAL, RBL, RPRE, SAE low; every SBL and RSBL at VDD) no device conducts
 * but by leakage. Figures are from benches/readmc.sp (nominal unless marked), at 0.57 V where it
 * says ss_cold or sf_cold; device currents from benches/devices.sp.
 
@@ -80,7 +80,7 @@ xon Q  NL VSS VSS sg13_lv_nmos w=0.45u l=0.18u
 .ends tomxp_sense_latch
 
 .subckt tomxp_sense SBL15 SBL14 SBL13 SBL12 SBL11 SBL10 SBL9 SBL8 SBL7 SBL6 SBL5 SBL4 SBL3 SBL2 SBL1 SBL0 RSBL
-+ RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 RRBL EVAL SAE Q3 Q2 Q1 Q0 RDONE VDD VSS
++ RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 RPRE EVAL SAE Q3 Q2 Q1 Q0 RDONE VDD VSS
 xc0  SBL0  RBL0  EVAL SO0  VDD VSS tomxp_sense_col
 xc1  SBL1  RBL1  EVAL SO1  VDD VSS tomxp_sense_col
 xc2  SBL2  RBL2  EVAL SO2  VDD VSS tomxp_sense_col
@@ -120,7 +120,11 @@ xl3 M3 Q3 SAE SAEB VDD VSS tomxp_sense_latch
 * 2.4 ns sigma, 2.2 ns the least, mean - 3 sigma 0.4 ns; both margin rows hold far above 30 mV. The
 * replica's own mismatch (EVAL to RDONE: 2.0 ns sigma of 22.6) sets the sigma, so a lighter load takes
 * mean - 3 sigma below zero. EVAL to RDONE, nominal: 22.2 ns ss_cold, 6.3 ns tt.
-xrc RSBL RRBL EVAL RSO VDD VSS tomxp_sense_col
+* The replica cells' column devices are held on (the array's RRBL at VDDA, at the top), so RRBL no
+* longer swings (12.3 fJ a read); RSBL's precharge is gated by RPRE (RREN buffered), a local signal
+* that turns it off from the low phase until ARM falls, after RWL has fallen: the selected row's
+* replica stack and this precharge never conduct together (review finding D2)
+xrc RSBL RPRE EVAL RSO VDD VSS tomxp_sense_col
 * extra RSBL load: eight off nMOS drains (gate, source, bulk at VSS), 12 um, the same junctions as
 * the cells' stack drains, so the load tracks SBL's over corners and supply (16 um gave r = 1.63
 * and 24.2 ns EVAL to RDONE at ss_cold)
