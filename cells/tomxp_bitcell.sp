@@ -1,6 +1,6 @@
 * tomxp_bitcell: 9T near-threshold SRAM cell
 * A 6T latch (Q, QB) written through two access nMOS from BL/BLB, and a read stack
-* SBL-[RBL]-X-[RWL]-Y-[QB]-VSS that discharges SBL only where the row (RWL), the column (RBL)
+* SBL-[RWL]-X-[RBL]-Y-[QB]-VSS that discharges SBL only where the row (RWL), the column (RBL)
 * and the stored value (QB = 1, that is Q = 0) all select it.
 * Sizes from the device bench (benches/devices.sp, |VGS| = |VDS| = VDD, at 0.57 V unless
 * marked; the 0.60/0.13 figure is interpolated in width between 0.40 and 1.00) and from
@@ -28,8 +28,12 @@ xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u
 * 0.40/0.13 and 0.59 uA for 0.30/0.18 (|VGS| = |VDS| = VDD), for 1.44 x the gate area of 0.40/0.13 on
 * RWL and RBL, and a smaller drain on SBL (0.30 um). Its off current with the RWL device off is
 * 0.99 nA at ff_hot (0.21 nA for 0.40/0.13): 15 leaking cells stay under 1/20 of the keeper. Top
-* device gated by the column's RBL, so an unselected column shares no charge onto its SBL when RWL rises
-xrd_c SBL RBL X  VSS sg13_lv_nmos w=0.30u l=0.25u
-xrd_r X   RWL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+* device gated by the row's RWL, so that only the selected row's device sits on SBL: when RBL falls
+* at the end of a read, the column's 15 other RBL devices no longer dump their charge onto the
+* discharged SBL (with RBL on top, SBL undershot to -0.198 V at tt; review D1). Its cost: in the
+* selected row, an unselected column's X (left near 0 V by an earlier read of that column) takes
+* charge from its precharged SBL when RWL rises (the energy bench's sbl_droop_mv)
+xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
 xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 .ends tomxp_bitcell

@@ -50,7 +50,8 @@ def array():
 
 * Replica cell: the bitcell's devices at the bitcell's sizes, with the read stack's QB gate tied to
 * VDDA and the latch unpowered (its supply, access gates and bit lines at VSS). Its stack, gated by
-* RRBL and the row's RWL, discharges RSBL as a cell storing 0 discharges its SBL, at the far end of RWL.
+* the row's RWL and RRBL in the bitcell's order (RSBL-[RWL]-X-[RRBL]-Y-[VDDA]-VSS), discharges RSBL as
+* a cell storing 0 discharges its SBL, at the far end of RWL.
 """, ".subckt tomxp_repcell RWL RRBL RSBL VDDA VSS",
            f"xpu_q  Q  QB VSS VDDA sg13_lv_pmos {dev('xpu_q')}",
            f"xpu_qb QB Q  VSS VDDA sg13_lv_pmos {dev('xpu_qb')}",
@@ -58,8 +59,8 @@ def array():
            f"xpd_qb QB Q  VSS VSS sg13_lv_nmos {dev('xpd_qb')}",
            f"xax_q  VSS VSS Q  VSS sg13_lv_nmos {dev('xax_q')}",
            f"xax_qb VSS VSS QB VSS sg13_lv_nmos {dev('xax_qb')}",
-           f"xrd_c RSBL RRBL X   VSS sg13_lv_nmos {dev('xrd_c')}",
-           f"xrd_r X    RWL  Y   VSS sg13_lv_nmos {dev('xrd_r')}",
+           f"xrd_r RSBL RWL  X   VSS sg13_lv_nmos {dev('xrd_r')}",
+           f"xrd_c X    RRBL Y   VSS sg13_lv_nmos {dev('xrd_c')}",
            f"xrd_d Y    VDDA VSS VSS sg13_lv_nmos {dev('xrd_d')}",
            ".ends tomxp_repcell", "",
            "* Dummy cell: the bitcell's devices, every terminal at VSS but the pMOS bulk (the n-well, VDDA).",
@@ -70,8 +71,8 @@ def array():
            f"xpd_qb QB Q  VSS VSS sg13_lv_nmos {dev('xpd_qb')}",
            f"xax_q  VSS VSS Q  VSS sg13_lv_nmos {dev('xax_q')}",
            f"xax_qb VSS VSS QB VSS sg13_lv_nmos {dev('xax_qb')}",
-           f"xrd_c VSS VSS X   VSS sg13_lv_nmos {dev('xrd_c')}",
-           f"xrd_r X   VSS Y   VSS sg13_lv_nmos {dev('xrd_r')}",
+           f"xrd_r VSS VSS X   VSS sg13_lv_nmos {dev('xrd_r')}",
+           f"xrd_c X   VSS Y   VSS sg13_lv_nmos {dev('xrd_c')}",
            f"xrd_d Y   QB  VSS VSS sg13_lv_nmos {dev('xrd_d')}",
            ".ends tomxp_dummy", "",
            "* One row: its dummy, 16 cells, its replica cell and its far dummy.",
@@ -93,15 +94,16 @@ def array():
 # Line loads of the column-slice benches (readmc, writemc), which simulate a few schematic cells and
 # not the drawn array. Figures: wiring capacitance of the extracted array (`signoff extract
 # signoff/array.toml tomxp_array`, build/extracted/tomxp_array.spice, layout/tomxp_array.py with the
-# 7.12 x 2.92 um cell), for a middle column (7) and row (7), in fF: each line's coupling to its
-# drawn neighbours, and the rest of its total to ground. The macro benches do not use this file: they
-# simulate the extracted array itself.
+# 7.12 x 2.92 um cell, RBL on Metal4), for a middle column (7) and row (7), in fF: each line's coupling
+# to its drawn neighbours, and the rest of its total to ground. The macro benches do not use this file:
+# they simulate the extracted array itself.
 EXTRACTED_FF = {          # line: total wiring capacitance
-    "SBL": 9.38, "RBL": 17.29, "RBL15": 14.09, "BL": 13.81, "BLB": 9.28,
-    "RSBL": 7.38, "RRBL": 13.50, "WL": 27.52, "RWL": 18.57}
+    "SBL": 9.36, "RBL": 12.63, "RBL15": 12.54, "BL": 10.22, "BLB": 9.37,
+    "RSBL": 7.24, "RRBL": 11.65, "WL": 28.27, "RWL": 24.33}
 COUPLE_FF = {             # neighbour pair in the drawn track plan: coupling
-    ("BLB", "SBL"): 3.54, ("SBL", "RBL"): 1.91, ("RBL", "BL+1"): 6.63, ("BL", "BLB"): 0.41,
-    ("RRBL", "RSBL"): 1.91, ("WL", "RWL"): 4.60, ("WL", "WL+1"): 8.44, ("RWL", "RWL+1"): 2.28}
+    ("BLB", "SBL"): 3.54, ("SBL", "RBL"): 0.22, ("RBL", "BL+1"): 1.31, ("BL", "BLB"): 0.41,
+    ("SBL", "BL+1"): 0.57, ("RRBL", "RSBL"): 0.23, ("WL", "RWL"): 4.82, ("WL", "WL+1"): 8.44,
+    ("RWL", "RWL+1"): 2.28}
 
 
 def wireload():
@@ -115,8 +117,10 @@ def wireload():
     out = [HEAD, """* tomxp_wireload: line loads of the column-slice benches (readmc, writemc), from the extracted array.
 * The macro benches simulate the extracted array itself and do not use this file. Per line: its
 * coupling to its drawn neighbours and the rest of its extracted wiring capacitance to ground.
-* Track plan of column c on Metal2, left to right: BL, BLB, SBL, RBL; then column c+1. An SBL's
-* neighbours are its own BLB (0.62 um) and its own RBL (1.18 um); the next SBL is 7.12 um away.
+* Track plan of column c on Metal2, left to right: BL, BLB, SBL; then column c+1. RBL runs on Metal4
+* over the read stack, 1.07 um right of SBL and 0.43 um left of the next column's BL (edge to edge, seen
+* from above). An SBL's neighbours are its own BLB (0.62 um) and the next column's BL (1.70 um); the
+* next SBL is 7.12 um away.
 * Rows on Metal3, mirrored in pairs: WL of rows 2k+1 and 2k+2 lie side by side, and so do the RWL
 * of rows 2k and 2k+1.
 """]
@@ -130,6 +134,7 @@ def wireload():
         out.append(f"cc_sbl_rbl{c} SBL{c} RBL{c} {COUPLE_FF[('SBL', 'RBL')]:.3f}f")
         if c < 15:
             out.append(f"cc_rbl_next{c} RBL{c} BL{c + 1} {COUPLE_FF[('RBL', 'BL+1')]:.3f}f")
+            out.append(f"cc_sbl_next{c} SBL{c} BL{c + 1} {COUPLE_FF[('SBL', 'BL+1')]:.3f}f")
     out += [f"cg_RRBL RRBL VSS {g['RRBL']:.3f}f", f"cg_RSBL RSBL VSS {g['RSBL']:.3f}f",
             f"cc_rrbl_rsbl RRBL RSBL {COUPLE_FF[('RRBL', 'RSBL')]:.3f}f"]
     for r in range(16):
