@@ -119,7 +119,12 @@ xl3 M3 Q3 SAE SAEB VDD VSS tomxp_sense_latch
 * Monte Carlo at ss_cold (50 samples): the four latch inputs settle 7.5 ns before SAE rises on average,
 * 2.4 ns sigma, 2.2 ns the least, mean - 3 sigma 0.4 ns; both margin rows hold far above 30 mV. The
 * replica's own mismatch (EVAL to RDONE: 2.0 ns sigma of 22.6) sets the sigma, so a lighter load takes
-* mean - 3 sigma below zero. EVAL to RDONE, nominal: 22.2 ns ss_cold, 6.3 ns tt.
+* mean - 3 sigma below zero. EVAL to RDONE, nominal: 22.2 ns ss_cold, 6.3 ns tt. Chosen again on the
+* redrawn array (read stack SBL-[RWL]-X-[RBL]-Y-[QB], RBL on Metal4) with RRBL held high: readmc at
+* ss_cold, 50 samples, the same 12 um: the latch inputs settle 9.0 ns before SAE on average, 2.0 ns
+* sigma, 4.9 ns the least, mean - 3 sigma 3.1 ns; read-0 margin mean - 3 sigma 305 mV; r 1.60 mean,
+* 0.19 sigma; EVAL to RDONE 21.6 ns mean; no latch error. A lighter load would take some of the
+* 3.1 ns (not tried).
 * The replica cells' column devices are held on (the array's RRBL at VDDA, at the top), so RRBL no
 * longer swings (12.3 fJ a read); RSBL's precharge is gated by RPRE (RREN buffered), a local signal
 * that turns it off from the low phase until ARM falls, after RWL has fallen: the selected row's

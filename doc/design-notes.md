@@ -363,6 +363,55 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   RBL (a redrawn cell) or a control with fewer nodes per cycle; the row stays on signoff/pending with
   this figure. On the reduced extraction, with the later fix of the control's OPEN and enables,
   CI1 gives 238.5 fJ (control 70.7, column decoder 66.5, sense 67.4 fJ).
+- **Read energy, attempt 4: the replica stopped by RDL (review finding D2, the logic route)** (energy
+  tt, reduced extraction, before the array's D1/D4 redraw; energy bench run as the energy map, every
+  top-level periphery gate on its own supply branch): RREN = (ARM or GO) and not RDL into the RRBL
+  buffer, SAE = (RDONE or RDL) and RGO (an OAI21, so RDL holds SAE once RDONE falls), RDY from ARM or
+  GO: 238.97 fJ against 238.46 (control 72.9, column decoder 65.8, sense 66.4 fJ). The replica column
+  fell from 13.55 to 12.66 fJ and the RRBL buffer from 10.65 to 10.20, while the control gained 2.2
+  (the new NOR2, the OAI21, RDL's larger load). Cause: RRBL still swings once a cycle (its 13.5 fF of
+  wire and 16 gates are the buffer's 12 fJ), and RSBL still fell to -108 mV at ss_cold (read
+  ss_cold: rsbl_min_mv -107.6; access 41.24 ns, SAE 14.8 ns wide, 0 bit errors at both short CLK
+  phases): five gates lie between RDONE and RRBL's fall, and RRBL's fall itself couples RSBL below
+  VSS. **It also broke the control bench at tt** (ctrl tt, errors 2: WEN rose in the cycles of the
+  edges at 2000 and 2400 ns). Cause: RDL now cleared as soon as ARM and GO fell (RDONE had already
+  fallen), about 5 ns earlier than when it waited for the replica's restore, so after the 20 ns high
+  phase of the write at 1800 ns the input latches opened at 1823.2 ns, 2.2 ns after CLK fell and
+  before the WE pin changed (1825.5 ns): ARM rose at 1825.8 ns with the old WE and WEN pulsed (no WL
+  moves; energy only, but inside the bench's window). Not kept: neither gain nor a clean bench.
+- **Read energy, attempt 5: RRBL held high, RSBL's precharge on a local signal (D2), and a lighter row
+  enable and EVALB (D3)** (energy tt, the same array as attempt 4): 226.94 fJ: control 68.2, column
+  decoder 57.6, sense 67.6, row decoder 23.5, pins 8.3, array supply 1.1 fJ. The array's RRBL is tied
+  to VDDA at the top (no layout change: the drawn line stays, static), so the replica discharges RSBL
+  whenever its row's RWL is high; RSBL's precharge is gated by RPRE, RREN through the column decoder's
+  buffer cut from p 1.50/n 0.50 to p 0.60/n 0.30 (one 0.40 gate and an estimated 5 fF of wire), which
+  stays high from the low phase until ARM falls after RWL, so precharge and stack never conduct
+  together. The RRBL buffer fell from 12.3 to 2.5 fJ, and RSBL no longer goes below VSS (read
+  ss_cold: rsbl_min_mv -4.0). The control: RWLEN's driver pMOS 1.60 to 1.20 and the row gates'
+  enable inputs 0.30/0.20 to 0.20/0.15 (the GO register with RWLEN 12.38 to 10.65 fJ), EVALB's GO
+  and RDY pMOS 0.80 to 0.30 (3.40 to 3.02 fJ). Control bench at ss_cold: CLK to RWL 10.02 ns, CLK to
+  EVAL 10.68 ns (11.93 in the table: EVALB lighter), errors 0. Read ss_cold: access 41.79 ns, 0 bit
+  errors with 20 and 180 ns high phases, overshoot 1.6 and 0.05 mV, SAE 16.1 ns wide. signoff
+  reported row sbl_overshoot_short_low as not measured there: a figure of 0.05 mV looks to it like
+  one printed in volts (it suggests `as_printed` on the bench); the figure is right, and not mended.
+- **Read energy, attempt 6: attempt 5 on the redrawn array** (energy tt, the array of branch h-array
+  merged: read stack SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, RBL on Metal4; energy bench as the energy map):
+  205.29 fJ: control 68.2, column decoder 45.9, sense 56.6, row decoder 24.6, pins 8.3, array supply
+  1.2 fJ. Top branches: column position 3 (its four RBL drivers and lines) 40.7, the read row 14.6,
+  the replica column 10.9, the GO register with RWLEN 10.7, the four selected columns 7.2 each, the
+  predecoders 4.1 and 3.9, the CA latches 3.7 and 3.5, RBLEN 3.1, ARMB 3.1, EVALB 3.0 fJ. Read ss_cold:
+  access 40.42 ns, 0 bit errors with 100, 20 and 180 ns high phases, overshoot 9.4 mV (4.4 mV with
+  the 20 ns low phase), undershoot at most 20.0 mV, RSBL at least -9.4 mV, SAE 16.1 ns wide. Still over 200 fJ, and the control at 68 fJ
+  against its 30: what is left there is some 45 nodes of 1 to 4 fJ that each cycle moves (the latches
+  with the decoders' inputs, the one-shot's ARM, GO, RDL, END and EVAL paths) and RWLEN; meeting 30
+  needs a control with fewer nodes, not narrower gates. The replica's r, chosen again on this array
+  (readmc ss_cold, 50 samples, the load kept at 12 um): the latch inputs settle 3.1 ns before SAE at
+  mean - 3 sigma (9.0 ns mean, 2.0 sigma, 4.9 least; 0.4 ns before), read-0 margin mean - 3 sigma
+  305 mV, r 1.60 mean. Read ff_hot with a 20 ns high phase: access 3.78 ns, 0 bit errors, SAE 1.14 ns
+  wide, overshoot 12.1 mV. Not tried for lack of time: the column
+  decoder predecoded like the row decoder (SEL = NOR2 of the address lines in the low phase, then
+  NAND2(enable, SEL)): an estimated 3 fJ off the CA latches, RBLEN and the address complements for one
+  more gate on the low-phase path.
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
