@@ -6,9 +6,9 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 * cells (row 0 a whole cell, rows 1 to 15 their read stacks: rmc_rstack, below), and the line loads
 * of the drawn array's extraction (the wire-load file, instantiated whole).
 *   column 1 (SBL1, RBL1), read in cycle 1 (A[1:0] = 1): the read-1 worst case. Its cell in row 0
-*     stores 1 (QB = 0); the 15 others store 0 (QB = 1) with their stack node X at 0 V, as a read of
-*     their rows at another column position leaves them, so they draw the X creep. Columns 5, 9
-*     and 13 have no cells here and stay precharged: cycle 1 reads 1111.
+*     stores 1 (QB = 0); the 15 others store 0 (QB = 1) with their stack node X at 0 V, where RBL1
+*     up and QB = 1 hold it, so they leak through their off RWL device at the full SBL voltage.
+*     Columns 5, 9 and 13 have no cells here and stay precharged: cycle 1 reads 1111.
 *   columns 0, 4, 8 and 12 (bit 0..3 at position 0), read in cycle 2 (A[1:0] = 0): the read-0 case,
 *     four RBLs up as the column decoder raises them. The cell in row 0 stores 0 (QB = 1); the 15
 *     others store 1 and draw only leakage. Cycle 2 reads 0000, the worst-case data for energy.
@@ -58,7 +58,7 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *   keeper window (copies of the column's devices, nominal in an unsampled run): i_keep_on_na
 *     (|VGS| = |VDS| = VDD), i_keep_hold_na (SBL at VDD - 50 mV), i_keep_trip_na and i_stack_trip_na
 *     (SBL at column 0's trip), i_leak_pa (one read stack, RWL device off, SBL at VDD),
-*     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: leakage and X creep);
+*     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: their leakage);
 *     keep_window_hold = i_keep_trip / i_col_strobe, keep_window_stack = i_stack_trip / i_keep_trip.
 .option method=gear reltol=1e-4
 * part: 0 (default) runs both reads; 1 runs read 1 only (cycle 1, to 160 ns), for the read-1 row at

@@ -59,8 +59,33 @@ after a CE = 0 cycle) lengthens that cycle's access, and EVAL waits for the line
 `make layout` runs `layout/tomxp_array.py` (klayout.db): the 9T cell drawn once (7.12 x 2.92 um) and
 tiled 16 x 16 (the array 137.7 x 53.3 um with its ring, 7,346 um2), rows mirrored, the replica
 column at the far end of the rows from the decoder, a ring of dummy cells, substrate and well ties
-in every cell, under the kit's ordinary logic rules. Metal2 carries the columns in the order BL, BLB, SBL, RBL; Metal3 the rows WL and RWL. No SBL lies beside
-another SBL; each SBL lies 0.62 um from its own BLB (3.54 fF) and 1.18 um from its own RBL (1.91 fF).
+in every cell, under the kit's ordinary logic rules. The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS,
+so that only the selected row's device sits on SBL (review D1). Metal2 carries the columns BL, BLB and
+SBL, Metal3 the rows WL and RWL, and Metal4 the column select RBL (and the replica's RRBL) over each
+cell's read stack, on a Via1-Via2-Via3 stack (review D4): off Metal2, RBL no longer lies 0.32 um from
+the next column's BL. No SBL lies beside another SBL; each SBL lies 0.62 um from its own BLB (3.54 fF),
+and each cell's RWL strap lies 0.57 um from it. The replica column's RSBL and RRBL are drawn as a data
+column's SBL and RBL.
+
+Line capacitances of Magic's extraction (wiring only, devices apart; fF; a middle column and row, 7),
+before (CI1, RBL on Metal2) and now (`make pex`, RBL on Metal4):
+
+| line | before | its main couplings before | now | its main couplings now |
+|---|---|---|---|---|
+| RBL | 17.29 | next BL 6.63, VSS 3.83, RWLs 2.84, SBL 1.91 | 12.63 | RWLs 4.16, stack nodes 2.22, VSS 2.15, next BL 1.31, WLs 1.10, RBL neighbours 0.75, SBL 0.22 |
+| RBL15 (last) | 14.09 | VSS 6.76, SBL 1.91 | 12.54 | RWLs 4.16, VSS 3.52, RRBL 0.38, SBL 0.22 |
+| RRBL | 13.50 | VSS 7.02, RWLs 2.93, RSBL 1.91, VDDA 1.39 | 11.65 | VSS 4.40, RWLs 4.07, VDDA 2.08, RBL15 0.38, RSBL 0.23 |
+| SBL | 9.38 | BLB 3.54, RBL 1.91, RWLs 1.44, VSS 1.04 | 9.36 | BLB 3.54, RWLs 2.48, VSS 1.05, next BL 0.57, RBL 0.22 |
+| RSBL | 7.38 | VSS 2.70, RRBL 1.91, RWLs 1.52, VDDA 0.89 | 7.24 | VSS 2.98, RWLs 2.57, VDDA 1.08, RRBL 0.23 |
+| BL | 13.81 | previous RBL 6.63, VSS 1.73, BLB 0.41 | 10.22 | WLs 2.00, VSS 1.84, RWLs 1.34, previous RBL 1.31, previous SBL 0.57, BLB 0.41 |
+| BLB | 9.28 | SBL 3.54, VSS 1.18, BL 0.41 | 9.37 | SBL 3.54, VSS 1.18, BL 0.41 |
+| RWL | 18.57 | WL 4.61, RBLs 2.84, RWL pair 2.43, VSS 2.21, SBLs 1.44 | 24.33 | VSS 4.97, WL 4.83, RBLs 4.16, RWL pair 2.73, SBLs 2.48, BLs 1.28 |
+| WL | 27.52 | WL pair 8.44, VSS 7.90, RWL 4.60 | 28.27 | WL pair 8.44, VSS 7.95, RWL 4.82 |
+| all wiring | 1851.8 | | 1859.2 | |
+
+A read of 0000 swings four RBLs, RRBL, one RWL, four SBLs and RSBL: 146.1 fF of wire before, 131.2 fF
+now. RWL gained 5.8 fF: its Metal2 strap now runs from the stack's lower gate pad (the RWL device
+is the one next to SBL) up to its Metal3 line, 1.55 um a cell instead of 0.81.
 The GDS is built, never committed; `make layout-png` redraws `doc/array_cell.png` and
 `doc/array_corner.png`.
 
@@ -68,14 +93,14 @@ The GDS is built, never committed; `make layout-png` redraws `doc/array_cell.png
 
 `signoff/array.toml` (kind analog) signs the drawn array off alone: zero DRC markers in the kit's
 KLayout deck, an LVS match with `cells/tomxp_array.sp` (3,078 devices, 100 ports), and Magic's
-extraction (capacitance, 1851.8 fF of wiring). Its locked row is the read-1 margin with 15 leaking
+extraction (capacitance, 1859.2 fF of wiring). Its locked row is the read-1 margin with 15 leaking
 cells at ff_hot and fs_hot, on the extracted array. A deliberate layout bug
 (`tests/faults/replica_qb_from_latch.patch`: the replica's QB gate wired as in a data cell) must fail
 its LVS.
 
 `make pex` extracts the array (`signoff extract`) and writes the netlist that the macro benches
 simulate, `build/extracted/tomxp_array_reduced.spice` (`tools/reduce_extraction.py`): Magic's
-extraction with its 7,988 coupling capacitors under 0.1 fF (9.7 % of the capacitance) split to
+extraction with its 8,376 coupling capacitors under 0.1 fF (10.0 % of the capacitance) split to
 ground at both ends. Every net keeps its capacitance and every coupling of 0.1 fF or more, the
 lines' named couplings among them, stays a coupling. It halves the time of each macro deck (the
 design notes give the figures that the full and the reduced netlist give side by side); signoff takes

@@ -156,6 +156,60 @@ capacitance only), and from `signoff sim signoff/tomxp.toml BENCH` on the extrac
   capacitors, and voids the run when there is not exactly one definition or no capacitance (second
   review of the plan, case 3; extracted sbl at tt: 1 definition, 1851.8 fF).
 
+### The core cell redrawn for the read energy (review D1, D4)
+
+What changed: the read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS (was SBL-[RBL]-X-[RWL]-Y-[QB])
+in the one drawn core, the replica (RSBL-[RWL]-X-[RRBL]-Y-[VDDA]), the dummy, the schematic
+(cells/tomxp_bitcell.sp, tools/gen_netlists.py) and readmc's stack copy; the sizes stay 0.30/0.25
+(D5). RBL and RRBL left their Metal2 track (0.32 um from the next column's BL) for a Metal4 line over
+each cell's read stack, on a Via1-Via2-Via3 stack with 0.38 um Metal2 and Metal3 pads. The first gate
+(now RWL) keeps its contact below the stack, so RWL reaches its Metal3 line by a Metal2 strap beside
+SBL; the second gate (now RBL) is contacted above the stack, under its via stack. Why: with RBL on top,
+the column's 16 RBL devices dumped their charge onto the discharged SBL as RBL fell (SBL to -198 mV,
+RSBL to -146 mV at tt), and RBL's wire (17.3 fF, 6.63 of it to the next BL) cost more than its gates.
+Figures: `signoff run signoff/array.toml` (DRC, LVS, extraction, read-1 row, layout fault) and
+`signoff sim signoff/tomxp.toml BENCH` on the extracted array, runs in build/array/.
+- **The RWL strap 0.21 um from SBL (the first drawing of this change)**: the strap ran at 0.21 um
+  (M2.b) from the SBL track for 1.55 um a cell: SBL 13.00 fF (6.17 of it to the 16 RWLs, 0.39 a row),
+  RSBL 10.91, RWL 26.54, against 9.38, 7.38 and 18.57 before; RBL 11.20. Fix: RWL's Via1 moved right
+  along its gate pad (Metal1 pad widened to it) and RBL's via stack with it, 0.21 um from the strap:
+  the strap 0.57 um from SBL. Extraction (make pex): SBL 9.36 fF, RSBL 7.24, RBL 12.63 (RBL15 12.54),
+  RRBL 11.65, RWL 24.33, BL 10.22; 1859.2 fF of wiring. RWL stays 5.8 fF over its old figure: its strap
+  now runs from the lower gate pad, 1.55 um a cell instead of 0.81. A read of 0000 swings 131.2 fF of
+  these lines against 146.1 before.
+- **The planted layout fault no longer applied** (array run 1: SIGNOFF FAIL on faults, 'patch exited
+  with 1'): its context lines moved with the new replica wiring. Fix: the patch's context only; array
+  run 2 (`signoff run signoff/array.toml -j 1`): SIGNOFF PASS, DRC 0 markers, LVS match, the fault
+  caught by LVS, read-1 margin 271.4 mV at ff_hot and 310.0 mV at fs_hot (full extraction).
+- **The energy deck stops on 'timestep too small' at 12.82 ns** (node xdut.xctrl.clkl, while the
+  uic start settles; bit_errors 12, no read_fj) with the new array, in both drawings above and with a
+  10 ns step limit as well as 20 ns; the read, sbl and readmc decks run. The same deck with
+  `vntol=1e-5`, or with a 0.1 ns print step, runs through, and the two give the same figures to 0.01
+  fJ. Not fixed: the deck generator (benches/gen_decks.py) is another block's; until it takes one of
+  these, the energy row is not measured by the committed deck.
+- **Energy at tt** (energy deck with vntol 1e-5, build/array/evntol_1; 0.1 ns print step,
+  build/array/etstep_1): read_fj 214.9 fJ against 238.5 (the read of 0000 at address 63): control
+  70.7 (70.7), inputs 8.3 (8.3), row decoder 24.9 (23.8), column decoder 52.7 (66.5), sense 56.6
+  (67.4), write drivers 0.5 (0.7), VDDA 1.2 (1.1); the read of 1111 192.4. sbl_droop_mv 1.16
+  (limit 20; 1.10 before): the charge that an unselected column's X takes from SBL when RWL rises
+  (D1's cost) does not show against the keeper.
+- **SBL undershoot** (by hand from the raw data of the same run): the most negative selected SBL
+  (SBL3, 7, 11, 15, which the decks select for address 63) after RBL falls: -19.0 mV at tt, against
+  -198 mV; RSBL -13.3 mV against -146 mV.
+- **SBL overshoot rose**: 10.3 mV at tt and 8.8 mV at ss_cold in the read bench (2.2 and 1.1 before;
+  limit 30): the RWL device now sits on SBL, so the selected row's RWL couples its gate overlap and
+  strap (0.16 fF a row of wire) onto every SBL of the row when it rises.
+- Read bench (build/array/read_tt_1, read_ss_cold_1): access 10.32 ns at tt (10.94) and 39.52 ns at
+  ss_cold (40.98; limit 60); read-0 margin 361.7 and 437.6 mV; no read errors; the short low phase
+  at ss_cold 2.5 mV of overshoot. sbl at ff_hot (build/array/sbl_ff_hot_1): read-1 margin 273.0 mV
+  (272.6), 227.8 mV at 0.57 V (227.5).
+- readmc at ss_cold, nominal (`--samples 0`, build/array/readmc_ss_cold_nom), with the new stack and
+  wire loads: read-0 margin 337.55 mV (337.50), read-1 margin 234.45 mV (224.16), strobe 35.66 ns
+  (38.03), r 1.600 (1.510: EVAL to SO 13.07 ns, EVAL to RDONE 20.92 ns), sense energy 50.53 fJ
+  (58.38), no errors. The 50-sample rows (readmc_read0, readmc_read1) were not run.
+- The column-slice wire loads (cells/tomxp_wireload.sp) take the new extraction's figures and the
+  new neighbours: SBL-RBL 0.22 fF, RBL-next BL 1.31, SBL-next BL 0.57, RRBL-RSBL 0.23, WL-RWL 4.82.
+
 ## Macro benches
 
 - **A full-macro read took over 15 minutes at tt.** Cause: the sense trip was taken by a 1 mV DC sweep,
