@@ -195,7 +195,9 @@ Figures: `signoff run signoff/array.toml` (DRC, LVS, extraction, read-1 row, lay
   (D1's cost) does not show against the keeper.
 - **SBL undershoot** (by hand from the raw data of the same run): the most negative selected SBL
   (SBL3, 7, 11, 15, which the decks select for address 63) after RBL falls: -19.0 mV at tt, against
-  -198 mV; RSBL -13.3 mV against -146 mV.
+  -198 mV; RSBL -13.3 mV against -146 mV. In the read bench at tt (the committed deck with a write
+  line added, build/array/readraw_1; the same figures as read_tt_1): -20.2 mV (SBL8 and SBL12, reads of
+  0000), RSBL -13.5 mV.
 - **SBL overshoot rose**: 10.3 mV at tt and 8.8 mV at ss_cold in the read bench (2.2 and 1.1 before;
   limit 30): the RWL device now sits on SBL, so the selected row's RWL couples its gate overlap and
   strap (0.16 fF a row of wire) onto every SBL of the row when it rises.
@@ -203,6 +205,9 @@ Figures: `signoff run signoff/array.toml` (DRC, LVS, extraction, read-1 row, lay
   ss_cold (40.98; limit 60); read-0 margin 361.7 and 437.6 mV; no read errors; the short low phase
   at ss_cold 2.5 mV of overshoot. sbl at ff_hot (build/array/sbl_ff_hot_1): read-1 margin 273.0 mV
   (272.6), 227.8 mV at 0.57 V (227.5).
+- power at tt (the committed deck, build/array/power_tt_1; it runs through): average 1.20 uW (1.30),
+  read 175.9 fJ and write 305.1 fJ a cycle (the mean of four each; 190.6 and 329.4), a CE = 0 cycle
+  9.7 fJ, WL pulse 7.8 ns (8.5), no errors.
 - readmc at ss_cold, nominal (`--samples 0`, build/array/readmc_ss_cold_nom), with the new stack and
   wire loads: read-0 margin 337.55 mV (337.50), read-1 margin 234.45 mV (224.16), strobe 35.66 ns
   (38.03), r 1.600 (1.510: EVAL to SO 13.07 ns, EVAL to RDONE 20.92 ns), sense energy 50.53 fJ
