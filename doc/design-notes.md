@@ -208,6 +208,7 @@ Figures: `signoff run signoff/array.toml` (DRC, LVS, extraction, read-1 row, lay
 - power at tt (the committed deck, build/array/power_tt_1; it runs through): average 1.20 uW (1.30),
   read 175.9 fJ and write 305.1 fJ a cycle (the mean of four each; 190.6 and 329.4), a CE = 0 cycle
   9.7 fJ, WL pulse 7.8 ns (8.5), no errors.
+- leak at ff_hot (build/array/leak_ff_hot_1): standby 0.557 uA (0.557; limit 2).
 - readmc at ss_cold, nominal (`--samples 0`, build/array/readmc_ss_cold_nom), with the new stack and
   wire loads: read-0 margin 337.55 mV (337.50), read-1 margin 234.45 mV (224.16), strobe 35.66 ns
   (38.03), r 1.600 (1.510: EVAL to SO 13.07 ns, EVAL to RDONE 20.92 ns), sense energy 50.53 fJ
