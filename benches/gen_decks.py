@@ -379,8 +379,8 @@ def sbl():
              "columns' stack nodes X of rows 0-14 at {xinit*vdd}")
     about = ["SBL read-1 margin: the far word stores 1111 (QB = 0) and the other 15 cells of each of its",
              "columns store 0 (QB = 1), with their stack nodes X at 0 V (parameter xinit = 0, the default: the",
-             "worst case, left by a read of their row at another column position; xinit = 1 starts them",
-             "charged, for comparison: signoff sim ... sbl --at xinit=1).",
+             "state that the column's RBL, high through the read, holds them at through their RBL and QB",
+             "devices; xinit = 1 starts them charged, for comparison: signoff sim ... sbl --at xinit=1).",
              "read1_margin_mv = V(SBL) when the output latch closes (SAE falls) minus the sense trip, the",
              "lowest of the four read columns; the trip from a copy of the sense column whose input ramps slowly."]
     lines = header("sbl", about, "sbl.ic", "xinit=0") + trip_lines(t_stop(ops)) + sources(ops) + save_common()

@@ -9,7 +9,7 @@
 * unselected column (RBL low) at VDD, and the EVAL precharge (through the keeper switch) holds a
 * selected one until EVAL rises; no gate delay and no internal node on the release.
 .subckt tomxp_sense_col SBL RBL EVAL SO VDD VSS
-* precharge on RBL: restores a discharged SBL (about 19 fF) once RBL falls, when the stack's top device
+* precharge on RBL: restores a discharged SBL (about 19 fF) once RBL falls, when the stack's RBL device
 * turns off with it, so the restore draws no current through the cell: 0.90 uA at ss_cold, back above
 * 0.85 VDD within 30 ns; it also holds an unselected SBL against leakage and neighbour coupling
 xpr SBL RBL  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
