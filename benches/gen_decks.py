@@ -181,8 +181,8 @@ CTRL_IC = (".ic v(xdut.xctrl.go)=0 v(xdut.xctrl.xgo.s1)={vdd} v(xdut.xctrl.rdl)=
            "v(xdut.xctrl.rdlb)={vdd} v(xdut.xctrl.wer)=0")
 
 
-def control_open(tstop, trip=False):
-    out = [CTRL_IC, ".control", "set num_threads=1", f"tran 0.2n {tstop:g}n 0 {TMAX:g}n uic",
+def control_open(tstop, trip=False, tstep=0.2):
+    out = [CTRL_IC, ".control", "set num_threads=1", f"tran {tstep:g}n {tstop:g}n 0 {TMAX:g}n uic",
            "let vh = v(vdd)[0]*0.5", "let nlast = length(time)-1"]
     return out + (trip_control() if trip else [])
 
@@ -432,7 +432,10 @@ def energy():
     lines = header("energy", about, "energy.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"i(v.xdut.vs_{b})" for b in ("ctrl", "rowdec", "coldec", "wdrv", "sense"))]
     lines += [".save " + " ".join(f"v(xdut.sbl{c})" for c in range(16))]
-    lines += control_open(t_stop(ops)) + energy_lets() + q_checks(checks)
+    # a 0.1 ns first step: with the redrawn array the deck stopped on 'timestep too small' at 12.8 ns
+    # (node CLKL of the control, while the uic start settles); with 0.1 ns it runs through, and the
+    # figures equal those of a run with vntol 1e-5 to 0.01 fJ (design notes)
+    lines += control_open(t_stop(ops), tstep=0.1) + energy_lets() + q_checks(checks)
     lines += energy_block(3, "r0") + energy_block(4, "r1")
     # Q toggles: compare Q at the ends of cycles 2, 3 and 4
     for k in (2, 3, 4):
