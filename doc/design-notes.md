@@ -185,8 +185,10 @@ Figures: `signoff run signoff/array.toml` (DRC, LVS, extraction, read-1 row, lay
   uic start settles; bit_errors 12, no read_fj) with the new array, in both drawings above and with a
   10 ns step limit as well as 20 ns; the read, sbl and readmc decks run. The same deck with
   `vntol=1e-5`, or with a 0.1 ns print step, runs through, and the two give the same figures to 0.01
-  fJ. Not fixed: the deck generator (benches/gen_decks.py) is another block's; until it takes one of
-  these, the energy row is not measured by the committed deck.
+  fJ. Fix: the energy deck takes the 0.1 ns first step (benches/gen_decks.py). With the control and
+  replica changes of attempts 5 and 6 merged, the deck as it was also ran through (run E6:
+  `signoff sim signoff/tomxp.toml energy --corner tt` on commit 3cfbcf6, 205.28 fJ); the first step
+  stays, since the stop came from the uic start and not from the circuit.
 - **Energy at tt** (energy deck with vntol 1e-5, build/array/evntol_1; 0.1 ns print step,
   build/array/etstep_1): read_fj 214.9 fJ against 238.5 (the read of 0000 at address 63): control
   70.7 (70.7), inputs 8.3 (8.3), row decoder 24.9 (23.8), column decoder 52.7 (66.5), sense 56.6
