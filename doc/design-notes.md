@@ -456,7 +456,12 @@ The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.0
   1600 ns at ss_cold (the read bench's pattern): 6.5 against 7.7 minutes, but the access 41.95
   against 41.20 ns, 15 times the control table's 0.05 ns. Not kept: the benches keep ngspice's
   default trtol. `uic` on the write Monte Carlo (no operating point): 2 write errors, its RDL latch
-  started wrong; not kept.
+  started wrong; not kept. The trapezoidal rule in place of gear order 2 on the same 1600 ns of the
+  model deck: 4.9 against 7.7 minutes, but the access 41.73 ns against 41.20, where a reference run
+  with gear and reltol 1e-5 (19.8 minutes) gives 40.68: gear at 1e-4 is 0.52 ns off the reference,
+  the trapezoidal rule 1.05. On the read bench at ss_cold (all three CLK phases, extracted array, run
+  by signoff on a branch) it saved little (6.9 against 7.3 minutes, other runs beside both). Not
+  kept: the benches keep gear order 2.
 
 ## Rows missed: attempts recorded
 
