@@ -42,9 +42,11 @@ xda RSB RBLA VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u
 xdb RSB RBLB VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u
 xdc RSB RBLC VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u
 xdd RSB RBLD VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u
-* WSEL: NAND3(WEN, X1, X0) (n 0.50/0.18, p 0.30) and driver (p 1.50, n 0.50/0.18) into the write
-* drivers of four columns (8 enable nMOS, 8 hold pMOS, the WSELB inverter: about 12 fF) and 5 fF of wire
-xws WEN X1 X0 WSB VDD VSS tomxp_coldec_nand3 wp=0.30u wn=0.50u
+* WSEL: NAND3(WEN, X1, X0) (n 0.30/0.18, p 0.20) and driver (p 1.50, n 0.50/0.18) into the write
+* drivers of four columns (8 enable nMOS, 8 hold pMOS, the WSELB inverter: about 12 fF) and 5 fF of wire.
+* The NAND3 is light (it was n 0.50, p 0.30) because every read charges its CA inputs; WSEL rises in
+* the low phase with WEN, and falls 57 ns after WL at ss_cold (ctrl bench: 44 ns at the old sizes)
+xws WEN X1 X0 WSB VDD VSS tomxp_coldec_nand3 wp=0.20u wn=0.30u
 cwws WSB VSS 5f
 xdw WSB WSEL VDD VSS tomxp_coldec_inv wp=1.50u wn=0.50u
 .ends tomxp_coldec_pos
@@ -52,9 +54,10 @@ xdw WSB WSEL VDD VSS tomxp_coldec_inv wp=1.50u wn=0.50u
 .subckt tomxp_coldec CA1 CA0 RBLEN RREN WEN
 + RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 RPRE WSEL3 WSEL2 WSEL1 WSEL0 VDD VSS
 
-* address complements (p 0.80, n 0.40/0.18): four NAND3 inputs each (about 6 fF), in the low phase
-xica1 CA1 CA1B VDD VSS tomxp_coldec_inv wp=0.80u wn=0.40u
-xica0 CA0 CA0B VDD VSS tomxp_coldec_inv wp=0.80u wn=0.40u
+* address complements (p 0.60, n 0.30/0.18): four NAND3 inputs each (about 4 fF with the light WSEL
+* NAND3s), in the low phase
+xica1 CA1 CA1B VDD VSS tomxp_coldec_inv wp=0.60u wn=0.30u
+xica0 CA0 CA0B VDD VSS tomxp_coldec_inv wp=0.60u wn=0.30u
 
 * positions j = 3..0: columns 12 + j, 8 + j, 4 + j, j
 xp3 CA1  CA0  RBLEN WEN RBL15 RBL11 RBL7 RBL3 WSEL3 VDD VSS tomxp_coldec_pos

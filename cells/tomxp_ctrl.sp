@@ -27,7 +27,7 @@
 *   latches open, which only a short CLK low phase makes late).
 * End of a cycle, in gate delays from RDONE (the replica):
 *   +2 SAE rises   SAE  = RDONE and GO and not WE and not END1 (two gates: NAND2 and driver)
-*   +2 RDL         RDONE caught (NOR set-reset latch), held until ARM and GO are both low
+*   +2 RDL         RDONE caught (set-reset latch), held until ARM and GO are both low
 *   +3 WLEN falls  WLEN = GO and WE and not RDL: the replica ends the write pulse
 *   +7 SAE falls   END1 = RDL through two inverters (a five-gate SAE pulse: a three-gate one was a
 *                  runt at ff_hot in the first cut)
@@ -136,12 +136,21 @@ xo  QB Q  VDD VSS tomxp_ctrl_inv wp={wpo} wn={wno}
 * inputs, sized as the row-enable driver, so the row enable is two gates from the CLK pin.
 * The latch's two nodes are GO and s1, the nodes that the macro benches start from .ic (GO = 0,
 * s1 = VDD): every other node of the block is then set by its inputs at the first time point.
-* SB: three 1.0/0.18 nMOS, CK next to the output (it comes last), pull SB (about 5 fF: both GO gates)
-* down in one stage; pMOS 1.00: SB rises when CLK falls or M is cleared; GO's end waits for it, and
+* SB: three 0.70/0.18 nMOS, CK next to the output (it comes last), pull SB (about 5 fF: both GO gates)
+* down in one stage; its pMOS raise SB when CLK falls or M is cleared; GO's end waits for it, and
 * while it rises the RWLEN copy's pMOS still conducts against its nMOS, so it rises quickly.
 .subckt tomxp_ctrl_go CK CEL M RSTB GO RWLEN VDD VSS
-xsb CK CEL M sb VDD VSS tomxp_ctrl_nand3 wp=0.60u wn=0.70u
-* GO: loaded by EVALB, WLENB, RRENB, ARST, GOB and s1 (about 4 fF); the s1 pMOS only holds GO high
+* pMOS sized apart: CK 0.60 (SB rises when CLK falls, the short-phase case); M 0.30 (SB rises as
+* END2 clears M, the cycle's end, off the timed paths: RDONE to the RBL's fall 95 against 85 ns at
+* ss_cold with 0.60 and the lighter end gates, ctrl bench); CEL 0.15 (CEL moves only while CLK is
+* low, when the CK pMOS holds SB high)
+xsbpa sb CK  VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsbpb sb CEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xsbpc sb M   VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xsbna sb CK  sb1 VSS sg13_lv_nmos w=0.70u l=0.18u
+xsbnb sb1 CEL sb2 VSS sg13_lv_nmos w=0.70u l=0.18u
+xsbnc sb2 M  VSS VSS sg13_lv_nmos w=0.70u l=0.18u
+* GO: loaded by EVALB, WLENB, ARST, GOB and s1 (about 4 fF); the s1 pMOS only holds GO high
 * once SB has risen, so it is minimum
 xgo sb s1 GO VDD VSS tomxp_ctrl_nand2 wp=0.50u wn=0.30u wpb=0.15u
 xgx RSTB GO s1 VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.30u
@@ -163,8 +172,10 @@ xck CLK CLKL VDD VSS tomxp_ctrl_inv
 xlce CE CEL CELB CLKL CLK VDD VSS tomxp_ctrl_latch
 
 * GO's master: M = set while CLK is low (CLKL high), cleared by END2 (END2 wins)
-xmb CLKL M MB VDD VSS tomxp_ctrl_nor2
-xm  END2 MB M VDD VSS tomxp_ctrl_nor2
+* (series pMOS 0.30: M rises in the low phase and falls with END2, off the timed paths; it loads
+* only SB's NAND3 and MB)
+xmb CLKL M MB VDD VSS tomxp_ctrl_nor2 wp=0.30u
+xm  END2 MB M VDD VSS tomxp_ctrl_nor2 wp=0.30u
 
 * GO register (set on the rising CLK edge with CEL and M), RWLEN its driver copy
 xgo CLK CEL M END2B GO RWLEN VDD VSS tomxp_ctrl_go
@@ -197,9 +208,9 @@ xla5 A5 RA3  a5b  OPEN OPENB VDD VSS tomxp_ctrl_latch
 xla4 A4 RA2  a4b  OPEN OPENB VDD VSS tomxp_ctrl_latch
 xla3 A3 RA1  a3b  OPEN OPENB VDD VSS tomxp_ctrl_latch
 xla2 A2 RA0  a2b  OPEN OPENB VDD VSS tomxp_ctrl_latch
-* CA drives eight column NAND3 inputs and a complement inverter (about 10 fF): output p 0.80, n 0.40
-xla1 A1 CA1  a1b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.80u wno=0.40u
-xla0 A0 CA0  a0b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.80u wno=0.40u
+* CA drives eight column NAND3 inputs and a complement inverter (about 8 fF): output p 0.60, n 0.30
+xla1 A1 CA1  a1b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.60u wno=0.30u
+xla0 A0 CA0  a0b  OPEN OPENB VDD VSS tomxp_ctrl_latch wpo=0.60u wno=0.30u
 xlwe WE WER  WERB OPEN OPENB VDD VSS tomxp_ctrl_latch
 xld3 D3 DIN3 d3b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 xld2 D2 DIN2 d2b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
@@ -210,7 +221,8 @@ xld0 D0 DIN0 d0b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 * still high) or CE latched 0 clears it. Where OPEN rises before CEL (CE rises in the high phase
 * after a CE = 0 cycle), both hold ARM and ARMB low until CEL rises; ARM then sets, or, if the edge
 * comes first, the enables follow GO (below).
-xars GO RDLB CEL ARST VDD VSS tomxp_ctrl_aoi21
+* (pMOS 0.30: ARST rises as GO falls, the cycle's end, off the timed paths)
+xars GO RDLB CEL ARST VDD VSS tomxp_ctrl_aoi21 wp=0.30u
 * ARM is set by OPD, OPEN two gates later, so that WE's latch (a transmission gate and two inverters)
 * has passed the new WE before ARM raises an enable: set straight by OPEN, ARM raised WEN with the
 * previous write's WE in a read's low phase (ctrl bench at ss_cold, 3 errors). ARM's pMOS pair 1.0:
@@ -226,29 +238,32 @@ xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=1.00u wn=0.15u
 *   the replica's precharge, off from the low phase until RWL has fallen;
 *   RBLEN = (ARM or GO) and not WE = AOI21(WER, ARMB, GOB), WEN = (ARM or GO) and WE =
 *   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20.
-* RRENB = not RREN resets RDL.
 xrr  ARMB GOB RREN VDD VSS tomxp_ctrl_nand2 wp=0.40u wn=0.30u
-xrrb ARM GO RRENB VDD VSS tomxp_ctrl_nor2
 xrb  WER ARMB GOB RBLEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
 xwen WERB ARMB GOB WEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
 
-* RDONE caught: NOR set-reset latch, set by RDONE, reset while RRENB is high (ARM and GO both low)
+* RDONE caught: set-reset latch, set by RDONE, reset while ARMB and GOB are both high (ARM and GO
+* both low): RDL = AOI21(RDLB, ARMB, GOB) falls two gates after the later of them, as it did through
+* a RRENB = NOR2(ARM, GO), without that node and its two loads on ARM and GO
 xrl1 RDONE RDL RDLB VDD VSS tomxp_ctrl_nor2 wp=0.60u wn=0.30u
-xrl2 RRENB RDLB RDL VDD VSS tomxp_ctrl_nor2
+xrl2 RDLB ARMB GOB RDL VDD VSS tomxp_ctrl_aoi21
 * END1 = RDL through two inverters; e3 = not END1, one gate later
 xe1 RDL e1 VDD VSS tomxp_ctrl_inv
 xe2 e1 END1 VDD VSS tomxp_ctrl_inv
 xe3 END1 e3 VDD VSS tomxp_ctrl_inv
 * END2 = RDL (RDLB low) and EVAL low: clears M and GO after EVAL has fallen; while RDONE stays high it
 * holds them clear
-xen2 EVAL RDLB END2 VDD VSS tomxp_ctrl_nor2
+* (series pMOS 0.30: END2 rises at the cycle's end, off the timed paths)
+xen2 EVAL RDLB END2 VDD VSS tomxp_ctrl_nor2 wp=0.30u
 xen2b END2 END2B VDD VSS tomxp_ctrl_inv
 
 * output strobe: SAE = RDONE and RGO, RGO = GO and not WE and not END1 (settled long before RDONE).
 * RDONE is on the nMOS next to SAEB (0.60/0.18 pair); the driver (p 1.50, n 0.30/0.18) lifts SAE: the
 * four output latches' set and reset nMOS (4 x 1.0/0.18) and the line, about 14 fF, 2.6 ns from
 * RDONE at ss_cold with p 2.0 (aim 5 ns), so p 1.5; SAEB's pMOS 0.80 end the pulse sharply
-xrgo GOB WER END1 RGO VDD VSS tomxp_ctrl_nor3 wp=0.60u wn=0.15u
+* RGO's series pMOS 0.40 (it rises with GO, as EVAL does, some 6 ns before RDONE at tt): lighter
+* loads on GOB, WER and END1
+xrgo GOB WER END1 RGO VDD VSS tomxp_ctrl_nor3 wp=0.40u wn=0.15u
 xsab RDONE RGO SAEB VDD VSS tomxp_ctrl_nand2 wp=0.80u wn=0.60u
 xsae SAEB SAE VDD VSS tomxp_ctrl_inv wp=1.50u wn=0.30u
 

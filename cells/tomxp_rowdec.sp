@@ -37,12 +37,12 @@ xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.18u
 * SEL = NOR2(PLB, PHB): two NAND2 inputs (about 1.5 fF); it settles in the low phase of CLK, whose
 * minimum (20 ns at ss_cold) holds the latch, the predecode and SEL: series pMOS 0.60, nMOS 0.15/0.18
 xsel PLB PHB SEL VDD VSS tomxp_rowdec_nor2 wp=0.60u wn=0.15u
-* RWL gate: the enable's nMOS pair 0.20/0.18 pulls the driver's gate (about 3 fF) down; 0.50 was
-* 1 ns faster but put 37 fF on RWLEN, 13 fJ a read in the control, and 0.30 took 12.4 fJ with the
-* GO register (energy map at tt), while RWL rose 2.5 ns before EVAL at ss_cold: RWL is not the last
-* of the read's lines, EVAL is; enable pMOS 0.15 ends the pulse; SEL pMOS 0.15 only holds an
-* unselected row's gate high
-xrg RWLEN SEL RWLB VDD VSS tomxp_rowdec_nand2 wpa=0.15u wpb=0.15u wn=0.20u
+* RWL gate: the enable's nMOS pair 0.15/0.18 pulls the driver's gate (about 3 fF) down; 0.50 was
+* 1 ns faster but put 37 fF on RWLEN, 13 fJ a read in the control, 0.30 took 12.4 fJ with the GO
+* register and 0.20 10.7 fJ (energy map at tt); the read access at ss_cold has some 10 ns to spare
+* under its 50 ns, and the replica follows RWL; enable pMOS 0.15 ends the pulse; SEL pMOS 0.15 only
+* holds an unselected row's gate high
+xrg RWLEN SEL RWLB VDD VSS tomxp_rowdec_nand2 wpa=0.15u wpb=0.15u wn=0.15u
 * RWL driver: p 1.50/0.13 lifts RWL (17 read-stack gates of 0.30/0.25, 6.4 fF of wire and 4.1 fF to
 * WL: about 21 fF); n 0.30/0.18 returns it and holds it low in idle
 xrd RWLB RWL VDD VSS tomxp_rowdec_inv wp=1.50u wn=0.30u

@@ -55,7 +55,7 @@ xnd M D VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 * The capture path is SAE -> NL -> Q (read 1: NL falls through the SAE nMOS) or SAE -> SAEB -> NL -> Q
 * (read 0: NL rises through the SAEB pMOS); NL drives Q's inverter directly, and the holding inverter L
 * and the feedback hang on NL as minimum gates. nMOS on the capture path at L = 0.18 (2.3 times the
-* current of L = 0.13 at ss_cold). SAE rise to Q at 50 %: 6.4 ns ss_cold, 1.6 ns tt. A set/reset latch
+* current of L = 0.13 at ss_cold). SAE rise to Q at 50 %: 6.4 ns ss_cold, 1.6 ns tt (Q driver 1.20/0.45). A set/reset latch
 * on SAE alone (no SAEB) was tried and was slower (7.0 ns ss_cold): its stacks fight the cross-coupled
 * pMOS and leave NL 50 to 100 mV off the rail, which near threshold cuts Q's driver current severalfold.
 .subckt tomxp_sense_latch M Q SAE SAEB VDD VSS
@@ -73,10 +73,11 @@ xbp1 t3 L   VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xbp2 NL SAE t3  VDD sg13_lv_pmos w=0.15u l=0.13u
 xbn2 NL SAEB t4 VSS sg13_lv_nmos w=0.15u l=0.13u
 xbn1 t4 L   VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* output inverter NL -> Q into the 10 fF of Q: about 4.7 uA each way at ss_cold (|VGS| = |VDS| = VDD);
-* with 1.00/0.40 here and a 0.80 input stage the capture took 7.2 ns at ss_cold, 0.8 ns more
-xop Q  NL VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-xon Q  NL VSS VSS sg13_lv_nmos w=0.45u l=0.18u
+* output inverter NL -> Q into the 10 fF of Q: 0.90/0.35, NL (its gates) is charged in every read 0;
+* at 1.20/0.45, 4.7 uA each way at ss_cold (|VGS| = |VDS| = VDD), and with 1.00/0.40 and a 0.80 input
+* stage the capture took 7.2 ns at ss_cold, 0.8 ns more: the access there has some 10 ns to give
+xop Q  NL VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+xon Q  NL VSS VSS sg13_lv_nmos w=0.35u l=0.18u
 .ends tomxp_sense_latch
 
 .subckt tomxp_sense SBL15 SBL14 SBL13 SBL12 SBL11 SBL10 SBL9 SBL8 SBL7 SBL6 SBL5 SBL4 SBL3 SBL2 SBL1 SBL0 RSBL
