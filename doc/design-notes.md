@@ -442,6 +442,32 @@ equal to its part to 0.01 fJ). Top 15:
 
 The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.09 fJ.
 
+**Map after** (run EMF: `make energy-map` on commit def7361, the redrawn array with the replica and
+control changes of attempts 5 to 8; read_fj 198.56 fJ; every block's branches equal to its part to
+0.01 fJ). Top 15:
+
+| # | fJ | block | instance | what it drives | before |
+|---|---|---|---|---|---|
+| 1 | 40.88 | coldec | xp3 | position 3: RSB NAND3 and the four RBL drivers with their lines, now on Metal4 | 52.30 |
+| 2 | 14.57 | rowdec | xr15 | row 15: its RWL NAND2, driver and line (24.3 fF: the strap from the lower gate pad) | 13.71 |
+| 3 | 10.93 | sense | xrc | replica column sense, RSBL no longer below VSS | 13.55 |
+| 4 | 9.55 | ctrl | xgo | the GO register with RWLEN | 12.38 |
+| 5-8 | 7.18, 7.18, 7.18, 7.13 | sense | xc7, xc3, xc11, xc15 | the four selected columns (SBL restored from -20 mV, not -198) | 9.39 to 9.40 |
+| 9 | 4.10 | rowdec | xph0 | predecoder high NAND2 | 4.12 |
+| 10 | 3.90 | rowdec | xpl0 | predecoder low NAND2 | 3.91 |
+| 11 | 3.62 | ctrl | xamb | ARMB (NOR2; it now also drives RDL's AOI21) | 3.10 |
+| 12 | 3.06 | ctrl | xrb | RBLEN (AOI21) | 3.11 |
+| 13 | 2.99 | ctrl | xevb | EVALB (OAI211) | 3.40 |
+| 14 | 2.92 | ctrl | xla0 | CA0 input latch | 3.68 |
+| 15 | 2.77 | ctrl | xgob | GOB (it now also drives RDL's AOI21) | 2.38 |
+
+The other 121 branches: 61.0 fJ. Pins 8.40, array supply 1.23 fJ. The RRBL buffer (10.65 fJ before)
+is now the RPRE buffer, 2.48 fJ. Between the two maps (runs named in "Rows missed: attempts
+recorded", attempts 4 to 8, and "The core cell redrawn for the read energy"): the redraw of the core
+cell took 23.6 fJ (238.5 to 214.9: column decoder 13.8, sense 10.8, row decoder +1.1), the replica
+held on with the first control trims 9.6 (to 205.3), the lighter control and decoder inputs 6.7 (to
+198.6).
+
 - **A lever dropped before it was tried: the latch's VSS islands.** The drawn cell's ring and replica
   rows hold 726 devices whose drain, gate and source are all at VSS (the dummies and the replica cells' unpowered
   latches). A copy of the reduced extraction without them (2352 devices left, their nets tied to VSS,
@@ -538,6 +564,38 @@ The other 122 branches: 54.3 fJ (ctrl 36.5 of them). Pins 8.31, array supply 1.0
   decoder predecoded like the row decoder (SEL = NOR2 of the address lines in the low phase, then
   NAND2(enable, SEL)): an estimated 3 fJ off the CA latches, RBLEN and the address complements for one
   more gate on the low-phase path.
+- **Read energy, attempt 7: fewer control nodes at the cycle's end** (energy tt as the energy map,
+  run EM7, redrawn array): the RRENB NOR2 removed (RDL's reset gate is AOI21(RDLB, ARMB, GOB), the
+  same logic, RDL still two gates after ARM and GO are both low), SB's NAND3 with its pMOS sized by
+  input (CK 0.60, M 0.30, CEL 0.15), M and MB's series pMOS 0.30, and the input latches' feedback nMOS
+  at 0.15/0.50 to test whether the pins' 8.3 fJ was a fight as a latch opens: 203.52 fJ (control
+  66.22, pins 8.33, column decoder 45.91, sense 56.46, row decoder 24.84). **Failure:** the pins did
+  not move (8.32 to 8.33): no fight; the pins' energy is the input gates' charge. The long feedback
+  device slowed the latch (OPEN to SEL 18.88 to 19.24 ns at ss_cold, ctrl bench) and raised the
+  control bench's write energy (77.25 to 79.71 fJ). Fix: the feedback device reverted, the rest kept.
+- **Read energy, attempt 8: the row met** (run EM8, energy map at tt; energy bench run E8 on the
+  same netlist: 198.55 fJ, sbl_droop_mv 1.20): attempt 7 without the long feedback device, and ARST,
+  END2 and RGO lighter (RGO's NOR3 0.60 to 0.40), the CA latches' output inverters and the column
+  decoder's CA complements 0.80/0.40 to 0.60/0.30, the WSEL NAND3 n 0.50/p 0.30 to n 0.30/p 0.20
+  (every read charges its CA inputs), the RWL gates' enable nMOS 0.20 to 0.15 (RWLEN lighter) and the
+  output latches' Q driver 1.20/0.45 to 0.90/0.35. Parts: control 62.35, column decoder 45.86,
+  sense 55.70, row decoder 24.52, pins 8.40, array supply 1.23, write drivers 0.49 fJ; the read of
+  1111 176.4 fJ. Largest moves: GO with RWLEN 10.65 to 9.55, each CA latch -0.77, RRENB -0.87 (gone),
+  ARM -0.52, M -0.51, END2 -0.48; ARMB +0.53 and GOB +0.40 (they now drive RDL's AOI21). Checks on the
+  same netlist (extracted array, runs by signoff sim, L): read at ss_cold 40.07 ns (39.95 and 40.70
+  with the 20 ns high and low phases), 0 bit errors, overshoot 9.26 mV (4.03 with the short low
+  phase), undershoot 20.04 mV at most; read at ff_hot 3.74 ns, 0 bit errors, SAE 1.08 ns wide; the
+  ctrl bench at the five corners and their 0.57 V, 70 C variants 0 errors (CLK to EVAL 9.78 ns at
+  ss_cold against 11.93; RDONE to cycle end 95.1 ns against 86.2: the end-of-cycle gates are
+  slower); periph at ss_cold 0 errors. Not run on it then: readmc, writemc, func, power, setup and
+  hold (CI and `make model` run them; their figures are in the README). A further step (attempt 9:
+  WEN's AOI21 series pMOS 1.20 to 0.80, EVALB's nMOS 0.60 to 0.45) gave 197.03 fJ by the map alone,
+  with no timing run; not kept. The column decoder predecoded with a NOR2 select was not built: it
+  would put the select five gates from OPEN against RBLEN's four, so a deselected position's RBLs
+  could pulse (about 30 fJ, which the ctrl bench does not count), with OPEN to RBL already 22 ns at
+  ss_cold against the 20 ns short low phase. What is left above the plan's budget: the control at 62
+  fJ (budget 30 with the pins), some 40 nodes that each cycle moves; the RBL lines (D6 keeps their
+  drivers) and the read row's RWL line (24.3 fF) are the largest single branches.
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
