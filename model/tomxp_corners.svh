@@ -2,47 +2,47 @@
 // figures from: `signoff sim signoff/tomxp.toml model ctrl setuphold` at the five corners (build/signoff/make/model)
 // fields: vdd_v [V], temp_c [C], t_clk_eval [ns], t_cell [ns], r_replica, t_rdone_sae [ns], t_sae_q [ns], t_rdone_wlf [ns], t_rdone_end [ns], t_setup [ns], t_hold [ns], e_rd_ctrl [fJ], e_rd_rowdec [fJ], e_rd_coldec [fJ], e_rd_wdrv [fJ], e_rd_sense [fJ], e_rd_array [fJ], e_rd_pins [fJ], e_wr_ctrl [fJ], e_wr_rowdec [fJ], e_wr_coldec [fJ], e_wr_wdrv [fJ], e_wr_sense [fJ], e_wr_array [fJ], e_wr_pins [fJ], e_idle [fJ], i_leak_ua [uA]
       "tt": begin
-        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.984; t_cell = 4.0035;
-        r_replica = 1.57035; t_rdone_sae = 0.838; t_sae_q = 1.7832; t_rdone_wlf = 4.5314;
-        t_rdone_end = 18.995; t_setup = 4.17857; t_hold = 1.5845; e_rd_ctrl = 68.4233;
-        e_rd_rowdec = 23.0777; e_rd_coldec = 70.0594; e_rd_wdrv = 0.752911; e_rd_sense = 67.4553;
-        e_rd_array = 0.617708; e_rd_pins = 7.4772; e_wr_ctrl = 74.8762; e_wr_rowdec = 44.4952;
-        e_wr_coldec = 28.0021; e_wr_wdrv = 170.197; e_wr_sense = 17.5569; e_wr_array = 6.62153;
-        e_wr_pins = 5.2097; e_idle = 9.82487; i_leak_ua = 0.0112649;
+        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.494; t_cell = 3.4965;
+        r_replica = 1.62208; t_rdone_sae = 0.835; t_sae_q = 1.7664; t_rdone_wlf = 4.5231;
+        t_rdone_end = 19.977; t_setup = 4.67714; t_hold = 1.62675; e_rd_ctrl = 64.9255;
+        e_rd_rowdec = 24.5186; e_rd_coldec = 47.9619; e_rd_wdrv = 0.500047; e_rd_sense = 56.0311;
+        e_rd_array = 0.757442; e_rd_pins = 7.64862; e_wr_ctrl = 70.1016; e_wr_rowdec = 45.4689;
+        e_wr_coldec = 15.68; e_wr_wdrv = 158.183; e_wr_sense = 14.4512; e_wr_array = 6.43638;
+        e_wr_pins = 6.83704; e_idle = 4.45056; i_leak_ua = 0.0116487;
       end
       "ss_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 11.931; t_cell = 14.8896;
-        r_replica = 1.5132; t_rdone_sae = 3.124; t_sae_q = 7.4353; t_rdone_wlf = 18.4429;
-        t_rdone_end = 86.221; t_setup = 23.8942; t_hold = 6.61884; e_rd_ctrl = 57.7566;
-        e_rd_rowdec = 19.6275; e_rd_coldec = 59.4118; e_rd_wdrv = 4.86481; e_rd_sense = 30.2127;
-        e_rd_array = 0.711452; e_rd_pins = 6.31897; e_wr_ctrl = 63.3451; e_wr_rowdec = 38.004;
-        e_wr_coldec = 23.3836; e_wr_wdrv = 131.541; e_wr_sense = 14.5166; e_wr_array = 5.8442;
-        e_wr_pins = 4.50688; e_idle = 59.1696; i_leak_ua = 0.00201283;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 9.777; t_cell = 13.0628;
+        r_replica = 1.58895; t_rdone_sae = 3.143; t_sae_q = 7.3158; t_rdone_wlf = 18.2626;
+        t_rdone_end = 95.124; t_setup = 25.9716; t_hold = 6.67777; e_rd_ctrl = 58.7489;
+        e_rd_rowdec = 20.9767; e_rd_coldec = 46.2694; e_rd_wdrv = 1.91196; e_rd_sense = 59.3679;
+        e_rd_array = 2.93484; e_rd_pins = 6.34439; e_wr_ctrl = 57.9959; e_wr_rowdec = 39.1847;
+        e_wr_coldec = 13.234; e_wr_wdrv = 127.04; e_wr_sense = 12.823; e_wr_array = 5.91386;
+        e_wr_pins = 5.77568; e_idle = 2.57048; i_leak_ua = 0.00183809;
       end
       "ff_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.098; t_cell = 1.4648;
-        r_replica = 1.59482; t_rdone_sae = 0.311; t_sae_q = 0.6389; t_rdone_wlf = 1.6977;
-        t_rdone_end = 6.602; t_setup = 1.35798; t_hold = 0.596118; e_rd_ctrl = 97.2269;
-        e_rd_rowdec = 41.6868; e_rd_coldec = 95.1984; e_rd_wdrv = 12.793; e_rd_sense = 106.258;
-        e_rd_array = 14.4115; e_rd_pins = 9.14504; e_wr_ctrl = 105.079; e_wr_rowdec = 68.1487;
-        e_wr_coldec = 42.004; e_wr_wdrv = 219.406; e_wr_sense = 40.5748; e_wr_array = 22.0007;
-        e_wr_pins = 5.79759; e_idle = 79.2545; i_leak_ua = 0.536309;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.921; t_cell = 1.2993;
+        r_replica = 1.58762; t_rdone_sae = 0.314; t_sae_q = 0.6389; t_rdone_wlf = 1.6668;
+        t_rdone_end = 6.779; t_setup = 1.5372; t_hold = 0.627924; e_rd_ctrl = 92.1067;
+        e_rd_rowdec = 42.7197; e_rd_coldec = 67.8155; e_rd_wdrv = 12.5566; e_rd_sense = 91.4031;
+        e_rd_array = 14.5757; e_rd_pins = 9.31733; e_wr_ctrl = 97.5264; e_wr_rowdec = 69.3797;
+        e_wr_coldec = 26.0047; e_wr_wdrv = 202.504; e_wr_sense = 38.0157; e_wr_array = 21.2552;
+        e_wr_pins = 7.70481; e_idle = 74.0143; i_leak_ua = 0.541921;
       end
       "sf_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.952; t_cell = 6.2747;
-        r_replica = 1.65265; t_rdone_sae = 1.31; t_sae_q = 2.6528; t_rdone_wlf = 7.9534;
-        t_rdone_end = 29.649; t_setup = 5.8603; t_hold = 2.71672; e_rd_ctrl = 60.7783;
-        e_rd_rowdec = 20.0037; e_rd_coldec = 61.023; e_rd_wdrv = 0.501042; e_rd_sense = 59.0085;
-        e_rd_array = 0.210296; e_rd_pins = 6.3166; e_wr_ctrl = 66.4887; e_wr_rowdec = 38.43;
-        e_wr_coldec = 24.4311; e_wr_wdrv = 132.695; e_wr_sense = 15.1024; e_wr_array = 7.04324;
-        e_wr_pins = 4.62936; e_idle = 8.12179; i_leak_ua = 0.00546166;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.135; t_cell = 6.0833;
+        r_replica = 1.66439; t_rdone_sae = 1.316; t_sae_q = 2.7401; t_rdone_wlf = 7.8274;
+        t_rdone_end = 29.889; t_setup = 6.68634; t_hold = 2.71527; e_rd_ctrl = 57.9481;
+        e_rd_rowdec = 21.4508; e_rd_coldec = 41.7583; e_rd_wdrv = 0.266042; e_rd_sense = 50.5575;
+        e_rd_array = 0.290534; e_rd_pins = 6.48061; e_wr_ctrl = 61.9648; e_wr_rowdec = 39.616;
+        e_wr_coldec = 13.6774; e_wr_wdrv = 127.152; e_wr_sense = 13.1918; e_wr_array = 7.06031;
+        e_wr_pins = 6.00377; e_idle = 3.14524; i_leak_ua = 0.0052358;
       end
       "fs_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.743; t_cell = 2.4827;
-        r_replica = 1.52242; t_rdone_sae = 0.502; t_sae_q = 1.0783; t_rdone_wlf = 2.5759;
-        t_rdone_end = 11.473; t_setup = 2.60093; t_hold = 0.947199; e_rd_ctrl = 86.0346;
-        e_rd_rowdec = 29.7775; e_rd_coldec = 88.5444; e_rd_wdrv = 5.50101; e_rd_sense = 86.7524;
-        e_rd_array = 5.87358; e_rd_pins = 8.93391; e_wr_ctrl = 94.0255; e_wr_rowdec = 56.0053;
-        e_wr_coldec = 35.7196; e_wr_wdrv = 199.154; e_wr_sense = 26.1315; e_wr_array = 12.3263;
-        e_wr_pins = 5.73453; e_idle = 26.8397; i_leak_ua = 0.143656;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.457; t_cell = 2.0622;
+        r_replica = 1.56057; t_rdone_sae = 0.496; t_sae_q = 1.0587; t_rdone_wlf = 2.548;
+        t_rdone_end = 12.238; t_setup = 2.88604; t_hold = 0.949511; e_rd_ctrl = 81.7431;
+        e_rd_rowdec = 31.3871; e_rd_coldec = 60.1302; e_rd_wdrv = 5.19866; e_rd_sense = 74.2012;
+        e_rd_array = 6.08241; e_rd_pins = 9.14352; e_wr_ctrl = 87.5573; e_wr_rowdec = 58.009;
+        e_wr_coldec = 20.057; e_wr_wdrv = 183.27; e_wr_sense = 23.6066; e_wr_array = 12.1079;
+        e_wr_pins = 7.7009; e_idle = 22.0108; i_leak_ua = 0.147508;
       end
