@@ -1,12 +1,12 @@
 # tomxp datasheet: 256-bit (64 x 4) near-threshold SRAM macro, IHP SG13G2
 
 Every figure names the run that made it and whether it comes from the schematic, the extracted
-layout or the model. Runs: **CI2** is the sign-off as `.ci/run` ran it on a fresh clone of commit 526f077 (the
-circuits are the same in this release; the README names the later CI runs); **M** is `make model` (the model bench at the five corners: the array's
-extraction with the periphery's schematic, and the model in Icarus; run M2, `make model` on a fresh
-clone of a later commit with the control bench and the current setup and hold search, gave every
-figure of the table again to the last digit); **C** is `make curves` (the
-read and energy benches on the extracted array at typical process, swept in VDD and temperature);
+layout or the model. Runs: **CI5** is the sign-off as `.ci/run` ran it on a fresh clone of commit
+b98d532 beside the project (the circuits of this release); **M3** is `make model` on commit def7361
+(the same circuits; the model bench, the control bench and the setup and hold search at the five
+corners: the array's extraction with the periphery's schematic, and the model in Icarus); **C** is
+`make curves` (the read and energy benches on the extracted array at typical process, swept in VDD
+and temperature), run on the circuits before the read-energy redraw and not run again;
 **B** is `make bist`. The tables marked "model table" are written from `model/tomxp_corners.svh`
 by `tools/datasheet.py`.
 
@@ -75,38 +75,39 @@ The access equations of the model are:
     t_write  = t_clk_eval + r * t_cell + t_rdone_wlf      (the word holds D)
     t_cycle  = t_clk_eval + r * t_cell + t_rdone_end      (earliest next rising edge)
 
-Timing at each corner (model table, run M; times in ns from the CLK pin at VDD/2, the inputs driven
+Timing at each corner (model table, run M3; times in ns from the CLK pin at VDD/2, the inputs driven
 by a small inverter pair; setup and hold the worst of A, D, CE and WE, both data values, found by
 bisection on the control block with its decoders and drivers, schematic):
 
 @TABLE timing@
 
-Block delays behind the access (model table, run M: the control bench and the column slice,
+Block delays behind the access (model table, run M3: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 @TABLE access_parts@
 
-Access on the transistors (the read bench on the extracted array, run CI2): 10.94 ns at tt, 40.98 ns
-at ss_cold, 4.01 ns at ff_hot, 18.44 ns at sf_cold, 6.39 ns at fs_hot (limit 60 ns). The model agrees
-with the transistors within the 15 % of the specification at every corner (run M: the model in Icarus
-on the read bench's pattern against the same pattern on the extracted macro in the model bench):
+Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
+The model agrees with the transistors within the 15 % of the specification at every corner (the
+model bench of run CI5, with the table of run M3: the model in Icarus on the read bench's pattern
+against the same pattern on the extracted macro; its fs_hot run had not ended when this was written,
+so that line is run M3's, whose model ran with the control's earlier times, since M3 built the
+table that CI5 reads):
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 11.03 | 11.89 | 7.9 % |
-| ss_cold | 41.20 | 45.02 | 9.3 % |
-| ff_hot | 4.04 | 4.38 | 8.6 % |
-| sf_cold | 18.47 | 19.29 | 4.4 % |
-| fs_hot | 6.44 | 7.10 | 10.3 % |
+| tt | 10.29 | 10.77 | 4.7 % |
+| ss_cold | 40.01 | 40.99 | 2.5 % |
+| ff_hot | 3.74 | 3.94 | 5.4 % |
+| sf_cold | 17.91 | 18.32 | 2.3 % |
+| fs_hot (M3) | 5.89 | 6.52 | 10.8 % |
 
 The model is slower than the transistors at every corner: its CLK to EVAL comes from the control
 bench, whose lumped line loads and replica stand-in differ from the macro's, and its cell-and-sense
 time from the column slice.
 
-At 5 MHz the cycle is 200 ns; the longest cycle end above (121 ns at ss_cold) is inside it. Setup is
-longest at ss_cold: 23.9 ns for WE and 20.9 ns for the column address (the RBL rise counts in it),
-so an input launched on the falling CLK edge needs a CLK low phase of at least that; hold is at most
-6.6 ns (D, whose latches close a gate after the address latches; D's setup is negative). A rising edge before the
+At 5 MHz the cycle is 200 ns; the longest cycle end above (125.7 ns at ss_cold) is inside it. Setup
+is longest at ss_cold (26.0 ns, the worst of A, D, CE and WE), so an input launched on the falling
+CLK edge needs a CLK low phase of at least that; hold is at most 6.7 ns (ss_cold). A rising edge before the
 previous cycle has ended makes the model's Q (or the written word) unknown, as it would leave the
 macro's. A self-test controller or any logic driving the pins should launch A, D, CE and WE on the
 falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
@@ -117,7 +118,7 @@ falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
 
 ## 4 Energy and leakage
 
-Energy at each corner (model table, run M; the whole macro on the extracted array, periphery
+Energy at each corner (model table, run M3; the whole macro on the extracted array, periphery
 schematic; each over one 200 ns cycle from the input change half a cycle before its edge, VDD,
 VDDA and the charge that the pins take; read: the larger of reading 0000 after 1111 and 1111 after
 0000, the energy bench's data; write: a word written over its inverse; standby: CE = 0 and CLK low,
@@ -125,19 +126,20 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 @TABLE energy@
 
-By part (fJ; model table, run M):
+By part (fJ; model table, run M3):
 
 @TABLE energy_parts@
 
-Locked rows on the transistors (run CI2, extracted array): read energy 238.5 fJ at tt (energy bench; limit 200 fJ: **not
-met**, three recorded attempts, on the pending list); average power at 5 MHz, alternating write and
-read, 1.30 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of all-zeros, all-ones, CLK high
-and low, 0.557 uA (limit 2 uA). The model deck's read (0000 after 1111, at other column positions)
-gives 237.9 fJ at tt, within 0.3 % of the energy bench. At ss_cold a read's cycle ends 121 ns after
-its edge, past the end of its energy window (100 ns after the edge): the restore of its SBLs falls
-into the next cycle's window, so the model table's ss_cold read energy is low and its CE = 0 cycle
-(59.2 fJ, against 8.1 fJ at sf_cold) high by about the same amount; their sum is right. The window
-is the energy bench's definition (from the input change before the edge to the next one).
+Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
+one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
+5 MHz, alternating write and read, 1.14 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
+all-zeros, all-ones, CLK high and low, 0.564 uA (limit 2 uA). The model table counts each operation
+whole: its window and the CE = 0 window after it, less a quiet CE = 0 window (which is the table's CE =
+0 figure), so a cycle that ends past its window (a read at ss_cold ends 126 ns after its edge) is
+not split between two windows (review finding D8). The model deck's read (0000 after 1111, at other
+column positions) gives 202.3 fJ at tt that way, 3.7 fJ more than the energy bench's one window, the
+part of the read that falls after it. The energy map (`make energy-map`, the design notes) splits
+the read energy at tt gate by gate.
 
 ![read energy against VDD](read_energy_vs_vdd.png)
 
@@ -160,7 +162,9 @@ The keeper window (the column slice's keeper against the column's leakage and ag
 stack, nominal devices): the keeper at the sense trip carries 4.8 (fs_hot) to 10.6 (sf_cold) times the
 current that a read-1 column's 16 cells draw at the strobe (6.9 at tt), and a read stack at the trip
 carries 9.2 (sf_cold) to 32.2 (fs_hot) times the keeper's current (20.0 at tt) (run M, the column
-slice at each corner, nominal devices, schematic with the extraction's line loads). The keeper's window is narrowest where leakage is
+slice at each corner, nominal devices, schematic with the extraction's line loads, on the circuits
+before the read-energy redraw: the keeper and the sense column are unchanged, the read stack's order
+and the line loads have changed, and these ratios were not worked out again from run M3). The keeper's window is narrowest where leakage is
 highest (fs_hot, ff_hot) for the first and where the stack is weakest against the pMOS keeper (sf_cold)
 for the second; the read-1 and read-0 margins above are judged at exactly those corners.
 
@@ -172,10 +176,13 @@ starts with one CE = 0 cycle).
 
 The array is drawn (`make layout`, `layout/tomxp_array.py`, klayout.db): the 9T cell 7.12 x 2.92 um,
 tiled 16 x 16 with the replica column at the far end of the rows and a ring of dummy cells: 137.7 x
-53.3 um (7,346 um2). Metal2 carries the columns (BL, BLB, SBL, RBL), Metal3 the rows (WL, RWL); no
-SBL lies beside another SBL. The drawn array passes the kit's KLayout DRC deck with no marker and
-matches its schematic in LVS (3,078 devices), and Magic's capacitance extraction gives 1851.8 fF of
-wiring (run CI2, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
+53.3 um (7,346 um2). The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, so that only the
+selected row's device sits on SBL. Metal2 carries the columns BL, BLB and SBL, Metal3 the rows WL and
+RWL, Metal4 the column select RBL (and the replica's RRBL, held at VDDA) over each cell's read stack;
+no SBL lies beside another SBL. Line capacitances (wiring only, `make pex` in run CI5): RBL 12.63 fF, SBL
+9.36 fF, RSBL 7.24 fF, RWL 24.33 fF, WL 28.27 fF, BL 10.22 fF. The drawn array passes the kit's
+KLayout DRC deck with no marker and matches its schematic in LVS (3,078 devices), and Magic's
+capacitance extraction gives 1859.2 fF of wiring (run CI5, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
 drawn: it is simulated as schematic transistors, and its area is not given here.
 
 ![the 9T cell](array_cell.png)
@@ -214,9 +221,17 @@ Stock OpenROAD flow (`flow/run_flow.py`, OpenROAD-flow-scripts with `sg13g2_stdc
 CI): routed with 0 DRC violations at a 200 ns clock; worst setup slack 38.09 ns at the slow corner,
 worst hold slack 0.086 ns at the fast corner (run B). **The kit's standard cells are characterised at 1.08 V (slow) and 1.32 V (fast)
 only**, so the controller's timing is judged at those two corners, with 5 % derates early and late
-on cells and nets; at 0.6 V its gates are several times slower, which the 200 ns clock and the port
-budgets (60 ns at the macro's pins, 40 ns of each half cycle left to the logic) are meant to cover,
-but no timing at 0.6 V has been run.
+on cells and nets. At 0.6 V its gates are several times slower, and the flow cannot time it there
+(no Liberty below 1.08 V; a `tool:` row on the pending list). An own check stands in (bench
+bistpath; its figures here from its author's runs at ss_cold and ff_hot on the flow's paths, with the
+model table before run M3, as CI5 had not reached it when this was written): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
+each flow run (row bist_paths), are rebuilt from the kit's transistor netlists with their routed wire
+and fan-out loads, clock tree and capturing flop, and simulated. At ss, 0.57 V, 0 C the worst
+register-to-register path (read data to FAIL_ADDR) leaves 38.9 % of the 100 ns half cycle spare,
+and the paths to the macro's pins (launched on the falling edge, with the macro's setup from the
+model table) more; at ff, 0.66 V, 70 C the shortest hold path keeps 103 % of its delay over the
+capturing flop's hold (rows bist_setup_0v6 and bist_hold_0v6, each at least 20 %). Wire resistance
+is left out (each net is one capacitor).
 
 ## 8 Model
 
@@ -231,14 +246,16 @@ Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
 
-Made, and named above: CI2 (the whole sign-off on a fresh clone, the transistor rows), M (`make
-model`: the model bench and the setup and hold search at the five corners; M2 the same with the
-control bench, on a fresh clone, every table figure equal), C (`make curves`: 24
-sweep runs and one ss_cold waveform, 2026-12-24, about 35 minutes), B (`make bist`). The README lists
+Made, and named above: CI5 (the whole sign-off on a fresh clone, the transistor rows), M3 (`make
+model`: the model bench, the control bench and the setup and hold search at the five corners), C
+(`make curves`: 24 sweep runs and one ss_cold waveform, 2026-12-24, on the earlier circuits), B
+(`make bist`). The README lists
 the later CI runs of this release and their verdicts.
 
 Not made, plainly:
-- The read energy limit (200 fJ at tt) is not met: 238.5 fJ (energy bench, extracted, CI2).
+- The curves (access and read energy against VDD, the ss_cold waveform) are those of run C, on the
+  circuits before the read-energy redraw (the read stack's order, RBL on Metal4, the held replica,
+  the lighter control); `make curves` was not run again for lack of time.
 - The periphery is not drawn: every figure but the array's is on schematic periphery; no periphery
   area is given.
 - The column-slice Monte Carlo rows (read margins, write) run on slices with the extraction's line
@@ -246,6 +263,7 @@ Not made, plainly:
 - The model's setup and hold are found on the control block (schematic, with lumped line loads), not
   on the whole macro; CI does not rerun that search (about 19 CPU minutes a corner), so the committed
   table's setup and hold are checked only when `make model` is run.
-- The controller's timing is closed at the kit's 1.08 V and 1.32 V standard-cell corners only; none
-  at 0.6 V, where it runs.
+- The controller's timing is closed by the flow at the kit's 1.08 V and 1.32 V standard-cell corners
+  only; at 0.6 V, where it runs, an own check stands in (section 7): its worst paths simulated from
+  the kit's transistor netlists, not a full timing analysis.
 - No stability or start-up row applies (section 5).

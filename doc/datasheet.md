@@ -2,12 +2,12 @@
 # tomxp datasheet: 256-bit (64 x 4) near-threshold SRAM macro, IHP SG13G2
 
 Every figure names the run that made it and whether it comes from the schematic, the extracted
-layout or the model. Runs: **CI2** is the sign-off as `.ci/run` ran it on a fresh clone of commit 526f077 (the
-circuits are the same in this release; the README names the later CI runs); **M** is `make model` (the model bench at the five corners: the array's
-extraction with the periphery's schematic, and the model in Icarus; run M2, `make model` on a fresh
-clone of a later commit with the control bench and the current setup and hold search, gave every
-figure of the table again to the last digit); **C** is `make curves` (the
-read and energy benches on the extracted array at typical process, swept in VDD and temperature);
+layout or the model. Runs: **CI5** is the sign-off as `.ci/run` ran it on a fresh clone of commit
+b98d532 beside the project (the circuits of this release); **M3** is `make model` on commit def7361
+(the same circuits; the model bench, the control bench and the setup and hold search at the five
+corners: the array's extraction with the periphery's schematic, and the model in Icarus); **C** is
+`make curves` (the read and energy benches on the extracted array at typical process, swept in VDD
+and temperature), run on the circuits before the read-energy redraw and not run again;
 **B** is `make bist`. The tables marked "model table" are written from `model/tomxp_corners.svh`
 by `tools/datasheet.py`.
 
@@ -76,50 +76,51 @@ The access equations of the model are:
     t_write  = t_clk_eval + r * t_cell + t_rdone_wlf      (the word holds D)
     t_cycle  = t_clk_eval + r * t_cell + t_rdone_end      (earliest next rising edge)
 
-Timing at each corner (model table, run M; times in ns from the CLK pin at VDD/2, the inputs driven
+Timing at each corner (model table, run M3; times in ns from the CLK pin at VDD/2, the inputs driven
 by a small inverter pair; setup and hold the worst of A, D, CE and WE, both data values, found by
 bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 11.89 | 13.80 | 28.27 | 4.18 | 1.58 |
-| ss_cold | 0.57 | 0 | 45.02 | 52.90 | 120.68 | 23.89 | 6.62 |
-| ff_hot | 0.66 | 70 | 4.38 | 5.13 | 10.04 | 1.36 | 0.60 |
-| sf_cold | 0.57 | 0 | 19.28 | 23.28 | 44.97 | 5.86 | 2.72 |
-| fs_hot | 0.66 | 70 | 7.10 | 8.10 | 17.00 | 2.60 | 0.95 |
+| tt | 0.60 | 27 | 10.77 | 12.69 | 28.14 | 4.68 | 1.63 |
+| ss_cold | 0.57 | 0 | 40.99 | 48.80 | 125.66 | 25.97 | 6.68 |
+| ff_hot | 0.66 | 70 | 3.94 | 4.65 | 9.76 | 1.54 | 0.63 |
+| sf_cold | 0.57 | 0 | 18.32 | 22.09 | 44.15 | 6.69 | 2.72 |
+| fs_hot | 0.66 | 70 | 6.23 | 7.22 | 16.91 | 2.89 | 0.95 |
 
-Block delays behind the access (model table, run M: the control bench and the column slice,
+Block delays behind the access (model table, run M3: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
 |---|---|---|---|---|---|---|---|
-| tt | 2.98 | 4.00 | 1.57 | 0.84 | 1.78 | 4.53 | 19.00 |
-| ss_cold | 11.93 | 14.89 | 1.51 | 3.12 | 7.44 | 18.44 | 86.22 |
-| ff_hot | 1.10 | 1.46 | 1.59 | 0.31 | 0.64 | 1.70 | 6.60 |
-| sf_cold | 4.95 | 6.27 | 1.65 | 1.31 | 2.65 | 7.95 | 29.65 |
-| fs_hot | 1.74 | 2.48 | 1.52 | 0.50 | 1.08 | 2.58 | 11.47 |
+| tt | 2.49 | 3.50 | 1.62 | 0.83 | 1.77 | 4.52 | 19.98 |
+| ss_cold | 9.78 | 13.06 | 1.59 | 3.14 | 7.32 | 18.26 | 95.12 |
+| ff_hot | 0.92 | 1.30 | 1.59 | 0.31 | 0.64 | 1.67 | 6.78 |
+| sf_cold | 4.13 | 6.08 | 1.66 | 1.32 | 2.74 | 7.83 | 29.89 |
+| fs_hot | 1.46 | 2.06 | 1.56 | 0.50 | 1.06 | 2.55 | 12.24 |
 
-Access on the transistors (the read bench on the extracted array, run CI2): 10.94 ns at tt, 40.98 ns
-at ss_cold, 4.01 ns at ff_hot, 18.44 ns at sf_cold, 6.39 ns at fs_hot (limit 60 ns). The model agrees
-with the transistors within the 15 % of the specification at every corner (run M: the model in Icarus
-on the read bench's pattern against the same pattern on the extracted macro in the model bench):
+Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
+The model agrees with the transistors within the 15 % of the specification at every corner (the
+model bench of run CI5, with the table of run M3: the model in Icarus on the read bench's pattern
+against the same pattern on the extracted macro; its fs_hot run had not ended when this was written,
+so that line is run M3's, whose model ran with the control's earlier times, since M3 built the
+table that CI5 reads):
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 11.03 | 11.89 | 7.9 % |
-| ss_cold | 41.20 | 45.02 | 9.3 % |
-| ff_hot | 4.04 | 4.38 | 8.6 % |
-| sf_cold | 18.47 | 19.29 | 4.4 % |
-| fs_hot | 6.44 | 7.10 | 10.3 % |
+| tt | 10.29 | 10.77 | 4.7 % |
+| ss_cold | 40.01 | 40.99 | 2.5 % |
+| ff_hot | 3.74 | 3.94 | 5.4 % |
+| sf_cold | 17.91 | 18.32 | 2.3 % |
+| fs_hot (M3) | 5.89 | 6.52 | 10.8 % |
 
 The model is slower than the transistors at every corner: its CLK to EVAL comes from the control
 bench, whose lumped line loads and replica stand-in differ from the macro's, and its cell-and-sense
 time from the column slice.
 
-At 5 MHz the cycle is 200 ns; the longest cycle end above (121 ns at ss_cold) is inside it. Setup is
-longest at ss_cold: 23.9 ns for WE and 20.9 ns for the column address (the RBL rise counts in it),
-so an input launched on the falling CLK edge needs a CLK low phase of at least that; hold is at most
-6.6 ns (D, whose latches close a gate after the address latches; D's setup is negative). A rising edge before the
+At 5 MHz the cycle is 200 ns; the longest cycle end above (125.7 ns at ss_cold) is inside it. Setup
+is longest at ss_cold (26.0 ns, the worst of A, D, CE and WE), so an input launched on the falling
+CLK edge needs a CLK low phase of at least that; hold is at most 6.7 ns (ss_cold). A rising edge before the
 previous cycle has ended makes the model's Q (or the written word) unknown, as it would leave the
 macro's. A self-test controller or any logic driving the pins should launch A, D, CE and WE on the
 falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
@@ -130,7 +131,7 @@ falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
 
 ## 4 Energy and leakage
 
-Energy at each corner (model table, run M; the whole macro on the extracted array, periphery
+Energy at each corner (model table, run M3; the whole macro on the extracted array, periphery
 schematic; each over one 200 ns cycle from the input change half a cycle before its edge, VDD,
 VDDA and the charge that the pins take; read: the larger of reading 0000 after 1111 and 1111 after
 0000, the energy bench's data; write: a word written over its inverse; standby: CE = 0 and CLK low,
@@ -138,36 +139,37 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 237.9 | 347.0 | 9.8 | 0.0113 | 1.462 |
-| ss_cold | 178.9 | 281.1 | 59.2 | 0.0020 | 1.150 |
-| ff_hot | 376.7 | 503.0 | 79.3 | 0.5363 | 2.199 |
-| sf_cold | 207.8 | 288.8 | 8.1 | 0.0055 | 1.242 |
-| fs_hot | 311.4 | 429.1 | 26.8 | 0.1437 | 1.851 |
+| tt | 202.3 | 317.2 | 4.5 | 0.0116 | 1.299 |
+| ss_cold | 196.6 | 262.0 | 2.6 | 0.0018 | 1.146 |
+| ff_hot | 330.5 | 462.4 | 74.0 | 0.5419 | 1.982 |
+| sf_cold | 178.8 | 268.7 | 3.1 | 0.0052 | 1.119 |
+| fs_hot | 267.9 | 392.3 | 22.0 | 0.1475 | 1.650 |
 
-By part (fJ; model table, run M):
+By part (fJ; model table, run M3):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | sense | array | pins |
 |---|---|---|---|---|---|---|---|---|
-| tt | read | 68.4 | 23.1 | 70.1 | 0.8 | 67.5 | 0.6 | 7.5 |
-| tt | write | 74.9 | 44.5 | 28.0 | 170.2 | 17.6 | 6.6 | 5.2 |
-| ss_cold | read | 57.8 | 19.6 | 59.4 | 4.9 | 30.2 | 0.7 | 6.3 |
-| ss_cold | write | 63.3 | 38.0 | 23.4 | 131.5 | 14.5 | 5.8 | 4.5 |
-| ff_hot | read | 97.2 | 41.7 | 95.2 | 12.8 | 106.3 | 14.4 | 9.1 |
-| ff_hot | write | 105.1 | 68.1 | 42.0 | 219.4 | 40.6 | 22.0 | 5.8 |
-| sf_cold | read | 60.8 | 20.0 | 61.0 | 0.5 | 59.0 | 0.2 | 6.3 |
-| sf_cold | write | 66.5 | 38.4 | 24.4 | 132.7 | 15.1 | 7.0 | 4.6 |
-| fs_hot | read | 86.0 | 29.8 | 88.5 | 5.5 | 86.8 | 5.9 | 8.9 |
-| fs_hot | write | 94.0 | 56.0 | 35.7 | 199.2 | 26.1 | 12.3 | 5.7 |
+| tt | read | 64.9 | 24.5 | 48.0 | 0.5 | 56.0 | 0.8 | 7.6 |
+| tt | write | 70.1 | 45.5 | 15.7 | 158.2 | 14.5 | 6.4 | 6.8 |
+| ss_cold | read | 58.7 | 21.0 | 46.3 | 1.9 | 59.4 | 2.9 | 6.3 |
+| ss_cold | write | 58.0 | 39.2 | 13.2 | 127.0 | 12.8 | 5.9 | 5.8 |
+| ff_hot | read | 92.1 | 42.7 | 67.8 | 12.6 | 91.4 | 14.6 | 9.3 |
+| ff_hot | write | 97.5 | 69.4 | 26.0 | 202.5 | 38.0 | 21.3 | 7.7 |
+| sf_cold | read | 57.9 | 21.5 | 41.8 | 0.3 | 50.6 | 0.3 | 6.5 |
+| sf_cold | write | 62.0 | 39.6 | 13.7 | 127.2 | 13.2 | 7.1 | 6.0 |
+| fs_hot | read | 81.7 | 31.4 | 60.1 | 5.2 | 74.2 | 6.1 | 9.1 |
+| fs_hot | write | 87.6 | 58.0 | 20.1 | 183.3 | 23.6 | 12.1 | 7.7 |
 
-Locked rows on the transistors (run CI2, extracted array): read energy 238.5 fJ at tt (energy bench; limit 200 fJ: **not
-met**, three recorded attempts, on the pending list); average power at 5 MHz, alternating write and
-read, 1.30 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of all-zeros, all-ones, CLK high
-and low, 0.557 uA (limit 2 uA). The model deck's read (0000 after 1111, at other column positions)
-gives 237.9 fJ at tt, within 0.3 % of the energy bench. At ss_cold a read's cycle ends 121 ns after
-its edge, past the end of its energy window (100 ns after the edge): the restore of its SBLs falls
-into the next cycle's window, so the model table's ss_cold read energy is low and its CE = 0 cycle
-(59.2 fJ, against 8.1 fJ at sf_cold) high by about the same amount; their sum is right. The window
-is the energy bench's definition (from the input change before the edge to the next one).
+Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
+one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
+5 MHz, alternating write and read, 1.14 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
+all-zeros, all-ones, CLK high and low, 0.564 uA (limit 2 uA). The model table counts each operation
+whole: its window and the CE = 0 window after it, less a quiet CE = 0 window (which is the table's CE =
+0 figure), so a cycle that ends past its window (a read at ss_cold ends 126 ns after its edge) is
+not split between two windows (review finding D8). The model deck's read (0000 after 1111, at other
+column positions) gives 202.3 fJ at tt that way, 3.7 fJ more than the energy bench's one window, the
+part of the read that falls after it. The energy map (`make energy-map`, the design notes) splits
+the read energy at tt gate by gate.
 
 ![read energy against VDD](read_energy_vs_vdd.png)
 
@@ -190,7 +192,9 @@ The keeper window (the column slice's keeper against the column's leakage and ag
 stack, nominal devices): the keeper at the sense trip carries 4.8 (fs_hot) to 10.6 (sf_cold) times the
 current that a read-1 column's 16 cells draw at the strobe (6.9 at tt), and a read stack at the trip
 carries 9.2 (sf_cold) to 32.2 (fs_hot) times the keeper's current (20.0 at tt) (run M, the column
-slice at each corner, nominal devices, schematic with the extraction's line loads). The keeper's window is narrowest where leakage is
+slice at each corner, nominal devices, schematic with the extraction's line loads, on the circuits
+before the read-energy redraw: the keeper and the sense column are unchanged, the read stack's order
+and the line loads have changed, and these ratios were not worked out again from run M3). The keeper's window is narrowest where leakage is
 highest (fs_hot, ff_hot) for the first and where the stack is weakest against the pMOS keeper (sf_cold)
 for the second; the read-1 and read-0 margins above are judged at exactly those corners.
 
@@ -202,10 +206,13 @@ starts with one CE = 0 cycle).
 
 The array is drawn (`make layout`, `layout/tomxp_array.py`, klayout.db): the 9T cell 7.12 x 2.92 um,
 tiled 16 x 16 with the replica column at the far end of the rows and a ring of dummy cells: 137.7 x
-53.3 um (7,346 um2). Metal2 carries the columns (BL, BLB, SBL, RBL), Metal3 the rows (WL, RWL); no
-SBL lies beside another SBL. The drawn array passes the kit's KLayout DRC deck with no marker and
-matches its schematic in LVS (3,078 devices), and Magic's capacitance extraction gives 1851.8 fF of
-wiring (run CI2, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
+53.3 um (7,346 um2). The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, so that only the
+selected row's device sits on SBL. Metal2 carries the columns BL, BLB and SBL, Metal3 the rows WL and
+RWL, Metal4 the column select RBL (and the replica's RRBL, held at VDDA) over each cell's read stack;
+no SBL lies beside another SBL. Line capacitances (wiring only, `make pex` in run CI5): RBL 12.63 fF, SBL
+9.36 fF, RSBL 7.24 fF, RWL 24.33 fF, WL 28.27 fF, BL 10.22 fF. The drawn array passes the kit's
+KLayout DRC deck with no marker and matches its schematic in LVS (3,078 devices), and Magic's
+capacitance extraction gives 1859.2 fF of wiring (run CI5, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
 drawn: it is simulated as schematic transistors, and its area is not given here.
 
 ![the 9T cell](array_cell.png)
@@ -244,9 +251,17 @@ Stock OpenROAD flow (`flow/run_flow.py`, OpenROAD-flow-scripts with `sg13g2_stdc
 CI): routed with 0 DRC violations at a 200 ns clock; worst setup slack 38.09 ns at the slow corner,
 worst hold slack 0.086 ns at the fast corner (run B). **The kit's standard cells are characterised at 1.08 V (slow) and 1.32 V (fast)
 only**, so the controller's timing is judged at those two corners, with 5 % derates early and late
-on cells and nets; at 0.6 V its gates are several times slower, which the 200 ns clock and the port
-budgets (60 ns at the macro's pins, 40 ns of each half cycle left to the logic) are meant to cover,
-but no timing at 0.6 V has been run.
+on cells and nets. At 0.6 V its gates are several times slower, and the flow cannot time it there
+(no Liberty below 1.08 V; a `tool:` row on the pending list). An own check stands in (bench
+bistpath; its figures here from its author's runs at ss_cold and ff_hot on the flow's paths, with the
+model table before run M3, as CI5 had not reached it when this was written): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
+each flow run (row bist_paths), are rebuilt from the kit's transistor netlists with their routed wire
+and fan-out loads, clock tree and capturing flop, and simulated. At ss, 0.57 V, 0 C the worst
+register-to-register path (read data to FAIL_ADDR) leaves 38.9 % of the 100 ns half cycle spare,
+and the paths to the macro's pins (launched on the falling edge, with the macro's setup from the
+model table) more; at ff, 0.66 V, 70 C the shortest hold path keeps 103 % of its delay over the
+capturing flop's hold (rows bist_setup_0v6 and bist_hold_0v6, each at least 20 %). Wire resistance
+is left out (each net is one capacitor).
 
 ## 8 Model
 
@@ -261,14 +276,16 @@ Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
 
-Made, and named above: CI2 (the whole sign-off on a fresh clone, the transistor rows), M (`make
-model`: the model bench and the setup and hold search at the five corners; M2 the same with the
-control bench, on a fresh clone, every table figure equal), C (`make curves`: 24
-sweep runs and one ss_cold waveform, 2026-12-24, about 35 minutes), B (`make bist`). The README lists
+Made, and named above: CI5 (the whole sign-off on a fresh clone, the transistor rows), M3 (`make
+model`: the model bench, the control bench and the setup and hold search at the five corners), C
+(`make curves`: 24 sweep runs and one ss_cold waveform, 2026-12-24, on the earlier circuits), B
+(`make bist`). The README lists
 the later CI runs of this release and their verdicts.
 
 Not made, plainly:
-- The read energy limit (200 fJ at tt) is not met: 238.5 fJ (energy bench, extracted, CI2).
+- The curves (access and read energy against VDD, the ss_cold waveform) are those of run C, on the
+  circuits before the read-energy redraw (the read stack's order, RBL on Metal4, the held replica,
+  the lighter control); `make curves` was not run again for lack of time.
 - The periphery is not drawn: every figure but the array's is on schematic periphery; no periphery
   area is given.
 - The column-slice Monte Carlo rows (read margins, write) run on slices with the extraction's line
@@ -276,6 +293,7 @@ Not made, plainly:
 - The model's setup and hold are found on the control block (schematic, with lumped line loads), not
   on the whole macro; CI does not rerun that search (about 19 CPU minutes a corner), so the committed
   table's setup and hold are checked only when `make model` is run.
-- The controller's timing is closed at the kit's 1.08 V and 1.32 V standard-cell corners only; none
-  at 0.6 V, where it runs.
+- The controller's timing is closed by the flow at the kit's 1.08 V and 1.32 V standard-cell corners
+  only; at 0.6 V, where it runs, an own check stands in (section 7): its worst paths simulated from
+  the kit's transistor netlists, not a full timing analysis.
 - No stability or start-up row applies (section 5).
