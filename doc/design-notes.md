@@ -489,6 +489,13 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   by signoff on a branch) it saved little (6.9 against 7.3 minutes, other runs beside both). Not
   kept: the benches keep gear order 2.
 
+- **CI5 went over the 45-minute bar again** (commit b98d532, fresh clone beside the project, still
+  running at 47 minutes when this was written, with the write and read Monte Carlo benches and the
+  faults to come). Every figure it had given by then was met (README, run CI5). Not mended: the rows'
+  runs are what they were in CI4 plus the bistpath bench and three model-deck cycles; the levers
+  named under CI4 (a leaner write Monte Carlo slice, a cheaper column-slice operating point) were not
+  built in this step, and the time-step trials above changed figures.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
