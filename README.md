@@ -66,13 +66,13 @@ extracted array in the whole macro with the periphery's schematic transistors):
 |---|---|---|---|---|---|
 | function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI5 | met |
 | read access | max 60 ns | 40.07 ns | ss_cold | extracted, CI5 | met |
-| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI4 (the latch is unchanged since) | met |
+| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI5 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
 | SBL read-1 margin, 15 cells leaking | min 100 mV | 273.6 mV | ff_hot | extracted, CI5 | met |
 | read energy | max 200 fJ | 198.55 fJ | tt | extracted, CI5 | met |
 | unselected SBL droop | max 20 mV | 1.20 mV | tt | extracted, CI5 | met |
 | average power at 5 MHz | max 2 uW | 1.14 uW | tt | extracted, CI5 | met |
 | standby leakage | max 2 uA | 0.564 uA | ff_hot | extracted, CI5 | met |
-| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI4 (the latch is unchanged since) | met |
+| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI5 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
 | model read access against the transistors | max 15 % | 5.37 % (fs_hot: 10.75 % in M3) | ff_hot | model against extracted, CI5 | met |
 | self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI5 | met |
 | self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI5 | met |
@@ -203,13 +203,13 @@ sample to hold.
 |---|---|---|---|---|---|---|---|---|
 | function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI5 | met |
 | read_access (read.t_access_ns) | max 60 ns | 10.29 | 40.07 | 3.737 | 17.91 | 5.889 | extracted, CI5 | met |
-| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI1 | met |
+| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI1; CI5 the same | met |
 | read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 273.6 |  | 311.9 | extracted, CI5 | met |
 | read_energy (energy.read_fj) | max 200 fJ, tt | 198.6 |  |  |  |  | extracted, CI5 | met |
 | sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.195 |  |  |  |  | extracted, CI5 | met |
 | average_power (power.avg_uw) | max 2 uW, tt | 1.137 |  |  |  |  | extracted, CI5 | met |
 | standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5636 |  |  | extracted, CI5 | met |
-| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI1 | met |
+| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI1; CI5 the same | met |
 | model_read_access (model.access_error_pct) | max 15 % | 4.676 | 2.465 | 5.369 | 2.267 | 10.75 (M3) | model against extracted, CI5 | met |
 | (model's read access, ns) |  | 11.26 | 43.13 | 4.11 | 19.13 | 6.52 | model, M3 |  |
 | bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI5 | met |
