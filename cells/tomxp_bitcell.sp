@@ -23,17 +23,20 @@ xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 * more, and no row needs it)
 xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.40u l=0.13u
 xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u
-* read stack: three 0.30/0.25 devices. Near threshold a longer channel carries more current (reverse
-* short-channel effect): a three-stack of 0.30/0.25 carries 1.00 uA at ss_cold against 0.30 uA for
-* 0.40/0.13 and 0.59 uA for 0.30/0.18 (|VGS| = |VDS| = VDD), for 1.44 x the gate area of 0.40/0.13 on
-* RWL and RBL, and a smaller drain on SBL (0.30 um). Its off current with the RWL device off is
-* 0.99 nA at ff_hot (0.21 nA for 0.40/0.13): 15 leaking cells stay under 1/20 of the keeper. Top
+* read stack: L = 0.25. Near threshold a longer channel carries more current (reverse short-channel
+* effect): a three-stack of 0.30/0.25 carries 1.02 uA at ss_cold against 0.30 uA for 0.40/0.13 and
+* 0.59 uA for 0.30/0.18 (|VGS| = |VDS| = VDD). The RWL and RBL devices are 0.20 wide: their gates are
+* the RWL and RBL lines' load (0.27 fC a gate from 0 to 0.6 V against 0.40 at 0.30: 16 on each of the
+* four RBLs of a read, 17 on RWL); the stack then carries 0.77 uA at ss_cold (0.86 with the RBL device
+* alone at 0.20, 0.68 with all three). The QB device stays 0.30: it is not on a line, and the strip's
+* step to it costs 0.05 um of cell width. Its off current with the RWL device off was 0.99 nA at
+* ff_hot at 0.30 (0.21 nA for 0.40/0.13): 15 leaking cells stay under 1/20 of the keeper. Top
 * device gated by the row's RWL, so that only the selected row's device sits on SBL: when RBL falls
 * at the end of a read, the column's 15 other RBL devices no longer dump their charge onto the
 * discharged SBL (with RBL on top, SBL undershot to -0.198 V at tt; review D1). Its cost: in the
 * selected row, an unselected column's X (left near 0 V by an earlier read of that column) takes
 * charge from its precharged SBL when RWL rises (the energy bench's sbl_droop_mv)
-xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u
-xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u
 xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 .ends tomxp_bitcell

@@ -7,9 +7,10 @@
 * their delay is part of the minimum CLK low time. Per position j one NAND3(enable, CA1', CA0') feeds
 * the four RBL drivers of columns j, 4 + j, 8 + j, 12 + j (reads) or the WSEL driver (writes): one
 * gate and a driver from CA or the enable to the line.
-* Sizing: for the low phase at ss_cold against the read energy at tt, where the four RBL lines (16
-* read gates of 0.30/0.25, a precharge gate, wire, coupling to SBL and BL: about 22 fF each) take
-* about 32 fJ by themselves. nMOS at L = 0.18 (reverse short-channel effect: 2.3 x the current of
+* Sizing: for the low phase at ss_cold against the read energy at tt, where the four RBL lines take
+* most of the block's energy: 16 read gates of 0.20/0.25 (0.27 fC each from 0 to 0.6 V), a precharge
+* gate and 12.1 fF of drawn wire (the extraction, RBL on Metal5), about 20 fF each (22 fF with the
+* read gates at 0.30/0.25). nMOS at L = 0.18 (reverse short-channel effect: 2.3 x the current of
 * L = 0.13 at ss_cold), pMOS at L = 0.13.
 * Estimated wire of the lines that span the 16 columns (RSB, WSB: about 50 um): 5 fF each, until drawn.
 
@@ -36,7 +37,7 @@ xnc n2 C VSS VSS sg13_lv_nmos w={wn} l=0.18u
 * and 5 fF of wire) down in about 4 ns at ss_cold; p 0.30 ends the pulse
 xrs RBLEN X1 X0 RSB VDD VSS tomxp_coldec_nand3 wp=0.30u wn=0.70u
 cwrs RSB VSS 5f
-* RBL drivers: p 1.20/0.13 lifts RBL (about 22 fF) in about 4 ns at ss_cold: the enable to RBL is
+* RBL drivers: p 1.20/0.13 lifts RBL (about 20 fF) in about 4 ns at ss_cold: the enable to RBL is
 * on the minimum CLK low phase; n 0.30/0.18 returns it and holds it low in idle
 xda RSB RBLA VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u
 xdb RSB RBLB VDD VSS tomxp_coldec_inv wp=1.20u wn=0.30u

@@ -10,11 +10,14 @@ read stack gated by RRBL, RWL and VDDA) and tomxp_dummy (every pin at VSS). The 
 are tied in every cell: a p+ tie under the VSS rail, an n+ tie under the VDD rail.
 
 Layers: Metal1 inside the cell and the rails (horizontal), Metal2 the column lines BL, BLB, SBL
-(vertical), Metal3 the row lines WL, RWL (horizontal), Metal4 the column select RBL (vertical), over
+(vertical), Metal3 the row lines WL, RWL (horizontal), Metal5 the column select RBL (vertical), over
 the cell's read stack where no Metal2 line runs below it: off Metal2, RBL no longer lies 0.32 um
-from the next column's BL (6.63 fF) nor beside its own SBL (1.91 fF), review D4. Rows are mirrored
-in y so that two rows share each rail; columns are repeated without mirroring, so each column has
-the same track order: BL, [WL via], BLB, SBL, [RWL strap], [RBL via stack under its Metal4 line].
+from the next column's BL (6.63 fF) nor beside its own SBL (1.91 fF), review D4; on Metal5 rather
+than Metal4 it lies two levels further from the rows' Metal3 lines (12.38 against 12.63 fF: most of
+RBL's wiring capacitance is its via stack's pads and gate contact, not its line). Metal4 is empty but
+for those pads. Rows are mirrored in y so that two rows share each rail; columns are repeated without
+mirroring, so each column has the same track order: BL, [WL via], BLB, SBL, [RWL strap], [RBL via
+stack under its Metal5 line].
 Units are um; the kit's rule names are given as (Act.b).
 """
 import argparse
@@ -27,13 +30,13 @@ GDS = ROOT / "build/layout/tomxp_array.gds"
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
      "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-     "Via3": (49, 0), "Metal4": (50, 0),
-     "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "prBoundary": (189, 0)}
+     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+     "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal5.pin": (67, 2), "prBoundary": (189, 0)}
 
-W = 7.12   # cell pitch along a row: the two inverters (4.66), the read stack (1.93), SBL 0.62 from BLB
+W = 7.17   # cell pitch along a row: the two inverters (4.66), the read stack (1.98), SBL 0.62 from BLB
 H = 2.92   # cell pitch along a column: p+ tie, nMOS, contact band, pMOS, pSD.i margin, n+ tie
 ROWS, COLS = 16, 16
-VIA = 0.19  # Via1, Via2 and Via3 are fixed squares (V1.a)
+VIA = 0.19  # Via1 to Via4 are fixed squares (V1.a)
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -81,11 +84,17 @@ box(core, "Activ", 0.81, P0, 3.99, P0 + 0.15)             # pull-ups: w = 0.15, 
 for x in (0.81, 2.25, 3.69):                              # Q, VDD, QB pads
     box(core, "Activ", x, P0 - 0.075, x + 0.30, P0 + 0.225)
     cont(core, x + 0.07, P0 - 0.005)
-# read stack: SBL | RWL | X | RBL | Y | QB | VSS, w = 0.30, l = 0.25, gates 0.25 apart (pads keep Gat.b).
-# The row's RWL device sits on SBL, so that only the selected row's device touches it (review D1)
-box(core, "Activ", R, N0, R + 1.93, N0 + 0.30)
-cont(core, R + 0.07, N0 + 0.07)                           # SBL
-cont(core, R + 1.70, N0 + 0.07)                           # VSS
+# read stack: SBL | RWL | X | RBL | Y | QB | VSS, l = 0.25. The row's RWL device sits on SBL, so that
+# only the selected row's device touches it (review D1). RWL and RBL devices w = 0.20 (their gates are
+# the lines' load), the QB device w = 0.30: the strip is 0.20 wide from 0.07 past the SBL contact's
+# pad (Gat.d, as the pMOS dog-bone) to 0.07 past the RBL gate, then 0.30 under the QB gate and the VSS
+# contact; the step lies 0.23 before the QB gate (Act.c), so the Y gap is 0.30 and the X gap 0.25.
+# The SBL contact sits 0.03 left of where it was, so that its pad keeps Cnt.c and ends 0.07 before RWL
+box(core, "Activ", R - 0.03, N0, R + 1.98, N0 + 0.20)
+box(core, "Activ", R - 0.03, N0, R + 0.27, N0 + 0.30)     # SBL contact pad (Cnt.c)
+box(core, "Activ", R + 1.16, N0, R + 1.98, N0 + 0.30)     # QB device and VSS contact
+cont(core, R + 0.04, N0 + 0.07)                           # SBL
+cont(core, R + 1.75, N0 + 0.07)                           # VSS
 
 # poly. Access gates l = 0.13 with their WL pads below the strip
 for x in (0.64, 4.03):
@@ -109,9 +118,9 @@ cont(core, R + 0.43, 0.36)
 box(core, "GatPoly", R + 0.84, 0.48, R + 1.09, 1.33)
 box(core, "GatPoly", R + 0.815, 1.03, R + 1.115, 1.33)
 cont(core, R + 0.885, 1.10)
-box(core, "GatPoly", R + 1.34, 0.48, R + 1.59, 2.07)
-box(core, "GatPoly", R + 1.315, 1.77, R + 1.615, 2.07)
-cont(core, R + 1.385, 1.84)
+box(core, "GatPoly", R + 1.39, 0.48, R + 1.64, 2.07)
+box(core, "GatPoly", R + 1.365, 1.77, R + 1.665, 2.07)
+cont(core, R + 1.435, 1.84)
 
 # Metal1
 box(core, "Metal1", 0.88, N0 + 0.07, 1.04, P0 + 0.205)    # Q: nMOS drain to pMOS drain
@@ -121,45 +130,49 @@ box(core, "Metal1", 1.43, 1.79, 3.92, 2.05)               # QB to the QB gate's 
 for x in (1.42, 3.22):                                    # pull-down sources to the VSS rail
     box(core, "Metal1", x, 0, x + 0.16, N0 + 0.43)
 box(core, "Metal1", 1.395, 0.0, 1.605, 0.59)              # a Via1 landing on VSS (dummy and replica ties), V1.c1
-box(core, "Metal1", R + 1.70, 0, R + 1.86, N0 + 0.28)     # read stack source to the VSS rail
+box(core, "Metal1", R + 1.75, 0, R + 1.91, N0 + 0.28)     # read stack source to the VSS rail
 box(core, "Metal1", 2.25, 2.26, 2.55, 2.56)               # pMOS source pad (0.09 um2, M1.d)
 box(core, "Metal1", 0.37, N0 + 0.07, 0.53, 1.395)         # BL drain, up and left to its Via1
 box(core, "Metal1", 0.095, 1.105, 0.53, 1.395)
 box(core, "Metal1", 4.43, 0.715, 4.705, 1.05)             # BLB drain and its Via1
-box(core, "Metal1", R + 0.045, 0.68, R + 0.255, 1.145)    # SBL drain and its Via1, 0.21 from BLB's (M1.b)
+box(core, "Metal1", R + 0.015, 0.68, R + 0.255, 1.145)    # SBL drain and its Via1, 0.21 from BLB's (M1.b)
 for x in (0.705, 4.095):                                  # WL pads, wide for M1.d
     box(core, "Metal1", x - 0.225, 0.335, x + 0.225, 0.545)
 box(core, "Metal1", R + 0.38, 0.335, R + 1.065, 0.545)    # RWL pad, 0.184 from the SBL pad's corner, on to its Via1
-box(core, "Metal1", R + 0.835, 1.075, R + 1.565, 1.285)   # RBL pad, on to its Via1; 0.19 from the VSS strap's corner
+box(core, "Metal1", R + 0.835, 1.075, R + 1.615, 1.285)   # RBL pad, on to its Via1; 0.19 from the VSS strap's corner
 
 # via points: (x, y) of each pin's Via1
 # RWL's Via1 and Metal2 strap 0.57 from the SBL track (at 0.21, the strap put 0.39 fF a row on SBL);
-# RBL's via stack 0.21 from that strap (M2.b)
-V_BL, V_BLB, V_SBL, V_RBL = (0.20, 1.25), (4.60, 0.86), (R + 0.15, 1.00), (R + 1.42, 1.18)
+# RBL's via stack 0.26 from that strap and 0.34 from the next column's BL (M2.b 0.21)
+V_BL, V_BLB, V_SBL, V_RBL = (0.20, 1.25), (4.60, 0.86), (R + 0.15, 1.00), (R + 1.47, 1.18)
 V_WL = [(0.705, 0.44), (4.095, 0.44)]
 V_RWL, V_VDD, V_VSS = (R + 0.92, 0.44), (2.40, 2.41), (1.50, 0.44)
 X_BL, X_BLB, X_SBL = 0.20, 4.60, R + 0.15     # Metal2 column tracks, 0.21 from any pad (M2.b)
 X_RBL = V_RBL[0]
-# RBL's Metal4 track, over its via stack: the nearest Metal2 lines below it are the RWL strap (0.30 um
-# to the side) and the next column's BL (0.43), two levels down; only the rows' Metal3 lines cross it
+# RBL's Metal5 track, over its via stack: the nearest Metal2 lines below it are the RWL strap (0.35 um
+# to the side) and the next column's BL (0.43), three levels down; the rows' Metal3 lines cross it
+# two levels down
 Y_WL, Y_RWL = 0.44, 1.70    # Metal3 row tracks: RWL 1.06 from WL (18.6 fF extracted, not 21.7 at 1.18)
 
 
 def read_lines(c):
     """The read stack's SBL, RWL and RBL (RSBL, RWL and RRBL in the replica) on their lines. RWL: Via1
     on its pad below the stack, a Metal2 strap up beside the SBL track, Via2 onto the Metal3 row line.
-    RBL: Via1, Via2 and Via3 stacked on its pad above the stack, on 0.38 um Metal2 and Metal3 pads
-    (M2.d, M3.d; the Metal3 pad 0.23 from the RWL line, 0.45 from WL), under the Metal4 line."""
+    RBL: Via1 to Via4 stacked on its pad above the stack, on 0.38 um Metal2, Metal3 and Metal4 pads
+    (M2.d, M3.d, M4.d), under the Metal5 line. The Metal3 and Metal4 pads sit 0.09 below the via
+    (0.32 from the RWL line and 0.36 from WL, against 0.23 and 0.45 centred): RBL 0.15 fF and RWL
+    0.35 fF less, the pads' coupling shared between two static lines."""
     via(c, "Via1", *V_SBL)
     x, y = V_RWL
     via(c, "Via1", x, y)
     box(c, "Metal2", x - 0.10, y - 0.145, x + 0.10, Y_RWL + 0.145)
     via(c, "Via2", x, Y_RWL)
     x, y = V_RBL
-    for v in ("Via1", "Via2", "Via3"):
+    for v in ("Via1", "Via2", "Via3", "Via4"):
         via(c, v, x, y)
-    for m in ("Metal2", "Metal3"):
-        box(c, m, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    box(c, "Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    for m in ("Metal3", "Metal4"):
+        box(c, m, x - 0.19, y - 0.28, x + 0.19, y + 0.10)
 
 
 def personality(name, data):
@@ -169,7 +182,7 @@ def personality(name, data):
     box(c, "prBoundary", 0, 0, W, H)
     if data:
         box(c, "Metal1", 2.32, 2.56, 2.48, H)             # pMOS sources to the VDD rail
-        box(c, "Metal1", 3.92, 1.79, R + 1.595, 2.05)     # latch QB to the read stack's QB gate
+        box(c, "Metal1", 3.92, 1.79, R + 1.645, 2.05)     # latch QB to the read stack's QB gate
         for v in (V_BL, V_BLB, *V_WL):
             via(c, "Via1", *v)
         for x, y in V_WL:                                 # Via1 + Via2 stacks on 0.38 um pads (M2.d)
@@ -190,14 +203,14 @@ def personality(name, data):
 cell = personality("tomxp_cell", True)
 rep = personality("tomxp_repcell", False)
 read_lines(rep)                                           # RSBL, RRBL and the row's RWL, as in a data cell
-box(rep, "Metal1", R + 1.385, 1.79, R + 1.545, H)         # the read stack's QB gate to VDDA
+box(rep, "Metal1", R + 1.435, 1.79, R + 1.595, H)         # the read stack's QB gate to VDDA
 dummy = personality("tomxp_dummy", False)
 for v in (V_SBL, V_RBL, V_RWL):                           # SBL, RBL, RWL to VSS too
     via(dummy, "Via1", *v)
 box(dummy, "Metal2", 4.60, 0.34, V_RWL[0] + 0.145, 0.54)   # the VSS bar on to the RWL pad's via
 box(dummy, "Metal2", X_SBL - 0.10, 0.34, X_SBL + 0.10, 1.28)
 box(dummy, "Metal2", X_SBL - 0.10, 1.08, V_RBL[0] + 0.145, 1.28)  # and over to the RBL pad's via
-box(dummy, "Metal1", 3.92, 1.79, R + 1.595, 2.05)         # the same read gate wiring as a data cell
+box(dummy, "Metal1", 3.92, 1.79, R + 1.645, 2.05)         # the same read gate wiring as a data cell
 
 # ---------------------------------------------------------------- array
 top = ly.create_cell("tomxp_array")
@@ -235,7 +248,7 @@ for c in range(COLS + 1):
         {"SBL": "RSBL", "RBL": "RRBL"}
     for key, name in names.items():
         xt = x + {"BL": X_BL, "BLB": X_BLB, "SBL": X_SBL, "RBL": X_RBL}[key]
-        pin("Metal4" if key == "RBL" else "Metal2", name, xt - 0.10, y0, xt + 0.10, y1, (xt, y0 + 0.2))
+        pin("Metal5" if key == "RBL" else "Metal2", name, xt - 0.10, y0, xt + 0.10, y1, (xt, y0 + 0.2))
 for r in range(ROWS):
     sy = r + 1
     for name, yy, last in ((f"WL{r}", Y_WL, COLS), (f"RWL{r}", Y_RWL, COLS + 1)):

@@ -94,16 +94,16 @@ def array():
 # Line loads of the column-slice benches (readmc, writemc), which simulate a few schematic cells and
 # not the drawn array. Figures: wiring capacitance of the extracted array (`signoff extract
 # signoff/array.toml tomxp_array`, build/extracted/tomxp_array.spice, layout/tomxp_array.py with the
-# 7.12 x 2.92 um cell, RBL on Metal4), for a middle column (7) and row (7), in fF: each line's coupling
+# 7.17 x 2.92 um cell, RBL on Metal5), for a middle column (7) and row (7), in fF: each line's coupling
 # to its drawn neighbours, and the rest of its total to ground. The macro benches do not use this file:
 # they simulate the extracted array itself.
 EXTRACTED_FF = {          # line: total wiring capacitance
-    "SBL": 9.36, "RBL": 12.63, "RBL15": 12.54, "BL": 10.22, "BLB": 9.37,
-    "RSBL": 7.24, "RRBL": 11.65, "WL": 28.27, "RWL": 24.33}
+    "SBL": 9.42, "RBL": 12.08, "RBL15": 12.04, "BL": 10.15, "BLB": 9.39,
+    "RSBL": 7.29, "RRBL": 11.20, "WL": 28.37, "RWL": 23.64}
 COUPLE_FF = {             # neighbour pair in the drawn track plan: coupling
-    ("BLB", "SBL"): 3.54, ("SBL", "RBL"): 0.22, ("RBL", "BL+1"): 1.31, ("BL", "BLB"): 0.41,
-    ("SBL", "BL+1"): 0.57, ("RRBL", "RSBL"): 0.23, ("WL", "RWL"): 4.82, ("WL", "WL+1"): 8.44,
-    ("RWL", "RWL+1"): 2.28}
+    ("BLB", "SBL"): 3.56, ("SBL", "RBL"): 0.20, ("RBL", "BL+1"): 1.28, ("BL", "BLB"): 0.41,
+    ("SBL", "BL+1"): 0.56, ("RRBL", "RSBL"): 0.20, ("WL", "RWL"): 4.85, ("WL", "WL+1"): 8.49,
+    ("RWL", "RWL+1"): 2.29}
 
 
 def wireload():
@@ -117,10 +117,10 @@ def wireload():
     out = [HEAD, """* tomxp_wireload: line loads of the column-slice benches (readmc, writemc), from the extracted array.
 * The macro benches simulate the extracted array itself and do not use this file. Per line: its
 * coupling to its drawn neighbours and the rest of its extracted wiring capacitance to ground.
-* Track plan of column c on Metal2, left to right: BL, BLB, SBL; then column c+1. RBL runs on Metal4
-* over the read stack, 1.07 um right of SBL and 0.43 um left of the next column's BL (edge to edge, seen
+* Track plan of column c on Metal2, left to right: BL, BLB, SBL; then column c+1. RBL runs on Metal5
+* over the read stack, 1.12 um right of SBL and 0.43 um left of the next column's BL (edge to edge, seen
 * from above). An SBL's neighbours are its own BLB (0.62 um) and the next column's BL (1.70 um); the
-* next SBL is 7.12 um away.
+* next SBL is 7.17 um away.
 * Rows on Metal3, mirrored in pairs: WL of rows 2k+1 and 2k+2 lie side by side, and so do the RWL
 * of rows 2k and 2k+1.
 """]
