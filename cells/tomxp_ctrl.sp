@@ -237,10 +237,12 @@ xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=1.00u wn=0.15u
 *   RREN = ARM or GO = NAND2(ARMB, GOB) into the column decoder's RPRE buffer (one inverter input):
 *   the replica's precharge, off from the low phase until RWL has fallen;
 *   RBLEN = (ARM or GO) and not WE = AOI21(WER, ARMB, GOB), WEN = (ARM or GO) and WE =
-*   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20.
+*   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20
+*   (RBLEN, on every read's path) and 0.60 (WEN: writes only, while every read charges its ARMB and
+*   GOB gates; WEN's four light WSEL NAND3 inputs are about 3 fF).
 xrr  ARMB GOB RREN VDD VSS tomxp_ctrl_nand2 wp=0.40u wn=0.30u
 xrb  WER ARMB GOB RBLEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
-xwen WERB ARMB GOB WEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
+xwen WERB ARMB GOB WEN VDD VSS tomxp_ctrl_aoi21 wp=0.60u wn=0.20u
 
 * RDONE caught: set-reset latch, set by RDONE, reset while ARMB and GOB are both high (ARM and GO
 * both low): RDL = AOI21(RDLB, ARMB, GOB) falls two gates after the later of them, as it did through
@@ -278,13 +280,15 @@ xrdl rdyl VSS VDD VDD sg13_lv_pmos w=0.15u l=3.0u
 xrdp RDY RDYB rdyl VDD sg13_lv_pmos w=0.15u l=0.13u
 xrdn RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 
-* EVAL = GO and RDY and (e3 or SAE): rises two gates after GO (GO's nMOS 0.60/0.18 next to EVALB),
+* EVAL = GO and RDY and (e3 or SAE): rises two gates after GO (GO's nMOS 0.45/0.18 next to EVALB; at
+* 0.60 its four nMOS loaded GO, RDY, e3 and SAE with a third more gate: 0.28 fJ a read at tt for
+* 0.68 ns more CLK to EVAL at ss_cold, 10.46 ns, where RWL comes at 9.71),
 * falls two gates after SAE (reads) or after e3 (writes). Driver p 1.20, n 0.30/0.18: 17 precharge
 * gates and the line, about 10 fF; CLK to EVAL 7.7 ns at ss_cold with p 1.5 (aim 18 with RWL), so
 * p 1.2. The OAI's e3 and SAE pMOS are 0.80: at 0.30 EVAL fell 15 ns after SAE at ss_cold, which
 * lengthened every cycle; its GO and RDY pMOS are 0.30: GO and RDY fall only after EVAL, so they
 * only load GO and EVALB
-xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.60u wpab=0.30u
+xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.45u wpab=0.30u
 xev  EVALB EVAL VDD VSS tomxp_ctrl_inv wp=1.20u wn=0.30u
 
 * write pulse: WLEN = GO and WE and not RDL; driver p 1.20, n 0.30/0.18 into the 16 WL NAND2 inputs

@@ -43,9 +43,10 @@ xsel PLB PHB SEL VDD VSS tomxp_rowdec_nor2 wp=0.60u wn=0.15u
 * under its 50 ns, and the replica follows RWL; enable pMOS 0.15 ends the pulse; SEL pMOS 0.15 only
 * holds an unselected row's gate high
 xrg RWLEN SEL RWLB VDD VSS tomxp_rowdec_nand2 wpa=0.15u wpb=0.15u wn=0.15u
-* RWL driver: p 1.50/0.13 lifts RWL (17 read-stack gates of 0.30/0.25, 6.4 fF of wire and 4.1 fF to
-* WL: about 21 fF); n 0.30/0.18 returns it and holds it low in idle
-xrd RWLB RWL VDD VSS tomxp_rowdec_inv wp=1.50u wn=0.30u
+* RWL driver: p 1.30/0.13 lifts RWL (17 read-stack gates of 0.20/0.25 and 23.6 fF of drawn wire, 4.9
+* of it to WL: about 31 fF); n 0.30/0.18 returns it and holds it low in idle. It was 1.50 for about
+* 36 fF, when the read gates were 0.30 wide: 1.30 keeps the rise for the lighter line
+xrd RWLB RWL VDD VSS tomxp_rowdec_inv wp=1.30u wn=0.30u
 * WL gate: the write path has two gates more (WLEN); nMOS pair 0.30/0.18; enable pMOS 0.40 turns the
 * driver's nMOS on quickly when WLEN falls (the first cut's WL fell 15 ns after WLEN at ss_cold with a
 * minimum pMOS here), SEL pMOS 0.15 holds
