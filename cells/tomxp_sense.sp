@@ -22,8 +22,9 @@ xk  SBL SO   kn  VDD sg13_lv_pmos w=0.15u l=0.13u
 * a column at tt for two gate delays); minimum, one of the 17 gates on the EVAL line
 xpe kn  EVAL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * keeper current limit, always on (gate at VSS), beside the EVAL precharge: the long channel sets the
-* keeper current with SBL at the trip: 40 nA ss_cold, 161 nA sf_cold (the 0.30/0.25 stack carries 962
-* and 1483 nA there: 24 and 9.2 times), 177 nA fs_hot 0.66 V, 88 nA fs_hot 0.57 V, 350 nA ff_hot
+* keeper current with SBL at the trip: 40 nA ss_cold, 161 nA sf_cold (a 0.30/0.25 stack carried 962
+* and 1483 nA there: 24 and 9.2 times; with the RWL and RBL devices at 0.20, 732 nA at ss_cold, 18
+* times), 177 nA fs_hot 0.66 V, 88 nA fs_hot 0.57 V, 350 nA ff_hot
 xkl kn  VSS  VDD VDD sg13_lv_pmos w=0.15u l=3.0u
 * sense pMOS: wide, because near threshold SO rises only once this device conducts (SBL near
 * 0.15 V at ss_cold); 1.0 um adds about 2 fF to SBL
@@ -124,8 +125,12 @@ xl3 M3 Q3 SAE SAEB VDD VSS tomxp_sense_latch
 * redrawn array (read stack SBL-[RWL]-X-[RBL]-Y-[QB], RBL on Metal4) with RRBL held high: readmc at
 * ss_cold, 50 samples, the same 12 um: the latch inputs settle 9.0 ns before SAE on average, 2.0 ns
 * sigma, 4.9 ns the least, mean - 3 sigma 3.1 ns; read-0 margin mean - 3 sigma 305 mV; r 1.60 mean,
-* 0.19 sigma; EVAL to RDONE 21.6 ns mean; no latch error. A lighter load would take some of the
-* 3.1 ns (not tried).
+* 0.19 sigma; EVAL to RDONE 21.6 ns mean; no latch error. Chosen again with the read stack's RWL and
+* RBL devices at 0.20 um and RBL on Metal5 (readmc at ss_cold, 50 samples, the unread rows' stacks
+* at the cell's sizes; the same 12 um): the latch inputs settle 10.0 ns before SAE on average, 3.1 ns
+* sigma, 3.0 ns the least, mean - 3 sigma 0.6 ns (the narrower devices widen the spread); read-0
+* margin mean - 3 sigma 305 mV; r 1.67 mean, 0.28 sigma; EVAL to RDONE 25.4 ns mean; no latch error.
+* 10 um gave mean - 3 sigma -0.3 ns (8.7 ns mean, 3.0 sigma, 1.7 the least).
 * The replica cells' column devices are held on (the array's RRBL at VDDA, at the top), so RRBL no
 * longer swings (12.3 fJ a read); RSBL's precharge is gated by RPRE (RREN buffered), a local signal
 * that turns it off from the low phase until ARM falls, after RWL has fallen: the selected row's
@@ -133,7 +138,9 @@ xl3 M3 Q3 SAE SAEB VDD VSS tomxp_sense_latch
 xrc RSBL RPRE EVAL RSO VDD VSS tomxp_sense_col
 * extra RSBL load: eight off nMOS drains (gate, source, bulk at VSS), 12 um, the same junctions as
 * the cells' stack drains, so the load tracks SBL's over corners and supply (16 um gave r = 1.63
-* and 24.2 ns EVAL to RDONE at ss_cold)
+* and 24.2 ns EVAL to RDONE at ss_cold). With the read stack's RWL and RBL devices at 0.20 um, 10 um
+* was tried (0.72 fJ less a read at tt): readmc at ss_cold, 50 samples, the settling before SAE at
+* mean - 3 sigma fell below zero (the narrower devices widen its spread), so 12 um stays
 xrl0 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xrl1 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xrl2 RSBL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
