@@ -603,6 +603,51 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   ss_cold against the 20 ns short low phase. What is left above the plan's budget: the control at 62
   fJ (budget 30 with the pins), some 40 nodes that each cycle moves; the RBL lines (D6 keeps their
   drivers) and the read row's RWL line (24.3 fF) are the largest single branches.
+- **Read energy, attempts 9 to 13: toward the issue's 190 fJ (branch h-energy, not merged: `make
+  model` and the rows listed below not run on it)**. Runs by hand through signoff on the branch,
+  extracted array, energy bench and `make energy-map` at tt unless named.
+  - Measured before building: RBL on Metal5 alone 12.63 to 12.38 fF (RWL 24.33 to 24.13): the line
+    is a small part of RBL's capacitance; the via stack's pads hold 3.05 fF (Metal2 1.46, Metal3
+    1.14, Metal4 0.23; pads shrunk to 0.20 um, against the rules, a test only: 9.33 fF); the Metal2
+    pad 0.07 um right and the Metal3/Metal4 pads 0.09 um down: 12.12 fF, RWL 23.38. The read stack's
+    current at ss_cold (own bench): all 0.30/0.25 1016 nA; the RBL device 0.20: 864, 0.15: 797,
+    0.22: 897; RWL and RBL devices 0.20: 773; all three 0.20: 685 (tt: 3112, 2756, 2544, 2303 nA).
+  - Attempt 10, the cell redrawn: RWL and RBL devices 0.20/0.25 (QB 0.30), RBL and RRBL on Metal5
+    over a Via1-Via4 stack, the cell 7.17 um wide (the step from 0.20 to 0.30 under the QB device
+    needs 0.30 um: Act.c, Gat.d): 190.54 fJ (control 62.33, column decoder 41.12, sense 53.46, row
+    decoder 23.49, pins 8.39, array supply 1.24); position 3's RBL lines 40.88 to 36.16, the read row
+    13.58, each selected column 7.18 to 6.78. **Failure:** DRC Cnt.c, 342 markers (one a cell): the
+    pad around the SBL contact 0.04 um short on its RWL side; fix: the contact and its pad 0.03 um
+    left.
+  - Attempt 11, attempt 9 of before (WEN's series pMOS 0.80, EVALB's nMOS 0.45) with the Cnt.c fix:
+    190.07 fJ (control 61.55, sense 53.94: the moved SBL contact added about 0.09 fJ a column).
+  - Attempt 12, the replica's extra RSBL load 10 um: 189.35 fJ (droop 1.08 mV), replica column
+    10.69 to 9.97; read at ss_cold 42.47 ns (42.38 and 43.15 with the 20 and 180 ns high phases), 0
+    errors; read tt 10.64 ns; sbl ff_hot 271.43 mV (226.45 at 0.57 V). **Failure:** readmc at ss_cold,
+    50 samples (the unread rows' stacks patched to 0.20 in a copy): the latch inputs settle -0.31 ns
+    before SAE at mean - 3 sigma (mean 8.66, sigma 2.99, least 1.66). Not kept.
+  - Attempt 13, the load back at 12 um, WEN's series pMOS 0.60, the RWL driver's pMOS 1.50 to 1.30
+    (the RWL line lighter): **189.89 fJ** (energy bench; map 189.90, the read of 1111 168.96):
+    control 61.46, column decoder 41.11, sense 53.88, row decoder 23.26, pins 8.40, array supply
+    1.26, write drivers 0.52. readmc at ss_cold, 50 samples (patched copy as above): settling before
+    SAE mean 10.05 ns, sigma 3.15, least 2.99, mean - 3 sigma +0.60 ns (3.1 before), read-0 margin
+    mean - 3 sigma 305.4 mV, r 1.674 (sigma 0.277). read at ss_cold (100 ns high phase) 44.28 ns
+    (40.07 before; at most 50), 0 errors, overshoot 8.38 mV, undershoot 18.49 mV, RSBL lowest -8.69
+    mV, SAE 15.42 ns wide. ctrl 0 errors at the five corners and at 0.57 V, 70 C (sf_cold and tt),
+    but the table check misses CLK to EVAL (9.78 to 10.46 ns at ss_cold, 2.49 to 2.66 at tt) and
+    RDONE to cycle end (95.12 to 94.04 ns at ss_cold): `make model` must follow. The array's
+    sign-off SIGNOFF PASS (DRC 0, LVS match, the layout fault caught; its patch's context lines
+    follow the redrawn cell); sbl read-1 margin 269.67 mV (ff_hot), 308.31 mV (fs_hot).
+  - Top 15 of the map after attempt 13: coldec xp3 36.12, rowdec xr15 13.32, sense xrc 10.69, ctrl
+    xgo 9.49, sense xc7, xc3, xc11, xc15 6.88, 6.88, 6.88, 6.84, rowdec xph0 4.10, xpl0 3.89, ctrl
+    xamb 3.42, xrb 3.06, xla0 2.92, xevb 2.72, xla1 2.71; the other 121 branches 60.31 fJ.
+  - Not run on attempt 13: read at ss_cold with the short phases, read at tt and ff_hot, sbl at
+    0.57 V (run on attempt 12's netlist), readmc at sf_cold and the read-1 rows, writemc, func,
+    power, leak, periph, setup and hold, `make model`, `make layout-png`. To follow the cell:
+    benches/readmc.sp's unread-row stacks (0.20), benches/ctrl.sp's RWL and RBL loads (0.30 gates,
+    6.4 fF RWL wire), the coupling figures in tools/reduce_extraction.py's notes. The margin to the
+    issue's 190 fJ is 0.1 fJ; the aim of 170 fJ is far.
+
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
