@@ -234,23 +234,29 @@ def flip_lines(flips):
 
 
 def func():
-    """Checkerboard and its inverse at rows 0 and 15, A[1:0] = 0..3, then 0101 and 0011."""
+    """The preset checkerboard read at rows 0 and 15, A[1:0] = 0..3; its inverse written and read back
+    there; then 0011 at address 62."""
     data = ic.checkerboard()
     addrs = [4 * 0 + j for j in range(4)] + [4 * 15 + j for j in range(4)]
     ops = [("idle",)]
+    # Every checkerboard word is 0000 or 1111 (cell (r, c) stores (r + c) mod 2, a word's columns share
+    # their parity), so the eight words read both values, and the eight inverse writes flip four words
+    # 0 to 1 and four 1 to 0. A write of the preset word itself (the pattern before) flips nothing.
     for a in addrs:
-        ops += [("w", a, "".join(str(b) for b in ic.read_word(data, a))), ("r", a)]
+        ops += [("r", a)]
     for a in addrs:
         ops += [("w", a, "".join(str(1 - b) for b in ic.read_word(data, a))), ("r", a)]
-    ops += [("w", 1, "0101"), ("w", 62, "0011"), ("r", 1), ("r", 62)]
+    # bit order: 0011 tells Q3 from Q1 and Q2 from Q0, which the read bench's 0101 and 1010 do not
+    ops += [("w", 62, "0011"), ("r", 62)]
     checks, final, flips = run_ops_flips(data, ops)
     write_ic("func", ic.ic_lines(data), "func: the checkerboard (cell (r, c) stores (r + c) mod 2)")
-    about = ["Function: the other cells preset to a checkerboard; write and read back the checkerboard",
-             "word, then its inverse, at rows 0 and 15 with A[1:0] = 0..3 (addresses 0-3 and 60-63); then",
-             "0101 at address 1 and 0011 at address 62, which see bit order (every checkerboard word is",
-             "0000 or 1111). bit_errors = wrong Q bits of every read + cells whose stored value differs",
-             "from the expected one at the end (all 256 probed). flip_slack_ns: the slowest cell flip of",
-             "every write against its WL fall (review finding R9).",
+    about = ["Function: every cell preset to a checkerboard; read the checkerboard word, then write its",
+             "inverse and read it back, at rows 0 and 15 with A[1:0] = 0..3 (addresses 0-3 and 60-63); then",
+             "0011 at address 62, which sees bit order (every checkerboard word is 0000 or 1111, so the",
+             "eight words read both values and their writes flip four words each way; the read bench's 0101",
+             "and 1010 tell neighbouring bits apart). bit_errors = wrong Q bits of every read + cells whose",
+             "stored value differs from the expected one at the end (all 256 probed). flip_slack_ns: the",
+             "slowest cell flip of every write against its WL fall (review finding R9).",
              "Parameter clk_high: the CLK high time (100 ns; the short-phase runs set 20 ns and 180 ns)."]
     lines = header("func", about, "func.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"v({ic.node(r, c, 'q')})" for c in range(ic.COLS)) for r in range(ic.ROWS)]
@@ -469,29 +475,29 @@ def power():
     data = ic.fill(0)
     a = FAR
     ops = [("idle",), ("w", a, "0000"), ("r", a)]
-    for i in range(4):
+    for i in range(2):
         ops += [("w", a, "1111" if i % 2 == 0 else "0000"), ("r", a)]
     ops += [("idle",)]
     checks, _ = run_ops(data, ops)
     write_ic("power", ic.ic_lines(data), "power: every cell 0")
-    about = ["Average power at 5 MHz: two settling cycles (write 0000 and read it at address 63), then 8",
-             "alternating write and read cycles, each write flipping all four bits; avg_uw over those 8",
-             "cycles (VDD, VDDA and the pins), each cycle's window from the input change half a cycle before",
-             "its edge to the next; e_write_fj and e_read_fj, the mean of the four",
-             "writes and of the four reads; wl_pulse_ns, the WL pulse of the first measured write; and",
-             "e_idle_fj, the energy of a CE = 0 cycle after them."]
+    about = ["Average power at 5 MHz: two settling cycles (write 0000 and read it at address 63), then 4",
+             "alternating write and read cycles, each write flipping all four bits (1111, then 0000); avg_uw",
+             "over those 4 cycles (VDD, VDDA and the pins), each cycle's window from the input change half a",
+             "cycle before its edge to the next; e_write_fj and e_read_fj, the mean of the two writes and of",
+             "the two reads; wl_pulse_ns, the WL pulse of the first measured write; and e_idle_fj, the energy",
+             "of a CE = 0 cycle after them."]
     lines = header("power", about, "power.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"i(v.xdut.vs_{b})" for b in ("ctrl", "rowdec", "coldec", "wdrv", "sense")) +
               " v(xdut.wl15)"]
     lines += control_open(t_stop(ops)) + energy_lets() + q_checks(checks)
-    t0, t8 = window(4)[0], window(12)[0]
-    lines += [f"meas tran e8 integ p_all from={t0:g}n to={t8:g}n",
-              f"let avg_uw = e8/({t8 - t0:g}n)*1e6"]
-    for k in range(4, 12):
+    t0, t4 = window(4)[0], window(8)[0]
+    lines += [f"meas tran e4 integ p_all from={t0:g}n to={t4:g}n",
+              f"let avg_uw = e4/({t4 - t0:g}n)*1e6"]
+    for k in range(4, 8):
         lines.append(f"meas tran ec_{k} integ p_all from={window(k)[0]:g}n to={window(k)[1]:g}n")
-    lines += ["let e_write_fj = (ec_4 + ec_6 + ec_8 + ec_10)/4*1e15",
-              "let e_read_fj = (ec_5 + ec_7 + ec_9 + ec_11)/4*1e15",
-              f"meas tran e_idle integ p_all from={window(12)[0]:g}n to={window(12)[1]:g}n",
+    lines += ["let e_write_fj = (ec_4 + ec_6)/2*1e15",
+              "let e_read_fj = (ec_5 + ec_7)/2*1e15",
+              f"meas tran e_idle integ p_all from={window(8)[0]:g}n to={window(8)[1]:g}n",
               "let e_idle_fj = e_idle*1e15",
               f"meas tran wl_r when v(xdut.wl15)=$&vh rise=1 from={edge(4):g}n to={edge(5):g}n",
               f"meas tran wl_f when v(xdut.wl15)=$&vh fall=1 from={edge(4):g}n to={edge(5):g}n",
@@ -510,29 +516,30 @@ def leak():
     ops = [("idle",), ("w", FAR, ["ones"] * 4), ("r", FAR), ("idle",)]
     write_ic("leak", ic.ic_lines(data), "leak: every cell stores {ones} (0 or 1, a deck parameter)")
     about = ["Standby leakage: after one write and one read (of the stored pattern, at address 63), CE = 0;",
-             "the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling (a transient, not .op). Four runs:",
-             "every cell 0 and every cell 1 (ones), CLK held low and held high after the read (clk_hold);",
+             "the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling (a transient, not .op), with CLK",
+             "held low, then again with CLK held high (it rises 3 us after the last cycle: CE = 0 is latched,",
+             "so the edge starts nothing). Two runs, every cell 0 and every cell 1 (ones): four figures;",
              "i_standby_ua is the largest."]
-    lines = header("leak", about, "leak.ic", "ones=0 clk_hold=0") + sources(ops, clk=None) + save_common()
+    lines = header("leak", about, "leak.ic", "ones=0") + sources(ops, clk=None) + save_common()
     t_hold = edge(4)
+    t_high = t_hold + 3000.0
     lines += pin_source("clk", f"pwl(0 0 {edge(1) - 0.5:g}n 0 {edge(1) + 0.5:g}n {{vdd}} {edge(1) + 99.5:g}n {{vdd}} "
                  f"{edge(1) + 100.5:g}n 0 {edge(2) - 0.5:g}n 0 {edge(2) + 0.5:g}n {{vdd}} {edge(2) + 99.5:g}n {{vdd}} "
                  f"{edge(2) + 100.5:g}n 0 {edge(3) - 0.5:g}n 0 {edge(3) + 0.5:g}n {{vdd}} {edge(3) + 99.5:g}n {{vdd}} "
-                 f"{edge(3) + 100.5:g}n 0 {t_hold - 0.5:g}n 0 {t_hold + 0.5:g}n {{clk_hold*vdd}})")
-    t_from, t_to = t_hold + 2000.0, t_hold + 3000.0
+                 f"{edge(3) + 100.5:g}n 0 {t_high - 0.5:g}n 0 {t_high + 0.5:g}n {{vdd}})")
     lines += [CTRL_IC, ".control", "set num_threads=1"]
-    runs = [(0, 0), (0, 1), (1, 0), (1, 1)]
     names = []
-    for ones, ch in runs:
-        tag = f"{'ones' if ones else 'zeros'}_clk{'high' if ch else 'low'}"
-        names.append(tag)
-        lines += [f"alterparam ones={ones}", f"alterparam clk_hold={ch}", "reset",
-                  f"tran 1n {t_to:g}n 0 {TMAX:g}n uic",
-                  "let i_sup = -(i(vvdd) + i(vvdda))",
-                  f"meas tran i_{tag} avg i_sup from={t_from:g}n to={t_to:g}n",
-                  f"let i_{tag}_ua = i_{tag}*1e6",
-                  f'echo "i_{tag}_ua = $&i_{tag}_ua"',
-                  f'set i_{tag}_s = "$&i_{tag}_ua"']
+    for ones in (0, 1):
+        lines += [f"alterparam ones={ones}", "reset",
+                  f"tran 1n {t_high + 3000.0:g}n 0 {TMAX:g}n uic",
+                  "let i_sup = -(i(vvdd) + i(vvdda))"]
+        for clk, t0 in (("low", t_hold), ("high", t_high)):
+            tag = f"{'ones' if ones else 'zeros'}_clk{clk}"
+            names.append(tag)
+            lines += [f"meas tran i_{tag} avg i_sup from={t0 + 2000.0:g}n to={t0 + 3000.0:g}n",
+                      f"let i_{tag}_ua = i_{tag}*1e6",
+                      f'echo "i_{tag}_ua = $&i_{tag}_ua"',
+                      f'set i_{tag}_s = "$&i_{tag}_ua"']
     # each run has its own plot: the four figures come back through variables
     expr = f"$i_{names[0]}_s"
     for n in names[1:]:
