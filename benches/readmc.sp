@@ -56,7 +56,8 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *   e_sense_fj: the sense block's supply energy over the 200 ns of cycle 2 (read 0000 after 1111);
 *     e_sense1_fj over the 100 ns of cycle 1 (1111 after 0000).
 *   q_errors: latched bits wrong at the end of each cycle (Q3..Q0, two cycles).
-*   keeper window (copies of the column's devices, nominal in an unsampled run): i_keep_on_na
+*   keeper window (copies of the column's devices, nominal in an unsampled run, solved in the trip
+*     sweep): i_keep_on_na
 *     (|VGS| = |VDS| = VDD), i_keep_hold_na (SBL at VDD - 50 mV), i_keep_trip_na and i_stack_trip_na
 *     (SBL at column 0's trip), i_leak_pa (one read stack, RWL device off, SBL at VDD),
 *     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: their leakage);
@@ -294,17 +295,21 @@ rf1 force sbl1 1
 
 * keeper-window copies: the column's devices in tomxp_sense_col with SO forced low and the
 * precharge off (RBL = EVAL = VDD); a repcell's stack for the selected (RWL on) and unselected
-* (RWL off) cell
+* (RWL off) cell. They are solved in the trip sweep, not in an operating point of their own: the
+* copies at the trip (kt, st) follow the forcing node through ekt and est (ammeters vkt and vst in
+* series), and their currents are read at the trip from the sweep (below); the others are fixed.
 vkon kon 0 0
 xwkon kon vdd vdd kso1 vdd 0 tomxp_sense_col
 vkso1 kso1 0 0
 vkh kh 0 {vdd-0.05}
 xwkh kh vdd vdd kso2 vdd 0 tomxp_sense_col
 vkso2 kso2 0 0
-vkt kt 0 {0.7*vdd}
+ekt ekt 0 force 0 1
+vkt kt ekt 0
 xwkt kt vdd vdd kso3 vdd 0 tomxp_sense_col
 vkso3 kso3 0 0
-vst st 0 {0.7*vdd}
+est est 0 force 0 1
+vst st est 0
 xwst vdd vdd st vdd 0 tomxp_repcell
 vsl sl 0 {vdd}
 xwsl 0 vdd sl vdd 0 tomxp_repcell
@@ -331,6 +336,20 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 .ic v(xb14.x)=0
 .ic v(xb15.x)=0
 .ic v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}
+* first guesses for the operating points (the trip sweep's first point and the transient's start):
+* the bistable parts at the states that .ic sets (the five whole cells, the output latches, RDL).
+* Without them, at the cold corners under mismatch, Newton and both gmin steppings failed at every
+* operating point and source stepping found it, two thirds of a run; with them dynamic gmin stepping
+* finds both. They only guide the solver: the transient starts from the same state (within 0.1 uV
+* at ff_hot, nominal), but the sweep's first point may leave the cells and latches in other states
+* than source stepping did, which moved the trips under mismatch by up to 0.15 mV (a third of the
+* sweep's 0.5 mV resolution); nominal figures: unchanged at the cold corners, within 2e-4 (the
+* sense energies) at the hot ones
+.nodeset v(xa0.q)=0 v(xa0.qb)={vdd} v(xc0.q)=0 v(xc0.qb)={vdd} v(xd0.q)=0 v(xd0.qb)={vdd}
+.nodeset v(xe0.q)=0 v(xe0.qb)={vdd} v(xb0.q)={vdd} v(xb0.qb)=0
+.nodeset v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}
+.nodeset v(xs.xl0.l)=0 v(xs.xl1.l)=0 v(xs.xl2.l)=0 v(xs.xl3.l)=0
+.nodeset v(rdl)=0 v(rdlb)={vdd}
 
 .save v(sbl0) v(sbl1) v(sbl4) v(sbl8) v(sbl12) v(rsbl) v(eval) v(sae) v(rdone) v(q0) v(q1) v(q2) v(q3)
 + v(half) v(vdd) v(xs.so0) v(xs.so1) v(force)
@@ -352,15 +371,32 @@ let trip1_mv = trip1*1000
 print trip0_mv trip1_mv
 set trip0s = $&trip0
 set trip1s = $&trip1
-* keeper window
-alter @vkt[dc] = $trip0s
-alter @vst[dc] = $trip0s
-op
-let i_keep_on_na = i(vkon)*1e9
-let i_keep_hold_na = i(vkh)*1e9
-let i_keep_trip_na = i(vkt)*1e9
-let i_stack_trip_na = -i(vst)*1e9
-let i_leak_pa = -i(vsl)*1e12
+* keeper window, from the same sweep: the fixed copies at its first point; the copies at the trip
+* interpolated at V(force) = trip0 through the three sweep points nearest it (quadratic: within
+* 5e-5 of the operating point at trip0 that this deck solved before, inside that point's own
+* reltol of 1e-4; that operating point was a third of a cold run under mismatch)
+let vfs = v(force)
+let ikts = i(vkt)
+let ists = i(vst)
+let nk = length(vfs)
+let k = 1
+while k < nk - 2
+  if vfs[k+1] > trip0
+    break
+  end
+  let k = k + 1
+end
+let x0 = vfs[k-1]
+let x1 = vfs[k]
+let x2 = vfs[k+1]
+let l0 = (trip0 - x1)*(trip0 - x2)/((x0 - x1)*(x0 - x2))
+let l1 = (trip0 - x0)*(trip0 - x2)/((x1 - x0)*(x1 - x2))
+let l2 = (trip0 - x0)*(trip0 - x1)/((x2 - x0)*(x2 - x1))
+let i_keep_on_na = i(vkon)[0]*1e9
+let i_keep_hold_na = i(vkh)[0]*1e9
+let i_keep_trip_na = (l0*ikts[k-1] + l1*ikts[k] + l2*ikts[k+1])*1e9
+let i_stack_trip_na = -(l0*ists[k-1] + l1*ists[k] + l2*ists[k+1])*1e9
+let i_leak_pa = -i(vsl)[0]*1e12
 print i_keep_on_na i_keep_hold_na i_keep_trip_na i_stack_trip_na i_leak_pa
 set ikt = $&i_keep_trip_na
 set ist = $&i_stack_trip_na
