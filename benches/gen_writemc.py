@@ -34,8 +34,23 @@ def deck():
 * in cycle 1, read in cycle 2, written 1 in cycle 3 and read in cycle 4. Column 1 is half-selected in
 * the writes (its row-0 cell xb0 sees WL with its BL and BLB held high) and stores 0. Rows 1..15 of
 * both columns store the opposite of xa0's first value in column 0 (1, so that read 0 has no help)
-* and 0 in column 1. The whole write-driver block (WSEL0 only), the replica column (16 tomxp_repcell)
-* and the whole sense block; line loads of the drawn array's extraction (the wire-load file).
+* and 0 in column 1. Line loads of the drawn array's extraction (the wire-load file).
+* Only what a write or a read of this slice moves is simulated; every line keeps its whole load:
+*   rows 1..15 of columns 0 and 1 (WL and RWL held low) are held cells, wmc_hcell: the bitcell's two
+*     access devices on BL and BLB and its read stack on SBL (its five devices and their names), with
+*     Q and QB tied to the stored value's rails. Their WL never rises, so the access devices stay off
+*     (pA against the pull-up's 0.18 uA at ss_cold) and their latches cannot move: the four latch
+*     devices load no line. They are therefore not checked for flips (xb0 and xa0 are whole cells);
+*   replica rows 1..15 are read stacks, wmc_rstack (the repcell's latch is unpowered and touches no
+*     line); row 0 a whole tomxp_repcell;
+*   write drivers: the columns that load DINB0 and WSEL0 (DIN0's group 0..3 and WSEL0's 4, 8, 12,
+*     tomxp_wdrv_col) and their two inverters (tomxp_wdrv_inv at the block's sizes); DIN3..1 low and
+*     WSEL3..1 low, so DINB3..1, WSELB3..1 and the lines of the other columns sit at VDD, where the
+*     block's own inverters and hold devices keep them;
+*   the whole sense block (its 17 precharge devices load EVAL, its four latches SAE and SAEB).
+* This is 607 devices against 919 for whole cells, replica cells and driver block: 40 % less time a
+* run. Nominal figures at ss_cold and sf_cold as before within 2e-4 (the WL pulse 7 ps longer at
+* ss_cold), inside the integration error at reltol 1e-4 (from 1e-4 to 1e-5 the pulse moves 365 ps).
 *
 * Control: the macro's order (the changed plan), from active-low window sources through a line
 * driver (NOR2, inverter, 2x inverter) on every line, so that the relative timing follows the corner:
@@ -47,7 +62,7 @@ def deck():
 *
 * Figures:
 *   write_errors: xa0 holding the wrong value at the end of a write cycle (2 checks), Q0 wrong after a
-*     read (2), xb0 or any unselected cell of the two columns flipped at the end (31): must be 0.
+*     read (2), the half-selected xb0 flipped at the end (1): must be 0.
 *   flip_slack_ns: WL0's fall minus the time xa0's Q crosses VDD/2, the smaller of the two writes
 *     (the cell must flip while WL is still on).
 *   wl_pulse_ns: WL0's pulse in the first write.
@@ -71,6 +86,19 @@ def deck():
           "* line driver: OUT = (not INB) and (not OFF)",
           ".subckt wmc_drv INB OFF OUT VDD VSS", "x1 INB OFF d1 VDD VSS wmc_nor2",
           "x2 d1 d2 VDD VSS wmc_inv", "x3 d2 OUT VDD VSS wmc_inv2", ".ends wmc_drv", ""]
+    L += ["* held cell (rows 1..15 of columns 0 and 1): tomxp_bitcell's access devices and read stack, its",
+          "* names and sizes, Q and QB given by the instance (the stored value's rails)",
+          ".subckt wmc_hcell WL RWL RBL BL BLB SBL Q QB VSS",
+          "xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.40u l=0.13u",
+          "xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u",
+          "xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u",
+          "xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u",
+          "xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u", ".ends wmc_hcell",
+          "* read stack (replica rows 1..15): tomxp_repcell's stack, its names and sizes, QB gate at VDDA",
+          ".subckt wmc_rstack RWL RRBL RSBL VDDA VSS",
+          "xrd_r RSBL RWL  X   VSS sg13_lv_nmos w=0.30u l=0.25u",
+          "xrd_c X    RRBL Y   VSS sg13_lv_nmos w=0.30u l=0.25u",
+          "xrd_d Y    VDDA VSS VSS sg13_lv_nmos w=0.30u l=0.25u", ".ends wmc_rstack", ""]
     L += ["* windows, active low: every cycle (gb), writes (gw), reads (gr); 'e' = two inverters later",
           f"vgb gb 0 {window(lambda op: True)}",
           f"vgw gw 0 {window(lambda op: op != 'r')}",
@@ -95,34 +123,43 @@ def deck():
         L.append(f"xd{i} {prev} {name} vdd 0 wmc_inv")
         prev = name
     L += ["xsa1 rdl d5b rd saeb vdd 0 wmc_nand3", "xsa2 saeb sae vdd 0 wmc_inv2", "csae sae 0 6.4f", ""]
-    L.append("* column 0 (written at row 0) and column 1 (half-selected at row 0)")
-    for r in range(ROWS):
-        wl, rwl = ("wl0", "rwl0") if r == 0 else ("0", "0")
-        L.append(f"xa{r} {wl} {rwl} rbl0 bl0 blb0 sbl0 vdd 0 tomxp_bitcell")
-    for r in range(ROWS):
-        wl, rwl = ("wl0", "rwl0") if r == 0 else ("0", "0")
-        L.append(f"xb{r} {wl} {rwl} 0 bl1 blb1 sbl1 vdd 0 tomxp_bitcell")
+    L.append("* column 0 (written at row 0; rows 1..15 hold 1) and column 1 (half-selected at row 0; rows hold 0)")
+    L.append("xa0 wl0 rwl0 rbl0 bl0 blb0 sbl0 vdd 0 tomxp_bitcell")
+    for r in range(1, ROWS):
+        L.append(f"xa{r} 0 0 rbl0 bl0 blb0 sbl0 vdd 0 0 wmc_hcell")
+    L.append("xb0 wl0 rwl0 0 bl1 blb1 sbl1 vdd 0 tomxp_bitcell")
+    for r in range(1, ROWS):
+        L.append(f"xb{r} 0 0 0 bl1 blb1 sbl1 0 vdd 0 wmc_hcell")
     L.append("* replica column")
-    for r in range(ROWS):
-        L.append(f"xr{r} {'rwl0' if r == 0 else '0'} rrbl rsbl vdd 0 tomxp_repcell")
-    bl = " ".join(f"bl{c}" for c in range(15, -1, -1))
-    blb = " ".join(f"blb{c}" for c in range(15, -1, -1))
+    L.append("xr0 rwl0 rrbl rsbl vdd 0 tomxp_repcell")
+    for r in range(1, ROWS):
+        L.append(f"xr{r} 0 rrbl rsbl vdd 0 wmc_rstack")
+    driven = [0, 1, 2, 3, 4, 8, 12]     # DIN0's group (DINB0's load) and WSEL0's columns (WSEL0's load)
+    line = lambda name, c: f"{name}{c}" if c in driven else "vdd"
+    bl = " ".join(line("bl", c) for c in range(15, -1, -1))
+    blb = " ".join(line("blb", c) for c in range(15, -1, -1))
     sbl = " ".join(f"sbl{c}" for c in range(15, -1, -1))
-    L += ["* write drivers: DIN3..0 WSEL3..0 BL15..0 BLB15..0 VDD VSS",
-          f"xw 0 0 0 din0 0 0 0 wsel0\n+ {bl}\n+ {blb} vdd 0 tomxp_wdrv",
+    L += ["* write drivers (tomxp_wdrv's own subcircuits): DINB0 and WSELB0, then column c = 4b + j",
+          "xid0 din0 dinb0 vdd 0 tomxp_wdrv_inv",
+          "xiw0 wsel0 wselb0 vdd 0 tomxp_wdrv_inv wp=1.00u wn=0.40u"]
+    for c in driven:
+        b, j = divmod(c, 4)
+        din, dinb = ("din0", "dinb0") if b == 0 else ("0", "vdd")
+        ws, wsb = ("wsel0", "wselb0") if j == 0 else ("0", "vdd")
+        L.append(f"xwc{c} {din} {dinb} {ws} {wsb} bl{c} blb{c} vdd 0 tomxp_wdrv_col")
+    L += [
           "* wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS",
           "xwl " + " ".join(["0"] * 15) + " wl0\n+ " + " ".join(["0"] * 15) + " rwl0\n+ " +
           " ".join(["0"] * 15) + f" rbl0 rrbl\n+ {bl}\n+ {blb}\n+ {sbl} rsbl 0 tomxp_wireload",
           "* sense block: SBL15..0 RSBL RBL15..0 RRBL EVAL SAE Q3..0 RDONE VDD VSS",
           f"xs {sbl} rsbl\n+ " + " ".join(["0"] * 15) + " rbl0 rrbl eval sae q3 q2 q1 q0 rdone vdd 0 tomxp_sense",
           "cq3 q3 0 10f", "cq2 q2 0 10f", "cq1 q1 0 10f", "cq0 q0 0 10f", ""]
-    L.append("* stored values: xa0 = 1, rows 1..15 of column 0 = 1, column 1 = 0; output latches at Q = 0")
-    for r in range(ROWS):
-        L.append(f".ic v(xa{r}.q)={{vdd}} v(xa{r}.qb)=0 v(xb{r}.q)=0 v(xb{r}.qb)={{vdd}}")
+    L.append("* stored values: xa0 = 1, xb0 = 0 (rows 1..15 are tied); output latches at Q = 0")
+    L.append(".ic v(xa0.q)={vdd} v(xa0.qb)=0 v(xb0.q)=0 v(xb0.qb)={vdd}")
     L += [".ic v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}",
           ".ic v(rdl)=0 v(rdlb)={vdd}", ""]
     L.append(".save v(half) v(vdd) v(wl0) v(rwl0) v(wsel0) v(eval) v(rdone) v(sae) v(q0) v(bl0) v(blb0) "
-             + " ".join(f"v(xa{r}.q) v(xb{r}.q)" for r in range(ROWS)))
+             + "v(xa0.q) v(xb0.q)")
     tend = T0 + len(CYCLES) * TW
     ends = [T0 + (k + 1) * TW - 2 for k in range(len(CYCLES))]   # just before each window's end
     L += [".control", "set num_threads=1", f"tran 0.5n {tend:g}n 0 5n", "let hv = v(half)[0]",
@@ -144,10 +181,7 @@ def deck():
             L.append(f"let write_errors = write_errors + (abs(qa{k} - {last}*2*hv) gt hv)")
         else:
             L.append(f"let write_errors = write_errors + (abs(q0r{k} - {last}*2*hv) gt hv)")
-    for r in range(ROWS):
-        if r > 0:
-            L.append(f"let write_errors = write_errors + (v(xa{r}.q)[nlast] lt hv)")
-        L.append(f"let write_errors = write_errors + (v(xb{r}.q)[nlast] gt hv)")
+    L.append("let write_errors = write_errors + (v(xb0.q)[nlast] gt hv)")
     k0, k1 = wr[0][0], wr[1][0]
     L += [f"let flip_slack_ns = min(twf{k0} - tfl{k0}, twf{k1} - tfl{k1})*1e9",
           f"let wl_pulse_ns = (twf{k0} - twr{k0})*1e9",
