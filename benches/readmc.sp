@@ -340,11 +340,13 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 * the bistable parts at the states that .ic sets (the five whole cells, the output latches, RDL).
 * Without them, at the cold corners under mismatch, Newton and both gmin steppings failed at every
 * operating point and source stepping found it, two thirds of a run; with them dynamic gmin stepping
-* finds both. They only guide the solver: the transient starts from the same state (within 0.1 uV
-* at ff_hot, nominal), but the sweep's first point may leave the cells and latches in other states
-* than source stepping did, which moved the trips under mismatch by up to 0.15 mV (a third of the
-* sweep's 0.5 mV resolution); nominal figures: unchanged at the cold corners, within 2e-4 (the
-* sense energies) at the hot ones
+* finds both (4 of the 100 cold runs still fell back to source stepping once). They only guide the
+* solver: nominal figures are unchanged at the cold corners and within 2e-4 (the sense energies) at
+* the hot ones. Under mismatch the sweep may leave the cells and latches in other states than source
+* stepping did, and the nodes that only off devices touch (the stacks' X and Y) start the transient
+* wherever the solver stopped (their currents are far below abstol): against the same draws, the
+* trips moved by -0.19 to +0.47 mV (ss_cold; sf_cold within 0.02 mV), inside the sweep's 0.5 mV
+* resolution, and one sample's read-0 times by up to 1.2 % (ss_cold seed 33, EVAL to SO0 -0.16 ns)
 .nodeset v(xa0.q)=0 v(xa0.qb)={vdd} v(xc0.q)=0 v(xc0.qb)={vdd} v(xd0.q)=0 v(xd0.qb)={vdd}
 .nodeset v(xe0.q)=0 v(xe0.qb)={vdd} v(xb0.q)={vdd} v(xb0.qb)=0
 .nodeset v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}
