@@ -43,14 +43,11 @@ def deck():
 *     devices load no line. They are therefore not checked for flips (xb0 and xa0 are whole cells);
 *   replica rows 1..15 are read stacks, wmc_rstack (the repcell's latch is unpowered and touches no
 *     line); row 0 a whole tomxp_repcell;
-*   write drivers: the columns that load DINB0 and WSEL0 (DIN0's group 0..3 and WSEL0's 4, 8, 12,
-*     tomxp_wdrv_col) and their two inverters (tomxp_wdrv_inv at the block's sizes); DIN3..1 low and
-*     WSEL3..1 low, so DINB3..1, WSELB3..1 and the lines of the other columns sit at VDD, where the
-*     block's own inverters and hold devices keep them;
+*   the whole write-driver block (WSEL0 only): the row writemc_errors is about tomxp_wdrv, and
+*     signoff measures a row only on a bench that instantiates its cell (a slice of the block's own
+*     column subcircuits, 74 devices against 176, was 40 % faster but left the row unmeasured);
 *   the whole sense block (its 17 precharge devices load EVAL, its four latches SAE and SAEB).
-* This is 607 devices against 919 for whole cells, replica cells and driver block: 40 % less time a
-* run. Nominal figures at ss_cold and sf_cold as before within 2e-4 (the WL pulse 7 ps longer at
-* ss_cold), inside the integration error at reltol 1e-4 (from 1e-4 to 1e-5 the pulse moves 365 ps).
+* This is 709 devices against 919 for whole cells and replica cells.
 *
 * Control: the macro's order (the changed plan), from active-low window sources through a line
 * driver (NOR2, inverter, 2x inverter) on every line, so that the relative timing follows the corner:
@@ -134,20 +131,12 @@ def deck():
     L.append("xr0 rwl0 rrbl rsbl vdd 0 tomxp_repcell")
     for r in range(1, ROWS):
         L.append(f"xr{r} 0 rrbl rsbl vdd 0 wmc_rstack")
-    driven = [0, 1, 2, 3, 4, 8, 12]     # DIN0's group (DINB0's load) and WSEL0's columns (WSEL0's load)
-    line = lambda name, c: f"{name}{c}" if c in driven else "vdd"
-    bl = " ".join(line("bl", c) for c in range(15, -1, -1))
-    blb = " ".join(line("blb", c) for c in range(15, -1, -1))
+    bl = " ".join(f"bl{c}" for c in range(15, -1, -1))
+    blb = " ".join(f"blb{c}" for c in range(15, -1, -1))
     sbl = " ".join(f"sbl{c}" for c in range(15, -1, -1))
-    L += ["* write drivers (tomxp_wdrv's own subcircuits): DINB0 and WSELB0, then column c = 4b + j",
-          "xid0 din0 dinb0 vdd 0 tomxp_wdrv_inv",
-          "xiw0 wsel0 wselb0 vdd 0 tomxp_wdrv_inv wp=1.00u wn=0.40u"]
-    for c in driven:
-        b, j = divmod(c, 4)
-        din, dinb = ("din0", "dinb0") if b == 0 else ("0", "vdd")
-        ws, wsb = ("wsel0", "wselb0") if j == 0 else ("0", "vdd")
-        L.append(f"xwc{c} {din} {dinb} {ws} {wsb} bl{c} blb{c} vdd 0 tomxp_wdrv_col")
-    L += [
+    L += ["* write drivers, the whole block (the row writemc_errors is about it): DIN3..0 WSEL3..0 BL15..0",
+          "* BLB15..0 VDD VSS",
+          f"xw 0 0 0 din0 0 0 0 wsel0\n+ {bl}\n+ {blb} vdd 0 tomxp_wdrv",
           "* wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS",
           "xwl " + " ".join(["0"] * 15) + " wl0\n+ " + " ".join(["0"] * 15) + " rwl0\n+ " +
           " ".join(["0"] * 15) + f" rbl0 rrbl\n+ {bl}\n+ {blb}\n+ {sbl} rsbl 0 tomxp_wireload",
