@@ -341,8 +341,9 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 * Without them, at the cold corners under mismatch, Newton and both gmin steppings failed at every
 * operating point and source stepping found it, two thirds of a run; with them dynamic gmin stepping
 * finds both (4 of the 100 cold runs still fell back to source stepping once). They only guide the
-* solver: nominal figures are unchanged at the cold corners and within 2e-4 (the sense energies) at
-* the hot ones. Under mismatch the sweep may leave the cells and latches in other states than source
+* solver. Nominal figures: unchanged at ss_cold; at sf_cold, ff_hot and fs_hot the margins within
+* 3e-6, times within 5e-5, the sense energies within 2.5e-4 and i_col_strobe_na (a net leakage near
+* zero) within 4 %. Under mismatch the sweep may leave the cells and latches in other states than source
 * stepping did, and the nodes that only off devices touch (the stacks' X and Y) start the transient
 * wherever the solver stopped (their currents are far below abstol): against the same draws, the
 * trips moved by -0.19 to +0.47 mV (ss_cold; sf_cold within 0.02 mV), inside the sweep's 0.5 mV
