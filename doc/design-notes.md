@@ -496,6 +496,67 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   named under CI4 (a leaner write Monte Carlo slice, a cheaper column-slice operating point) were not
   built in this step, and the time-step trials above changed figures.
 
+- **CI5 took 84.5 minutes** (the whole sign-off after that step, green; its run folders on this
+  machine, read by `tools/bench_minutes.py`, give 538 bench-minutes in the 67 minutes that they
+  cover: func 190.5 in five runs, the longest 40.7 minutes; writemc 90.3 in 100; readmc 71.9 in
+  101 of its 200; model 59.6; read 57.9 in eight; ctrl 21.5; leak 13.2 and power 11.6 in one run
+  each; sbl 7.0; wm 6.2; energy 4.1; flow 2.7; snm 1.4). Where a macro run's time goes (the read
+  deck at tt, its first 600 ns, run alone by hand with `rusage`): 4179 PSP devices (3078 of them the
+  extracted array's), 14539 equations, 2440 Newton iterations over 467 time points (105 rejected),
+  97 s, of which 79 s loading the devices (33 ms an iteration, about 8 us a device) and 15 s the
+  matrix. The time step is set by the charge tolerance: over the first 800 ns, chgtol 1e-15 (the
+  default is 1e-14) took 2.8 times the time points and moved the strobe by 0.05 ns; 1e-13 and 1e-12
+  lost or shifted the reads (SAE of the first read missing; Q3 20 ns late), so the default is close
+  to the loosest that reads right; vntol 1e-5, abstol 1e-11 and itl4 20 moved the time by under 5 %
+  and nothing else. None kept: a cycle of the whole macro costs what it costs, and CI moves only with
+  fewer macro cycles, fewer runs or lighter slices. Changes (runs L, alone beside two to four other
+  runs):
+  - func reads the preset checkerboard at its eight addresses and writes only its inverse (a write
+    of the checkerboard word over itself flipped nothing), and keeps one bit-order word (0011 at
+    address 62: it tells Q3 from Q1 and Q2 from Q0; 0101 at address 1 repeated the read bench's):
+    27 cycles against 37. func at tt: 24.9 minutes, 0 bit errors, flip slack 4.803 ns (4.802 with
+    the 37 cycles, CI5).
+  - leak takes CLK low and then high in one transient for each stored value (CLK rises 3 us after
+    the last cycle with CE = 0 latched, as the held-high runs had it rise at the cycle's end): two
+    transients against four. leak at ff_hot: 6.2 minutes against 13.2; i_standby_ua 0.56351 against
+    0.56358 (each of the four figures within 0.1 nA of CI5's).
+  - power averages two write-read pairs (1111 then 0000 written at address 63, each read back)
+    against four: 6.5 minutes against 11.6; avg_uw 1.138 against 1.137, e_write_fj 293.65 against
+    293.51, e_read_fj 161.61 against 161.49.
+  - readmc's cold operating points cost two thirds of a run (ss_cold seed 1 by hand, CI5's deck:
+    54.2 s, of which the trip sweep 10.0, the keeper window's own operating point 15.7 and the
+    transient 27.1, about 12.6 of it its start; every operating point failed Newton and both gmin
+    steppings and source stepping found it). Cause: the bistable parts (the five whole cells, the
+    output latches, RDL) had no first guess under mismatch; a guess for the latches alone or the
+    cells alone did not help, nor 1e12 ohm on the stacks' floating nodes. Fix: `.nodeset` for all of
+    them, and the keeper window's currents read from the trip sweep (the copies at the trip follow
+    the forcing node; quadratic through the three nearest points, within 5e-5 of the operating
+    point that it replaces, itself solved to 1e-4). ss_cold seed 1: 24.5 s against 56.3 (-56 %); the
+    hot corners' runs save nothing (their operating points converged already: ff_hot part 1 seed 1
+    19.8 s against 19.5). Bench, 200 runs: about 4430 s against about 7550 s (-41 %; two runs at a
+    time beside other work). Same draws (no device added or moved): nominal figures at ss_cold
+    equal but i_keep_trip_na (40.402298 to 40.402276); at sf_cold, ff_hot and fs_hot the margins
+    within 3e-6, times within 5e-5, the sense energies within 2.5e-4, i_col_strobe_na (a net leakage
+    near zero) within 4 %. Rows (50 samples): read-0 at ss_cold 305.41 mV against 305.43 (CI5), at
+    sf_cold 342.14 against 342.15 on the 43 seeds that CI5 had finished (341.48 on all 50); read-1
+    at ff_hot 242.62 and fs_hot 286.47 mV (the old deck was not run there at 50 samples; seeds 1 and
+    2 at ff_hot gave its figures to 1e-3 mV); q_errors 0 everywhere. Seed by seed at ss_cold the
+    trips moved -0.19 to +0.47 mV (inside the sweep's 0.5 mV step) and seed 33's read-0 times by up
+    to 1.2 % (EVAL to SO0 13.02 to 12.86 ns): the stacks' X and Y nodes, touched only by off
+    devices, start the transient wherever the solver stopped. 4 of the 100 cold runs still fell back
+    to source stepping once (CI5: 89 in its 50 ss_cold runs).
+  - writemc: rows 1 to 15 of the two columns are held cells (the bitcell's access pair and read
+    stack with Q and QB at the stored value's rails: their WL never rises, so their latches cannot
+    move and load no line) and the replica's rows 1 to 15 read stacks, as readmc has them: 709
+    devices against 919. Nominal ss_cold 36.2 s against 50.9 (-29 %), seed 1 38.4 against 59.2 s
+    (-35 %), the same iterations; nominal figures at ss_cold and sf_cold equal. write_errors now
+    checks 5 values, not 35: the 30 held cells are no longer checked for flips (their WL never
+    rises; the function bench probes all 256 cells of the macro). Rows on the new draws: 0 errors in
+    41 samples at ss_cold (flip slack least 22.41 ns) and in 25 at sf_cold (10.57 ns), stopped at
+    the step's deadline; CI gives the 50. **Failure:** a leaner slice (the write drivers' own column
+    subcircuits, 607 devices, -39 %) left the row writemc_errors "not measured": signoff measures a
+    row only on a bench that instantiates the row's cell (tomxp_wdrv). Fix: the whole block back.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
