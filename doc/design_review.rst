@@ -269,14 +269,14 @@ one reviewer then read the plan for closing the read energy. Eleven findings.
    * - D5 a narrower RBL device breaks the replica's timing margin
      - the read devices stay 0.30/0.25; r re-chosen on the redrawn array from the 50-sample readmc (extra load kept at 12 um)
      - readmc rows at ss_cold
-     - latch inputs settle 3.1 ns before SAE at mean - 3 sigma (0.4 ns before the redraw); readmc_read0 on CI5 not finished at this stop (CI1: 305.2 mV at ss_cold before the redraw)
-     - readmc ss_cold, 50 samples (L, schematic slice with the new line loads)
+     - latch inputs settle 3.1 ns before SAE at mean - 3 sigma (0.4 ns before the redraw); readmc_read0 305.4 mV at ss_cold (CI6; CI1: 305.2 mV before the redraw)
+     - readmc ss_cold, 50 samples (L, schematic slice with the new line loads); CI6
      - met
    * - D6 smaller RBL drivers would break the short low phase at sf_cold
      - RBL drivers not cut
      - sbl_overshoot_short_low
-     - short low phase overshoot 4.03 mV at ss_cold (L, read bench, 20 ns low phase; limit 30); on CI5 not finished at this stop
-     - L (extracted)
+     - short low phase overshoot 4.03 mV at ss_cold and 12.56 mV at ff_hot (read bench, 20 ns low phase; limit 30)
+     - L and CI6 (extracted)
      - met (drivers unchanged)
    * - D7 the datasheet's power column was 1000 times too large
      - fJ per 200 ns read as uW / 200
@@ -305,6 +305,6 @@ one reviewer then read the plan for closing the read energy. Eleven findings.
    * - D11 the self-test controller's timing closed at 1.08 and 1.32 V only
      - a tool: row on signoff/pending; the own check: the flow's worst setup, register-to-register and hold paths, committed and checked against each flow run, simulated from the kit's standard-cell transistor netlists
      - project rows bist_setup_0v6 (ss_cold), bist_hold_0v6 (ff_hot), min 20 %; bist_paths
-     - setup 38.9 % spare at ss_cold (worst register-to-register path), hold 103 % at ff_hot; path_diffs 0 (CI5)
-     - L (bistpath by its author, before M3's table); bist_paths CI5
+     - setup 38.9 % spare at ss_cold (worst register-to-register path), hold 103 % at ff_hot; path_diffs 0 (CI6)
+     - CI6 (bistpath and bist_paths)
      - open on signoff/pending (tool:), the own check met

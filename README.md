@@ -59,23 +59,23 @@ after a CE = 0 cycle) lengthens that cycle's access, and EVAL waits for the line
 
 ## Results at a glance
 
-The specification's rows and their worst figures (run CI5 below unless named; "extracted" is the
+The specification's rows and their worst figures (run CI6 below unless named; "extracted" is the
 extracted array in the whole macro with the periphery's schematic transistors):
 
 | row | limit | worst figure | where | source, run | met? |
 |---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI5 | met |
-| read access | max 60 ns | 40.07 ns | ss_cold | extracted, CI5 | met |
-| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI5 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
-| SBL read-1 margin, 15 cells leaking | min 100 mV | 273.6 mV | ff_hot | extracted, CI5 | met |
-| read energy | max 200 fJ | 198.55 fJ | tt | extracted, CI5 | met |
-| unselected SBL droop | max 20 mV | 1.20 mV | tt | extracted, CI5 | met |
-| average power at 5 MHz | max 2 uW | 1.14 uW | tt | extracted, CI5 | met |
-| standby leakage | max 2 uA | 0.564 uA | ff_hot | extracted, CI5 | met |
-| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI5 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
-| model read access against the transistors | max 15 % | 5.37 % (fs_hot: 10.75 % in M3) | ff_hot | model against extracted, CI5 | met |
-| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI5 | met |
-| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI5 | met |
+| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI6 | met |
+| read access | max 60 ns | 40.07 ns | ss_cold | extracted, CI6 | met |
+| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI6 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
+| SBL read-1 margin, 15 cells leaking | min 100 mV | 273.6 mV | ff_hot | extracted, CI6 | met |
+| read energy | max 200 fJ | 198.55 fJ | tt | extracted, CI6 | met |
+| unselected SBL droop | max 20 mV | 1.20 mV | tt | extracted, CI6 | met |
+| average power at 5 MHz | max 2 uW | 1.14 uW | tt | extracted, CI6 | met |
+| standby leakage | max 2 uA | 0.564 uA | ff_hot | extracted, CI6 | met |
+| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI6 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
+| model read access against the transistors | max 15 % | 5.80 % | fs_hot | model against extracted, CI6 | met |
+| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI6 | met |
+| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI6 | met |
 
 Not met or not built (`signoff/pending`, which CI prints): the controller's timing at 0.6 V cannot
 be timed by the flow (a `tool:` row: the kit's standard cells have no Liberty below 1.08 V; the own
@@ -182,18 +182,16 @@ slices with the extraction's line loads. Only the rows marked model come from th
   figures (6.80 to 10.75 %) ran the model with the control's times of the table before it; CI5's
   model bench, with M3's table, gives 2.27 to 5.37 % at the four corners it had finished.
 - **CI5**: the whole sign-off as `.ci/run` runs it on a fresh clone of commit b98d532 beside the
-  project (2026-12-25), on the redrawn cell, the held replica and the lighter control: it was still running when this stop's docs were written
-  (06:08 UTC, 47 minutes in, the write and read Monte Carlo benches and the faults still to come), so
-  its verdict and time are not given here; it was already over the 45-minute bar. Finished by then,
-  every figure met: func 0 bit errors at the five corners; read access 10.29 (tt), 40.07 (ss_cold),
-  3.74 (ff_hot), 17.91 (sf_cold), 5.89 ns (fs_hot), 0 bit errors, SBL undershoot 21.05, 19.82,
-  18.27, 19.06, 21.88 mV, RSBL at least -12.50 mV, SAE 3.14, 15.42, 1.08, 4.57, 1.98 ns wide;
-  energy 198.55 fJ (r1 176.42), droop 1.20 mV; power 1.14 uW; standby 0.564 uA; sbl read-1 margin
-  273.6 (ff_hot) and 311.9 mV (fs_hot); ctrl 0 errors and table_errors 0 at the five corners; model
-  table_errors 0 and access error 4.68, 2.47, 5.37, 2.27 % (tt, ss_cold, ff_hot, sf_cold); bist 0
-  failures and 0 reset failures; flow 38.09 and 0.086 ns, 0 DRC, 200 ns, path_diffs 0; the array's
-  sign-off SIGNOFF PASS (its layout fault caught). The table below keeps CI1's figures where CI5 had
-  not given its own.
+  project (2026-12-25), on the redrawn cell, the held replica and the lighter control. That run was
+  stopped unfinished at the step's end (67 minutes in, its read Monte Carlo half done); every figure
+  that it had given was met, and CI6 gives the same ones but where a bench changed between them
+  (power 1.137 and 1.138 uW, standby 0.5636 and 0.5635 uA). The project's CI on that release (commit
+  763d398) passed in 84.5 minutes.
+- **CI6**: the same on a fresh clone of commit 8164eaf (2026-12-25; the circuits of CI5, the cheaper
+  func, leak, power and column-slice benches): `.ci/run` exit 0 in 84.7 minutes, over the 45-minute
+  bar; SIGNOFF PASS (the spec check's 34 rows met at every corner, 4478 s; the three faults caught,
+  589 s), the array's SIGNOFF PASS (its layout fault caught), then the pending list. The tables here give
+  its figures where it ran the row.
 - **EMF**: `make energy-map` on commit def7361 (the design notes give its top 15 against EM0's).
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
@@ -201,42 +199,42 @@ sample to hold.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | met? |
 |---|---|---|---|---|---|---|---|---|
-| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI5 | met |
-| read_access (read.t_access_ns) | max 60 ns | 10.29 | 40.07 | 3.737 | 17.91 | 5.889 | extracted, CI5 | met |
-| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI1; CI5 the same | met |
-| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 273.6 |  | 311.9 | extracted, CI5 | met |
-| read_energy (energy.read_fj) | max 200 fJ, tt | 198.6 |  |  |  |  | extracted, CI5 | met |
-| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.195 |  |  |  |  | extracted, CI5 | met |
-| average_power (power.avg_uw) | max 2 uW, tt | 1.137 |  |  |  |  | extracted, CI5 | met |
-| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5636 |  |  | extracted, CI5 | met |
-| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI1; CI5 the same | met |
-| model_read_access (model.access_error_pct) | max 15 % | 4.676 | 2.465 | 5.369 | 2.267 | 10.75 (M3) | model against extracted, CI5 | met |
+| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI6 | met |
+| read_access (read.t_access_ns) | max 60 ns | 10.29 | 40.07 | 3.737 | 17.91 | 5.889 | extracted, CI6 | met |
+| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI1; CI6 218.01 at 70 C | met |
+| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 273.6 |  | 311.9 | extracted, CI6 | met |
+| read_energy (energy.read_fj) | max 200 fJ, tt | 198.6 |  |  |  |  | extracted, CI6 | met |
+| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.195 |  |  |  |  | extracted, CI6 | met |
+| average_power (power.avg_uw) | max 2 uW, tt | 1.138 |  |  |  |  | extracted, CI6 | met |
+| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5635 |  |  | extracted, CI6 | met |
+| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI1; CI6 50.55 at 0 C | met |
+| model_read_access (model.access_error_pct) | max 15 % | 4.676 | 2.465 | 5.369 | 2.267 | 5.796 | model against extracted, CI6 | met |
 | (model's read access, ns) |  | 11.26 | 43.13 | 4.11 | 19.13 | 6.52 | model, M3 |  |
-| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI5 | met |
-| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI5 | met |
-| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI5 | met |
-| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI5 | met |
-| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI5 | met |
-| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI5 | met |
-| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI5 | met |
-| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, L (its author's run, the model table before M3) | met |
-| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, L (its author's run) | met |
-| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | (not finished) | model bench against the committed table, CI5 | met |
-| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table, CI5 | met |
-| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI5 | met |
-| function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns |  | 0, 0 |  |  |  | extracted, CI1 | met |
-| sbl_overshoot (project) | max 30 mV | 2.19 | 1.11 | 2.58 | 1.93 | 2.41 | extracted, CI1 | met |
-| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase |  | -1.5 | 2.28 |  |  | extracted, CI1 | met |
-| sbl_undershoot (project) | max 50 mV below VSS | 21.05 | 19.82 | 18.27 | 19.06 | 21.88 | extracted, CI5 | met |
-| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI5 | met |
-| read0_margin (project) | min 50 mV | 360.0 | 437.6 | 352.6 | 402.8 | 340.3 | extracted, CI1 | met |
-| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 227.5 |  | 256.6 | extracted, CI1 | met |
-| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI1 | met |
-| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI1 | met |
-| readmc_read0 (project) | min 30 mV |  | 305.2 |  | 330.7 |  | schematic slice, CI1 | met |
-| readmc_read1 (project) | min 30 mV |  |  | 210.0 |  | 258.3 | schematic slice, CI1 | met |
-| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice, CI1 | met |
-| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI1 | met |
+| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI6 | met |
+| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI6 | met |
+| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI6 | met |
+| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI6 | met |
+| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI6 | met |
+| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI6 | met |
+| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI6 | met |
+| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, CI6 | met |
+| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, CI6 | met |
+| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table, CI6 | met |
+| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table, CI6 | met |
+| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI6 | met |
+| function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns |  | 0, 0 |  |  |  | extracted, CI6 | met |
+| sbl_overshoot (project) | max 30 mV | 11.04 | 9.26 | 12.22 | 10.27 | 12.27 | extracted, CI6 | met |
+| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase |  | 4.03 | 12.56 |  |  | extracted, CI6 | met |
+| sbl_undershoot (project) | max 50 mV below VSS | 21.05 | 19.82 | 18.27 | 19.06 | 21.88 | extracted, CI6 | met |
+| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI6 | met |
+| read0_margin (project) | min 50 mV | 361.8 | 437.6 | 380.7 | 404.4 | 345.0 | extracted, CI6 | met |
+| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 228.0 |  | 258.8 | extracted, CI6 | met |
+| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI1; CI6 50.16 at fs_hot 70 C | met |
+| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI1; CI6 46.12 | met |
+| readmc_read0 (project) | min 30 mV |  | 305.4 |  | (CI1: 330.7) |  | schematic slice, CI6 (worst at ss_cold; first guesses for the operating point, design notes) | met |
+| readmc_read1 (project) | min 30 mV |  |  | 242.6 |  | (CI1: 258.3) | schematic slice, CI6 (worst at ff_hot; the redrawn cell) | met |
+| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice (held unselected rows), CI6 | met |
+| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI6 | met |
 
 The drawn array alone (`signoff/array.toml`, CI1): DRC 0 markers, LVS match, extraction 1851.8 fF,
 its locked read-1 row met (274.4 mV at ff_hot, 310.5 mV at fs_hot, on Magic's full extraction),
@@ -287,11 +285,21 @@ readmc runs only its read (the row's `part = 1`, 160 ns instead of 365 ns of tra
 whose runs are long come first, and the array's sign-off runs beside the macro's: CI2 (commit 526f077, fresh clone beside the project): 42.4 minutes, SIGNOFF OPEN and the array's
 SIGNOFF PASS, the same figures as CI1 (readmc read 1: 210.0 mV at ff_hot, 258.6 mV at fs_hot).
 
-CI5 (commit b98d532, this release) was still running 47 minutes in, when this stop's docs were
-written: over the 45-minute bar, with the write and read Monte Carlo benches and the faults still
-to run. Its benches added this release: bistpath (two runs of about two minutes) and three more
-cycles in the model deck; the CI-time trials (a looser time step, the trapezoidal rule) changed
-figures and were not kept (design notes).
+CI5's release took 84.5 minutes in the project's CI; CI6 (commit 8164eaf) 84.7 minutes, both over
+the 45-minute bar. CI6's benches, the sum over each one's runs with eight runs at once
+(`tools/bench_minutes.py` on its run folders): func 180.3 (5 runs, the longest 38.5), readmc 93.1
+(200), writemc 86.6 (100), read 74.9 (8), model 73.6 (5), ctrl 26.1 (6), power 10.1, leak 9.8,
+sbl 9.4 (4), wm 9.1 (350), energy 5.9, bistpath 2.9 (2), flow 2.8, snm 2.0 (100), bist 0.1: 587
+bench-minutes over 74.3 minutes of runs, then the faults (9.8 minutes). This release cut func to 27 cycles
+(37), leak to two transients (four), power to four measured cycles (eight), and the column slices'
+work (readmc's cold operating points, writemc's unselected rows), each checked against the figures
+before (design notes). In CI they saved little: a macro run is memory-bound (about 350 MB and 4179
+PSP devices, each with its own model copies, streamed at every Newton iteration), and with eight at
+once each runs about 1.5 times slower than beside three to five others (func at tt 36 minutes in
+CI6 against 24.9 in run L; leak 9.8 against 6.2; power 10.1 against 6.5). What is left is
+structural: the macro rows' own runs (func, read, model, power, leak, sbl, energy: about 365
+bench-minutes in CI6) on this machine's memory; the design notes list the levers measured and
+those left.
 
 ## Crossings
 
@@ -341,6 +349,9 @@ nominal; their mismatch rows run at the corners.
 - `make energy-map`: the energy bench at tt with every top-level periphery gate on its own supply
   branch (`tools/energy_map.py`, a copy under `build/energy_map/`, about 5 minutes, outside CI),
   printed sorted, its sum checked against the block parts within 1 % (review finding D10).
+- `python3 tools/bench_minutes.py [build/signoff/tomxp/spec]`: after a sign-off, each bench's runs,
+  their summed minutes and the longest, from the run folders' start and end times (the CI time
+  figures here).
 - `make curves`: the datasheet's sweeps (read access and energy against VDD at 0, 27 and 70 C; one
   read's waveforms at ss_cold), outside CI; `make datasheet` redraws the PNGs from the committed
   CSVs and writes `doc/datasheet.md` from `doc/datasheet.in.md` and the model table.

@@ -3,7 +3,8 @@
 
 Every figure names the run that made it and whether it comes from the schematic, the extracted
 layout or the model. Runs: **CI5** is the sign-off as `.ci/run` ran it on a fresh clone of commit
-b98d532 beside the project (the circuits of this release); **M3** is `make model` on commit def7361
+b98d532 beside the project (the circuits of this release; stopped at 67 minutes, every figure it
+gave met), **CI6** the same on commit 8164eaf (the same circuits, cheaper benches; every row met); **M3** is `make model` on commit def7361
 (the same circuits; the model bench, the control bench and the setup and hold search at the five
 corners: the array's extraction with the periphery's schematic, and the model in Icarus); **C** is
 `make curves` (the read and energy benches on the extracted array at typical process, swept in VDD
@@ -253,8 +254,8 @@ worst hold slack 0.086 ns at the fast corner (run B). **The kit's standard cells
 only**, so the controller's timing is judged at those two corners, with 5 % derates early and late
 on cells and nets. At 0.6 V its gates are several times slower, and the flow cannot time it there
 (no Liberty below 1.08 V; a `tool:` row on the pending list). An own check stands in (bench
-bistpath; its figures here from its author's runs at ss_cold and ff_hot on the flow's paths, with the
-model table before run M3, as CI5 had not reached it when this was written): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
+bistpath; its figures here from run CI6 at ss_cold and ff_hot on the flow's paths, with the model
+table of run M3): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
 each flow run (row bist_paths), are rebuilt from the kit's transistor netlists with their routed wire
 and fan-out loads, clock tree and capturing flop, and simulated. At ss, 0.57 V, 0 C the worst
 register-to-register path (read data to FAIL_ADDR) leaves 38.9 % of the 100 ns half cycle spare,
@@ -276,7 +277,8 @@ Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
 
-Made, and named above: CI5 (the whole sign-off on a fresh clone, the transistor rows), M3 (`make
+Made, and named above: CI5 (the whole sign-off on a fresh clone, the transistor rows), CI6 (the
+same with cheaper benches, the bistpath check), M3 (`make
 model`: the model bench, the control bench and the setup and hold search at the five corners), C
 (`make curves`: 24 sweep runs and one ss_cold waveform, 2026-12-24, on the earlier circuits), B
 (`make bist`). The README lists

@@ -556,6 +556,19 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
     the step's deadline; CI gives the 50. **Failure:** a leaner slice (the write drivers' own column
     subcircuits, 607 devices, -39 %) left the row writemc_errors "not measured": signoff measures a
     row only on a bench that instantiates the row's cell (tomxp_wdrv). Fix: the whole block back.
+  **Result, CI6** (commit 8164eaf, fresh clone beside the project): green, 84.7 minutes (the faults 9.8 of them), still over
+  the bar: 587 bench-minutes (func 180.3, readmc 93.1, writemc 86.6, read 74.9, model 73.6, ctrl
+  26.1, the rest 52) over 74.3 minutes of runs, then the faults. The cuts hardly showed: func at tt
+  took 36 minutes in CI6 with 27 cycles against 38 in CI5 with 37; leak 9.8 and power 10.1
+  minutes against 6.2 and 6.5 alone beside three to five other runs; writemc 52 s and readmc 28 s a
+  sample against 39 and 24 in their author's runs. Cause: a macro run is memory-bound (about 350
+  MB; 4179 PSP devices, each with its own copies of the kit's model cards, 20,895 in all, touched at
+  every Newton iteration; the machine has 8 MB of L3 for its 8 cores), and eight at once each run
+  about 1.5 times slower than three to five at once. Not mended: the runs that the rows need are
+  what they are, and signoff orders runs by row (the locked rows first), so the light column slices
+  cannot fill in beside the macro runs. What would move it: fewer devices in a macro run (the 726
+  dummy and unpowered replica-latch devices, 17 % of them, whose removal is a drawing decision, see
+  "A lever dropped before it was tried"), or a decision on the bar for this machine.
 
 ## Rows missed: attempts recorded
 
