@@ -11,6 +11,26 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 T0, TW = 20.0, 200.0         # ns: first window start (after the operating point settles), window length
 CYCLES = ["w0", "r", "w1", "r"]  # write 0 over 1, read it, write 1 over 0, read it
+STACK = ["xrd_r", "xrd_c", "xrd_d"]            # the read stack's devices, by their names in the cells
+HELD = ["xax_q", "xax_qb"] + STACK              # a held cell: the access pair and the read stack
+
+
+def cell_lines(fname, subckt, names):
+    """The device lines NAMES of SUBCKT in cells/FNAME, as they stand there, so that the slice's held
+    cells and replica stacks follow the drawn cell's sizes; a name that is missing fails."""
+    inside, found = False, {}
+    for line in (HERE.parent / "cells" / fname).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0] in names:
+            found[words[0]] = line
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SystemExit(f"gen_writemc: {', '.join(missing)} not found in {subckt} (cells/{fname})")
+    return [found[n] for n in names]
 
 
 def window(active):
@@ -86,17 +106,11 @@ def deck():
           "x2 d1 d2 VDD VSS wmc_inv", "x3 d2 OUT VDD VSS wmc_inv2", ".ends wmc_drv", ""]
     L += ["* held cell (rows 1..15 of columns 0 and 1): tomxp_bitcell's access devices and read stack, its",
           "* names and sizes, Q and QB given by the instance (the stored value's rails)",
-          ".subckt wmc_hcell WL RWL RBL BL BLB SBL Q QB VSS",
-          "xax_q  BL  WL Q  VSS sg13_lv_nmos w=0.40u l=0.13u",
-          "xax_qb BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.13u",
-          "xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u",
-          "xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u",
-          "xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u", ".ends wmc_hcell",
-          "* read stack (replica rows 1..15): tomxp_repcell's stack, its names and sizes, QB gate at VDDA",
-          ".subckt wmc_rstack RWL RRBL RSBL VDDA VSS",
-          "xrd_r RSBL RWL  X   VSS sg13_lv_nmos w=0.30u l=0.25u",
-          "xrd_c X    RRBL Y   VSS sg13_lv_nmos w=0.30u l=0.25u",
-          "xrd_d Y    VDDA VSS VSS sg13_lv_nmos w=0.30u l=0.25u", ".ends wmc_rstack", ""]
+          ".subckt wmc_hcell WL RWL RBL BL BLB SBL Q QB VSS"]
+    L += cell_lines("tomxp_bitcell.sp", "tomxp_bitcell", HELD) + [".ends wmc_hcell"]
+    L += ["* read stack (replica rows 1..15): tomxp_repcell's stack, its names and sizes, QB gate at VDDA",
+          ".subckt wmc_rstack RWL RRBL RSBL VDDA VSS"]
+    L += cell_lines("tomxp_array.sp", "tomxp_repcell", STACK) + [".ends wmc_rstack", ""]
     L += ["* windows, active low: every cycle (gb), writes (gw), reads (gr); 'e' = two inverters later",
           f"vgb gb 0 {window(lambda op: True)}",
           f"vgw gw 0 {window(lambda op: op != 'r')}",
