@@ -9,11 +9,13 @@ tomxp ctrl bench: the control with the row and column decoders and write drivers
 * Inputs change half a cycle before each edge, except that from 1600 to 2200 CLK is high for 20 ns
 * only and A, WE and D change 5 ns after CLK falls, while the cycle may still be running
 * (review of the changed plan). The replica is stood in for by one replica read stack (below).
-* Line loads: the read-stack gates (0.30/0.25), access gates (0.40/0.13) and precharge gates
-* (sense, p 0.40/0.13 on RBL and RPRE, p 0.15/0.13 on EVAL) as devices, so that they follow the
-* corner; SAE carries the four output latches' set and reset nMOS (0.60 and 0.40 at L = 0.18);
-* wire and coupling from tomxp_wireload (RWL 6.4 fF and 4.1 fF to WL, column lines 4.38 fF and
-* 2.81 fF to each neighbour).
+* Line loads: the read-stack gates (RWL and RBL devices 0.20/0.25, as the bitcell has them), access
+* gates (0.40/0.13) and precharge gates (sense, p 0.40/0.13 on RBL and RPRE, p 0.15/0.13 on EVAL) as
+* devices, so that they follow the corner; SAE carries the four output latches' set and reset nMOS
+* (0.60 and 0.40 at L = 0.18). Wire and coupling per line from the drawn array's extraction (the
+* wire-load file, cells/tomxp_wireload.sp): RWL 16.5 fF and its pair neighbour's 2.3 fF to ground,
+* 4.85 fF to its WL; WL 15.0 fF and its pair neighbour's 8.5 fF to ground; RBL 10.6 to 11.8 fF, 0.2 fF
+* to its SBL (at VDD here) and 1.28 fF to the next column's BL.
 * errors counts: for each cycle, RWLEN, SAE and WLEN pulses that rise between its edge and the next
 * (1, 1 and 0 for a read; 1, 0 and 1 for a write; none for CE = 0), RBLEN and WEN pulses that rise
 * after the cycle's inputs reach the pins up to its edge (1 for a read, resp. a write; none else),
@@ -89,14 +91,14 @@ xwd din3 din2 din1 din0 wsel3 wsel2 wsel1 wsel0
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 vdec 0 tomxp_wdrv
 
-* replica stand-in: a replica cell's read stack (three 0.30/0.25 nMOS; the column device held on, as
+* replica stand-in: a replica cell's read stack (0.20/0.25, 0.20/0.25, 0.30/0.25 nMOS; the column device held on, as
 * the top holds the array's RRBL, then EVAL and VDD) discharges 30 fF once EVAL rises; a pMOS gated by
 * RPRE restores it once RPRE falls, as the replica column's precharge does; then a sense inverter and
 * the sense's RDONE inverter pair. Its delay follows the corner as the replica's does (EVAL to RDONE
 * printed as t_eval_rdone_ns; the access budget gives 22 ns at ss_cold).
 xrpp rsb rpre vld vld sg13_lv_pmos w=0.40u l=0.13u
-xrs1 rsb vld rx 0 sg13_lv_nmos w=0.30u l=0.25u
-xrs2 rx eval ry 0 sg13_lv_nmos w=0.30u l=0.25u
+xrs1 rsb vld rx 0 sg13_lv_nmos w=0.20u l=0.25u
+xrs2 rx eval ry 0 sg13_lv_nmos w=0.20u l=0.25u
 xrs3 ry vld 0 0 sg13_lv_nmos w=0.30u l=0.25u
 crs rsb 0 30f
 xr0 rsb rso vld 0 tomxp_ctrl_inv
@@ -111,196 +113,195 @@ xlsr 0 sae 0 0 sg13_lv_nmos w=0.40u l=0.18u m=4
 cwsa sae 0 3f
 xlrp vld rpre vld vld sg13_lv_pmos w=0.40u l=0.13u
 * row and column lines
-xlrwl15 0 rwl15 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl15 rwl15 0 6.4f
-ccw15 rwl15 wl15 4.1f
+xlrwl15 0 rwl15 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl15 rwl15 0 18.79f
+ccw15 rwl15 wl15 4.85f
 xlwl15 0 wl15 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl15 wl15 0 6.4f
-xlrwl14 0 rwl14 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl14 rwl14 0 6.4f
-ccw14 rwl14 wl14 4.1f
+cwwl15 wl15 0 15.03f
+xlrwl14 0 rwl14 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl14 rwl14 0 18.79f
+ccw14 rwl14 wl14 4.85f
 xlwl14 0 wl14 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl14 wl14 0 6.4f
-xlrwl13 0 rwl13 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl13 rwl13 0 6.4f
-ccw13 rwl13 wl13 4.1f
+cwwl14 wl14 0 23.52f
+xlrwl13 0 rwl13 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl13 rwl13 0 18.79f
+ccw13 rwl13 wl13 4.85f
 xlwl13 0 wl13 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl13 wl13 0 6.4f
-xlrwl12 0 rwl12 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl12 rwl12 0 6.4f
-ccw12 rwl12 wl12 4.1f
+cwwl13 wl13 0 23.52f
+xlrwl12 0 rwl12 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl12 rwl12 0 18.79f
+ccw12 rwl12 wl12 4.85f
 xlwl12 0 wl12 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl12 wl12 0 6.4f
-xlrwl11 0 rwl11 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl11 rwl11 0 6.4f
-ccw11 rwl11 wl11 4.1f
+cwwl12 wl12 0 23.52f
+xlrwl11 0 rwl11 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl11 rwl11 0 18.79f
+ccw11 rwl11 wl11 4.85f
 xlwl11 0 wl11 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl11 wl11 0 6.4f
-xlrwl10 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl10 rwl10 0 6.4f
-ccw10 rwl10 wl10 4.1f
+cwwl11 wl11 0 23.52f
+xlrwl10 0 rwl10 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl10 rwl10 0 18.79f
+ccw10 rwl10 wl10 4.85f
 xlwl10 0 wl10 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl10 wl10 0 6.4f
-xlrwl9 0 rwl9 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl9 rwl9 0 6.4f
-ccw9 rwl9 wl9 4.1f
+cwwl10 wl10 0 23.52f
+xlrwl9 0 rwl9 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl9 rwl9 0 18.79f
+ccw9 rwl9 wl9 4.85f
 xlwl9 0 wl9 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl9 wl9 0 6.4f
-xlrwl8 0 rwl8 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl8 rwl8 0 6.4f
-ccw8 rwl8 wl8 4.1f
+cwwl9 wl9 0 23.52f
+xlrwl8 0 rwl8 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl8 rwl8 0 18.79f
+ccw8 rwl8 wl8 4.85f
 xlwl8 0 wl8 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl8 wl8 0 6.4f
-xlrwl7 0 rwl7 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl7 rwl7 0 6.4f
-ccw7 rwl7 wl7 4.1f
+cwwl8 wl8 0 23.52f
+xlrwl7 0 rwl7 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl7 rwl7 0 18.79f
+ccw7 rwl7 wl7 4.85f
 xlwl7 0 wl7 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl7 wl7 0 6.4f
-xlrwl6 0 rwl6 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl6 rwl6 0 6.4f
-ccw6 rwl6 wl6 4.1f
+cwwl7 wl7 0 23.52f
+xlrwl6 0 rwl6 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl6 rwl6 0 18.79f
+ccw6 rwl6 wl6 4.85f
 xlwl6 0 wl6 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl6 wl6 0 6.4f
-xlrwl5 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl5 rwl5 0 6.4f
-ccw5 rwl5 wl5 4.1f
+cwwl6 wl6 0 23.52f
+xlrwl5 0 rwl5 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl5 rwl5 0 18.79f
+ccw5 rwl5 wl5 4.85f
 xlwl5 0 wl5 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl5 wl5 0 6.4f
-xlrwl4 0 rwl4 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl4 rwl4 0 6.4f
-ccw4 rwl4 wl4 4.1f
+cwwl5 wl5 0 23.52f
+xlrwl4 0 rwl4 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl4 rwl4 0 18.79f
+ccw4 rwl4 wl4 4.85f
 xlwl4 0 wl4 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl4 wl4 0 6.4f
-xlrwl3 0 rwl3 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl3 rwl3 0 6.4f
-ccw3 rwl3 wl3 4.1f
+cwwl4 wl4 0 23.52f
+xlrwl3 0 rwl3 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl3 rwl3 0 18.79f
+ccw3 rwl3 wl3 4.85f
 xlwl3 0 wl3 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl3 wl3 0 6.4f
-xlrwl2 0 rwl2 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl2 rwl2 0 6.4f
-ccw2 rwl2 wl2 4.1f
+cwwl3 wl3 0 23.52f
+xlrwl2 0 rwl2 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl2 rwl2 0 18.79f
+ccw2 rwl2 wl2 4.85f
 xlwl2 0 wl2 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl2 wl2 0 6.4f
-xlrwl1 0 rwl1 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl1 rwl1 0 6.4f
-ccw1 rwl1 wl1 4.1f
+cwwl2 wl2 0 23.52f
+xlrwl1 0 rwl1 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl1 rwl1 0 18.79f
+ccw1 rwl1 wl1 4.85f
 xlwl1 0 wl1 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl1 wl1 0 6.4f
-xlrwl0 0 rwl0 0 0 sg13_lv_nmos w=0.30u l=0.25u m=17
-cwrwl0 rwl0 0 6.4f
-ccw0 rwl0 wl0 4.1f
+cwwl1 wl1 0 23.52f
+xlrwl0 0 rwl0 0 0 sg13_lv_nmos w=0.20u l=0.25u m=17
+cwrwl0 rwl0 0 18.79f
+ccw0 rwl0 wl0 4.85f
 xlwl0 0 wl0 0 0 sg13_lv_nmos w=0.40u l=0.13u m=32
-cwwl0 wl0 0 6.4f
-xlrbl15 0 rbl15 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+cwwl0 wl0 0 15.03f
+xlrbl15 0 rbl15 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp15 vld rbl15 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl15 rbl15 0 4.38f
-ccrs15 rbl15 vld 2.81f
-ccrb15 rbl15 bl15 2.81f
+cwrbl15 rbl15 0 11.84f
+ccrs15 rbl15 vld 0.20f
 cbl15 bl15 0 12f
 cblb15 blb15 0 12f
-xlrbl14 0 rbl14 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl14 0 rbl14 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp14 vld rbl14 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl14 rbl14 0 4.38f
-ccrs14 rbl14 vld 2.81f
-ccrb14 rbl14 bl14 2.81f
+cwrbl14 rbl14 0 10.60f
+ccrs14 rbl14 vld 0.20f
+ccrb14 rbl14 bl15 1.28f
 cbl14 bl14 0 12f
 cblb14 blb14 0 12f
-xlrbl13 0 rbl13 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl13 0 rbl13 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp13 vld rbl13 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl13 rbl13 0 4.38f
-ccrs13 rbl13 vld 2.81f
-ccrb13 rbl13 bl13 2.81f
+cwrbl13 rbl13 0 10.60f
+ccrs13 rbl13 vld 0.20f
+ccrb13 rbl13 bl14 1.28f
 cbl13 bl13 0 12f
 cblb13 blb13 0 12f
-xlrbl12 0 rbl12 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl12 0 rbl12 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp12 vld rbl12 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl12 rbl12 0 4.38f
-ccrs12 rbl12 vld 2.81f
-ccrb12 rbl12 bl12 2.81f
+cwrbl12 rbl12 0 10.60f
+ccrs12 rbl12 vld 0.20f
+ccrb12 rbl12 bl13 1.28f
 cbl12 bl12 0 12f
 cblb12 blb12 0 12f
-xlrbl11 0 rbl11 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl11 0 rbl11 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp11 vld rbl11 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl11 rbl11 0 4.38f
-ccrs11 rbl11 vld 2.81f
-ccrb11 rbl11 bl11 2.81f
+cwrbl11 rbl11 0 10.60f
+ccrs11 rbl11 vld 0.20f
+ccrb11 rbl11 bl12 1.28f
 cbl11 bl11 0 12f
 cblb11 blb11 0 12f
-xlrbl10 0 rbl10 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl10 0 rbl10 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp10 vld rbl10 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl10 rbl10 0 4.38f
-ccrs10 rbl10 vld 2.81f
-ccrb10 rbl10 bl10 2.81f
+cwrbl10 rbl10 0 10.60f
+ccrs10 rbl10 vld 0.20f
+ccrb10 rbl10 bl11 1.28f
 cbl10 bl10 0 12f
 cblb10 blb10 0 12f
-xlrbl9 0 rbl9 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl9 0 rbl9 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp9 vld rbl9 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl9 rbl9 0 4.38f
-ccrs9 rbl9 vld 2.81f
-ccrb9 rbl9 bl9 2.81f
+cwrbl9 rbl9 0 10.60f
+ccrs9 rbl9 vld 0.20f
+ccrb9 rbl9 bl10 1.28f
 cbl9 bl9 0 12f
 cblb9 blb9 0 12f
-xlrbl8 0 rbl8 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl8 0 rbl8 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp8 vld rbl8 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl8 rbl8 0 4.38f
-ccrs8 rbl8 vld 2.81f
-ccrb8 rbl8 bl8 2.81f
+cwrbl8 rbl8 0 10.60f
+ccrs8 rbl8 vld 0.20f
+ccrb8 rbl8 bl9 1.28f
 cbl8 bl8 0 12f
 cblb8 blb8 0 12f
-xlrbl7 0 rbl7 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl7 0 rbl7 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp7 vld rbl7 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl7 rbl7 0 4.38f
-ccrs7 rbl7 vld 2.81f
-ccrb7 rbl7 bl7 2.81f
+cwrbl7 rbl7 0 10.60f
+ccrs7 rbl7 vld 0.20f
+ccrb7 rbl7 bl8 1.28f
 cbl7 bl7 0 12f
 cblb7 blb7 0 12f
-xlrbl6 0 rbl6 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl6 0 rbl6 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp6 vld rbl6 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl6 rbl6 0 4.38f
-ccrs6 rbl6 vld 2.81f
-ccrb6 rbl6 bl6 2.81f
+cwrbl6 rbl6 0 10.60f
+ccrs6 rbl6 vld 0.20f
+ccrb6 rbl6 bl7 1.28f
 cbl6 bl6 0 12f
 cblb6 blb6 0 12f
-xlrbl5 0 rbl5 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl5 0 rbl5 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp5 vld rbl5 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl5 rbl5 0 4.38f
-ccrs5 rbl5 vld 2.81f
-ccrb5 rbl5 bl5 2.81f
+cwrbl5 rbl5 0 10.60f
+ccrs5 rbl5 vld 0.20f
+ccrb5 rbl5 bl6 1.28f
 cbl5 bl5 0 12f
 cblb5 blb5 0 12f
-xlrbl4 0 rbl4 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl4 0 rbl4 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp4 vld rbl4 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl4 rbl4 0 4.38f
-ccrs4 rbl4 vld 2.81f
-ccrb4 rbl4 bl4 2.81f
+cwrbl4 rbl4 0 10.60f
+ccrs4 rbl4 vld 0.20f
+ccrb4 rbl4 bl5 1.28f
 cbl4 bl4 0 12f
 cblb4 blb4 0 12f
-xlrbl3 0 rbl3 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl3 0 rbl3 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp3 vld rbl3 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl3 rbl3 0 4.38f
-ccrs3 rbl3 vld 2.81f
-ccrb3 rbl3 bl3 2.81f
+cwrbl3 rbl3 0 10.60f
+ccrs3 rbl3 vld 0.20f
+ccrb3 rbl3 bl4 1.28f
 cbl3 bl3 0 12f
 cblb3 blb3 0 12f
-xlrbl2 0 rbl2 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl2 0 rbl2 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp2 vld rbl2 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl2 rbl2 0 4.38f
-ccrs2 rbl2 vld 2.81f
-ccrb2 rbl2 bl2 2.81f
+cwrbl2 rbl2 0 10.60f
+ccrs2 rbl2 vld 0.20f
+ccrb2 rbl2 bl3 1.28f
 cbl2 bl2 0 12f
 cblb2 blb2 0 12f
-xlrbl1 0 rbl1 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl1 0 rbl1 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp1 vld rbl1 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl1 rbl1 0 4.38f
-ccrs1 rbl1 vld 2.81f
-ccrb1 rbl1 bl1 2.81f
+cwrbl1 rbl1 0 10.60f
+ccrs1 rbl1 vld 0.20f
+ccrb1 rbl1 bl2 1.28f
 cbl1 bl1 0 12f
 cblb1 blb1 0 12f
-xlrbl0 0 rbl0 0 0 sg13_lv_nmos w=0.30u l=0.25u m=16
+xlrbl0 0 rbl0 0 0 sg13_lv_nmos w=0.20u l=0.25u m=16
 xlrbp0 vld rbl0 vld vld sg13_lv_pmos w=0.40u l=0.13u
-cwrbl0 rbl0 0 4.38f
-ccrs0 rbl0 vld 2.81f
-ccrb0 rbl0 bl0 2.81f
+cwrbl0 rbl0 0 10.60f
+ccrs0 rbl0 vld 0.20f
+ccrb0 rbl0 bl1 1.28f
 cbl0 bl0 0 12f
 cblb0 blb0 0 12f
 

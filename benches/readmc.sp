@@ -122,14 +122,14 @@ x3 d2 OUT VDD VSS rmc_inv4
 .ends rmc_drv
 
 * Rows 1 to 15 of each column: the cell's read stack alone (SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, the
-* bitcell's three 0.30/0.25 devices, their order and their names), with QB held at the stored value's
-* rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip
+* bitcell's devices: RWL and RBL 0.20/0.25, QB 0.30/0.25, their order and names), with QB held at
+* the stored value's rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip
 * in a read, and only their stacks touch SBL, RBL and RWL: their latches and access devices load
 * nothing that a read sees. Dropping them (540 of the slice's devices) halves each run; row 0's cells,
 * the ones read, are whole bitcells.
 .subckt rmc_rstack RWL RBL QB SBL VSS
-xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u
-xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u
 xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 .ends rmc_rstack
 
