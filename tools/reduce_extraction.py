@@ -8,9 +8,10 @@ written by `signoff extract signoff/array.toml tomxp_array`) and writes TARGET (
 build/extracted/tomxp_array_reduced.spice), the same netlist in which every coupling capacitor
 between two signal nets smaller than THRESHOLD is split into two capacitors of the same value, one
 from each of its nets to VSS. Every device, every capacitor to VSS and every coupling of THRESHOLD or
-more is kept as extracted; each net keeps its total capacitance. Of the 10,953 couplings of the drawn
-array, the 8,376 under 0.1 fF (10.0 % of its 1859.2 fF) are split; the named couplings of the lines
-(BLB-SBL 3.54 fF, RBL-BL 1.31 fF, SBL-RBL 0.22 fF, WL-RWL 4.82 fF and the like) stay couplings.
+more is kept as extracted; each net keeps its total capacitance. Of the 10,627 couplings of the drawn
+array (the 7.17 um cell, RBL on Metal5), the 8,050 under 0.1 fF (10.0 % of its 1853.4 fF) are split;
+the named couplings of the lines (BLB-SBL 3.56 fF, RBL-BL 1.30 fF, SBL-RBL 0.21 fF, WL-RWL 4.86 fF
+and the like) stay couplings.
 
 Why: each small coupling adds an off-diagonal term to the circuit matrix, and a read bench deck at
 tt took 75 s to 400 ns on the full extraction against 35 s on this one, with the same time points

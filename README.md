@@ -84,37 +84,42 @@ kit's DRC deck holds those rules). The runs and every project row follow under R
 
 ## The drawn array
 
-`make layout` runs `layout/tomxp_array.py` (klayout.db): the 9T cell drawn once (7.12 x 2.92 um) and
-tiled 16 x 16 (the array 137.7 x 53.3 um with its ring, 7,346 um2), rows mirrored, the replica
+`make layout` runs `layout/tomxp_array.py` (klayout.db): the 9T cell drawn once (7.17 x 2.92 um) and
+tiled 16 x 16 (the array 138.7 x 53.3 um with its ring, 7,397 um2), rows mirrored, the replica
 column at the far end of the rows from the decoder, a ring of dummy cells, substrate and well ties
 in every cell, under the kit's ordinary logic rules. The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS,
 so that only the selected row's device sits on SBL (review D1). Metal2 carries the columns BL, BLB and
-SBL, Metal3 the rows WL and RWL, and Metal4 the column select RBL (and the replica's RRBL) over each
-cell's read stack, on a Via1-Via2-Via3 stack (review D4): off Metal2, RBL no longer lies 0.32 um from
-the next column's BL. No SBL lies beside another SBL; each SBL lies 0.62 um from its own BLB (3.54 fF),
+SBL, Metal3 the rows WL and RWL, and Metal5 the column select RBL (and the replica's RRBL) over each
+cell's read stack, on a Via1-Via4 stack (review D4): off Metal2, RBL no longer lies 0.32 um from the
+next column's BL, and on Metal5 it lies farther from the Metal3 rows than on Metal4. The read stack's
+RWL and RBL devices are 0.20/0.25, its QB device 0.30/0.25 (review D5: the lines' gate load). No SBL lies beside another SBL; each SBL lies 0.62 um from its own BLB (3.54 fF),
 and each cell's RWL strap lies 0.57 um from it. The replica column's RSBL and RRBL are drawn as a data
 column's SBL and RBL.
 
 Line capacitances of Magic's extraction (wiring only, devices apart; fF; a middle column and row, 7),
-before (CI1, RBL on Metal2) and now (`make pex`, RBL on Metal4):
+before (CI1, RBL on Metal2), with RBL on Metal4 (CI6) and now (`make pex`, RBL on Metal5, the cell
+7.17 um wide):
 
-| line | before | its main couplings before | now | its main couplings now |
-|---|---|---|---|---|
-| RBL | 17.29 | next BL 6.63, VSS 3.83, RWLs 2.84, SBL 1.91 | 12.63 | RWLs 4.16, stack nodes 2.22, VSS 2.15, next BL 1.31, WLs 1.10, RBL neighbours 0.75, SBL 0.22 |
-| RBL15 (last) | 14.09 | VSS 6.76, SBL 1.91 | 12.54 | RWLs 4.16, VSS 3.52, RRBL 0.38, SBL 0.22 |
-| RRBL | 13.50 | VSS 7.02, RWLs 2.93, RSBL 1.91, VDDA 1.39 | 11.65 | VSS 4.40, RWLs 4.07, VDDA 2.08, RBL15 0.38, RSBL 0.23 |
-| SBL | 9.38 | BLB 3.54, RBL 1.91, RWLs 1.44, VSS 1.04 | 9.36 | BLB 3.54, RWLs 2.48, VSS 1.05, next BL 0.57, RBL 0.22 |
-| RSBL | 7.38 | VSS 2.70, RRBL 1.91, RWLs 1.52, VDDA 0.89 | 7.24 | VSS 2.98, RWLs 2.57, VDDA 1.08, RRBL 0.23 |
-| BL | 13.81 | previous RBL 6.63, VSS 1.73, BLB 0.41 | 10.22 | WLs 2.00, VSS 1.84, RWLs 1.34, previous RBL 1.31, previous SBL 0.57, BLB 0.41 |
-| BLB | 9.28 | SBL 3.54, VSS 1.18, BL 0.41 | 9.37 | SBL 3.54, VSS 1.18, BL 0.41 |
-| RWL | 18.57 | WL 4.61, RBLs 2.84, RWL pair 2.43, VSS 2.21, SBLs 1.44 | 24.33 | VSS 4.97, WL 4.83, RBLs 4.16, RWL pair 2.73, SBLs 2.48, BLs 1.28 |
-| WL | 27.52 | WL pair 8.44, VSS 7.90, RWL 4.60 | 28.27 | WL pair 8.44, VSS 7.95, RWL 4.82 |
-| all wiring | 1851.8 | | 1859.2 | |
+| line | CI1 | its main couplings in CI1 | CI6 | now | its main couplings now |
+|---|---|---|---|---|---|
+| RBL | 17.29 | next BL 6.63, VSS 3.83, RWLs 2.84, SBL 1.91 | 12.63 | 12.08 | RWLs 3.41, VSS 2.32, next BL 1.30, WLs 1.10, RBL neighbours 0.89, VDDA 0.57, SBL 0.21 |
+| RBL15 (last) | 14.09 | VSS 6.76, SBL 1.91 | 12.54 | 12.04 | VSS 3.68, RWLs 3.42, WLs 0.99, VDDA 0.60, RRBL 0.44, SBL 0.20 |
+| RRBL | 13.50 | VSS 7.02, RWLs 2.93, RSBL 1.91, VDDA 1.39 | 11.65 | 11.20 | VSS 4.70, RWLs 3.35, VDDA 2.03, RBL15 0.44, RSBL 0.20 |
+| SBL | 9.38 | BLB 3.54, RBL 1.91, RWLs 1.44, VSS 1.04 | 9.36 | 9.42 | BLB 3.56, RWLs 2.49, VSS 1.09, next BL 0.56, VDDA 0.49, RBL 0.21 |
+| RSBL | 7.38 | VSS 2.70, RRBL 1.91, RWLs 1.52, VDDA 0.89 | 7.24 | 7.29 | VSS 3.04, RWLs 2.58, VDDA 1.09, RRBL 0.20 |
+| BL | 13.81 | previous RBL 6.63, VSS 1.73, BLB 0.41 | 10.22 | 10.15 | WLs 2.00, VSS 1.85, previous RBL 1.30, RWLs 1.29, VDDA 0.96, previous SBL 0.56, BLB 0.41 |
+| BLB | 9.28 | SBL 3.54, VSS 1.18, BL 0.41 | 9.37 | 9.39 | SBL 3.56, WLs 1.76, VSS 1.17, VDDA 0.53, RWLs 0.45, BL 0.41 |
+| RWL | 18.57 | WL 4.61, RBLs 2.84, RWL pair 2.43, VSS 2.21, SBLs 1.44 | 24.33 | 23.64 | VSS 5.05, WL 4.86, RBLs 3.42, RWL pair 2.74, SBLs 2.49, VDDA 1.25, BLs 1.24 |
+| WL | 27.52 | WL pair 8.44, VSS 7.90, RWL 4.60 | 28.27 | 28.37 | WL pair 8.64, VSS 7.96, RWL 4.86, BLs 2.00, BLBs 1.76 |
+| all wiring | 1851.8 | | 1859.2 | 1853.4 | |
 
 A read of 0000 swings four RBLs, RRBL, one RWL, four SBLs and RSBL: 146.1 fF of wire before, 131.2 fF
 now; the top now holds the array's RRBL at VDDA (review D2: the replica's column device always on, its
-RSBL precharge released by the local RPRE), so RRBL no longer swings and a read swings 119.6 fF. RWL gained 5.8 fF: its Metal2 strap now runs from the stack's lower gate pad (the RWL device
-is the one next to SBL) up to its Metal3 line, 1.55 um a cell instead of 0.81.
+RSBL precharge released by the local RPRE), so RRBL no longer swings and a read swings 119.6 fF
+(CI6); with RBL on Metal5 and the 7.17 um cell, 116.9 fF (the read of address 63: RBL3, 7, 11, 15
+48.3, SBL3, 7, 11, 15 37.6, RSBL 7.3, RWL15 23.8). RWL gained 5.8 fF with the stack's reorder: its
+Metal2 strap runs from the stack's lower gate pad (the RWL device is the one next to SBL) up to its
+Metal3 line, 1.55 um a cell instead of 0.81.
 The GDS is built, never committed; `make layout-png` redraws `doc/array_cell.png` and
 `doc/array_corner.png`.
 
@@ -122,14 +127,14 @@ The GDS is built, never committed; `make layout-png` redraws `doc/array_cell.png
 
 `signoff/array.toml` (kind analog) signs the drawn array off alone: zero DRC markers in the kit's
 KLayout deck, an LVS match with `cells/tomxp_array.sp` (3,078 devices, 100 ports), and Magic's
-extraction (capacitance, 1859.2 fF of wiring). Its locked row is the read-1 margin with 15 leaking
+extraction (capacitance, 1853.4 fF of wiring). Its locked row is the read-1 margin with 15 leaking
 cells at ff_hot and fs_hot, on the extracted array. A deliberate layout bug
 (`tests/faults/replica_qb_from_latch.patch`: the replica's QB gate wired as in a data cell) must fail
 its LVS.
 
 `make pex` extracts the array (`signoff extract`) and writes the netlist that the macro benches
 simulate, `build/extracted/tomxp_array_reduced.spice` (`tools/reduce_extraction.py`): Magic's
-extraction with its 8,376 coupling capacitors under 0.1 fF (10.0 % of the capacitance) split to
+extraction with its 8,050 coupling capacitors under 0.1 fF (10.0 % of the capacitance) split to
 ground at both ends. Every net keeps its capacitance and every coupling of 0.1 fF or more, the
 lines' named couplings among them, stays a coupling. It halves the time of each macro deck (the
 design notes give the figures that the full and the reduced netlist give side by side); signoff takes
