@@ -2,47 +2,47 @@
 // figures from: `signoff sim signoff/tomxp.toml model ctrl setuphold` at the five corners (build/signoff/make/model)
 // fields: vdd_v [V], temp_c [C], t_clk_eval [ns], t_cell [ns], r_replica, t_rdone_sae [ns], t_sae_q [ns], t_rdone_wlf [ns], t_rdone_end [ns], t_setup [ns], t_hold [ns], e_rd_ctrl [fJ], e_rd_rowdec [fJ], e_rd_coldec [fJ], e_rd_wdrv [fJ], e_rd_sense [fJ], e_rd_array [fJ], e_rd_pins [fJ], e_wr_ctrl [fJ], e_wr_rowdec [fJ], e_wr_coldec [fJ], e_wr_wdrv [fJ], e_wr_sense [fJ], e_wr_array [fJ], e_wr_pins [fJ], e_idle [fJ], i_leak_ua [uA]
       "tt": begin
-        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.494; t_cell = 3.4965;
-        r_replica = 1.62208; t_rdone_sae = 0.835; t_sae_q = 1.7664; t_rdone_wlf = 4.5231;
-        t_rdone_end = 19.977; t_setup = 4.67714; t_hold = 1.62675; e_rd_ctrl = 64.9255;
-        e_rd_rowdec = 24.5186; e_rd_coldec = 47.9619; e_rd_wdrv = 0.500047; e_rd_sense = 56.0311;
-        e_rd_array = 0.757442; e_rd_pins = 7.64862; e_wr_ctrl = 70.1016; e_wr_rowdec = 45.4689;
-        e_wr_coldec = 15.68; e_wr_wdrv = 158.183; e_wr_sense = 14.4512; e_wr_array = 6.43638;
-        e_wr_pins = 6.83704; e_idle = 4.45056; i_leak_ua = 0.0116487;
+        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.651; t_cell = 3.8155;
+        r_replica = 1.65003; t_rdone_sae = 0.84; t_sae_q = 1.7659; t_rdone_wlf = 4.8094;
+        t_rdone_end = 19.653; t_setup = 4.3674; t_hold = 1.5776; e_rd_ctrl = 64.1361;
+        e_rd_rowdec = 23.2305; e_rd_coldec = 43.2181; e_rd_wdrv = 0.501924; e_rd_sense = 54.4129;
+        e_rd_array = 0.749215; e_rd_pins = 7.64452; e_wr_ctrl = 68.1922; e_wr_rowdec = 44.4511;
+        e_wr_coldec = 15.6622; e_wr_wdrv = 166.21; e_wr_sense = 14.1192; e_wr_array = 6.41125;
+        e_wr_pins = 6.8357; e_idle = 4.31292; i_leak_ua = 0.0111148;
       end
       "ss_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 9.777; t_cell = 13.0628;
-        r_replica = 1.58895; t_rdone_sae = 3.143; t_sae_q = 7.3158; t_rdone_wlf = 18.2626;
-        t_rdone_end = 95.124; t_setup = 25.9716; t_hold = 6.67777; e_rd_ctrl = 58.7489;
-        e_rd_rowdec = 20.9767; e_rd_coldec = 46.2694; e_rd_wdrv = 1.91196; e_rd_sense = 59.3679;
-        e_rd_array = 2.93484; e_rd_pins = 6.34439; e_wr_ctrl = 57.9959; e_wr_rowdec = 39.1847;
-        e_wr_coldec = 13.234; e_wr_wdrv = 127.04; e_wr_sense = 12.823; e_wr_array = 5.91386;
-        e_wr_pins = 5.77568; e_idle = 2.57048; i_leak_ua = 0.00183809;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 10.447; t_cell = 14.7331;
+        r_replica = 1.64518; t_rdone_sae = 3.128; t_sae_q = 7.3021; t_rdone_wlf = 19.2193;
+        t_rdone_end = 93.752; t_setup = 24.7859; t_hold = 6.703; e_rd_ctrl = 59.1629;
+        e_rd_rowdec = 19.9069; e_rd_coldec = 42.6964; e_rd_wdrv = 1.80537; e_rd_sense = 58.3475;
+        e_rd_array = 2.8169; e_rd_pins = 6.27417; e_wr_ctrl = 56.4489; e_wr_rowdec = 38.2655;
+        e_wr_coldec = 13.2353; e_wr_wdrv = 142.399; e_wr_sense = 12.5665; e_wr_array = 5.83942;
+        e_wr_pins = 5.80581; e_idle = 2.54746; i_leak_ua = 0.00177271;
       end
       "ff_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.921; t_cell = 1.2993;
-        r_replica = 1.58762; t_rdone_sae = 0.314; t_sae_q = 0.6389; t_rdone_wlf = 1.6668;
-        t_rdone_end = 6.779; t_setup = 1.5372; t_hold = 0.627924; e_rd_ctrl = 92.1067;
-        e_rd_rowdec = 42.7197; e_rd_coldec = 67.8155; e_rd_wdrv = 12.5566; e_rd_sense = 91.4031;
-        e_rd_array = 14.5757; e_rd_pins = 9.31733; e_wr_ctrl = 97.5264; e_wr_rowdec = 69.3797;
-        e_wr_coldec = 26.0047; e_wr_wdrv = 202.504; e_wr_sense = 38.0157; e_wr_array = 21.2552;
-        e_wr_pins = 7.70481; e_idle = 74.0143; i_leak_ua = 0.541921;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.978; t_cell = 1.3654;
+        r_replica = 1.63696; t_rdone_sae = 0.308; t_sae_q = 0.6377; t_rdone_wlf = 1.7885;
+        t_rdone_end = 6.64; t_setup = 1.44493; t_hold = 0.63086; e_rd_ctrl = 90.8287;
+        e_rd_rowdec = 40.7042; e_rd_coldec = 60.8193; e_rd_wdrv = 12.5687; e_rd_sense = 88.5224;
+        e_rd_array = 14.5908; e_rd_pins = 9.3134; e_wr_ctrl = 94.8082; e_wr_rowdec = 67.6324;
+        e_wr_coldec = 25.9183; e_wr_wdrv = 208.797; e_wr_sense = 37.1883; e_wr_array = 21.2017;
+        e_wr_pins = 7.72204; e_idle = 73.1795; i_leak_ua = 0.534009;
       end
       "sf_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.135; t_cell = 6.0833;
-        r_replica = 1.66439; t_rdone_sae = 1.316; t_sae_q = 2.7401; t_rdone_wlf = 7.8274;
-        t_rdone_end = 29.889; t_setup = 6.68634; t_hold = 2.71527; e_rd_ctrl = 57.9481;
-        e_rd_rowdec = 21.4508; e_rd_coldec = 41.7583; e_rd_wdrv = 0.266042; e_rd_sense = 50.5575;
-        e_rd_array = 0.290534; e_rd_pins = 6.48061; e_wr_ctrl = 61.9648; e_wr_rowdec = 39.616;
-        e_wr_coldec = 13.6774; e_wr_wdrv = 127.152; e_wr_sense = 13.1918; e_wr_array = 7.06031;
-        e_wr_pins = 6.00377; e_idle = 3.14524; i_leak_ua = 0.0052358;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.531; t_cell = 6.8616;
+        r_replica = 1.70928; t_rdone_sae = 1.35; t_sae_q = 2.7308; t_rdone_wlf = 8.4459;
+        t_rdone_end = 29.412; t_setup = 6.0108; t_hold = 2.66678; e_rd_ctrl = 57.0123;
+        e_rd_rowdec = 20.4934; e_rd_coldec = 37.2801; e_rd_wdrv = 0.272554; e_rd_sense = 49.4792;
+        e_rd_array = 0.303743; e_rd_pins = 6.45652; e_wr_ctrl = 60.3356; e_wr_rowdec = 38.7028;
+        e_wr_coldec = 13.7513; e_wr_wdrv = 140.66; e_wr_sense = 12.8896; e_wr_array = 7.02697;
+        e_wr_pins = 6.00143; e_idle = 3.07601; i_leak_ua = 0.0050773;
       end
       "fs_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.457; t_cell = 2.0622;
-        r_replica = 1.56057; t_rdone_sae = 0.496; t_sae_q = 1.0587; t_rdone_wlf = 2.548;
-        t_rdone_end = 12.238; t_setup = 2.88604; t_hold = 0.949511; e_rd_ctrl = 81.7431;
-        e_rd_rowdec = 31.3871; e_rd_coldec = 60.1302; e_rd_wdrv = 5.19866; e_rd_sense = 74.2012;
-        e_rd_array = 6.08241; e_rd_pins = 9.14352; e_wr_ctrl = 87.5573; e_wr_rowdec = 58.009;
-        e_wr_coldec = 20.057; e_wr_wdrv = 183.27; e_wr_sense = 23.6066; e_wr_array = 12.1079;
-        e_wr_pins = 7.7009; e_idle = 22.0108; i_leak_ua = 0.147508;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.528; t_cell = 2.1688;
+        r_replica = 1.61831; t_rdone_sae = 0.494; t_sae_q = 1.0596; t_rdone_wlf = 2.6953;
+        t_rdone_end = 12.002; t_setup = 2.75229; t_hold = 0.983266; e_rd_ctrl = 80.367;
+        e_rd_rowdec = 29.7682; e_rd_coldec = 54.4319; e_rd_wdrv = 5.23742; e_rd_sense = 71.2477;
+        e_rd_array = 6.08649; e_rd_pins = 9.14663; e_wr_ctrl = 85.172; e_wr_rowdec = 56.611;
+        e_wr_coldec = 20.0223; e_wr_wdrv = 188.741; e_wr_sense = 22.445; e_wr_array = 12.0339;
+        e_wr_pins = 7.68898; e_idle = 21.3887; i_leak_ua = 0.142204;
       end

@@ -83,22 +83,22 @@ bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 10.77 | 12.69 | 28.14 | 4.68 | 1.63 |
-| ss_cold | 0.57 | 0 | 40.99 | 48.80 | 125.66 | 25.97 | 6.68 |
-| ff_hot | 0.66 | 70 | 3.94 | 4.65 | 9.76 | 1.54 | 0.63 |
-| sf_cold | 0.57 | 0 | 18.32 | 22.09 | 44.15 | 6.69 | 2.72 |
-| fs_hot | 0.66 | 70 | 6.23 | 7.22 | 16.91 | 2.89 | 0.95 |
+| tt | 0.60 | 27 | 11.55 | 13.76 | 28.60 | 4.37 | 1.58 |
+| ss_cold | 0.57 | 0 | 45.12 | 53.90 | 128.44 | 24.79 | 6.70 |
+| ff_hot | 0.66 | 70 | 4.16 | 5.00 | 9.85 | 1.44 | 0.63 |
+| sf_cold | 0.57 | 0 | 20.34 | 24.71 | 45.67 | 6.01 | 2.67 |
+| fs_hot | 0.66 | 70 | 6.59 | 7.73 | 17.04 | 2.75 | 0.98 |
 
 Block delays behind the access (model table, run M3: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
 |---|---|---|---|---|---|---|---|
-| tt | 2.49 | 3.50 | 1.62 | 0.83 | 1.77 | 4.52 | 19.98 |
-| ss_cold | 9.78 | 13.06 | 1.59 | 3.14 | 7.32 | 18.26 | 95.12 |
-| ff_hot | 0.92 | 1.30 | 1.59 | 0.31 | 0.64 | 1.67 | 6.78 |
-| sf_cold | 4.13 | 6.08 | 1.66 | 1.32 | 2.74 | 7.83 | 29.89 |
-| fs_hot | 1.46 | 2.06 | 1.56 | 0.50 | 1.06 | 2.55 | 12.24 |
+| tt | 2.65 | 3.82 | 1.65 | 0.84 | 1.77 | 4.81 | 19.65 |
+| ss_cold | 10.45 | 14.73 | 1.65 | 3.13 | 7.30 | 19.22 | 93.75 |
+| ff_hot | 0.98 | 1.37 | 1.64 | 0.31 | 0.64 | 1.79 | 6.64 |
+| sf_cold | 4.53 | 6.86 | 1.71 | 1.35 | 2.73 | 8.45 | 29.41 |
+| fs_hot | 1.53 | 2.17 | 1.62 | 0.49 | 1.06 | 2.70 | 12.00 |
 
 Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
 The model agrees with the transistors within the 15 % of the specification at every corner (the
@@ -140,26 +140,26 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 202.3 | 317.2 | 4.5 | 0.0116 | 1.299 |
-| ss_cold | 196.6 | 262.0 | 2.6 | 0.0018 | 1.146 |
-| ff_hot | 330.5 | 462.4 | 74.0 | 0.5419 | 1.982 |
-| sf_cold | 178.8 | 268.7 | 3.1 | 0.0052 | 1.119 |
-| fs_hot | 267.9 | 392.3 | 22.0 | 0.1475 | 1.650 |
+| tt | 193.9 | 321.9 | 4.3 | 0.0111 | 1.289 |
+| ss_cold | 191.0 | 274.6 | 2.5 | 0.0018 | 1.164 |
+| ff_hot | 317.3 | 463.3 | 73.2 | 0.5340 | 1.952 |
+| sf_cold | 171.3 | 279.4 | 3.1 | 0.0051 | 1.127 |
+| fs_hot | 256.3 | 392.7 | 21.4 | 0.1422 | 1.622 |
 
 By part (fJ; model table, run M3):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | sense | array | pins |
 |---|---|---|---|---|---|---|---|---|
-| tt | read | 64.9 | 24.5 | 48.0 | 0.5 | 56.0 | 0.8 | 7.6 |
-| tt | write | 70.1 | 45.5 | 15.7 | 158.2 | 14.5 | 6.4 | 6.8 |
-| ss_cold | read | 58.7 | 21.0 | 46.3 | 1.9 | 59.4 | 2.9 | 6.3 |
-| ss_cold | write | 58.0 | 39.2 | 13.2 | 127.0 | 12.8 | 5.9 | 5.8 |
-| ff_hot | read | 92.1 | 42.7 | 67.8 | 12.6 | 91.4 | 14.6 | 9.3 |
-| ff_hot | write | 97.5 | 69.4 | 26.0 | 202.5 | 38.0 | 21.3 | 7.7 |
-| sf_cold | read | 57.9 | 21.5 | 41.8 | 0.3 | 50.6 | 0.3 | 6.5 |
-| sf_cold | write | 62.0 | 39.6 | 13.7 | 127.2 | 13.2 | 7.1 | 6.0 |
-| fs_hot | read | 81.7 | 31.4 | 60.1 | 5.2 | 74.2 | 6.1 | 9.1 |
-| fs_hot | write | 87.6 | 58.0 | 20.1 | 183.3 | 23.6 | 12.1 | 7.7 |
+| tt | read | 64.1 | 23.2 | 43.2 | 0.5 | 54.4 | 0.7 | 7.6 |
+| tt | write | 68.2 | 44.5 | 15.7 | 166.2 | 14.1 | 6.4 | 6.8 |
+| ss_cold | read | 59.2 | 19.9 | 42.7 | 1.8 | 58.3 | 2.8 | 6.3 |
+| ss_cold | write | 56.4 | 38.3 | 13.2 | 142.4 | 12.6 | 5.8 | 5.8 |
+| ff_hot | read | 90.8 | 40.7 | 60.8 | 12.6 | 88.5 | 14.6 | 9.3 |
+| ff_hot | write | 94.8 | 67.6 | 25.9 | 208.8 | 37.2 | 21.2 | 7.7 |
+| sf_cold | read | 57.0 | 20.5 | 37.3 | 0.3 | 49.5 | 0.3 | 6.5 |
+| sf_cold | write | 60.3 | 38.7 | 13.8 | 140.7 | 12.9 | 7.0 | 6.0 |
+| fs_hot | read | 80.4 | 29.8 | 54.4 | 5.2 | 71.2 | 6.1 | 9.1 |
+| fs_hot | write | 85.2 | 56.6 | 20.0 | 188.7 | 22.4 | 12.0 | 7.7 |
 
 Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
