@@ -7,12 +7,12 @@
 * They hold from the rising CLK edge (the CLK pin closes them through OPEN, two gates) until the
 * cycle has ended and CLK is low again, whatever CLK does in between. So the row and column
 * predecoders settle in the low phase, before the edge, and so do the column lines:
-*   ARM  = set by OPEN (two gates later), reset once a started cycle is over (GO low, RDL caught)
-*          or CE latches 0;
-*   RREN = ARM or GO; RBLEN = (ARM or GO) and not WE; WEN = (ARM or GO) and WE.
+*   ARM  = set by OPEN (two gates later) or by GO, reset once a started cycle is over (GO low, RDL
+*          caught) or CE latches 0; so ARM is high whenever GO is;
+*   RREN = ARM; RBLEN = ARM and not WE; WEN = ARM and WE.
 * RPRE (the replica's precharge off), the four read RBLs (reads) and the write drivers (writes) are up
 * before the edge when the low phase allows; when it is too short to set ARM (20 ns at ss_cold after a
-* CE = 0 cycle) they rise with GO, and EVAL waits for them (RDY).
+* CE = 0 cycle) GO sets it and they rise with GO, and EVAL waits for them (RDY).
 * CE = 0: the CE pin holds OPEN off, CEL = 0 holds ARM and SB off; only the clock input inverter and
 * the gates that the CLK pin itself drives see the clock. The data latches also need the WE pin high
 * (writes only).
@@ -27,15 +27,15 @@
 *   latches open, which only a short CLK low phase makes late).
 * End of a cycle, in gate delays from RDONE (the replica):
 *   +2 SAE rises   SAE  = RDONE and GO and not WE and not END1 (two gates: NAND2 and driver)
-*   +2 RDL         RDONE caught (set-reset latch), held until ARM and GO are both low
+*   +2 RDL         RDONE caught (set-reset latch), held until ARM (and so GO) is low
 *   +3 WLEN falls  WLEN = GO and WE and not RDL: the replica ends the write pulse
 *   +7 SAE falls   END1 = RDL through two inverters (a five-gate SAE pulse: a three-gate one was a
 *                  runt at ff_hot in the first cut)
 *   +9 EVAL falls  EVAL = GO and (not END1 delayed, or SAE): EVAL falls two gates after SAE
 *  +13 RWLEN, GO   END2 = RDL and not EVAL clears M, then GO and RWLEN: RWL falls after EVAL
 *  +15 ARM falls   RBL, RPRE and the write drivers' enable fall last: RSBL is restored after RWL fell
-* Every signal returns to idle from any state: a false GO at power-up raises RPRE (RREN = ARM or GO)
-* and RWLEN, so it also ends by RDONE.
+* Every signal returns to idle from any state: a false GO at power-up sets ARM, which raises RPRE
+* (RREN = ARM), and RWLEN, so it also ends by RDONE.
 *
 * Sizes: nMOS at L = 0.18 (reverse short-channel effect: 2.3 x the current of L = 0.13 at ss_cold for
 * 1.4 x the gate), pMOS at L = 0.13. Off the timed paths gates are near minimum (n 0.15/0.18, p 0.30):
@@ -74,9 +74,9 @@ xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.18u
 xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.18u
 .ends tomxp_ctrl_nor2
 
-* NOR3, A next to the output
-.subckt tomxp_ctrl_nor3 A B C Y VDD VSS wp=0.80u wn=0.15u
-xpc n2 C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+* NOR3, A next to the output; the C pMOS (at VDD) may be sized apart (wpc)
+.subckt tomxp_ctrl_nor3 A B C Y VDD VSS wp=0.80u wn=0.15u wpc={wp}
+xpc n2 C VDD VDD sg13_lv_pmos w={wpc} l=0.13u
 xpb n1 B n2  VDD sg13_lv_pmos w={wp} l=0.13u
 xpa Y  A n1  VDD sg13_lv_pmos w={wp} l=0.13u
 xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.18u
@@ -140,17 +140,18 @@ xo  QB Q  VDD VSS tomxp_ctrl_inv wp={wpo} wn={wno}
 * down in one stage; its pMOS raise SB when CLK falls or M is cleared; GO's end waits for it, and
 * while it rises the RWLEN copy's pMOS still conducts against its nMOS, so it rises quickly.
 .subckt tomxp_ctrl_go CK CEL M RSTB GO RWLEN VDD VSS
-* pMOS sized apart: CK 0.60 (SB rises when CLK falls, the short-phase case); M 0.30 (SB rises as
-* END2 clears M, the cycle's end, off the timed paths: RDONE to the RBL's fall 95 against 85 ns at
-* ss_cold with 0.60 and the lighter end gates, ctrl bench); CEL 0.15 (CEL moves only while CLK is
-* low, when the CK pMOS holds SB high)
-xsbpa sb CK  VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* pMOS sized apart: CK 0.30 (SB rises when CLK falls, the short-high-phase case, where s1 holds GO
+* and RDONE ends it some 13 gates later: off the timed paths; 0.60 loaded the CLK pin); M 0.30 (SB
+* rises as END2 clears M, the cycle's end, off the timed paths: RDONE to the RBL's fall 95 against 85
+* ns at ss_cold with 0.60 and the lighter end gates, ctrl bench); CEL 0.15 (CEL moves only while CLK
+* is low, when the CK pMOS holds SB high)
+xsbpa sb CK  VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xsbpb sb CEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xsbpc sb M   VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xsbna sb CK  sb1 VSS sg13_lv_nmos w=0.70u l=0.18u
 xsbnb sb1 CEL sb2 VSS sg13_lv_nmos w=0.70u l=0.18u
 xsbnc sb2 M  VSS VSS sg13_lv_nmos w=0.70u l=0.18u
-* GO: loaded by EVALB, WLENB, ARST, GOB and s1 (about 4 fF); the s1 pMOS only holds GO high
+* GO: loaded by EVALB, WLENB, ARST, ARMB, GOB and s1 (about 4 fF); the s1 pMOS only holds GO high
 * once SB has risen, so it is minimum
 xgo sb s1 GO VDD VSS tomxp_ctrl_nand2 wp=0.50u wn=0.30u wpb=0.15u
 xgx RSTB GO s1 VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.30u
@@ -199,7 +200,9 @@ xopb OPEN OPENB VDD VSS tomxp_ctrl_inv wp=0.40u wn=0.20u
 * their four latches' clock gates; D is captured at the edge as the other inputs are, and its setup
 * includes WE's (one NOR2 more)
 xwep WE WEP VDD VSS tomxp_ctrl_inv
-xdop OPENB WEP DOPEN VDD VSS tomxp_ctrl_nor2
+* (series pMOS 0.30: DOPEN rises in a write's low phase with time to spare, and every read charges
+* the OPENB pMOS gate; DOPEN falls at the edge through the nMOS)
+xdop OPENB WEP DOPEN VDD VSS tomxp_ctrl_nor2 wp=0.30u
 xdob DOPEN DOPENB VDD VSS tomxp_ctrl_inv
 
 * input latches: A5..A2 -> RA3..RA0 (row), A1..A0 -> CA1..CA0 (column position), WE -> WER; D3..D0
@@ -217,38 +220,45 @@ xld2 D2 DIN2 d2b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 xld1 D1 DIN1 d1b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 xld0 D0 DIN0 d0b  DOPEN DOPENB VDD VSS tomxp_ctrl_latch
 
-* ARM: set by OPEN, reset by ARST = not (GO or (RDLB and CEL)): once GO is low, RDL caught (or RDONE
-* still high) or CE latched 0 clears it. Where OPEN rises before CEL (CE rises in the high phase
-* after a CE = 0 cycle), both hold ARM and ARMB low until CEL rises; ARM then sets, or, if the edge
-* comes first, the enables follow GO (below).
+* ARM: set by OPEN or GO (ARMB = NOR3(ARM, OPD, GO)), reset by ARST = not (GO or (RDLB and CEL)):
+* once GO is low, RDL caught (or RDONE still high) or CE latched 0 clears it. ARST is low while GO is
+* high, so ARM covers GO, and the enables and RDL's reset take ARMB alone: they were (ARM or GO)
+* gates on ARMB and GOB, four more gate loads on GOB and series nMOS on both (with GO in ARMB's NOR3
+* the control took 2.2 fJ less a read at tt, energy map). Where OPEN rises before CEL (CE rises in the
+* high phase after a CE = 0 cycle), both hold ARM and ARMB low until CEL rises; ARM then sets, or, if
+* the edge comes first, GO sets it.
 * (pMOS 0.30: ARST rises as GO falls, the cycle's end, off the timed paths)
 xars GO RDLB CEL ARST VDD VSS tomxp_ctrl_aoi21 wp=0.30u
 * ARM is set by OPD, OPEN two gates later, so that WE's latch (a transmission gate and two inverters)
 * has passed the new WE before ARM raises an enable: set straight by OPEN, ARM raised WEN with the
-* previous write's WE in a read's low phase (ctrl bench at ss_cold, 3 errors). ARM's pMOS pair 1.0:
-* ARM rises within one gate delay of ARMB (the minimum CLK low time holds it)
+* previous write's WE in a read's low phase (ctrl bench at ss_cold, 3 errors). ARMB's series pMOS
+* 0.60 (ARM, OPD) and 0.45 (GO, at VDD: GO's load is on the CLK to EVAL path; with 0.30 and the
+* lighter RDL latch below the idle wait after a short high phase, OPEN, came 8.8 ns later at
+* ss_cold). ARM's pMOS pair 0.60: it was 1.0 so that ARM rose within one gate delay of ARMB while
+* OPD held; a short OPD pulse at the edge is now followed by GO, which sets ARM whatever OPD did
 xopd OPENB OPD VDD VSS tomxp_ctrl_inv
-xamb OPD ARM ARMB VDD VSS tomxp_ctrl_nor2
-xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=1.00u wn=0.15u
+xamb ARM OPD GO ARMB VDD VSS tomxp_ctrl_nor3 wp=0.60u wn=0.15u wpc=0.45u
+xarm ARST ARMB ARM VDD VSS tomxp_ctrl_nor2 wp=0.60u wn=0.15u
 
 * column enables, one gate from ARMB each (the low phase's path: OPEN, OPENB, OPD, ARMB, enable,
-* column NAND3, RBL driver), and each also raised by GO, so that a cycle whose low phase was too short
-* to set ARM still raises its lines (EVAL waits for RDY, RREN delayed):
-*   RREN = ARM or GO = NAND2(ARMB, GOB) into the column decoder's RPRE buffer (one inverter input):
-*   the replica's precharge, off from the low phase until RWL has fallen;
-*   RBLEN = (ARM or GO) and not WE = AOI21(WER, ARMB, GOB), WEN = (ARM or GO) and WE =
-*   AOI21(WERB, ARMB, GOB): four column NAND3 inputs each (about 9 fF), lifted by series pMOS 1.20
-*   (RBLEN, on every read's path) and 0.60 (WEN: writes only, while every read charges its ARMB and
-*   GOB gates; WEN's four light WSEL NAND3 inputs are about 3 fF).
-xrr  ARMB GOB RREN VDD VSS tomxp_ctrl_nand2 wp=0.40u wn=0.30u
-xrb  WER ARMB GOB RBLEN VDD VSS tomxp_ctrl_aoi21 wp=1.20u wn=0.20u
-xwen WERB ARMB GOB WEN VDD VSS tomxp_ctrl_aoi21 wp=0.60u wn=0.20u
+* column NAND3, RBL driver); GO sets ARM, so a cycle whose low phase was too short to set it still
+* raises its lines, two gates from GO as before (EVAL waits for RDY, RREN delayed):
+*   RREN = ARM = not ARMB into the column decoder's RPRE buffer (one inverter input) and RDY: the
+*   replica's precharge, off from the low phase until RWL has fallen;
+*   RBLEN = ARM and not WE = NOR2(ARMB, WER), WEN = ARM and WE = NOR2(ARMB, WERB): four column NAND3
+*   inputs each (about 9 fF), lifted by series pMOS 1.20 (RBLEN, on every read's path) and 0.60 (WEN:
+*   writes only, while every read charges its ARMB gate; WEN's four light WSEL NAND3 inputs are about
+*   3 fF).
+xrr  ARMB RREN VDD VSS tomxp_ctrl_inv wp=0.40u wn=0.15u
+xrb  ARMB WER RBLEN VDD VSS tomxp_ctrl_nor2 wp=1.20u wn=0.15u
+xwen ARMB WERB WEN VDD VSS tomxp_ctrl_nor2 wp=0.60u wn=0.15u
 
-* RDONE caught: set-reset latch, set by RDONE, reset while ARMB and GOB are both high (ARM and GO
-* both low): RDL = AOI21(RDLB, ARMB, GOB) falls two gates after the later of them, as it did through
-* a RRENB = NOR2(ARM, GO), without that node and its two loads on ARM and GO
-xrl1 RDONE RDL RDLB VDD VSS tomxp_ctrl_nor2 wp=0.60u wn=0.30u
-xrl2 RDLB ARMB GOB RDL VDD VSS tomxp_ctrl_aoi21
+* RDONE caught: set-reset latch, set by RDONE, reset while ARMB is high (ARM, and so GO, low):
+* RDL = NOR2(ARMB, RDLB) falls two gates after ARMB rises. Series pMOS 0.50 (RDLB: five gate loads;
+* its rise ends the idle wait, OPEN after a short high phase: see ARMB) and 0.40 (RDL: two loads);
+* nMOS 0.20 (RDONE caught) and 0.15 (reset)
+xrl1 RDONE RDL RDLB VDD VSS tomxp_ctrl_nor2 wp=0.50u wn=0.20u
+xrl2 ARMB RDLB RDL VDD VSS tomxp_ctrl_nor2 wp=0.40u
 * END1 = RDL through two inverters; e3 = not END1, one gate later
 xe1 RDL e1 VDD VSS tomxp_ctrl_inv
 xe2 e1 END1 VDD VSS tomxp_ctrl_inv
@@ -260,13 +270,15 @@ xen2 EVAL RDLB END2 VDD VSS tomxp_ctrl_nor2 wp=0.30u
 xen2b END2 END2B VDD VSS tomxp_ctrl_inv
 
 * output strobe: SAE = RDONE and RGO, RGO = GO and not WE and not END1 (settled long before RDONE).
-* RDONE is on the nMOS next to SAEB (0.60/0.18 pair); the driver (p 1.50, n 0.30/0.18) lifts SAE: the
+* RDONE is on the nMOS next to SAEB (0.60/0.18 pair); its pMOS 0.30: SAEB rises at the pulse's end
+* through RGO's pMOS (RDONE stays high until RWL has fallen), so RDONE's pMOS only holds SAEB in idle
+* (it was 0.80, about 1 fF more on RDONE and SAEB); the driver (p 1.50, n 0.30/0.18) lifts SAE: the
 * four output latches' set and reset nMOS (4 x 1.0/0.18) and the line, about 14 fF, 2.6 ns from
-* RDONE at ss_cold with p 2.0 (aim 5 ns), so p 1.5; SAEB's pMOS 0.80 end the pulse sharply
+* RDONE at ss_cold with p 2.0 (aim 5 ns), so p 1.5
 * RGO's series pMOS 0.40 (it rises with GO, as EVAL does, some 6 ns before RDONE at tt): lighter
 * loads on GOB, WER and END1
 xrgo GOB WER END1 RGO VDD VSS tomxp_ctrl_nor3 wp=0.40u wn=0.15u
-xsab RDONE RGO SAEB VDD VSS tomxp_ctrl_nand2 wp=0.80u wn=0.60u
+xsab RDONE RGO SAEB VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.60u
 xsae SAEB SAE VDD VSS tomxp_ctrl_inv wp=1.50u wn=0.30u
 
 * RDY = RREN delayed, about as long as RREN's and RBLEN's way to the RBL lines (column NAND3 and
@@ -286,9 +298,9 @@ xrdn RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.18u
 * falls two gates after SAE (reads) or after e3 (writes). Driver p 1.20, n 0.30/0.18: 17 precharge
 * gates and the line, about 10 fF; CLK to EVAL 7.7 ns at ss_cold with p 1.5 (aim 18 with RWL), so
 * p 1.2. The OAI's e3 and SAE pMOS are 0.80: at 0.30 EVAL fell 15 ns after SAE at ss_cold, which
-* lengthened every cycle; its GO and RDY pMOS are 0.30: GO and RDY fall only after EVAL, so they
-* only load GO and EVALB
-xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.45u wpab=0.30u
+* lengthened every cycle; its GO and RDY pMOS are 0.15: GO and RDY fall only after EVAL, so they
+* only hold EVALB high in idle (0.30 loaded GO, on the CLK to EVAL path, and EVALB)
+xevb GO RDY e3 SAE EVALB VDD VSS tomxp_ctrl_oai211 wp=0.80u wn=0.45u wpab=0.15u
 xev  EVALB EVAL VDD VSS tomxp_ctrl_inv wp=1.20u wn=0.30u
 
 * write pulse: WLEN = GO and WE and not RDL; driver p 1.20, n 0.30/0.18 into the 16 WL NAND2 inputs
