@@ -722,6 +722,54 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
     6.4 fF RWL wire), the coupling figures in tools/reduce_extraction.py's notes. The margin to the
     issue's 190 fJ is 0.1 fJ; the aim of 170 fJ is far.
 
+- **Read energy, attempts 14 to 18: the control (review finding D3; branch h-ctrl from h-energy, not
+  merged: `make model` and the rows listed below not run on it)**. Runs by hand through signoff,
+  extracted array; `make energy-map` and the ctrl bench's e_read_ctrl_fj (schematic, own supply) at
+  tt unless named. Start (attempt 13): read_fj 189.89 fJ, ctrl bench e_read_ctrl_fj 63.08 at tt,
+  53.35 at ss_cold.
+  - Measured first: after the GO register (9.49 fJ) the map's control gates were ARMB 3.42, RBLEN
+    3.06, the CA latches 2.92 and 2.71, EVALB 2.72, GOB 2.57, SAE 2.50, SAEB 2.41, RDLB 2.08. ARMB and
+    GOB each drove four (ARM or GO) gates (RREN, RBLEN, WEN, RDL's reset), with series nMOS.
+  - Attempt 14, GO sets ARM: ARMB = NOR3(ARM, OPD, GO) (series pMOS 0.60). ARST is low while GO is
+    high, so ARM covers GO and the enables take ARMB alone: RREN = not ARMB, RBLEN = NOR2(ARMB, WER),
+    WEN = NOR2(ARMB, WERB), RDL = NOR2(ARMB, RDLB); GOB keeps XB and RGO. Map 187.72 fJ: control
+    59.25, column decoder 41.09, sense 53.95, row decoder 23.19, pins 8.39, array supply 1.30, write
+    drivers 0.55; control top xgo 9.79, xamb 3.61, xla0 2.95, xla1 2.74, xevb 2.71, xrb 2.63; GOB 2.57
+    to 0.79. Ctrl bench 60.85 fJ, 0 errors; CLK to EVAL 2.651 to 2.736 ns at tt (GO's new load).
+  - Attempt 15, lighter gates off the timed paths: ARM's NOR2 pMOS 1.0 to 0.60 (a short OPD pulse at
+    the edge is now followed by GO), DOPEN's series pMOS 0.60 to 0.30 (writes only, on OPENB), EVALB's
+    GO and RDY pMOS 0.30 to 0.15 (they only hold EVALB in idle), OPEN's series pMOS 0.80 to 0.60: ctrl
+    bench 59.75 fJ, CLK to EVAL 2.645 ns. **Failure:** CLK falling to OPEN 0.908 to 1.085 ns at tt
+    (the low phase's path); OPEN's pMOS back to 0.80 in attempt 16.
+  - Attempt 16, SB's CLK pMOS 0.60 to 0.30 (SB rises on CLK's fall only in a short high phase, where
+    s1 holds GO), RDL latch 0.60/0.30 to 0.40/0.20 and 0.60 to 0.40, GO's pMOS in ARMB's stack 0.30:
+    map 185.23 fJ (control 57.40, column decoder 40.89, sense 53.73, row decoder 23.21, pins 8.17,
+    array supply 1.31); control top xgo 9.51, xamb 3.13, xla0 2.97, xla1 2.76, xrb 2.61, xevb 2.60,
+    xsae 2.49, xsab 2.42. Ctrl bench 58.78 fJ at tt, 0 errors at tt and ss_cold. **Failure:** at
+    ss_cold the cycle's idle wait grew: CLK falling to OPEN after a short high phase 48.04 to 56.84
+    ns, the short phase's RBL setup 44.61 to 36.25 ns, RDONE to cycle end 93.75 to 97.59 ns. Cause:
+    ARMB rose through the 0.30 GO pMOS in its three-stack, and RDLB through the narrower latch. Fix
+    (attempt 17): GO's pMOS 0.45, RDLB's series pMOS 0.50.
+  - Attempt 17 (committed), attempt 16 with that fix and SAEB's RDONE pMOS 0.80 to 0.30 (SAEB rises
+    at the pulse's end through RGO's pMOS; RDONE stays high until RWL has fallen): **185.01 fJ**
+    (energy bench, tt; 4.88 fJ less): control 57.33, column decoder 40.92, sense 53.40, row decoder
+    23.22, pins 8.17, array supply 1.38, write drivers 0.59; sbl_droop 1.10 mV. Ctrl bench at tt:
+    e_read_ctrl_fj 58.83 (63.08), e_write 64.71 (69.53), 0 errors (also at 0.57 V, 70 C); CLK to
+    EVAL 2.609 (2.651), CLK to RWL 2.513 (2.572), RDONE to SAE 0.759 (0.840), RDONE to WL fall 4.859
+    (4.809), RDONE to cycle end 19.17 (19.65) ns. At ss_cold: e_read 49.71 (53.35), 0 errors (also at
+    0.57 V, 70 C); CLK to EVAL 10.30 (10.45), CLK to RWL 10.39 (10.59), RDONE to SAE 2.85 (3.13),
+    RDONE to WL fall 19.59 (19.22), RDONE to cycle end 93.12 (93.75), CLK falling to OPEN after a
+    short high phase 50.89 (48.04), short-phase RBL setup 41.57 (44.61) ns. Read at ss_cold (100 ns
+    high phase): t_access 43.62 ns (44.28), 0 errors, overshoot 8.35 mV, undershoot 18.74 mV, RSBL
+    lowest -8.76 mV, SAE 16.80 ns wide; with the 20 ns and 180 ns high phases 43.51 and 43.74 ns, 0
+    errors, short-low overshoot 6.81 mV. Ctrl at ff_hot, sf_cold and fs_hot: 0 errors; CLK to EVAL
+    0.969, 4.374, 1.530 ns, RDONE to SAE 0.289, 1.239, 0.454, RDONE to WL fall 1.806, 8.632, 2.725,
+    RDONE to cycle end 6.41, 27.93, 11.81 ns (ctrl_table misses at every corner: `make model` must
+    follow); control_crossing_sf_hot (sf_cold, 0.57 V, 70 C) 0 errors.
+  - Attempt 18 (not kept), RWLEN's pMOS 1.20 to 1.10 and EVALB's nMOS 0.45 to 0.40 (giving back the
+    time gained): **failure:** the energy bench at tt stopped at 20.08 ns, time step too small at node
+    clk. Cause not found (the decks differ only in these two widths); not pursued.
+
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
