@@ -765,7 +765,13 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
     errors, short-low overshoot 6.81 mV. Ctrl at ff_hot, sf_cold and fs_hot: 0 errors; CLK to EVAL
     0.969, 4.374, 1.530 ns, RDONE to SAE 0.289, 1.239, 0.454, RDONE to WL fall 1.806, 8.632, 2.725,
     RDONE to cycle end 6.41, 27.93, 11.81 ns (ctrl_table misses at every corner: `make model` must
-    follow); control_crossing_sf_hot (sf_cold, 0.57 V, 70 C) 0 errors.
+    follow); control_crossing_sf_hot (sf_cold, 0.57 V, 70 C) 0 errors. Read at ff_hot: 0 errors,
+    t_access 3.90 ns, overshoot 9.83 mV, SAE 1.13 ns wide (not compared with attempt 13, not run
+    there); its 20 ns and 180 ns high-phase runs (sbl_overshoot_short_low at ff_hot) were stopped
+    unfinished.
+  - Not run on attempt 17: read at tt, sbl, readmc, writemc, func, power, leak, periph (its cells
+    untouched), setup and hold, `make model` (the ctrl_table row misses until it is run). The goal
+    of 5 fJ less is missed by 0.12 fJ.
   - Attempt 18 (not kept), RWLEN's pMOS 1.20 to 1.10 and EVALB's nMOS 0.45 to 0.40 (giving back the
     time gained): **failure:** the energy bench at tt stopped at 20.08 ns, time step too small at node
     clk. Cause not found (the decks differ only in these two widths); not pursued.
