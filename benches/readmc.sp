@@ -62,7 +62,11 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *     (SBL at column 0's trip), i_leak_pa (one read stack, RWL device off, SBL at VDD),
 *     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: their leakage);
 *     keep_window_hold = i_keep_trip / i_col_strobe, keep_window_stack = i_stack_trip / i_keep_trip.
-.option method=gear reltol=1e-4
+* rshunt 1e12 (as the macro benches have it): a 1 Tohm path from every node to ground, 0.6 pA at
+* VDD against the nA of the column's leakage. Without it one draw (sf_cold, part 1, seed 5, with the
+* 0.20 um read devices) stopped on 'timestep too small' at 21.2 ns; with it that draw runs, and
+* seed 4's figures move by under 0.01 mV and 0.01 ns (design notes).
+.option method=gear reltol=1e-4 rshunt=1e12
 * part: 0 (default) runs both reads; 1 runs read 1 only (cycle 1, to 160 ns), for the read-1 row at
 * the fast corners, where the read-0 figures are not judged (half the run)
 .param part=0
