@@ -2,47 +2,47 @@
 // figures from: `signoff sim signoff/tomxp.toml model ctrl setuphold` at the five corners (build/signoff/make/model)
 // fields: vdd_v [V], temp_c [C], t_clk_eval [ns], t_cell [ns], r_replica, t_rdone_sae [ns], t_sae_q [ns], t_rdone_wlf [ns], t_rdone_end [ns], t_setup [ns], t_hold [ns], e_rd_ctrl [fJ], e_rd_rowdec [fJ], e_rd_coldec [fJ], e_rd_wdrv [fJ], e_rd_sense [fJ], e_rd_array [fJ], e_rd_pins [fJ], e_wr_ctrl [fJ], e_wr_rowdec [fJ], e_wr_coldec [fJ], e_wr_wdrv [fJ], e_wr_sense [fJ], e_wr_array [fJ], e_wr_pins [fJ], e_idle [fJ], i_leak_ua [uA]
       "tt": begin
-        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.651; t_cell = 3.8155;
-        r_replica = 1.65003; t_rdone_sae = 0.84; t_sae_q = 1.7659; t_rdone_wlf = 4.8094;
-        t_rdone_end = 19.653; t_setup = 4.3674; t_hold = 1.5776; e_rd_ctrl = 64.1361;
-        e_rd_rowdec = 23.2305; e_rd_coldec = 43.2181; e_rd_wdrv = 0.501924; e_rd_sense = 54.4129;
-        e_rd_array = 0.749215; e_rd_pins = 7.64452; e_wr_ctrl = 68.1922; e_wr_rowdec = 44.4511;
-        e_wr_coldec = 15.6622; e_wr_wdrv = 166.21; e_wr_sense = 14.1192; e_wr_array = 6.41125;
-        e_wr_pins = 6.8357; e_idle = 4.31292; i_leak_ua = 0.0111148;
+        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.609; t_cell = 3.8155;
+        r_replica = 1.65003; t_rdone_sae = 0.759; t_sae_q = 1.7659; t_rdone_wlf = 4.8592;
+        t_rdone_end = 19.172; t_setup = 4.22725; t_hold = 1.44723; e_rd_ctrl = 59.5968;
+        e_rd_rowdec = 23.2526; e_rd_coldec = 43.104; e_rd_wdrv = 0.564496; e_rd_sense = 53.8948;
+        e_rd_array = 0.827782; e_rd_pins = 7.45049; e_wr_ctrl = 63.5171; e_wr_rowdec = 44.4542;
+        e_wr_coldec = 15.5161; e_wr_wdrv = 165.978; e_wr_sense = 13.8206; e_wr_array = 6.45082;
+        e_wr_pins = 6.66707; e_idle = 4.11666; i_leak_ua = 0.0110593;
       end
       "ss_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 10.447; t_cell = 14.7331;
-        r_replica = 1.64518; t_rdone_sae = 3.128; t_sae_q = 7.3021; t_rdone_wlf = 19.2193;
-        t_rdone_end = 93.752; t_setup = 24.7859; t_hold = 6.703; e_rd_ctrl = 59.1629;
-        e_rd_rowdec = 19.9069; e_rd_coldec = 42.6964; e_rd_wdrv = 1.80537; e_rd_sense = 58.3475;
-        e_rd_array = 2.8169; e_rd_pins = 6.27417; e_wr_ctrl = 56.4489; e_wr_rowdec = 38.2655;
-        e_wr_coldec = 13.2353; e_wr_wdrv = 142.399; e_wr_sense = 12.5665; e_wr_array = 5.83942;
-        e_wr_pins = 5.80581; e_idle = 2.54746; i_leak_ua = 0.00177271;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 10.304; t_cell = 14.7331;
+        r_replica = 1.64518; t_rdone_sae = 2.845; t_sae_q = 7.3021; t_rdone_wlf = 19.5864;
+        t_rdone_end = 93.123; t_setup = 24.3798; t_hold = 5.97135; e_rd_ctrl = 54.8369;
+        e_rd_rowdec = 20.1489; e_rd_coldec = 42.6718; e_rd_wdrv = 1.73276; e_rd_sense = 58.1936;
+        e_rd_array = 2.84806; e_rd_pins = 6.10955; e_wr_ctrl = 52.752; e_wr_rowdec = 38.4131;
+        e_wr_coldec = 13.1289; e_wr_wdrv = 143.554; e_wr_sense = 12.3701; e_wr_array = 5.86308;
+        e_wr_pins = 5.57835; e_idle = 2.40055; i_leak_ua = 0.00175769;
       end
       "ff_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.978; t_cell = 1.3654;
-        r_replica = 1.63696; t_rdone_sae = 0.308; t_sae_q = 0.6377; t_rdone_wlf = 1.7885;
-        t_rdone_end = 6.64; t_setup = 1.44493; t_hold = 0.63086; e_rd_ctrl = 90.8287;
-        e_rd_rowdec = 40.7042; e_rd_coldec = 60.8193; e_rd_wdrv = 12.5687; e_rd_sense = 88.5224;
-        e_rd_array = 14.5908; e_rd_pins = 9.3134; e_wr_ctrl = 94.8082; e_wr_rowdec = 67.6324;
-        e_wr_coldec = 25.9183; e_wr_wdrv = 208.797; e_wr_sense = 37.1883; e_wr_array = 21.2017;
-        e_wr_pins = 7.72204; e_idle = 73.1795; i_leak_ua = 0.534009;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.969; t_cell = 1.3654;
+        r_replica = 1.63696; t_rdone_sae = 0.289; t_sae_q = 0.6377; t_rdone_wlf = 1.8058;
+        t_rdone_end = 6.406; t_setup = 1.3817; t_hold = 0.574395; e_rd_ctrl = 84.7054;
+        e_rd_rowdec = 40.8853; e_rd_coldec = 60.9655; e_rd_wdrv = 12.5862; e_rd_sense = 88.2069;
+        e_rd_array = 14.6049; e_rd_pins = 9.08003; e_wr_ctrl = 88.4702; e_wr_rowdec = 67.554;
+        e_wr_coldec = 25.8793; e_wr_wdrv = 208.275; e_wr_sense = 36.7084; e_wr_array = 21.2486;
+        e_wr_pins = 7.4527; e_idle = 72.7057; i_leak_ua = 0.531717;
       end
       "sf_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.531; t_cell = 6.8616;
-        r_replica = 1.70928; t_rdone_sae = 1.35; t_sae_q = 2.7308; t_rdone_wlf = 8.4459;
-        t_rdone_end = 29.412; t_setup = 6.0108; t_hold = 2.66678; e_rd_ctrl = 57.0123;
-        e_rd_rowdec = 20.4934; e_rd_coldec = 37.2801; e_rd_wdrv = 0.272554; e_rd_sense = 49.4792;
-        e_rd_array = 0.303743; e_rd_pins = 6.45652; e_wr_ctrl = 60.3356; e_wr_rowdec = 38.7028;
-        e_wr_coldec = 13.7513; e_wr_wdrv = 140.66; e_wr_sense = 12.8896; e_wr_array = 7.02697;
-        e_wr_pins = 6.00143; e_idle = 3.07601; i_leak_ua = 0.0050773;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.374; t_cell = 6.8616;
+        r_replica = 1.70928; t_rdone_sae = 1.239; t_sae_q = 2.7308; t_rdone_wlf = 8.6324;
+        t_rdone_end = 27.928; t_setup = 5.76968; t_hold = 2.5946; e_rd_ctrl = 52.9517;
+        e_rd_rowdec = 20.4071; e_rd_coldec = 37.1961; e_rd_wdrv = 0.274952; e_rd_sense = 49.211;
+        e_rd_array = 0.379551; e_rd_pins = 6.3285; e_wr_ctrl = 56.2071; e_wr_rowdec = 38.8262;
+        e_wr_coldec = 13.5758; e_wr_wdrv = 141.578; e_wr_sense = 12.5778; e_wr_array = 7.05127;
+        e_wr_pins = 5.83063; e_idle = 2.93616; i_leak_ua = 0.00502494;
       end
       "fs_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.528; t_cell = 2.1688;
-        r_replica = 1.61831; t_rdone_sae = 0.494; t_sae_q = 1.0596; t_rdone_wlf = 2.6953;
-        t_rdone_end = 12.002; t_setup = 2.75229; t_hold = 0.983266; e_rd_ctrl = 80.367;
-        e_rd_rowdec = 29.7682; e_rd_coldec = 54.4319; e_rd_wdrv = 5.23742; e_rd_sense = 71.2477;
-        e_rd_array = 6.08649; e_rd_pins = 9.14663; e_wr_ctrl = 85.172; e_wr_rowdec = 56.611;
-        e_wr_coldec = 20.0223; e_wr_wdrv = 188.741; e_wr_sense = 22.445; e_wr_array = 12.0339;
-        e_wr_pins = 7.68898; e_idle = 21.3887; i_leak_ua = 0.142204;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.53; t_cell = 2.1688;
+        r_replica = 1.61831; t_rdone_sae = 0.454; t_sae_q = 1.0596; t_rdone_wlf = 2.7248;
+        t_rdone_end = 11.805; t_setup = 2.71554; t_hold = 0.907595; e_rd_ctrl = 75.0203;
+        e_rd_rowdec = 29.6398; e_rd_coldec = 54.0855; e_rd_wdrv = 5.282; e_rd_sense = 70.6878;
+        e_rd_array = 6.18223; e_rd_pins = 8.84623; e_wr_ctrl = 79.4599; e_wr_rowdec = 56.7175;
+        e_wr_coldec = 20.0546; e_wr_wdrv = 188.225; e_wr_sense = 22.0266; e_wr_array = 12.0574;
+        e_wr_pins = 7.50775; e_idle = 21.1992; i_leak_ua = 0.14216;
       end

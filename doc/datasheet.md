@@ -83,22 +83,22 @@ bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 11.55 | 13.76 | 28.60 | 4.37 | 1.58 |
-| ss_cold | 0.57 | 0 | 45.12 | 53.90 | 128.44 | 24.79 | 6.70 |
-| ff_hot | 0.66 | 70 | 4.16 | 5.00 | 9.85 | 1.44 | 0.63 |
-| sf_cold | 0.57 | 0 | 20.34 | 24.71 | 45.67 | 6.01 | 2.67 |
-| fs_hot | 0.66 | 70 | 6.59 | 7.73 | 17.04 | 2.75 | 0.98 |
+| tt | 0.60 | 27 | 11.43 | 13.76 | 28.08 | 4.23 | 1.45 |
+| ss_cold | 0.57 | 0 | 44.69 | 54.13 | 127.67 | 24.38 | 5.97 |
+| ff_hot | 0.66 | 70 | 4.13 | 5.01 | 9.61 | 1.38 | 0.57 |
+| sf_cold | 0.57 | 0 | 20.07 | 24.73 | 44.03 | 5.77 | 2.59 |
+| fs_hot | 0.66 | 70 | 6.55 | 7.76 | 16.84 | 2.72 | 0.91 |
 
 Block delays behind the access (model table, run M3: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
 |---|---|---|---|---|---|---|---|
-| tt | 2.65 | 3.82 | 1.65 | 0.84 | 1.77 | 4.81 | 19.65 |
-| ss_cold | 10.45 | 14.73 | 1.65 | 3.13 | 7.30 | 19.22 | 93.75 |
-| ff_hot | 0.98 | 1.37 | 1.64 | 0.31 | 0.64 | 1.79 | 6.64 |
-| sf_cold | 4.53 | 6.86 | 1.71 | 1.35 | 2.73 | 8.45 | 29.41 |
-| fs_hot | 1.53 | 2.17 | 1.62 | 0.49 | 1.06 | 2.70 | 12.00 |
+| tt | 2.61 | 3.82 | 1.65 | 0.76 | 1.77 | 4.86 | 19.17 |
+| ss_cold | 10.30 | 14.73 | 1.65 | 2.85 | 7.30 | 19.59 | 93.12 |
+| ff_hot | 0.97 | 1.37 | 1.64 | 0.29 | 0.64 | 1.81 | 6.41 |
+| sf_cold | 4.37 | 6.86 | 1.71 | 1.24 | 2.73 | 8.63 | 27.93 |
+| fs_hot | 1.53 | 2.17 | 1.62 | 0.45 | 1.06 | 2.72 | 11.80 |
 
 Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
 The model agrees with the transistors within the 15 % of the specification at every corner (the
@@ -140,26 +140,26 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 193.9 | 321.9 | 4.3 | 0.0111 | 1.289 |
-| ss_cold | 191.0 | 274.6 | 2.5 | 0.0018 | 1.164 |
-| ff_hot | 317.3 | 463.3 | 73.2 | 0.5340 | 1.952 |
-| sf_cold | 171.3 | 279.4 | 3.1 | 0.0051 | 1.127 |
-| fs_hot | 256.3 | 392.7 | 21.4 | 0.1422 | 1.622 |
+| tt | 188.7 | 316.4 | 4.1 | 0.0111 | 1.263 |
+| ss_cold | 186.5 | 271.7 | 2.4 | 0.0018 | 1.146 |
+| ff_hot | 311.0 | 455.6 | 72.7 | 0.5317 | 1.917 |
+| sf_cold | 166.7 | 275.6 | 2.9 | 0.0050 | 1.106 |
+| fs_hot | 249.7 | 386.0 | 21.2 | 0.1422 | 1.589 |
 
 By part (fJ; model table, run M3):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | sense | array | pins |
 |---|---|---|---|---|---|---|---|---|
-| tt | read | 64.1 | 23.2 | 43.2 | 0.5 | 54.4 | 0.7 | 7.6 |
-| tt | write | 68.2 | 44.5 | 15.7 | 166.2 | 14.1 | 6.4 | 6.8 |
-| ss_cold | read | 59.2 | 19.9 | 42.7 | 1.8 | 58.3 | 2.8 | 6.3 |
-| ss_cold | write | 56.4 | 38.3 | 13.2 | 142.4 | 12.6 | 5.8 | 5.8 |
-| ff_hot | read | 90.8 | 40.7 | 60.8 | 12.6 | 88.5 | 14.6 | 9.3 |
-| ff_hot | write | 94.8 | 67.6 | 25.9 | 208.8 | 37.2 | 21.2 | 7.7 |
-| sf_cold | read | 57.0 | 20.5 | 37.3 | 0.3 | 49.5 | 0.3 | 6.5 |
-| sf_cold | write | 60.3 | 38.7 | 13.8 | 140.7 | 12.9 | 7.0 | 6.0 |
-| fs_hot | read | 80.4 | 29.8 | 54.4 | 5.2 | 71.2 | 6.1 | 9.1 |
-| fs_hot | write | 85.2 | 56.6 | 20.0 | 188.7 | 22.4 | 12.0 | 7.7 |
+| tt | read | 59.6 | 23.3 | 43.1 | 0.6 | 53.9 | 0.8 | 7.5 |
+| tt | write | 63.5 | 44.5 | 15.5 | 166.0 | 13.8 | 6.5 | 6.7 |
+| ss_cold | read | 54.8 | 20.1 | 42.7 | 1.7 | 58.2 | 2.8 | 6.1 |
+| ss_cold | write | 52.8 | 38.4 | 13.1 | 143.6 | 12.4 | 5.9 | 5.6 |
+| ff_hot | read | 84.7 | 40.9 | 61.0 | 12.6 | 88.2 | 14.6 | 9.1 |
+| ff_hot | write | 88.5 | 67.6 | 25.9 | 208.3 | 36.7 | 21.2 | 7.5 |
+| sf_cold | read | 53.0 | 20.4 | 37.2 | 0.3 | 49.2 | 0.4 | 6.3 |
+| sf_cold | write | 56.2 | 38.8 | 13.6 | 141.6 | 12.6 | 7.1 | 5.8 |
+| fs_hot | read | 75.0 | 29.6 | 54.1 | 5.3 | 70.7 | 6.2 | 8.8 |
+| fs_hot | write | 79.5 | 56.7 | 20.1 | 188.2 | 22.0 | 12.1 | 7.5 |
 
 Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
