@@ -570,6 +570,16 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   dummy and unpowered replica-latch devices, 17 % of them, whose removal is a drawing decision, see
   "A lever dropped before it was tried"), or a decision on the bar for this machine.
 
+- **CI time, reltol 1e-3 tried again** (the read deck at tt on a copy of CI6's run folder, run by
+  hand beside other runs): it ran through this time, but read 6 wrong bits (t_access not measured),
+  in 4592 Newton iterations over 538 time points (272 s): looser Newton tolerances cost iterations
+  and break the reads. The benches keep 1e-4. What a CI run costs, counted: the locked function row
+  alone is 5.6 us of whole-macro transient at each of the five corners (28 us), about 125
+  bench-minutes alone and 180 in CI6; the rows' macro benches together are about 80 us (func 28,
+  model 29, read 12.8, the rest 10), some 360 bench-minutes in CI, and the slices about 220. The
+  45-minute bar on 8 cores holds about 360 bench-minutes at CI's eightfold load, and the 200
+  bench-minutes that a two-core machine would need are less than the function row's own runs.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
@@ -775,6 +785,40 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   - Attempt 18 (not kept), RWLEN's pMOS 1.20 to 1.10 and EVALB's nMOS 0.45 to 0.40 (giving back the
     time gained): **failure:** the energy bench at tt stopped at 20.08 ns, time step too small at node
     clk. Cause not found (the decks differ only in these two widths); not pursued.
+
+- **Read energy, attempts 13 and 17 joined and merged** (branches h-energy and h-ctrl; runs by hand
+  through signoff on the joined branch, extracted array, unless named; CI7 below gives every row).
+  - The benches follow the redrawn cell: readmc's unread-row stacks and the control bench's line
+    loads at the RWL and RBL devices' 0.20 um; the control bench's RWL, WL and RBL wire now from the
+    extraction (RWL 16.5 fF to ground with its pair neighbour's 2.3 fF and 4.85 fF to WL, WL 15.0 fF
+    with its pair neighbour's 8.5 fF, RBL 10.6 to 11.8 fF, 0.2 fF to SBL and 1.28 fF to the next BL),
+    in place of the estimates made before the array was drawn (RWL 6.4 and 4.1 fF to WL, WL 6.4 fF,
+    RBL 4.38 fF and 2.81 fF to each neighbour): the control's table times come from it. The fault
+    patches replica_qb_from_latch and sae_driver_narrow have their context lines moved, the same
+    faults.
+  - `make model` twice (M4a on the cell alone, 65.8 minutes; **M4** on the joined circuits, 63.0
+    minutes, its table committed): ctrl errors 0 at the five corners and at 0.57 V, 70 C;
+    model_read_access 3.42 to 6.70 % (run with the table before it); setup at ss_cold 24.38 ns (WE,
+    the slowest input; 24.79 on the cell alone), hold 5.97 ns (D).
+  - On the cell alone (h-energy with its benches): func at ss_cold 0 bit errors; read at ss_cold 44.28
+    ns (44.17 and 44.81 with the 20 ns and 180 ns high phases), 0
+    errors, undershoot 18.49 mV, short-low overshoot 3.70 mV; sbl at ff_hot 271.28 mV (226.52 at
+    0.57 V). Column slices (no control in them, so valid for the joined circuits): readmc at sf_cold,
+    50 samples, read-0 margin mean - 3 sigma 340.40 mV; readmc part 1 at ff_hot and fs_hot, 50
+    samples each, read-1 margin 239.88 and 284.12 mV; writemc at ss_cold 0 errors in 50, flip slack
+    least 26.45 ns.
+  - On the joined circuits: read at ff_hot 0 errors, overshoot 9.83 mV, undershoot 8.24 mV, short-low
+    overshoot 10.60 mV; func at ff_hot 0 bit errors; leak at ff_hot 0.5536 uA (0.5635 in CI6: the
+    narrower read devices leak less).
+  - **Failure: readmc stopped on 'timestep too small'** (sf_cold, part 1, seed 5, with the 0.20 um
+    read devices; 21.2 ns, node gbd1, a stimulus inverter; not a row's corner, met while checking the
+    slice there). Main's deck (0.30 um) ran seeds 1 to 5 there. The last accepted point held no odd
+    voltage, and the step failed down to 2.5e-21 s; with a shorter stop time (a different step
+    sequence) it ran. Fix: rshunt 1e12 in readmc, as every macro bench has it (0.6 pA a node at VDD,
+    against nA of column leakage): seed 5 runs; seed 4's figures move by under 0.01 mV and 0.01 ns
+    (read-1 margin 208.5747 to 208.5784 mV, strobe 18.9888 to 18.9837 ns, e_sense1 31.63 to 31.57
+    fJ). M4's table was built before this change; the model bench's tolerance (0.05 ns, 2 %) holds
+    such moves, and CI7 checks it.
 
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
