@@ -62,7 +62,11 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 *     (SBL at column 0's trip), i_leak_pa (one read stack, RWL device off, SBL at VDD),
 *     i_col_strobe_na (column 1's 16 cells at the strobe of read 1: their leakage);
 *     keep_window_hold = i_keep_trip / i_col_strobe, keep_window_stack = i_stack_trip / i_keep_trip.
-.option method=gear reltol=1e-4
+* rshunt 1e12 (as the macro benches have it): a 1 Tohm path from every node to ground, 0.6 pA at
+* VDD against the nA of the column's leakage. Without it one draw (sf_cold, part 1, seed 5, with the
+* 0.20 um read devices) stopped on 'timestep too small' at 21.2 ns; with it that draw runs, and
+* seed 4's figures move by under 0.01 mV and 0.01 ns (design notes).
+.option method=gear reltol=1e-4 rshunt=1e12
 * part: 0 (default) runs both reads; 1 runs read 1 only (cycle 1, to 160 ns), for the read-1 row at
 * the fast corners, where the read-0 figures are not judged (half the run)
 .param part=0
@@ -122,14 +126,14 @@ x3 d2 OUT VDD VSS rmc_inv4
 .ends rmc_drv
 
 * Rows 1 to 15 of each column: the cell's read stack alone (SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, the
-* bitcell's three 0.30/0.25 devices, their order and their names), with QB held at the stored value's
-* rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip
+* bitcell's devices: RWL and RBL 0.20/0.25, QB 0.30/0.25, their order and names), with QB held at
+* the stored value's rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip
 * in a read, and only their stacks touch SBL, RBL and RWL: their latches and access devices load
 * nothing that a read sees. Dropping them (540 of the slice's devices) halves each run; row 0's cells,
 * the ones read, are whole bitcells.
 .subckt rmc_rstack RWL RBL QB SBL VSS
-xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.30u l=0.25u
-xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.30u l=0.25u
+xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u
 xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
 .ends rmc_rstack
 

@@ -83,22 +83,22 @@ bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 10.77 | 12.69 | 28.14 | 4.68 | 1.63 |
-| ss_cold | 0.57 | 0 | 40.99 | 48.80 | 125.66 | 25.97 | 6.68 |
-| ff_hot | 0.66 | 70 | 3.94 | 4.65 | 9.76 | 1.54 | 0.63 |
-| sf_cold | 0.57 | 0 | 18.32 | 22.09 | 44.15 | 6.69 | 2.72 |
-| fs_hot | 0.66 | 70 | 6.23 | 7.22 | 16.91 | 2.89 | 0.95 |
+| tt | 0.60 | 27 | 11.43 | 13.76 | 28.08 | 4.23 | 1.45 |
+| ss_cold | 0.57 | 0 | 44.69 | 54.13 | 127.67 | 24.38 | 5.97 |
+| ff_hot | 0.66 | 70 | 4.13 | 5.01 | 9.61 | 1.38 | 0.57 |
+| sf_cold | 0.57 | 0 | 20.07 | 24.73 | 44.03 | 5.77 | 2.59 |
+| fs_hot | 0.66 | 70 | 6.55 | 7.76 | 16.84 | 2.72 | 0.91 |
 
 Block delays behind the access (model table, run M3: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
 |---|---|---|---|---|---|---|---|
-| tt | 2.49 | 3.50 | 1.62 | 0.83 | 1.77 | 4.52 | 19.98 |
-| ss_cold | 9.78 | 13.06 | 1.59 | 3.14 | 7.32 | 18.26 | 95.12 |
-| ff_hot | 0.92 | 1.30 | 1.59 | 0.31 | 0.64 | 1.67 | 6.78 |
-| sf_cold | 4.13 | 6.08 | 1.66 | 1.32 | 2.74 | 7.83 | 29.89 |
-| fs_hot | 1.46 | 2.06 | 1.56 | 0.50 | 1.06 | 2.55 | 12.24 |
+| tt | 2.61 | 3.82 | 1.65 | 0.76 | 1.77 | 4.86 | 19.17 |
+| ss_cold | 10.30 | 14.73 | 1.65 | 2.85 | 7.30 | 19.59 | 93.12 |
+| ff_hot | 0.97 | 1.37 | 1.64 | 0.29 | 0.64 | 1.81 | 6.41 |
+| sf_cold | 4.37 | 6.86 | 1.71 | 1.24 | 2.73 | 8.63 | 27.93 |
+| fs_hot | 1.53 | 2.17 | 1.62 | 0.45 | 1.06 | 2.72 | 11.80 |
 
 Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
 The model agrees with the transistors within the 15 % of the specification at every corner (the
@@ -140,26 +140,26 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 202.3 | 317.2 | 4.5 | 0.0116 | 1.299 |
-| ss_cold | 196.6 | 262.0 | 2.6 | 0.0018 | 1.146 |
-| ff_hot | 330.5 | 462.4 | 74.0 | 0.5419 | 1.982 |
-| sf_cold | 178.8 | 268.7 | 3.1 | 0.0052 | 1.119 |
-| fs_hot | 267.9 | 392.3 | 22.0 | 0.1475 | 1.650 |
+| tt | 188.7 | 316.4 | 4.1 | 0.0111 | 1.263 |
+| ss_cold | 186.5 | 271.7 | 2.4 | 0.0018 | 1.146 |
+| ff_hot | 311.0 | 455.6 | 72.7 | 0.5317 | 1.917 |
+| sf_cold | 166.7 | 275.6 | 2.9 | 0.0050 | 1.106 |
+| fs_hot | 249.7 | 386.0 | 21.2 | 0.1422 | 1.589 |
 
 By part (fJ; model table, run M3):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | sense | array | pins |
 |---|---|---|---|---|---|---|---|---|
-| tt | read | 64.9 | 24.5 | 48.0 | 0.5 | 56.0 | 0.8 | 7.6 |
-| tt | write | 70.1 | 45.5 | 15.7 | 158.2 | 14.5 | 6.4 | 6.8 |
-| ss_cold | read | 58.7 | 21.0 | 46.3 | 1.9 | 59.4 | 2.9 | 6.3 |
-| ss_cold | write | 58.0 | 39.2 | 13.2 | 127.0 | 12.8 | 5.9 | 5.8 |
-| ff_hot | read | 92.1 | 42.7 | 67.8 | 12.6 | 91.4 | 14.6 | 9.3 |
-| ff_hot | write | 97.5 | 69.4 | 26.0 | 202.5 | 38.0 | 21.3 | 7.7 |
-| sf_cold | read | 57.9 | 21.5 | 41.8 | 0.3 | 50.6 | 0.3 | 6.5 |
-| sf_cold | write | 62.0 | 39.6 | 13.7 | 127.2 | 13.2 | 7.1 | 6.0 |
-| fs_hot | read | 81.7 | 31.4 | 60.1 | 5.2 | 74.2 | 6.1 | 9.1 |
-| fs_hot | write | 87.6 | 58.0 | 20.1 | 183.3 | 23.6 | 12.1 | 7.7 |
+| tt | read | 59.6 | 23.3 | 43.1 | 0.6 | 53.9 | 0.8 | 7.5 |
+| tt | write | 63.5 | 44.5 | 15.5 | 166.0 | 13.8 | 6.5 | 6.7 |
+| ss_cold | read | 54.8 | 20.1 | 42.7 | 1.7 | 58.2 | 2.8 | 6.1 |
+| ss_cold | write | 52.8 | 38.4 | 13.1 | 143.6 | 12.4 | 5.9 | 5.6 |
+| ff_hot | read | 84.7 | 40.9 | 61.0 | 12.6 | 88.2 | 14.6 | 9.1 |
+| ff_hot | write | 88.5 | 67.6 | 25.9 | 208.3 | 36.7 | 21.2 | 7.5 |
+| sf_cold | read | 53.0 | 20.4 | 37.2 | 0.3 | 49.2 | 0.4 | 6.3 |
+| sf_cold | write | 56.2 | 38.8 | 13.6 | 141.6 | 12.6 | 7.1 | 5.8 |
+| fs_hot | read | 75.0 | 29.6 | 54.1 | 5.3 | 70.7 | 6.2 | 8.8 |
+| fs_hot | write | 79.5 | 56.7 | 20.1 | 188.2 | 22.0 | 12.1 | 7.5 |
 
 Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at

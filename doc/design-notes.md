@@ -570,6 +570,16 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   dummy and unpowered replica-latch devices, 17 % of them, whose removal is a drawing decision, see
   "A lever dropped before it was tried"), or a decision on the bar for this machine.
 
+- **CI time, reltol 1e-3 tried again** (the read deck at tt on a copy of CI6's run folder, run by
+  hand beside other runs): it ran through this time, but read 6 wrong bits (t_access not measured),
+  in 4592 Newton iterations over 538 time points (272 s): looser Newton tolerances cost iterations
+  and break the reads. The benches keep 1e-4. What a CI run costs, counted: the locked function row
+  alone is 5.6 us of whole-macro transient at each of the five corners (28 us), about 125
+  bench-minutes alone and 180 in CI6; the rows' macro benches together are about 80 us (func 28,
+  model 29, read 12.8, the rest 10), some 360 bench-minutes in CI, and the slices about 220. The
+  45-minute bar on 8 cores holds about 360 bench-minutes at CI's eightfold load, and the 200
+  bench-minutes that a two-core machine would need are less than the function row's own runs.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
@@ -677,6 +687,139 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   ss_cold against the 20 ns short low phase. What is left above the plan's budget: the control at 62
   fJ (budget 30 with the pins), some 40 nodes that each cycle moves; the RBL lines (D6 keeps their
   drivers) and the read row's RWL line (24.3 fF) are the largest single branches.
+- **Read energy, attempts 9 to 13: toward the issue's 190 fJ (branch h-energy, not merged: `make
+  model` and the rows listed below not run on it)**. Runs by hand through signoff on the branch,
+  extracted array, energy bench and `make energy-map` at tt unless named.
+  - Measured before building: RBL on Metal5 alone 12.63 to 12.38 fF (RWL 24.33 to 24.13): the line
+    is a small part of RBL's capacitance; the via stack's pads hold 3.05 fF (Metal2 1.46, Metal3
+    1.14, Metal4 0.23; pads shrunk to 0.20 um, against the rules, a test only: 9.33 fF); the Metal2
+    pad 0.07 um right and the Metal3/Metal4 pads 0.09 um down: 12.12 fF, RWL 23.38. The read stack's
+    current at ss_cold (own bench): all 0.30/0.25 1016 nA; the RBL device 0.20: 864, 0.15: 797,
+    0.22: 897; RWL and RBL devices 0.20: 773; all three 0.20: 685 (tt: 3112, 2756, 2544, 2303 nA).
+  - Attempt 10, the cell redrawn: RWL and RBL devices 0.20/0.25 (QB 0.30), RBL and RRBL on Metal5
+    over a Via1-Via4 stack, the cell 7.17 um wide (the step from 0.20 to 0.30 under the QB device
+    needs 0.30 um: Act.c, Gat.d): 190.54 fJ (control 62.33, column decoder 41.12, sense 53.46, row
+    decoder 23.49, pins 8.39, array supply 1.24); position 3's RBL lines 40.88 to 36.16, the read row
+    13.58, each selected column 7.18 to 6.78. **Failure:** DRC Cnt.c, 342 markers (one a cell): the
+    pad around the SBL contact 0.04 um short on its RWL side; fix: the contact and its pad 0.03 um
+    left.
+  - Attempt 11, attempt 9 of before (WEN's series pMOS 0.80, EVALB's nMOS 0.45) with the Cnt.c fix:
+    190.07 fJ (control 61.55, sense 53.94: the moved SBL contact added about 0.09 fJ a column).
+  - Attempt 12, the replica's extra RSBL load 10 um: 189.35 fJ (droop 1.08 mV), replica column
+    10.69 to 9.97; read at ss_cold 42.47 ns (42.38 and 43.15 with the 20 and 180 ns high phases), 0
+    errors; read tt 10.64 ns; sbl ff_hot 271.43 mV (226.45 at 0.57 V). **Failure:** readmc at ss_cold,
+    50 samples (the unread rows' stacks patched to 0.20 in a copy): the latch inputs settle -0.31 ns
+    before SAE at mean - 3 sigma (mean 8.66, sigma 2.99, least 1.66). Not kept.
+  - Attempt 13, the load back at 12 um, WEN's series pMOS 0.60, the RWL driver's pMOS 1.50 to 1.30
+    (the RWL line lighter): **189.89 fJ** (energy bench; map 189.90, the read of 1111 168.96):
+    control 61.46, column decoder 41.11, sense 53.88, row decoder 23.26, pins 8.40, array supply
+    1.26, write drivers 0.52. readmc at ss_cold, 50 samples (patched copy as above): settling before
+    SAE mean 10.05 ns, sigma 3.15, least 2.99, mean - 3 sigma +0.60 ns (3.1 before), read-0 margin
+    mean - 3 sigma 305.4 mV, r 1.674 (sigma 0.277). read at ss_cold (100 ns high phase) 44.28 ns
+    (40.07 before; at most 50), 0 errors, overshoot 8.38 mV, undershoot 18.49 mV, RSBL lowest -8.69
+    mV, SAE 15.42 ns wide. ctrl 0 errors at the five corners and at 0.57 V, 70 C (sf_cold and tt),
+    but the table check misses CLK to EVAL (9.78 to 10.46 ns at ss_cold, 2.49 to 2.66 at tt) and
+    RDONE to cycle end (95.12 to 94.04 ns at ss_cold): `make model` must follow. The array's
+    sign-off SIGNOFF PASS (DRC 0, LVS match, the layout fault caught; its patch's context lines
+    follow the redrawn cell); sbl read-1 margin 269.67 mV (ff_hot), 308.31 mV (fs_hot).
+  - Top 15 of the map after attempt 13: coldec xp3 36.12, rowdec xr15 13.32, sense xrc 10.69, ctrl
+    xgo 9.49, sense xc7, xc3, xc11, xc15 6.88, 6.88, 6.88, 6.84, rowdec xph0 4.10, xpl0 3.89, ctrl
+    xamb 3.42, xrb 3.06, xla0 2.92, xevb 2.72, xla1 2.71; the other 121 branches 60.31 fJ.
+  - Not run on attempt 13: read at ss_cold with the short phases, read at tt and ff_hot, sbl at
+    0.57 V (run on attempt 12's netlist), readmc at sf_cold and the read-1 rows, writemc, func,
+    power, leak, periph, setup and hold, `make model`, `make layout-png`. To follow the cell:
+    benches/readmc.sp's unread-row stacks (0.20), benches/ctrl.sp's RWL and RBL loads (0.30 gates,
+    6.4 fF RWL wire), the coupling figures in tools/reduce_extraction.py's notes. The margin to the
+    issue's 190 fJ is 0.1 fJ; the aim of 170 fJ is far.
+
+- **Read energy, attempts 14 to 18: the control (review finding D3; branch h-ctrl from h-energy, not
+  merged: `make model` and the rows listed below not run on it)**. Runs by hand through signoff,
+  extracted array; `make energy-map` and the ctrl bench's e_read_ctrl_fj (schematic, own supply) at
+  tt unless named. Start (attempt 13): read_fj 189.89 fJ, ctrl bench e_read_ctrl_fj 63.08 at tt,
+  53.35 at ss_cold.
+  - Measured first: after the GO register (9.49 fJ) the map's control gates were ARMB 3.42, RBLEN
+    3.06, the CA latches 2.92 and 2.71, EVALB 2.72, GOB 2.57, SAE 2.50, SAEB 2.41, RDLB 2.08. ARMB and
+    GOB each drove four (ARM or GO) gates (RREN, RBLEN, WEN, RDL's reset), with series nMOS.
+  - Attempt 14, GO sets ARM: ARMB = NOR3(ARM, OPD, GO) (series pMOS 0.60). ARST is low while GO is
+    high, so ARM covers GO and the enables take ARMB alone: RREN = not ARMB, RBLEN = NOR2(ARMB, WER),
+    WEN = NOR2(ARMB, WERB), RDL = NOR2(ARMB, RDLB); GOB keeps XB and RGO. Map 187.72 fJ: control
+    59.25, column decoder 41.09, sense 53.95, row decoder 23.19, pins 8.39, array supply 1.30, write
+    drivers 0.55; control top xgo 9.79, xamb 3.61, xla0 2.95, xla1 2.74, xevb 2.71, xrb 2.63; GOB 2.57
+    to 0.79. Ctrl bench 60.85 fJ, 0 errors; CLK to EVAL 2.651 to 2.736 ns at tt (GO's new load).
+  - Attempt 15, lighter gates off the timed paths: ARM's NOR2 pMOS 1.0 to 0.60 (a short OPD pulse at
+    the edge is now followed by GO), DOPEN's series pMOS 0.60 to 0.30 (writes only, on OPENB), EVALB's
+    GO and RDY pMOS 0.30 to 0.15 (they only hold EVALB in idle), OPEN's series pMOS 0.80 to 0.60: ctrl
+    bench 59.75 fJ, CLK to EVAL 2.645 ns. **Failure:** CLK falling to OPEN 0.908 to 1.085 ns at tt
+    (the low phase's path); OPEN's pMOS back to 0.80 in attempt 16.
+  - Attempt 16, SB's CLK pMOS 0.60 to 0.30 (SB rises on CLK's fall only in a short high phase, where
+    s1 holds GO), RDL latch 0.60/0.30 to 0.40/0.20 and 0.60 to 0.40, GO's pMOS in ARMB's stack 0.30:
+    map 185.23 fJ (control 57.40, column decoder 40.89, sense 53.73, row decoder 23.21, pins 8.17,
+    array supply 1.31); control top xgo 9.51, xamb 3.13, xla0 2.97, xla1 2.76, xrb 2.61, xevb 2.60,
+    xsae 2.49, xsab 2.42. Ctrl bench 58.78 fJ at tt, 0 errors at tt and ss_cold. **Failure:** at
+    ss_cold the cycle's idle wait grew: CLK falling to OPEN after a short high phase 48.04 to 56.84
+    ns, the short phase's RBL setup 44.61 to 36.25 ns, RDONE to cycle end 93.75 to 97.59 ns. Cause:
+    ARMB rose through the 0.30 GO pMOS in its three-stack, and RDLB through the narrower latch. Fix
+    (attempt 17): GO's pMOS 0.45, RDLB's series pMOS 0.50.
+  - Attempt 17 (committed), attempt 16 with that fix and SAEB's RDONE pMOS 0.80 to 0.30 (SAEB rises
+    at the pulse's end through RGO's pMOS; RDONE stays high until RWL has fallen): **185.01 fJ**
+    (energy bench, tt; 4.88 fJ less): control 57.33, column decoder 40.92, sense 53.40, row decoder
+    23.22, pins 8.17, array supply 1.38, write drivers 0.59; sbl_droop 1.10 mV. Ctrl bench at tt:
+    e_read_ctrl_fj 58.83 (63.08), e_write 64.71 (69.53), 0 errors (also at 0.57 V, 70 C); CLK to
+    EVAL 2.609 (2.651), CLK to RWL 2.513 (2.572), RDONE to SAE 0.759 (0.840), RDONE to WL fall 4.859
+    (4.809), RDONE to cycle end 19.17 (19.65) ns. At ss_cold: e_read 49.71 (53.35), 0 errors (also at
+    0.57 V, 70 C); CLK to EVAL 10.30 (10.45), CLK to RWL 10.39 (10.59), RDONE to SAE 2.85 (3.13),
+    RDONE to WL fall 19.59 (19.22), RDONE to cycle end 93.12 (93.75), CLK falling to OPEN after a
+    short high phase 50.89 (48.04), short-phase RBL setup 41.57 (44.61) ns. Read at ss_cold (100 ns
+    high phase): t_access 43.62 ns (44.28), 0 errors, overshoot 8.35 mV, undershoot 18.74 mV, RSBL
+    lowest -8.76 mV, SAE 16.80 ns wide; with the 20 ns and 180 ns high phases 43.51 and 43.74 ns, 0
+    errors, short-low overshoot 6.81 mV. Ctrl at ff_hot, sf_cold and fs_hot: 0 errors; CLK to EVAL
+    0.969, 4.374, 1.530 ns, RDONE to SAE 0.289, 1.239, 0.454, RDONE to WL fall 1.806, 8.632, 2.725,
+    RDONE to cycle end 6.41, 27.93, 11.81 ns (ctrl_table misses at every corner: `make model` must
+    follow); control_crossing_sf_hot (sf_cold, 0.57 V, 70 C) 0 errors. Read at ff_hot: 0 errors,
+    t_access 3.90 ns, overshoot 9.83 mV, SAE 1.13 ns wide (not compared with attempt 13, not run
+    there); its 20 ns and 180 ns high-phase runs (sbl_overshoot_short_low at ff_hot) were stopped
+    unfinished.
+  - Not run on attempt 17: read at tt, sbl, readmc, writemc, func, power, leak, periph (its cells
+    untouched), setup and hold, `make model` (the ctrl_table row misses until it is run). The goal
+    of 5 fJ less is missed by 0.12 fJ.
+  - Attempt 18 (not kept), RWLEN's pMOS 1.20 to 1.10 and EVALB's nMOS 0.45 to 0.40 (giving back the
+    time gained): **failure:** the energy bench at tt stopped at 20.08 ns, time step too small at node
+    clk. Cause not found (the decks differ only in these two widths); not pursued.
+
+- **Read energy, attempts 13 and 17 joined and merged** (branches h-energy and h-ctrl; runs by hand
+  through signoff on the joined branch, extracted array, unless named; CI7 below gives every row).
+  - The benches follow the redrawn cell: readmc's unread-row stacks and the control bench's line
+    loads at the RWL and RBL devices' 0.20 um; the control bench's RWL, WL and RBL wire now from the
+    extraction (RWL 16.5 fF to ground with its pair neighbour's 2.3 fF and 4.85 fF to WL, WL 15.0 fF
+    with its pair neighbour's 8.5 fF, RBL 10.6 to 11.8 fF, 0.2 fF to SBL and 1.28 fF to the next BL),
+    in place of the estimates made before the array was drawn (RWL 6.4 and 4.1 fF to WL, WL 6.4 fF,
+    RBL 4.38 fF and 2.81 fF to each neighbour): the control's table times come from it. The fault
+    patches replica_qb_from_latch and sae_driver_narrow have their context lines moved, the same
+    faults.
+  - `make model` twice (M4a on the cell alone, 65.8 minutes; **M4** on the joined circuits, 63.0
+    minutes, its table committed): ctrl errors 0 at the five corners and at 0.57 V, 70 C;
+    model_read_access 3.42 to 6.70 % (run with the table before it); setup at ss_cold 24.38 ns (WE,
+    the slowest input; 24.79 on the cell alone), hold 5.97 ns (D).
+  - On the cell alone (h-energy with its benches): func at ss_cold 0 bit errors; read at ss_cold 44.28
+    ns (44.17 and 44.81 with the 20 ns and 180 ns high phases), 0
+    errors, undershoot 18.49 mV, short-low overshoot 3.70 mV; sbl at ff_hot 271.28 mV (226.52 at
+    0.57 V). Column slices (no control in them, so valid for the joined circuits): readmc at sf_cold,
+    50 samples, read-0 margin mean - 3 sigma 340.40 mV; readmc part 1 at ff_hot and fs_hot, 50
+    samples each, read-1 margin 239.88 and 284.12 mV; writemc at ss_cold 0 errors in 50, flip slack
+    least 26.45 ns.
+  - On the joined circuits: read at ff_hot 0 errors, overshoot 9.83 mV, undershoot 8.24 mV, short-low
+    overshoot 10.60 mV; func at ff_hot 0 bit errors; leak at ff_hot 0.5536 uA (0.5635 in CI6: the
+    narrower read devices leak less).
+  - **Failure: readmc stopped on 'timestep too small'** (sf_cold, part 1, seed 5, with the 0.20 um
+    read devices; 21.2 ns, node gbd1, a stimulus inverter; not a row's corner, met while checking the
+    slice there). Main's deck (0.30 um) ran seeds 1 to 5 there. The last accepted point held no odd
+    voltage, and the step failed down to 2.5e-21 s; with a shorter stop time (a different step
+    sequence) it ran. Fix: rshunt 1e12 in readmc, as every macro bench has it (0.6 pA a node at VDD,
+    against nA of column leakage): seed 5 runs; seed 4's figures move by under 0.01 mV and 0.01 ns
+    (read-1 margin 208.5747 to 208.5784 mV, strobe 18.9888 to 18.9837 ns, e_sense1 31.63 to 31.57
+    fJ). M4's table was built before this change; the model bench's tolerance (0.05 ns, 2 %) holds
+    such moves, and CI7 checks it.
+
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
   the replica 71 ns to RDONE; about 20 gate delays of 3 to 5 ns lie between CLK and Q.
