@@ -245,50 +245,50 @@ one reviewer then read the plan for closing the read energy. Eleven findings.
    * - D1 each discharged SBL undershot to -198 mV when RBL fell (RSBL to -146 mV)
      - read stack ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS in the one drawn core, the replica and the dummy (schematic, layout, the column slice's stack copy)
      - project row sbl_undershoot (read bench, every corner, max 50 mV below VSS); the droop row for its cost
-     - undershoot at most 21.9 mV below VSS (fs_hot; 21.1 tt, 19.8 ss_cold, 18.3 ff_hot, 19.1 sf_cold; -198 mV at tt before); droop 1.20 mV at tt (limit 20)
-     - CI5 (extracted)
+     - undershoot at most 19.55 mV below VSS (fs_hot; 17.76 tt, 18.74 ss_cold, 8.24 ff_hot, 17.36 sf_cold; -198 mV at tt before); droop 1.10 mV at tt (limit 20)
+     - CI7 (extracted)
      - met
    * - D2 the replica swung fully in every cycle (28.9 fJ a read)
      - the array's RRBL held at VDDA at the top, so no RRBL line swings; RSBL's precharge on RPRE (RREN through a small buffer), high until ARM falls after RWL; the logic route (RRBL = RREN and not RDL) tried first: no saving, and a control bench error (design notes, attempt 4)
      - function and read rows at every corner; the read bench prints rsbl_min_mv and sae_width_ns; r chosen again from the 50-sample readmc at ss_cold
-     - RSBL at least -12.5 mV (fs_hot; -146 mV before); SAE 1.08 ns (ff_hot) to 15.4 ns (ss_cold) wide; read bit errors 0 at every corner; the RPRE buffer 2.48 fJ against the RRBL buffer's 10.65
-     - CI5 (extracted)
+     - RSBL at least -10.9 mV (fs_hot; -146 mV before); SAE 1.13 ns (ff_hot) to 16.8 ns (ss_cold) wide; read bit errors 0 at every corner; the RPRE buffer 2.50 fJ (EM7) against the RRBL buffer's 10.65
+     - CI7 (extracted); EM7
      - met
    * - D3 the control took 70.7 fJ a read against a budget of 30
-     - control gates off the timed paths lighter (SB's pMOS by input, M, MB, END2, ARST, RGO), the RRENB gate removed (RDL reset by one AOI21), RWLEN's driver and the row gates' enable inputs lighter, EVALB's GO and RDY pMOS 0.30, the CA latch outputs and the column decoder's CA inputs lighter, the Q driver 0.90/0.35; the row enable not moved into the predecoder
-     - energy bench's control part; read access at ss_cold
-     - control 62.3 fJ (70.7 before), read energy 198.6 fJ at tt; read access 40.07 ns at ss_cold (limit 60)
-     - CI5 (extracted)
-     - read energy met; the control's part still over the plan's budget of 30 fJ (design notes, attempt 8)
+     - control gates off the timed paths lighter (SB's pMOS by input, M, MB, END2, ARST, RGO), the RRENB gate removed (RDL reset by one AOI21), RWLEN's driver and the row gates' enable inputs lighter, EVALB's GO and RDY pMOS 0.15, the CA latch outputs and the column decoder's CA inputs lighter, the Q driver 0.90/0.35; then GO sets ARM, so RREN, RBLEN, WEN and RDL's reset take ARMB alone (no GOB loads), WEN's series pMOS 0.60, EVALB's nMOS 0.45, a lighter RDL latch and SAEB; the row enable not moved into the predecoder
+     - energy bench's control part; read access at ss_cold; ctrl bench at every corner and at 0.57 V, 70 C; function and read rows
+     - control 57.3 fJ (70.7 before), read energy 185.0 fJ at tt; read access 43.62 ns at ss_cold (limit 60; the read-energy issue's 50)
+     - CI7 (extracted); design notes, attempts 8, 11, 13, 14 to 17
+     - read energy met; the control's part still over the plan's budget of 30 fJ
    * - D4 the RBL lines' wire carried most of the column decoder's energy (17.3 fF each)
-     - RBL and RRBL on Metal4 over each cell's read stack, on a Via1-Via2-Via3 stack, off the Metal2 track 0.32 um from the next BL; RSBL keeps the data SBL's neighbours (drawn as a data column)
+     - RBL and RRBL on Metal4 over each cell's read stack, off the Metal2 track 0.32 um from the next BL; then on Metal5 over a Via1-Via4 stack with the via pads moved (the cell 7.17 um wide); RSBL keeps the data SBL's neighbours (drawn as a data column)
      - the extraction's line capacitances (README); readmc at ss_cold
-     - RBL 12.63 fF (17.29), next BL coupling 1.31 fF (6.63); read energy's column decoder part 45.9 fJ (66.5)
-     - make pex; CI5 (extracted; readmc on the schematic slice)
+     - RBL 12.08 fF (17.29 on Metal2, 12.63 on Metal4), next BL coupling 1.30 fF (6.63); read energy's column decoder part 40.9 fJ (66.5)
+     - make pex; CI7 (extracted; readmc on the schematic slice)
      - met
    * - D5 a narrower RBL device breaks the replica's timing margin
-     - the read devices stay 0.30/0.25; r re-chosen on the redrawn array from the 50-sample readmc (extra load kept at 12 um)
-     - readmc rows at ss_cold
-     - latch inputs settle 3.1 ns before SAE at mean - 3 sigma (0.4 ns before the redraw); readmc_read0 305.4 mV at ss_cold (CI6; CI1: 305.2 mV before the redraw)
-     - readmc ss_cold, 50 samples (L, schematic slice with the new line loads); CI6
-     - met
+     - the RWL and RBL read devices narrowed to 0.20/0.25 (QB device 0.30/0.25) with r chosen again from the 50-sample readmc at ss_cold: the replica's extra load kept at 12 um (10 um gave a negative settling margin at mean - 3 sigma, -0.31 ns, and was not kept)
+     - readmc rows at ss_cold; the settling of the latch inputs before SAE in the 50-sample readmc
+     - latch inputs settle 0.60 ns before SAE at mean - 3 sigma (mean 10.05, sigma 3.15 ns; 3.1 ns with the 0.30 devices); r 1.67 mean; readmc_read0 305.4 mV at ss_cold (CI7)
+     - readmc ss_cold, 50 samples (L on branch h-energy, schematic slice); CI7
+     - met, with a thin settling margin
    * - D6 smaller RBL drivers would break the short low phase at sf_cold
      - RBL drivers not cut
      - sbl_overshoot_short_low
-     - short low phase overshoot 4.03 mV at ss_cold and 12.56 mV at ff_hot (read bench, 20 ns low phase; limit 30)
-     - L and CI6 (extracted)
+     - short low phase overshoot 6.81 mV at ss_cold and 10.60 mV at ff_hot (read bench, 20 ns low phase; limit 30)
+     - CI7 (extracted)
      - met (drivers unchanged)
    * - D7 the datasheet's power column was 1000 times too large
      - fJ per 200 ns read as uW / 200
      - make datasheet
-     - 1.299 uW at tt in the datasheet's table (model table, read 202.3 and write 317.2 fJ); the power bench 1.20 uW (L, extracted, before the last control step) 
-     - M3 (model) and make datasheet; CI5 (extracted)
+     - 1.263 uW at tt in the datasheet's table (model table, read 188.7 and write 316.4 fJ); the power bench 1.102 uW (extracted)
+     - M4 (model) and the datasheet's tables; CI7 (extracted)
      - fixed
    * - D8 the model's energies at ss_cold split a read across two windows
      - each operation counted over its window and the idle window after it, less a quiet idle window (model deck)
      - the model table at ss_cold: the CE = 0 cycle within twice its sf_cold figure
-     - CE = 0 cycle 2.6 fJ at ss_cold against 3.1 at sf_cold; read 196.6 fJ at ss_cold (model table)
-     - M3 (model)
+     - CE = 0 cycle 2.4 fJ at ss_cold against 2.9 at sf_cold; read 186.5 fJ at ss_cold (model table)
+     - M4 (model)
      - fixed
    * - D9 the README did not open with its results
      - a table of the specification's rows with their worst figures right after the block diagram
@@ -299,12 +299,12 @@ one reviewer then read the plan for closing the read energy. Eleven findings.
    * - D10 no energy map
      - make energy-map: every periphery gate on its own supply branch in a copy, sorted, the sum checked against the block parts within 1 %
      - the map's sum against the block parts
-     - branches equal to the block parts to 0.01 fJ in both reads (map_sum_check = 0); read_fj 198.56 fJ
-     - EMF: make energy-map on def7361 (extracted)
+     - branches equal to the block parts to 0.01 fJ in both reads (map_sum_check = 0); read_fj 198.56 fJ (EMF), 185.02 fJ (EM7)
+     - EMF: make energy-map on def7361; EM7: on 5327c4a (extracted)
      - fixed
    * - D11 the self-test controller's timing closed at 1.08 and 1.32 V only
      - a tool: row on signoff/pending; the own check: the flow's worst setup, register-to-register and hold paths, committed and checked against each flow run, simulated from the kit's standard-cell transistor netlists
      - project rows bist_setup_0v6 (ss_cold), bist_hold_0v6 (ff_hot), min 20 %; bist_paths
-     - setup 38.9 % spare at ss_cold (worst register-to-register path), hold 103 % at ff_hot; path_diffs 0 (CI6)
-     - CI6 (bistpath and bist_paths)
+     - setup 38.9 % spare at ss_cold (worst register-to-register path), hold 103 % at ff_hot; path_diffs 0 (CI7)
+     - CI7 (bistpath and bist_paths)
      - open on signoff/pending (tool:), the own check met

@@ -10,14 +10,15 @@ each self-timed cycle.
 
 State: every block is closed at the five corners, and the array is drawn (`layout/tomxp_array.py`),
 checked (DRC, LVS) and extracted; every macro bench simulates the whole macro with the extracted
-array. Every locked row of the specification is met, the read energy among them (198.6 fJ at tt,
-after the core cell's redraw, the held replica and a lighter control; the design notes give each
-attempt and the energy map). The timed SystemVerilog model (`model/tomxp.sv`) agrees with the
-transistors' read access within 10.8 % at every corner; the March C- self-test controller
+array. Every locked row of the specification is met, the read energy among them (185.0 fJ at tt,
+run CI7, after two redraws of the core cell, the held replica and a control that moves fewer nodes;
+the design notes give each attempt and the energy map). The timed SystemVerilog model
+(`model/tomxp.sv`) agrees with the transistors' read access within 6.0 % at every corner (CI7); the March C- self-test controller
 (`rtl/tomxp_bist.sv`) passes its Icarus benches and closes the stock OpenROAD flow at the kit's
 1.08 and 1.32 V corners, and an own check simulates its worst paths at 0.6 V; the datasheet is
 `doc/datasheet.md`. Only a last line `SIGNOFF PASS` from `signoff run` is signed off: the macro's
-sign-off ends `SIGNOFF OPEN` (the list below the table says why).
+and the array's sign-off end `SIGNOFF PASS` in CI7; `signoff/pending` still lists two items (below
+the table). CI takes 71 minutes on 8 cores, over the 45-minute bar (CI time, below).
 
 ## Block diagram
 
@@ -59,23 +60,23 @@ after a CE = 0 cycle) lengthens that cycle's access, and EVAL waits for the line
 
 ## Results at a glance
 
-The specification's rows and their worst figures (run CI6 below unless named; "extracted" is the
+The specification's rows and their worst figures (run CI7 below unless named; "extracted" is the
 extracted array in the whole macro with the periphery's schematic transistors):
 
 | row | limit | worst figure | where | source, run | met? |
 |---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI6 | met |
-| read access | max 60 ns | 40.07 ns | ss_cold | extracted, CI6 | met |
-| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI6 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
-| SBL read-1 margin, 15 cells leaking | min 100 mV | 273.6 mV | ff_hot | extracted, CI6 | met |
-| read energy | max 200 fJ | 198.55 fJ | tt | extracted, CI6 | met |
-| unselected SBL droop | max 20 mV | 1.20 mV | tt | extracted, CI6 | met |
-| average power at 5 MHz | max 2 uW | 1.14 uW | tt | extracted, CI6 | met |
-| standby leakage | max 2 uA | 0.564 uA | ff_hot | extracted, CI6 | met |
-| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI6 (mean - 3 sigma of its 50 samples, worked out from its run logs) | met |
-| model read access against the transistors | max 15 % | 5.80 % | fs_hot | model against extracted, CI6 | met |
-| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI6 | met |
-| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI6 | met |
+| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI7 | met |
+| read access | max 60 ns | 43.62 ns | ss_cold | extracted, CI7 | met |
+| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI7 | met |
+| SBL read-1 margin, 15 cells leaking | min 100 mV | 271.2 mV | ff_hot | extracted, CI7 | met |
+| read energy | max 200 fJ | 185.01 fJ | tt | extracted, CI7 | met |
+| unselected SBL droop | max 20 mV | 1.10 mV | tt | extracted, CI7 | met |
+| average power at 5 MHz | max 2 uW | 1.10 uW | tt | extracted, CI7 | met |
+| standby leakage | max 2 uA | 0.554 uA | ff_hot | extracted, CI7 | met |
+| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI7 | met |
+| model read access against the transistors | max 15 % | 5.98 % | ff_hot | model against extracted, CI7 | met |
+| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI7 | met |
+| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI7 | met |
 
 Not met or not built (`signoff/pending`, which CI prints): the controller's timing at 0.6 V cannot
 be timed by the flow (a `tool:` row: the kit's standard cells have no Liberty below 1.08 V; the own
@@ -197,87 +198,102 @@ slices with the extraction's line loads. Only the rows marked model come from th
   bar; SIGNOFF PASS (the spec check's 34 rows met at every corner, 4478 s; the three faults caught,
   589 s), the array's SIGNOFF PASS (its layout fault caught), then the pending list. The tables here give
   its figures where it ran the row.
-- **EMF**: `make energy-map` on commit def7361 (the design notes give its top 15 against EM0's).
+- **M4**: `make model` on branch h-energy (2026-12-25, 63.0 minutes; the circuits of this release:
+  the cell with 0.20 um RWL and RBL read devices and RBL on Metal5, the control in which GO sets ARM):
+  the model bench, the control bench and the setup and hold search at the five corners; it wrote
+  `model/tomxp_corners.svh`.
+- **CI7**: the whole sign-off as `.ci/run` runs it on a fresh clone of commit 5327c4a beside the
+  project (2026-12-25, empty HOME): exit 0 in 71.3 minutes, over the 45-minute bar; SIGNOFF PASS
+  (the spec check's 34 rows met at every corner, 3722 s; the three faults caught, 543 s), the
+  array's SIGNOFF PASS (DRC 0, LVS match, its layout fault caught), then the pending list. The table
+  below gives its figures.
+- **EMF**: `make energy-map` on commit def7361 (the design notes give its top 15 against EM0's);
+  **EM7**: the same on commit 5327c4a (this release).
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
 sample to hold.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | met? |
 |---|---|---|---|---|---|---|---|---|
-| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI6 | met |
-| read_access (read.t_access_ns) | max 60 ns | 10.29 | 40.07 | 3.737 | 17.91 | 5.889 | extracted, CI6 | met |
-| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI1; CI6 218.01 at 70 C | met |
-| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 273.6 |  | 311.9 | extracted, CI6 | met |
-| read_energy (energy.read_fj) | max 200 fJ, tt | 198.6 |  |  |  |  | extracted, CI6 | met |
-| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.195 |  |  |  |  | extracted, CI6 | met |
-| average_power (power.avg_uw) | max 2 uW, tt | 1.138 |  |  |  |  | extracted, CI6 | met |
-| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5635 |  |  | extracted, CI6 | met |
-| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI1; CI6 50.55 at 0 C | met |
-| model_read_access (model.access_error_pct) | max 15 % | 4.676 | 2.465 | 5.369 | 2.267 | 5.796 | model against extracted, CI6 | met |
-| (model's read access, ns) |  | 11.26 | 43.13 | 4.11 | 19.13 | 6.52 | model, M3 |  |
-| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI6 | met |
-| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI6 | met |
-| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI6 | met |
-| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI6 | met |
-| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI6 | met |
-| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI6 | met |
-| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI6 | met |
-| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, CI6 | met |
-| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, CI6 | met |
-| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table, CI6 | met |
-| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table, CI6 | met |
-| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI6 | met |
-| function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns |  | 0, 0 |  |  |  | extracted, CI6 | met |
-| sbl_overshoot (project) | max 30 mV | 11.04 | 9.26 | 12.22 | 10.27 | 12.27 | extracted, CI6 | met |
-| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase |  | 4.03 | 12.56 |  |  | extracted, CI6 | met |
-| sbl_undershoot (project) | max 50 mV below VSS | 21.05 | 19.82 | 18.27 | 19.06 | 21.88 | extracted, CI6 | met |
-| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI6 | met |
-| read0_margin (project) | min 50 mV | 361.8 | 437.6 | 380.7 | 404.4 | 345.0 | extracted, CI6 | met |
-| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 228.0 |  | 258.8 | extracted, CI6 | met |
-| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI1; CI6 50.16 at fs_hot 70 C | met |
-| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI1; CI6 46.12 | met |
-| readmc_read0 (project) | min 30 mV |  | 305.4 |  | (CI1: 330.7) |  | schematic slice, CI6 (worst at ss_cold; first guesses for the operating point, design notes) | met |
-| readmc_read1 (project) | min 30 mV |  |  | 242.6 |  | (CI1: 258.3) | schematic slice, CI6 (worst at ff_hot; the redrawn cell) | met |
-| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice (held unselected rows), CI6 | met |
-| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI6 | met |
+| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI7 | met |
+| read_access (read.t_access_ns) | max 60 ns | 10.90 | 43.62 | 3.899 | 19.48 | 6.190 | extracted, CI7 | met |
+| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI7 | met |
+| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 271.2 |  | 309.9 | extracted, CI7 | met |
+| read_energy (energy.read_fj) | max 200 fJ, tt | 185.0 |  |  |  |  | extracted, CI7 | met |
+| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.099 |  |  |  |  | extracted, CI7 | met |
+| average_power (power.avg_uw) | max 2 uW, tt | 1.102 |  |  |  |  | extracted, CI7 | met |
+| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5536 |  |  | extracted, CI7 | met |
+| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI7 | met |
+| model_read_access (model.access_error_pct) | max 15 % | 4.853 | 2.510 | 5.977 | 3.049 | 5.857 | model against extracted, CI7 | met |
+| (model's read access, ns) |  | 11.43 | 44.72 | 4.13 | 20.08 | 6.55 | model, CI7 (table of M4) |  |
+| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI7 | met |
+| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI7 | met |
+| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI7 | met |
+| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI7 | met |
+| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI7 | met |
+| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI7 | met |
+| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI7 | met |
+| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, CI7 | met |
+| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, CI7 | met |
+| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table (M4), CI7 | met |
+| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table (M4), CI7 | met |
+| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI7 | met |
+| function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns |  | 0, 0 |  |  |  | extracted, CI7 | met |
+| sbl_overshoot (project) | max 30 mV | 9.70 | 8.35 | 9.83 | 8.98 | 10.70 | extracted, CI7 | met |
+| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase |  | 6.81 | 10.60 |  |  | extracted, CI7 | met |
+| sbl_undershoot (project) | max 50 mV below VSS | 17.76 | 18.74 | 8.24 | 17.36 | 19.55 | extracted, CI7 | met |
+| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI7 | met |
+| read0_margin (project) | min 50 mV | 361.7 | 437.6 | 378.7 | 404.4 | 344.8 | extracted, CI7 | met |
+| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 226.6 |  | 257.3 | extracted, CI7 | met |
+| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI7 | met |
+| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI7 | met |
+| readmc_read0 (project) | min 30 mV |  | 305.4 |  | 340.4 |  | schematic slice, CI7 | met |
+| readmc_read1 (project) | min 30 mV |  |  | 239.9 |  | 284.1 | schematic slice, CI7 | met |
+| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice (held unselected rows), CI7 | met |
+| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI7 | met |
 
-The drawn array alone (`signoff/array.toml`, CI1): DRC 0 markers, LVS match, extraction 1851.8 fF,
-its locked read-1 row met (274.4 mV at ff_hot, 310.5 mV at fs_hot, on Magic's full extraction),
-the layout fault caught.
+The drawn array alone (`signoff/array.toml`, CI7): DRC 0 markers, LVS match, extraction 1853.4 fF,
+its locked read-1 row met (269.6 mV at ff_hot, 308.3 mV at fs_hot, on Magic's full extraction),
+the layout fault caught; area 7,397 um2.
 
-The model rows' figures are from run M and B; the bist rows are judged once (one Icarus run covers
-every model corner, and the flow times the kit's own standard-cell corners).
+The model rows' figures are CI7's, with the table of run M4; the bist rows are judged once (one
+Icarus run covers every model corner, and the flow times the kit's own standard-cell corners).
 
-Other figures (CI1, tt unless named): strobe 12.6 ns after CLK; write energy 329.4 fJ and read energy
-190.6 fJ a cycle in the power bench (the mean of four each), WL pulse 8.5 ns, a CE = 0 cycle 9.8 fJ;
-func's slowest cell flip 2.1 ns (ff_hot) to 17.8 ns (ss_cold) before WL falls. Replica ratio r = 1.51
-at ss_cold (readmc nominal, L); the write Monte Carlo's slowest flip 22.5 ns (ss_cold) and 10.3 ns
-(sf_cold) before WL falls over its 50 samples each (L). Control at ss_cold (ctrl bench, L): CLK to
-RWL 9.5 ns, CLK to EVAL 11.9 ns, RDONE to SAE 3.1 ns.
+Other figures (CI7, tt unless named): write energy 292.5 fJ and read energy 148.5 fJ a cycle in the
+power bench (the mean of two each); func's slowest cell flip 2.1 ns (ff_hot) to 22.3 ns (ss_cold)
+before WL falls; the write Monte Carlo's slowest flip 26.5 ns (ss_cold) and 12.5 ns (sf_cold) before
+WL falls over its 50 samples each. Replica ratio r = 1.65 at ss_cold (readmc nominal, M4). Control at
+ss_cold (ctrl bench, CI7): CLK to RWL 10.39 ns, CLK to EVAL 10.30 ns, RDONE to SAE 2.85 ns. The read
+bench's RSBL lowest -7.9 (sf_cold) to -10.9 mV (fs_hot), SAE 1.13 ns (ff_hot) to 16.8 ns (ss_cold)
+wide.
 
 ### Read energy against the plan's budget
 
-Energy bench at tt, run CI5, extracted array, reading 0000 at address 63 after 1111 at address 0
-(every address bit changes), by the top's per-block VDD branches; CI1's figures (before this
-release's redraw) beside them. The control block drives the EVAL line; the sense block holds the
+Energy bench at tt, extracted array, reading 0000 at address 63 after 1111 at address 0 (every
+address bit changes), by the top's per-block VDD branches: CI1 (the first drawn array), CI5 (the
+first redraw, the held replica, the first control trims) and CI7 (this release). The control block drives the EVAL line; the sense block holds the
 SBLs, their precharge and the replica sense.
 
-| part (the plan's budget lines) | budget fJ | CI1 fJ | CI5 fJ |
-|---|---|---|---|
-| control: input latches, one-shot, clock input; the EVAL, SAE, RWLEN lines | 30 (+ EVAL line, in the 10 below) | 70.7 | 62.3 |
-| input pins | (in the 30 above) | 8.3 | 8.4 |
-| row decoder: predecode, SEL, RWL gate, driver and line | 25 | 23.8 | 24.5 |
-| column decoder: four RBL drivers and lines, RRBL (now RPRE) | 30 (+ RRBL, in the 20 below) | 66.5 | 45.9 |
-| sense: precharge, four SBLs, sense inverters, merge, latches, Q; replica RSBL and its sense | 10 + 25 + 20 + 20 = 75 | 67.4 | 55.7 |
-| write drivers (idle in a read) | - | 0.7 | 0.5 |
-| array supply VDDA (leakage; the SBL charge comes through the sense block's VDD) | (leakage 5) | 1.1 | 1.2 |
-| total | 165 (35 reserve) | 238.5 | **198.6** |
+| part (the plan's budget lines) | budget fJ | CI1 fJ | CI5 fJ | CI7 fJ |
+|---|---|---|---|---|
+| control: input latches, one-shot, clock input; the EVAL, SAE, RWLEN lines | 30 (+ EVAL line, in the 10 below) | 70.7 | 62.3 | 57.3 |
+| input pins | (in the 30 above) | 8.3 | 8.4 | 8.2 |
+| row decoder: predecode, SEL, RWL gate, driver and line | 25 | 23.8 | 24.5 | 23.2 |
+| column decoder: four RBL drivers and lines, RRBL (now RPRE) | 30 (+ RRBL, in the 20 below) | 66.5 | 45.9 | 40.9 |
+| sense: precharge, four SBLs, sense inverters, merge, latches, Q; replica RSBL and its sense | 10 + 25 + 20 + 20 = 75 | 67.4 | 55.7 | 53.4 |
+| write drivers (idle in a read) | - | 0.7 | 0.5 | 0.6 |
+| array supply VDDA (leakage; the SBL charge comes through the sense block's VDD) | (leakage 5) | 1.1 | 1.2 | 1.4 |
+| total | 165 (35 reserve) | 238.5 | 198.6 | **185.0** |
 
 The row is met (limit 200 fJ) after eight recorded attempts (the design notes, with the energy map
 before and after, `make energy-map`): the read stack reordered and RBL moved to Metal4 (review D1,
 D4), the replica's RRBL held at VDDA with its precharge on a local signal (D2), and a lighter
-control (D3). The control is still twice its budget line; the RBL lines (D6 keeps their drivers)
-and the read row's RWL are the largest single branches.
+control (D3). Attempts 9 to 17 took it under the 190 fJ that the read-energy issue asks for: the
+cell redrawn at 7.17 um with 0.20/0.25 RWL and RBL read devices and RBL on Metal5 (D4, D5; the
+replica's load chosen again from the 50-sample readmc), lighter WEN, EVALB and RWL driver, and a
+control in which GO sets ARM, so that the column enables and RDL's reset take ARM alone (D3). The
+control is still about twice its budget line; the RBL lines (D6 keeps their drivers) and the read
+row's RWL are the largest single branches. The aim of 170 fJ is not reached.
 
 ### CI time
 
@@ -305,6 +321,18 @@ CI6 against 24.9 in run L; leak 9.8 against 6.2; power 10.1 against 6.5). What i
 structural: the macro rows' own runs (func, read, model, power, leak, sbl, energy: about 365
 bench-minutes in CI6) on this machine's memory; the design notes list the levers measured and
 those left.
+
+CI7 (commit 5327c4a, this release) took 71.3 minutes, still over the 45-minute bar: 487
+bench-minutes over 61.8 minutes of runs (func 153.2 in 5 runs, the longest 33.1; readmc 75.1 in
+200; writemc 70.1 in 100; read 64.1 in 8; model 59.2 in 5; ctrl 21.2 in 6; leak 8.3; wm 8.0 in
+350; sbl 8.0 in 4; power 8.0; energy 4.9; bistpath 2.5 in 2; flow 2.2; snm 1.7 in 100; bist 0.1),
+then the faults (9.1 minutes) and the pending list. The benches are CI6's, the circuits this
+release's; every bench took 14 to 21 % less than in CI6 on the same machine, though no bench
+changed its length and the device count is the same (the cause was not measured). The floor that the
+rows set, counted in the design notes: the locked function row alone is 28 us of whole-macro
+transient (5.6 us at each of five corners), about 125 bench-minutes alone and 153 here, so neither
+the 45-minute bar on 8 cores nor the 200 bench-minutes that a two-core machine would need within
+CI's 120 minutes is within reach of these benches on this simulator; both stay unmet.
 
 ## Crossings
 

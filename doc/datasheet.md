@@ -2,11 +2,11 @@
 # tomxp datasheet: 256-bit (64 x 4) near-threshold SRAM macro, IHP SG13G2
 
 Every figure names the run that made it and whether it comes from the schematic, the extracted
-layout or the model. Runs: **CI5** is the sign-off as `.ci/run` ran it on a fresh clone of commit
-b98d532 beside the project (the circuits of this release; stopped at 67 minutes, every figure it
-gave met), **CI6** the same on commit 8164eaf (the same circuits, cheaper benches; every row met); **M3** is `make model` on commit def7361
-(the same circuits; the model bench, the control bench and the setup and hold search at the five
-corners: the array's extraction with the periphery's schematic, and the model in Icarus); **C** is
+layout or the model. Runs: **CI7** is the sign-off as `.ci/run` ran it on a fresh clone of commit
+5327c4a beside the project (the circuits of this release; SIGNOFF PASS, every row met); **M4** is
+`make model` on the same circuits (the model bench, the control bench and the setup and hold search
+at the five corners: the array's extraction with the periphery's schematic, and the model in
+Icarus); **C** is
 `make curves` (the read and energy benches on the extracted array at typical process, swept in VDD
 and temperature), run on the circuits before the read-energy redraw and not run again;
 **B** is `make bist`. The tables marked "model table" are written from `model/tomxp_corners.svh`
@@ -77,7 +77,7 @@ The access equations of the model are:
     t_write  = t_clk_eval + r * t_cell + t_rdone_wlf      (the word holds D)
     t_cycle  = t_clk_eval + r * t_cell + t_rdone_end      (earliest next rising edge)
 
-Timing at each corner (model table, run M3; times in ns from the CLK pin at VDD/2, the inputs driven
+Timing at each corner (model table, run M4; times in ns from the CLK pin at VDD/2, the inputs driven
 by a small inverter pair; setup and hold the worst of A, D, CE and WE, both data values, found by
 bisection on the control block with its decoders and drivers, schematic):
 
@@ -89,7 +89,7 @@ bisection on the control block with its decoders and drivers, schematic):
 | sf_cold | 0.57 | 0 | 20.07 | 24.73 | 44.03 | 5.77 | 2.59 |
 | fs_hot | 0.66 | 70 | 6.55 | 7.76 | 16.84 | 2.72 | 0.91 |
 
-Block delays behind the access (model table, run M3: the control bench and the column slice,
+Block delays behind the access (model table, run M4: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
@@ -100,28 +100,26 @@ schematic, the slice with the extracted array's line loads; ns, r without unit):
 | sf_cold | 4.37 | 6.86 | 1.71 | 1.24 | 2.73 | 8.63 | 27.93 |
 | fs_hot | 1.53 | 2.17 | 1.62 | 0.45 | 1.06 | 2.72 | 11.80 |
 
-Access on the transistors (the read bench on the extracted array, run CI5): 10.29 ns at tt, 40.07 ns at ss_cold, 3.74 ns at ff_hot, 17.91 ns at sf_cold, 5.89 ns at fs_hot (limit 60 ns).
+Access on the transistors (the read bench on the extracted array, run CI7): 10.90 ns at tt, 43.62 ns at ss_cold, 3.90 ns at ff_hot, 19.48 ns at sf_cold, 6.19 ns at fs_hot (limit 60 ns).
 The model agrees with the transistors within the 15 % of the specification at every corner (the
-model bench of run CI5, with the table of run M3: the model in Icarus on the read bench's pattern
-against the same pattern on the extracted macro; its fs_hot run had not ended when this was written,
-so that line is run M3's, whose model ran with the control's earlier times, since M3 built the
-table that CI5 reads):
+model bench of run CI7, with the table of run M4: the model in Icarus on the read bench's pattern
+against the same pattern on the extracted macro):
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 10.29 | 10.77 | 4.7 % |
-| ss_cold | 40.01 | 40.99 | 2.5 % |
-| ff_hot | 3.74 | 3.94 | 5.4 % |
-| sf_cold | 17.91 | 18.32 | 2.3 % |
-| fs_hot (M3) | 5.89 | 6.52 | 10.8 % |
+| tt | 10.90 | 11.43 | 4.9 % |
+| ss_cold | 43.63 | 44.72 | 2.5 % |
+| ff_hot | 3.90 | 4.13 | 6.0 % |
+| sf_cold | 19.48 | 20.08 | 3.0 % |
+| fs_hot | 6.19 | 6.55 | 5.9 % |
 
 The model is slower than the transistors at every corner: its CLK to EVAL comes from the control
 bench, whose lumped line loads and replica stand-in differ from the macro's, and its cell-and-sense
 time from the column slice.
 
-At 5 MHz the cycle is 200 ns; the longest cycle end above (125.7 ns at ss_cold) is inside it. Setup
-is longest at ss_cold (26.0 ns, the worst of A, D, CE and WE), so an input launched on the falling
-CLK edge needs a CLK low phase of at least that; hold is at most 6.7 ns (ss_cold). A rising edge before the
+At 5 MHz the cycle is 200 ns; the longest cycle end above (127.7 ns at ss_cold) is inside it. Setup
+is longest at ss_cold (24.4 ns, the worst of A, D, CE and WE), so an input launched on the falling
+CLK edge needs a CLK low phase of at least that; hold is at most 6.0 ns (ss_cold). A rising edge before the
 previous cycle has ended makes the model's Q (or the written word) unknown, as it would leave the
 macro's. A self-test controller or any logic driving the pins should launch A, D, CE and WE on the
 falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
@@ -132,7 +130,7 @@ falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
 
 ## 4 Energy and leakage
 
-Energy at each corner (model table, run M3; the whole macro on the extracted array, periphery
+Energy at each corner (model table, run M4; the whole macro on the extracted array, periphery
 schematic; each over one 200 ns cycle from the input change half a cycle before its edge, VDD,
 VDDA and the charge that the pins take; read: the larger of reading 0000 after 1111 and 1111 after
 0000, the energy bench's data; write: a word written over its inverse; standby: CE = 0 and CLK low,
@@ -146,7 +144,7 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 | sf_cold | 166.7 | 275.6 | 2.9 | 0.0050 | 1.106 |
 | fs_hot | 249.7 | 386.0 | 21.2 | 0.1422 | 1.589 |
 
-By part (fJ; model table, run M3):
+By part (fJ; model table, run M4):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | sense | array | pins |
 |---|---|---|---|---|---|---|---|---|
@@ -161,14 +159,14 @@ By part (fJ; model table, run M3):
 | fs_hot | read | 75.0 | 29.6 | 54.1 | 5.3 | 70.7 | 6.2 | 8.8 |
 | fs_hot | write | 79.5 | 56.7 | 20.1 | 188.2 | 22.0 | 12.1 | 7.5 |
 
-Locked rows on the transistors (run CI5, extracted array): read energy 198.55 fJ at tt (energy bench,
+Locked rows on the transistors (run CI7, extracted array): read energy 185.01 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
-5 MHz, alternating write and read, 1.14 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
-all-zeros, all-ones, CLK high and low, 0.564 uA (limit 2 uA). The model table counts each operation
+5 MHz, alternating write and read, 1.10 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
+all-zeros, all-ones, CLK high and low, 0.554 uA (limit 2 uA). The model table counts each operation
 whole: its window and the CE = 0 window after it, less a quiet CE = 0 window (which is the table's CE =
-0 figure), so a cycle that ends past its window (a read at ss_cold ends 126 ns after its edge) is
+0 figure), so a cycle that ends past its window (a read at ss_cold ends 128 ns after its edge) is
 not split between two windows (review finding D8). The model deck's read (0000 after 1111, at other
-column positions) gives 202.3 fJ at tt that way, 3.7 fJ more than the energy bench's one window, the
+column positions) gives 188.7 fJ at tt that way, 3.7 fJ more than the energy bench's one window, the
 part of the read that falls after it. The energy map (`make energy-map`, the design notes) splits
 the read energy at tt gate by gate.
 
@@ -182,20 +180,20 @@ the read energy at tt gate by gate.
 | write margin, mean - 3 sigma of 50 samples | ss, 0.57 V, 0 C and 70 C | 50.5 mV (0 C), 94.4 mV (70 C) | min 40 mV (stretch) | bitcell schematic with mismatch, CI |
 | write margin, mean - 3 sigma | sf_cold | 46.1 mV | min 0 mV (project) | bitcell schematic with mismatch, CI |
 | half-selected cell SNM, mean - 3 sigma | ss_cold and fs_hot, 0.57 V, 0 and 70 C | 50.2 mV worst (fs, 70 C) | min 20 mV (project) | bitcell schematic with mismatch, CI |
-| read-1 margin, 15 leaking cells with their stack nodes at 0 V | ff_hot, fs_hot at 0.66 V | 272.6 mV, 308.7 mV | min 100 mV | extracted array, CI |
-| the same at 0.57 V | ff, fs, 70 C | 227.5 mV, 256.6 mV | min 100 mV (project) | extracted array, CI |
-| read-0 margin (sense trip minus SBL at the strobe) | five corners | 340.3 mV (fs_hot) to 437.6 mV (ss_cold) | min 50 mV (project) | extracted array, CI |
-| read-0 margin, column slice, mean - 3 sigma of 50 samples | ss_cold, sf_cold | 305.2 mV, 330.7 mV | min 30 mV (project) | schematic slice with the extraction's line loads, mismatch, CI |
-| read-1 margin, column slice, mean - 3 sigma of 50 samples | ff_hot, fs_hot | 210.0 mV, 258.3 mV | min 30 mV (project) | as above, CI |
+| read-1 margin, 15 leaking cells with their stack nodes at 0 V | ff_hot, fs_hot at 0.66 V | 271.2 mV, 309.9 mV | min 100 mV | extracted array, CI |
+| the same at 0.57 V | ff, fs, 70 C | 226.6 mV, 257.3 mV | min 100 mV (project) | extracted array, CI |
+| read-0 margin (sense trip minus SBL at the strobe) | five corners | 344.8 mV (fs_hot) to 437.6 mV (ss_cold) | min 50 mV (project) | extracted array, CI |
+| read-0 margin, column slice, mean - 3 sigma of 50 samples | ss_cold, sf_cold | 305.4 mV, 340.4 mV | min 30 mV (project) | schematic slice with the extraction's line loads, mismatch, CI |
+| read-1 margin, column slice, mean - 3 sigma of 50 samples | ff_hot, fs_hot | 239.9 mV, 284.1 mV | min 30 mV (project) | as above, CI |
 | replica-timed write under mismatch | ss_cold, sf_cold, 50 samples each | 0 errors in 100 | max 0 (project) | schematic slice, CI |
 
-The keeper window (the column slice's keeper against the column's leakage and against a read
-stack, nominal devices): the keeper at the sense trip carries 4.8 (fs_hot) to 10.6 (sf_cold) times the
-current that a read-1 column's 16 cells draw at the strobe (6.9 at tt), and a read stack at the trip
-carries 9.2 (sf_cold) to 32.2 (fs_hot) times the keeper's current (20.0 at tt) (run M, the column
-slice at each corner, nominal devices, schematic with the extraction's line loads, on the circuits
-before the read-energy redraw: the keeper and the sense column are unchanged, the read stack's order
-and the line loads have changed, and these ratios were not worked out again from run M3). The keeper's window is narrowest where leakage is
+The keeper window (the column slice's keeper against a read stack, nominal devices): a read stack at
+the sense trip carries 7.3 (sf_cold) to 26.5 (fs_hot) times the keeper's current (16.4 at tt; 18.1
+at ss_cold, 16.6 at ff_hot) (run M4, the model bench's column slice at each corner, schematic with the
+extraction's line loads). The keeper's other side, against the column's leakage, is no longer a
+useful ratio: with the RWL device next to SBL, a read-1 column's 16 cells draw a net current near
+zero at the strobe (of either sign at tt and fs_hot), so the read-1 margin rows above judge it
+directly (run M, on the circuits before the redraws, gave 4.8 to 10.6 times). The keeper's window is narrowest where leakage is
 highest (fs_hot, ff_hot) for the first and where the stack is weakest against the pMOS keeper (sf_cold)
 for the second; the read-1 and read-0 margins above are judged at exactly those corners.
 
@@ -205,15 +203,16 @@ starts with one CE = 0 cycle).
 
 ## 6 Layout
 
-The array is drawn (`make layout`, `layout/tomxp_array.py`, klayout.db): the 9T cell 7.12 x 2.92 um,
-tiled 16 x 16 with the replica column at the far end of the rows and a ring of dummy cells: 137.7 x
-53.3 um (7,346 um2). The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, so that only the
+The array is drawn (`make layout`, `layout/tomxp_array.py`, klayout.db): the 9T cell 7.17 x 2.92 um,
+tiled 16 x 16 with the replica column at the far end of the rows and a ring of dummy cells: 138.7 x
+53.3 um (7,397 um2). The read stack is ordered SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, so that only the
 selected row's device sits on SBL. Metal2 carries the columns BL, BLB and SBL, Metal3 the rows WL and
-RWL, Metal4 the column select RBL (and the replica's RRBL, held at VDDA) over each cell's read stack;
-no SBL lies beside another SBL. Line capacitances (wiring only, `make pex` in run CI5): RBL 12.63 fF, SBL
-9.36 fF, RSBL 7.24 fF, RWL 24.33 fF, WL 28.27 fF, BL 10.22 fF. The drawn array passes the kit's
-KLayout DRC deck with no marker and matches its schematic in LVS (3,078 devices), and Magic's
-capacitance extraction gives 1859.2 fF of wiring (run CI5, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
+RWL, Metal5 the column select RBL (and the replica's RRBL, held at VDDA) over each cell's read stack;
+no SBL lies beside another SBL. The read stack's RWL and RBL devices are 0.20/0.25 um, its QB device
+0.30/0.25 um. Line capacitances (wiring only, `make pex` in run CI7): RBL 12.08 fF, SBL 9.42 fF, RSBL
+7.29 fF, RWL 23.64 fF, WL 28.37 fF, BL 10.15 fF. The drawn array passes the kit's KLayout DRC deck
+with no marker and matches its schematic in LVS (3,078 devices), and Magic's capacitance extraction
+gives 1853.4 fF of wiring (run CI7, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
 drawn: it is simulated as schematic transistors, and its area is not given here.
 
 ![the 9T cell](array_cell.png)
@@ -254,8 +253,8 @@ worst hold slack 0.086 ns at the fast corner (run B). **The kit's standard cells
 only**, so the controller's timing is judged at those two corners, with 5 % derates early and late
 on cells and nets. At 0.6 V its gates are several times slower, and the flow cannot time it there
 (no Liberty below 1.08 V; a `tool:` row on the pending list). An own check stands in (bench
-bistpath; its figures here from run CI6 at ss_cold and ff_hot on the flow's paths, with the model
-table of run M3): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
+bistpath; its figures here from run CI7 at ss_cold and ff_hot on the flow's paths, with the model
+table of run M4): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
 each flow run (row bist_paths), are rebuilt from the kit's transistor netlists with their routed wire
 and fan-out loads, clock tree and capturing flop, and simulated. At ss, 0.57 V, 0 C the worst
 register-to-register path (read data to FAIL_ADDR) leaves 38.9 % of the 100 ns half cycle spare,
@@ -277,17 +276,18 @@ Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
 
-Made, and named above: CI5 (the whole sign-off on a fresh clone, the transistor rows), CI6 (the
-same with cheaper benches, the bistpath check), M3 (`make
-model`: the model bench, the control bench and the setup and hold search at the five corners), C
+Made, and named above: CI7 (the whole sign-off on a fresh clone: the transistor rows, the model
+rows, the bistpath check), M4 (`make model`: the model bench, the control bench and the setup and
+hold search at the five corners), C
 (`make curves`: 24 sweep runs and one ss_cold waveform, 2026-12-24, on the earlier circuits), B
 (`make bist`). The README lists
 the later CI runs of this release and their verdicts.
 
 Not made, plainly:
 - The curves (access and read energy against VDD, the ss_cold waveform) are those of run C, on the
-  circuits before the read-energy redraw (the read stack's order, RBL on Metal4, the held replica,
-  the lighter control); `make curves` was not run again for lack of time.
+  circuits before the read-energy redraws (the read stack's order, RBL on Metal4 and then Metal5,
+  the narrower read devices, the held replica, the lighter control); `make curves` was not run again
+  for lack of time.
 - The periphery is not drawn: every figure but the array's is on schematic periphery; no periphery
   area is given.
 - The column-slice Monte Carlo rows (read margins, write) run on slices with the extraction's line

@@ -580,6 +580,12 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   45-minute bar on 8 cores holds about 360 bench-minutes at CI's eightfold load, and the 200
   bench-minutes that a two-core machine would need are less than the function row's own runs.
 
+- **CI7 took 71.3 minutes** (commit 5327c4a, green; over the 45-minute bar): 487 bench-minutes over
+  61.8 minutes of runs (func 153.2, readmc 75.1, writemc 70.1, read 64.1, model 59.2, ctrl 21.2, the
+  rest 43.8), then the faults (9.1 minutes). Each bench took 14 to 21 % less than in CI6 with the
+  same benches and the same device count; the cause was not measured. Not mended: see the count
+  above; CI within 45 minutes stays unmet, as does the 200 bench-minute aim for a two-core machine.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
@@ -819,6 +825,26 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
     (read-1 margin 208.5747 to 208.5784 mV, strobe 18.9888 to 18.9837 ns, e_sense1 31.63 to 31.57
     fJ). M4's table was built before this change; the model bench's tolerance (0.05 ns, 2 %) holds
     such moves, and CI7 checks it.
+
+- **Result, CI7** (`.ci/run` on a fresh clone of commit 5327c4a beside the project, empty HOME;
+  extracted array, schematic periphery): exit 0, SIGNOFF PASS (34 rows at every corner, the three
+  faults caught), the array's SIGNOFF PASS. read_fj **185.01 fJ** at tt (control 57.33, column decoder
+  40.92, sense 53.40, row decoder 23.22, pins 8.17, array supply 1.38, write drivers 0.59), droop
+  1.10 mV; read access 43.62 ns at ss_cold (40.07 in CI6; at most 50 by the read-energy issue, 60 by
+  the specification); undershoot at most 19.55 mV (fs_hot); read-1 margin 271.2 mV at ff_hot;
+  model access error 2.51 to 5.98 %, model_table and ctrl_table 0 at every corner (M4's table with
+  readmc's rshunt: inside the tolerance, as expected); readmc_read0 305.4 mV (ss_cold), 340.4
+  (sf_cold); readmc_read1 239.9 (ff_hot), 284.1 (fs_hot); writemc 0 errors in 100; standby 0.5536
+  uA; average power 1.102 uW.
+- **Energy map after this issue** (EM7, `make energy-map` on commit 5327c4a, tt; read of 0000,
+  185.02 fJ, map_sum_check 0): coldec xp3 35.90 (position 3's four RBL drivers and lines), rowdec
+  xr15 13.33 (the read row), sense xrc 10.70 (the replica column), ctrl xgo 9.58 (GO with RWLEN),
+  sense xc7, xc3, xc11 6.81 each, xc15 6.76, rowdec xph0 4.10, xpl0 3.89, ctrl xamb 3.14 (ARMB, now
+  also set by GO), xla0 2.97, xla1 2.76 (CA latches), xrb 2.61 (RBLEN), xevb 2.60 (EVALB); the other
+  121 periphery branches 56.71 fJ; pins 8.17, array supply 1.38. Against the map before this issue
+  (EM0, above: 238.46 fJ): the column decoder's position 3 from 52.30 to 35.90, the replica column's
+  sense from 13.55 to 10.70 with its RRBL driver (10.65) gone, the selected columns from 9.40 to
+  6.81 each, GO with RWLEN from 12.38 to 9.58, the control in all from 70.7 to 57.33.
 
 - **Read access at ss_cold, first cut** (read ss_cold, schematic): 149.6 ns against 60 ns, strobe at
   153.4 ns. Cause: near threshold a nominal cell takes 43 ns from EVAL to flip its sense output and
