@@ -91,8 +91,9 @@ xwd din3 din2 din1 din0 wsel3 wsel2 wsel1 wsel0
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 + blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 vdec 0 tomxp_wdrv
 
-* replica stand-in: a replica cell's read stack (0.20/0.25, 0.20/0.25, 0.30/0.25 nMOS; the column device held on, as
-* the top holds the array's RRBL, then EVAL and VDD) discharges 30 fF once EVAL rises; a pMOS gated by
+* replica stand-in: a replica cell's read stack (nMOS 0.20/0.25, 0.20/0.25 and 0.30/0.25, as the
+* replica cell has them; the column device held on, as the top holds the array's RRBL, then EVAL and
+* VDD) discharges 30 fF once EVAL rises; a pMOS gated by
 * RPRE restores it once RPRE falls, as the replica column's precharge does; then a sense inverter and
 * the sense's RDONE inverter pair. Its delay follows the corner as the replica's does (EVAL to RDONE
 * printed as t_eval_rdone_ns; the access budget gives 22 ns at ss_cold).
