@@ -338,24 +338,29 @@ CI's 120 minutes is within reach of these benches on this simulator; both stay u
 
 `make crossings` (outside CI) runs each block's shortest bench, nominal, at six crossings of process,
 supply and temperature that the five corners do not take; the read bench runs on the extracted
-array. Run **X** (2026-12-24, once, `tools/crossings.py -j 6`, 12.5 minutes):
+array. Run **X7** (2026-12-25, on commit 150dd1c, this release's circuits, `tools/crossings.py -j 6`);
+run X (2026-12-24, the first drawn array) in brackets where it differs:
 
 | block (bench) | ss 0.57 V 70 C | ss 0.66 V 70 C | ff 0.57 V 0 C | ff 0.66 V 0 C | sf 0.57 V 70 C | fs 0.66 V 0 C |
 |---|---|---|---|---|---|---|
 | bitcell: hold SNM, mV (snm) | 234.6 | 275.9 | 240.0 | 274.7 | 237.0 | 260.7 |
 | bitcell: write margin / half-select SNM, mV (wm) | 147.6 / 112.1 | 198.6 / 133.0 | 173.6 / 117.1 | 230.6 / 133.3 | 142.6 / 125.8 | 234.6 / 121.6 |
-| sense and replica: read-0 / read-1 margin, mV; Q errors (readmc) | 343.9 / 207.5; 0 | 380.4 / 252.6; 0 | 315.3 / 228.3; 0 | 345.0 / 272.9; 0 | 359.9 / 163.4; 0 | 328.5 / 318.6; 0 |
-| write path: errors; slowest flip before WL falls, ns (writemc) | 0; 17.3 | 0; 7.8 | 0; 5.6 | 0; 3.1 | 0; 8.2 | 0; 5.4 |
-| control with decoders and write drivers: errors (ctrl) | 0 | 0 | 0 | 0 | **1**, then 0 after the bench fix | 0 |
+| sense and replica: read-0 / read-1 margin, mV; Q errors (readmc) | 345.4 / 225.9; 0 (343.9 / 207.5) | 388.8 / 273.4; 0 (380.4 / 252.6) | 324.7 / 246.6; 0 (315.3 / 228.3) | 368.7 / 292.8; 0 (345.0 / 272.9) | 382.3 / 186.8; 0 (359.9 / 163.4) | 331.9 / 331.7; 0 (328.5 / 318.6) |
+| write path: errors; slowest flip before WL falls, ns (writemc) | 0; 18.0 (17.3) | 0; 8.1 (7.8) | 0; 5.3 (5.6) | 0; 3.0 (3.1) | 0; 8.9 (8.2) | 0; 5.1 (5.4) |
+| control with decoders and write drivers: errors (ctrl) | 0 | 0 | 0 | 0 | 0 (X: **1**, then 0 after the bench fix) | 0 |
 | decoders and write drivers: errors (periph) | 0 | 0 | 0 | 0 | 0 | 0 |
-| macro, extracted array: access ns; bit errors; read-0 margin, overshoot mV (read) | 23.9; 0; 378.5, 1.6 | 11.4; 0; 405.8, 2.4 | 8.1; 0; 327.0, 2.2 | 4.7; 0; 360.6, 2.8 | 12.2; 0; 380.6, 2.0 | 7.8; 0; 345.2, 2.4 |
+| macro, extracted array: access ns; bit errors; read-0 margin, overshoot mV (read) | 25.0; 0; 378.8, 9.2 (23.9; 0; 378.5, 1.6) | 11.8; 0; 408.1, 11.0 (11.4; 0; 405.8, 2.4) | 7.8; 0; 330.5, 9.0 (8.1; 0; 327.0, 2.2) | 4.5; 0; 370.9, 11.0 (4.7; 0; 360.6, 2.8) | 12.7; 0; 389.9, 9.2 (12.2; 0; 380.6, 2.0) | 7.6; 0; 346.0, 10.7 (7.8; 0; 345.2, 2.4) |
 
-Every block holds at every crossing but one case: the ctrl bench at sf, 0.57 V, 70 C counted a pulse
-of RBLEN while it settled from its start state (no SBL, WL or cell moves then). The bench was mended
-(its first window starts after that settling; the design notes say why) and gives 0 errors there
-(`signoff sim signoff/tomxp.toml ctrl --corner sf_cold --at vdd=0.57 --at temp=70`); the case is
-kept as the project row control_crossing_sf_hot. The snm, wm, readmc and writemc figures here are
-nominal; their mismatch rows run at the corners.
+Every block's figure meets its check at every crossing in X7. The script still reports the six ctrl
+runs as misses: each `signoff sim` of the ctrl bench exits 1 there, because the bench's other row,
+ctrl_table, is not measured off the five corners (its check against the committed model table has
+no table row at a crossing), and the script counts any non-zero exit as a miss. Not mended in this
+step (the script's verdict, not the control; the control's errors are 0 at all six). In run X the
+ctrl bench at sf, 0.57 V, 70 C counted a pulse of RBLEN while it settled from its start state (no
+SBL, WL or cell moves then); the bench was mended (its first window starts after that settling; the
+design notes say why) and the case is kept as the project row control_crossing_sf_hot. The snm,
+wm, readmc and writemc figures here are nominal; their mismatch rows run at the corners. The
+bitcell rows are the same in both runs (the latch did not change).
 
 ## Commands
 

@@ -586,6 +586,13 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   same benches and the same device count; the cause was not measured. Not mended: see the count
   above; CI within 45 minutes stays unmet, as does the 200 bench-minute aim for a two-core machine.
 
+- **`make crossings` counted the control as missing at all six crossings** (run X7, this release):
+  the ctrl bench's errors were 0 at each, but each `signoff sim` exited 1, because the bench's row
+  ctrl_table (benches/ctrl_table.py, against the committed model table) is not measured off the
+  five corners, and tools/crossings.py counts any non-zero exit as a miss. Cause: ctrl_table was
+  added after run X, and the script was not changed with it. Not mended in this step; the README's
+  crossings table gives the figures and says so.
+
 ## Rows missed: attempts recorded
 
 - **Read energy, attempt 1** (energy tt, schematic): 279.7 fJ reading 0000 with the control at the
