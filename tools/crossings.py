@@ -33,6 +33,23 @@ CHECKS = {
                                     ("read0_margin_mv", "min", 50), ("sbl_overshoot_mv", "max", 30)]),
 }
 FIG = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
+# Rows that check the committed model table have no figure off the table's corners: there the
+# control bench's post step prints table_corner = 0 and signoff exits 1 with the row "not measured".
+OFF_TABLE_ROWS = {"ctrl_table"}
+
+
+def exit_misses(rc, log, figs):
+    """What a non-zero exit of signoff sim means for the block: [] when the only rows it reports
+    unmet are off-table rows at a point the bench itself says is off the table."""
+    if rc == 0:
+        return []
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    unmet = [ln for ln in text.splitlines() if ln.startswith("row ") and not re.match(r"row \w+, met\b", ln)]
+    off = [ln for ln in unmet if re.match(r"row (\w+), not measured", ln) and
+           re.match(r"row (\w+)", ln).group(1) in OFF_TABLE_ROWS]
+    if rc == 1 and unmet and len(off) == len(unmet) and figs.get("table_corner") == 0:
+        return []
+    return [f"signoff sim exited {rc}"] + [ln.split(":")[0] for ln in unmet if ln not in off]
 
 
 def run(bench, label, corner, vdd, temp, jobs):
@@ -47,7 +64,7 @@ def run(bench, label, corner, vdd, temp, jobs):
 
 
 def figures(out):
-    logs = list((out / "spec").glob("*/*/run.log"))
+    logs = list((out / "spec").glob("*/*/run.log")) + list((out / "spec").glob("*/*/post.log"))
     figs = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
@@ -86,8 +103,7 @@ def main():
                 shown.append(f"{name} {v:.4g}")
                 if (kind == "min" and not v >= bound) or (kind == "max" and not v <= bound):
                     bad.append(f"{name} {v:.4g} ({kind} {bound})")
-            if rc != 0 and not bad:
-                bad.append(f"signoff sim exited {rc}")
+            bad += exit_misses(rc, OUT / f"{bench}_{c[1]}_{c[2]}_{c[3]}.log", figs)
             misses += bool(bad)
             verdict = "holds" if not bad else "MISSES: " + "; ".join(bad)
             rows.append(f"| {block} | {bench} | {c[0]} | {', '.join(shown)} | {verdict} |")
