@@ -26,12 +26,13 @@
 *   CLK -> SB -> GO -> EVALB -> EVAL (EVAL also waits for RDY, the column lines' settling after the
 *   latches open, which only a short CLK low phase makes late).
 * End of a cycle, in gate delays from RDONE (the replica):
-*   +2 SAE rises   SAE  = RDONE and GO and not WE and not END1 (two gates: NAND2 and driver)
+*   +2 SAE rises   SAE  = RDONE and GO and not WE and not SEND (two gates: NAND2 and driver)
 *   +2 RDL         RDONE caught (set-reset latch), held until ARM (and so GO) is low
 *   +3 WLEN falls  WLEN = GO and WE and not RDL: the replica ends the write pulse
-*   +7 SAE falls   END1 = RDL through two inverters (a five-gate SAE pulse: a three-gate one was a
-*                  runt at ff_hot in the first cut)
-*   +9 EVAL falls  EVAL = GO and (not END1 delayed, or SAE): EVAL falls two gates after SAE
+*   +4 SEND        SAE caught (set-reset latch, cleared with RDL)
+*   +7 SAE falls   SEND through RGO: a five-gate SAE pulse that starts before its own end
+*   +9 EVAL falls  EVAL = GO and (not END1 delayed, or SAE), END1 = RDL through two inverters: EVAL
+*                  falls two gates after SAE
 *  +13 RWLEN, GO   END2 = RDL and not EVAL clears M, then GO and RWLEN: RWL falls after EVAL
 *  +15 ARM falls   RBL, RPRE and the write drivers' enable fall last: RSBL is restored after RWL fell
 * Every signal returns to idle from any state: a false GO at power-up sets ARM, which raises RPRE
@@ -269,17 +270,21 @@ xe3 END1 e3 VDD VSS tomxp_ctrl_inv
 xen2 EVAL RDLB END2 VDD VSS tomxp_ctrl_nor2 wp=0.30u
 xen2b END2 END2B VDD VSS tomxp_ctrl_inv
 
-* output strobe: SAE = RDONE and RGO, RGO = GO and not WE and not END1 (settled long before RDONE).
+* output strobe: SAE = RDONE and RGO, RGO = GO and not WE and not SEND (settled long before RDONE).
 * RDONE is on the nMOS next to SAEB (0.60/0.18 pair); its pMOS 0.30: SAEB rises at the pulse's end
 * through RGO's pMOS (RDONE stays high until RWL has fallen), so RDONE's pMOS only holds SAEB in idle
 * (it was 0.80, about 1 fF more on RDONE and SAEB); the driver (p 1.50, n 0.30/0.18) lifts SAE: the
 * four output latches' set and reset nMOS (4 x 1.0/0.18) and the line, about 14 fF, 2.6 ns from
 * RDONE at ss_cold with p 2.0 (aim 5 ns), so p 1.5
 * RGO's series pMOS 0.40 (it rises with GO, as EVAL does, some 6 ns before RDONE at tt): lighter
-* loads on GOB, WER and END1
-xrgo GOB WER END1 RGO VDD VSS tomxp_ctrl_nor3 wp=0.40u wn=0.15u
+* loads on GOB, WER and SEND
+xrgo GOB WER SEND RGO VDD VSS tomxp_ctrl_nor3 wp=0.40u wn=0.15u
 xsab RDONE RGO SAEB VDD VSS tomxp_ctrl_nand2 wp=0.30u wn=0.60u
 xsae SAEB SAE VDD VSS tomxp_ctrl_inv wp=1.50u wn=0.30u
+* SEND: the strobe caught, set by SAE itself and cleared with RDL (ARMB high), so that SAE ends
+* only after it has risen. Series pMOS 0.30: off the timed paths, a slower SEND only widens SAE
+xsd1 SAE SEND SENDB VDD VSS tomxp_ctrl_nor2 wp=0.30u
+xsd2 ARMB SENDB SEND VDD VSS tomxp_ctrl_nor2 wp=0.30u
 
 * RDY = RREN delayed, about as long as RREN's and RBLEN's way to the RBL lines (column NAND3 and
 * driver): an inverter, then an inverter whose pull-up runs through an always-on 0.15/3.0 pMOS (the
