@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | layout | pex | crossings | energy-map | model | bist | bistpaths | curves | datasheet | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | energy-map | model | bist | bistpaths | curves | datasheet | unit | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -10,7 +10,7 @@ PYTHON   ?= python3
 OUT      := build/signoff/make
 GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/model.sp benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings energy-map model bist bistpaths curves curves-png datasheet
+.PHONY: all typ corners mc unit test netlists check-generated tools layout layout-png pex crossings energy-map model bist bistpaths curves curves-png datasheet
 
 all: typ
 
@@ -71,11 +71,15 @@ check-generated:
 	@git diff --exit-code --stat -- $(GENERATED) || { echo "error: generated files differ from their generators' output"; exit 1; }
 	@echo "generated files: up to date"
 
-# The README's test command: the whole sign-off of the macro and of the drawn array, then the list
-# of what is not met or not built yet. The array's sign-off (a few minutes of DRC, LVS and extraction)
-# runs beside the macro's, its output kept in build/signoff/array.log and printed after; either
-# failing fails the target.
-test: tools check-generated pex
+# Known-answer tests of the measurement code (tests/unit; no simulator, under a minute).
+unit:
+	$(PYTHON) -m unittest discover -s tests/unit -t .
+
+# The README's test command: the unit tests, then the whole sign-off of the macro and of the drawn
+# array, then the list of what is not met or not built yet. The array's sign-off (a few minutes of
+# DRC, LVS and extraction) runs beside the macro's, its output kept in build/signoff/array.log and
+# printed after; either failing fails the target.
+test: unit tools check-generated pex
 	@mkdir -p build/signoff
 	@signoff run signoff/array.toml > build/signoff/array.log 2>&1 & apid=$$!; \
 	signoff run $(CONFIG); mrc=$$?; \

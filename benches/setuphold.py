@@ -356,6 +356,74 @@ def acts_on(o, vdd, state, lane, active):
 
 
 # ---------------------------------------------------------------------------------------------
+# bisection of one lane: x is the change time before the edge (positive before it); [a_s, b_s]
+# brackets the setup boundary (new value acted on at b_s, not at a_s), [a_o, b_o] the hold boundary
+# (old value acted on at a_o, not at b_o)
+
+def new_lane(pin, direction, old, x_new, x_old):
+    return {"pin": pin, "dir": direction, "old": old, "new": 1 - old,
+            "a_s": -x_old, "b_s": x_new, "a_o": -x_old, "b_o": x_new,
+            "steps": 0, "setup": None, "hold": None, "warn": [], "meas": {}}
+
+
+def next_x(L):
+    """The lane's next trial: the middle of its wider open interval; None once both are at most RES."""
+    ws, wo = L["b_s"] - L["a_s"], L["b_o"] - L["a_o"]
+    if ws <= RES and wo <= RES:
+        return None
+    if (L["a_s"], L["b_s"]) == (L["a_o"], L["b_o"]) or ws >= wo:
+        return 0.5 * (L["a_s"] + L["b_s"]) if ws > RES else 0.5 * (L["a_o"] + L["b_o"])
+    return 0.5 * (L["a_o"] + L["b_o"])
+
+
+def update(L, xp, n_ok, o_ok, setup_pp, x_new, x_old):
+    """A trial at x = xp: whether the cycle acted on the new value (n_ok) and on the old one (o_ok),
+    and the pin-to-pin setup time measured in it."""
+    L["meas"][xp] = setup_pp
+    # a result against an earlier one (not monotonic, at the latch's race) is taken on the
+    # safe side: a pass beyond a known failure is ignored; a failure beyond a known pass
+    # reopens the interval from the bracket end
+    if n_ok:
+        if xp < L["a_s"]:
+            L["warn"].append(f"new value acted on at x = {xp * 1e9:.3f} ns, below a failing x")
+        else:
+            L["b_s"] = min(L["b_s"], xp)
+    else:
+        if xp > L["b_s"]:
+            L["warn"].append(f"new value not acted on at x = {xp * 1e9:.3f} ns, above a passing x")
+            L["b_s"] = x_new
+        L["a_s"] = max(L["a_s"], xp)
+    if o_ok:
+        if xp > L["b_o"]:
+            L["warn"].append(f"old value acted on at x = {xp * 1e9:.3f} ns, above a failing x")
+        else:
+            L["a_o"] = max(L["a_o"], xp)
+    else:
+        if xp < L["a_o"]:
+            L["warn"].append(f"old value not acted on at x = {xp * 1e9:.3f} ns, below a passing x")
+            L["a_o"] = -x_old
+        L["b_o"] = min(L["b_o"], xp)
+    L["setup"], L["hold"] = L["meas"].get(L["b_s"]), None
+    if L["a_o"] in L["meas"]:
+        L["hold"] = -L["meas"][L["a_o"]]
+
+
+def worst(lanes):
+    """Each pin group's worst setup and hold over its lanes, and the worst of all (ns)."""
+    figures = {}
+    groups = [g for g in ("a", "d", "ce", "we") if any(x["group"] == g for x in lanes)]
+    if len(groups) < 4:
+        fail("a pin group has no lane")
+    for g in groups:
+        ls = [x for x in lanes if x["group"] == g]
+        figures[f"setup_{g}_ns"] = max(x["setup_ns"] for x in ls)
+        figures[f"hold_{g}_ns"] = max(x["hold_ns"] for x in ls)
+    figures["setup_ns"] = max(figures[f"setup_{g}_ns"] for g in groups)
+    figures["hold_ns"] = max(figures[f"hold_{g}_ns"] for g in groups)
+    return figures
+
+
+# ---------------------------------------------------------------------------------------------
 # one corner
 
 class Corner:
@@ -497,10 +565,7 @@ class Corner:
         state.update(fixed)
         for p, direction in lanes:
             state[p] = 0 if direction == "rise" else 1
-        lane = {p: {"pin": p, "dir": direction, "old": state[p], "new": 1 - state[p],
-                    "a_s": -self.x_old, "b_s": self.x_new, "a_o": -self.x_old, "b_o": self.x_new,
-                    "steps": 0, "setup": None, "hold": None, "warn": [], "meas": {}}
-                for p, direction in lanes}
+        lane = {p: new_lane(p, direction, state[p], self.x_new, self.x_old) for p, direction in lanes}
         log = open(self.work / f"{name}.log", "w")
         sims = []
         try:
@@ -523,15 +588,8 @@ class Corner:
             self.judge(name, lane, state, x, w, bracket="late")
             n = 0
             while True:
-                x = {}
-                for p, L in lane.items():
-                    ws, wo = L["b_s"] - L["a_s"], L["b_o"] - L["a_o"]
-                    if ws <= RES and wo <= RES:
-                        continue
-                    if (L["a_s"], L["b_s"]) == (L["a_o"], L["b_o"]) or ws >= wo:
-                        x[p] = 0.5 * (L["a_s"] + L["b_s"]) if ws > RES else 0.5 * (L["a_o"] + L["b_o"])
-                    else:
-                        x[p] = 0.5 * (L["a_o"] + L["b_o"])
+                x = {p: next_x(L) for p, L in lane.items()}
+                x = {p: xp for p, xp in x.items() if xp is not None}
                 if not x:
                     break
                 n += 1
@@ -576,33 +634,7 @@ class Corner:
                 fail(f"{name}: bracket does not hold: {p} {L['dir']} changing "
                      f"{-xp * 1e9:.3f} ns after the edge (K_HOLD = {K_HOLD} x CLK-to-EVAL) "
                      "does not act on the old value")
-            L["meas"][xp] = setup_pp
-            # a result against an earlier one (not monotonic, at the latch's race) is taken on the
-            # safe side: a pass beyond a known failure is ignored; a failure beyond a known pass
-            # reopens the interval from the bracket end
-            if n_ok:
-                if xp < L["a_s"]:
-                    L["warn"].append(f"new value acted on at x = {xp * 1e9:.3f} ns, below a failing x")
-                else:
-                    L["b_s"] = min(L["b_s"], xp)
-            else:
-                if xp > L["b_s"]:
-                    L["warn"].append(f"new value not acted on at x = {xp * 1e9:.3f} ns, above a passing x")
-                    L["b_s"] = self.x_new
-                L["a_s"] = max(L["a_s"], xp)
-            if o_ok:
-                if xp > L["b_o"]:
-                    L["warn"].append(f"old value acted on at x = {xp * 1e9:.3f} ns, above a failing x")
-                else:
-                    L["a_o"] = max(L["a_o"], xp)
-            else:
-                if xp < L["a_o"]:
-                    L["warn"].append(f"old value not acted on at x = {xp * 1e9:.3f} ns, below a passing x")
-                    L["a_o"] = -self.x_old
-                L["b_o"] = min(L["b_o"], xp)
-            L["setup"], L["hold"] = L["meas"].get(L["b_s"]), None
-            if L["a_o"] in L["meas"]:
-                L["hold"] = -L["meas"][L["a_o"]]
+            update(L, xp, n_ok, o_ok, setup_pp, self.x_new, self.x_old)
 
 
 def main():
@@ -621,16 +653,7 @@ def main():
                           "data": L["dir"], "setup_ns": L["setup"] * 1e9, "hold_ns": L["hold"] * 1e9,
                           "setup_x_ns": L["b_s"] * 1e9, "hold_x_ns": -L["a_o"] * 1e9,
                           "steps": L["steps"], "notes": L["warn"]})
-    figures = {}
-    groups = [g for g in ("a", "d", "ce", "we") if any(x["group"] == g for x in lanes)]
-    if len(groups) < 4:
-        fail("a pin group has no lane")
-    for g in groups:
-        ls = [x for x in lanes if x["group"] == g]
-        figures[f"setup_{g}_ns"] = max(x["setup_ns"] for x in ls)
-        figures[f"hold_{g}_ns"] = max(x["hold_ns"] for x in ls)
-    figures["setup_ns"] = max(figures[f"setup_{g}_ns"] for g in groups)
-    figures["hold_ns"] = max(figures[f"hold_{g}_ns"] for g in groups)
+    figures = worst(lanes)
     figures["resolution_ns"] = RES * 1e9
     figures["trials"] = c.trials
     figures["steps_max"] = max(x["steps"] for x in lanes)

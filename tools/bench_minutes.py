@@ -23,17 +23,22 @@ def span(run):
     return min(p.stat().st_mtime for p in start), max(p.stat().st_mtime for p in end)
 
 
-def main():
-    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tomxp/spec")
+def bench_spans(spec):
+    """{bench: [(start, end) of each run]} under spec, in seconds since the epoch."""
     runs = [r for r in sorted(spec.glob("*/*")) if r.is_dir()]
     if not runs:
         raise SystemExit(f"bench_minutes: no run folders under {spec}")
-    spans = {r: span(r) for r in runs}
-    t0 = min(s for s, _ in spans.values())
-    t1 = max(e for _, e in spans.values())
     benches = defaultdict(list)
-    for r, (s, e) in spans.items():
-        benches[r.parent.name].append((s, e))
+    for r in runs:
+        benches[r.parent.name].append(span(r))
+    return benches
+
+
+def main():
+    spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tomxp/spec")
+    benches = bench_spans(spec)
+    t0 = min(s for ss in benches.values() for s, _ in ss)
+    t1 = max(e for ss in benches.values() for _, e in ss)
     total = 0.0
     print(f"{'bench':10s} {'runs':>5s} {'bench-min':>10s} {'longest':>8s} {'from':>6s} {'to':>6s}")
     for name, ss in sorted(benches.items(), key=lambda kv: -sum(e - s for s, e in kv[1])):

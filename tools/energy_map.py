@@ -124,6 +124,31 @@ def parse(text):
     return fig, rows
 
 
+def incomplete(fig, rows, branches):
+    """What the run did not print of the block parts, totals and branch figures ('' if nothing)."""
+    need = [f"e_{b}_{t}_fj" for b in BLOCKS for t in WINDOWS] + ["read_fj", "e_all_r0_fj", "e_all_r1_fj"]
+    missing = [k for k in need if k not in fig]
+    count = sum(len(v) for v in branches.values()) * len(WINDOWS)
+    if missing or len(rows) != count:
+        return f"the run gave {len(rows)} of {count} branch figures; missing {missing[:6]}"
+    return ""
+
+
+def larger_read(fig):
+    """The measured read with the larger energy (the one that read_fj takes)."""
+    return "r0" if fig["e_all_r0_fj"] >= fig["e_all_r1_fj"] else "r1"
+
+
+def block_sums(rows, fig, t):
+    """[(block, its branches' sum, its part, within TOLERANCE)] for read t."""
+    out = []
+    for b in BLOCKS:
+        total = sum(v for (tt, bb, _), v in rows.items() if tt == t and bb == b)
+        part = fig[f"e_{b}_{t}_fj"]
+        out.append((b, total, part, abs(total - part) <= TOLERANCE * max(abs(part), 1.0)))
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -132,14 +157,11 @@ def main():
     branches = build(args.corner)
     text = run(args.corner)
     fig, rows = parse(text)
-    need = [f"e_{b}_{t}_fj" for b in BLOCKS for t in WINDOWS] + ["read_fj", "e_all_r0_fj", "e_all_r1_fj"]
-    missing = [k for k in need if k not in fig]
-    count = sum(len(v) for v in branches.values()) * len(WINDOWS)
-    if missing or len(rows) != count:
-        print(f"energy_map: the run gave {len(rows)} of {count} branch figures; missing {missing[:6]};"
-              f" see {(OUT / 'run.txt').relative_to(ROOT)}")
+    gap = incomplete(fig, rows, branches)
+    if gap:
+        print(f"energy_map: {gap}; see {(OUT / 'run.txt').relative_to(ROOT)}")
         return 1
-    tag = "r0" if fig["e_all_r0_fj"] >= fig["e_all_r1_fj"] else "r1"
+    tag = larger_read(fig)
     names = {"r0": "0000 at address 63 after 1111 at 0", "r1": "1111 at address 0 after 0000 at 63"}
     print(f"energy map, energy bench at {args.corner} (extracted array, schematic periphery): "
           f"read_fj = {fig['read_fj']:.2f} fJ")
@@ -150,10 +172,7 @@ def main():
         for k, (v, b, i) in enumerate(items[:args.top], 1):
             print(f"  {k:3d}  {v:7.2f} fJ  {b:6s} {i}")
         print(f"  ... {max(0, len(items) - args.top)} more branches, {sum(v for v, _, _ in items[args.top:]):.2f} fJ")
-        for b in BLOCKS:
-            total = sum(v for (tt, bb, _), v in rows.items() if tt == t and bb == b)
-            part = fig[f"e_{b}_{t}_fj"]
-            good = abs(total - part) <= TOLERANCE * max(abs(part), 1.0)
+        for b, total, part, good in block_sums(rows, fig, t):
             ok &= good
             print(f"  {b:6s}: branches {total:7.2f} fJ, block part {part:7.2f} fJ {'' if good else 'MISMATCH'}")
         rest = fig[f"e_all_{t}_fj"] - sum(fig[f"e_{b}_{t}_fj"] for b in BLOCKS)
