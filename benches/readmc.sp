@@ -3,8 +3,8 @@ tomxp readmc: one column slice under mismatch, read 1111 then 0000, margins at t
 * and {vdd}.
 *
 * Slice: the whole tomxp_sense block with five data columns and the replica column, each with 16
-* cells (row 0 a whole cell, rows 1 to 15 their read stacks: rmc_rstack, below), and the line loads
-* of the drawn array's extraction (the wire-load file, instantiated whole).
+* cells (row 0 a whole cell, rows 1 to 15 their read stacks: rmc_rows and rmc_rows1, below), and the
+* line loads of the drawn array's extraction (the wire-load file, instantiated whole).
 *   column 1 (SBL1, RBL1), read in cycle 1 (A[1:0] = 1): the read-1 worst case. Its cell in row 0
 *     stores 1 (QB = 0); the 15 others store 0 (QB = 1) with their stack node X at 0 V, where RBL1
 *     up and QB = 1 hold it, so they leak through their off RWL device at the full SBL voltage.
@@ -125,17 +125,43 @@ xn2 d2 d1 VSS VSS sg13_lv_nmos w=0.30u l=0.18u
 x3 d2 OUT VDD VSS rmc_inv4
 .ends rmc_drv
 
-* Rows 1 to 15 of each column: the cell's read stack alone (SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, the
+* Rows 1 to 15 of a column: the cells' read stacks alone (SBL-[RWL]-X-[RBL]-Y-[QB]-VSS, the
 * bitcell's devices: RWL and RBL 0.20/0.25, QB 0.30/0.25, their order and names), with QB held at
-* the stored value's rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA). These cells never flip
-* in a read, and only their stacks touch SBL, RBL and RWL: their latches and access devices load
-* nothing that a read sees. Dropping them (540 of the slice's devices) halves each run; row 0's cells,
-* the ones read, are whole bitcells.
-.subckt rmc_rstack RWL RBL QB SBL VSS
-xrd_r SBL RWL X  VSS sg13_lv_nmos w=0.20u l=0.25u
-xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u
-xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u
-.ends rmc_rstack
+* the stored value's rail (VSS for a stored 1, VDD for a stored 0; the replica's QB gate is VDDA) and
+* RWL at VSS. These cells never flip in a read, and only their stacks touch SBL, RBL and RWL: their
+* latches and access devices load nothing that a read sees; row 0's cells, the ones read, are whole
+* bitcells.
+* rmc_rows: where the unread rows leak into the line that a read judges (column 1's SBL in read 1,
+* the replica's RSBL), each row keeps its own RWL device and mismatch draw; their X nodes, equal by
+* symmetry, are one node, and the 15 RBL and QB devices one device each, m = 15 (the kit scales an
+* m-fold device's mismatch as 15 devices' sum).
+.subckt rmc_rows RBL QB SBL VSS
+xrd_r1  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r2  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r3  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r4  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r5  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r6  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r7  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r8  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r9  SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r10 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r11 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r12 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r13 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r14 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_r15 SBL VSS X VSS sg13_lv_nmos w=0.20u l=0.25u
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u m=15
+xrd_d Y   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.25u m=15
+.ends rmc_rows
+* rmc_rows1: the read-0 columns' unread rows, which store 1 (QB = 0): two off devices in series,
+* pA against the read cell's 0.7 uA, so one stack, m = 15, stands for them: the same load on SBL and
+* RBL.
+.subckt rmc_rows1 RBL SBL VSS
+xrd_r SBL VSS X  VSS sg13_lv_nmos w=0.20u l=0.25u m=15
+xrd_c X   RBL Y  VSS sg13_lv_nmos w=0.20u l=0.25u m=15
+xrd_d Y   VSS VSS VSS sg13_lv_nmos w=0.30u l=0.25u m=15
+.ends rmc_rows1
 
 * sources, active low, 1 ns edges: cycle 1 from 5 ns (a 100 ns window, then 50 ns for the replica's
 * RDONE to return low and the strobe logic to clear), cycle 2 from 155 ns (the 200 ns cycle of 5 MHz,
@@ -178,104 +204,20 @@ csae sae 0 6.4f
 
 * read-0 columns 0, 4, 8 and 12 (bit 0..3 at position 0): row 0 stores 0 (QB = 1), the 15 others 1
 xa0 0 rwl0 rbl0 vdd vdd sbl0 vdd 0 tomxp_bitcell
-xa1 0 rbl0 0 sbl0 0 rmc_rstack
-xa2 0 rbl0 0 sbl0 0 rmc_rstack
-xa3 0 rbl0 0 sbl0 0 rmc_rstack
-xa4 0 rbl0 0 sbl0 0 rmc_rstack
-xa5 0 rbl0 0 sbl0 0 rmc_rstack
-xa6 0 rbl0 0 sbl0 0 rmc_rstack
-xa7 0 rbl0 0 sbl0 0 rmc_rstack
-xa8 0 rbl0 0 sbl0 0 rmc_rstack
-xa9 0 rbl0 0 sbl0 0 rmc_rstack
-xa10 0 rbl0 0 sbl0 0 rmc_rstack
-xa11 0 rbl0 0 sbl0 0 rmc_rstack
-xa12 0 rbl0 0 sbl0 0 rmc_rstack
-xa13 0 rbl0 0 sbl0 0 rmc_rstack
-xa14 0 rbl0 0 sbl0 0 rmc_rstack
-xa15 0 rbl0 0 sbl0 0 rmc_rstack
+xau rbl0 sbl0 0 rmc_rows1
 xc0 0 rwl0 rbl4 vdd vdd sbl4 vdd 0 tomxp_bitcell
-xc1 0 rbl4 0 sbl4 0 rmc_rstack
-xc2 0 rbl4 0 sbl4 0 rmc_rstack
-xc3 0 rbl4 0 sbl4 0 rmc_rstack
-xc4 0 rbl4 0 sbl4 0 rmc_rstack
-xc5 0 rbl4 0 sbl4 0 rmc_rstack
-xc6 0 rbl4 0 sbl4 0 rmc_rstack
-xc7 0 rbl4 0 sbl4 0 rmc_rstack
-xc8 0 rbl4 0 sbl4 0 rmc_rstack
-xc9 0 rbl4 0 sbl4 0 rmc_rstack
-xc10 0 rbl4 0 sbl4 0 rmc_rstack
-xc11 0 rbl4 0 sbl4 0 rmc_rstack
-xc12 0 rbl4 0 sbl4 0 rmc_rstack
-xc13 0 rbl4 0 sbl4 0 rmc_rstack
-xc14 0 rbl4 0 sbl4 0 rmc_rstack
-xc15 0 rbl4 0 sbl4 0 rmc_rstack
+xcu rbl4 sbl4 0 rmc_rows1
 xd0 0 rwl0 rbl8 vdd vdd sbl8 vdd 0 tomxp_bitcell
-xd1 0 rbl8 0 sbl8 0 rmc_rstack
-xd2 0 rbl8 0 sbl8 0 rmc_rstack
-xd3 0 rbl8 0 sbl8 0 rmc_rstack
-xd4 0 rbl8 0 sbl8 0 rmc_rstack
-xd5 0 rbl8 0 sbl8 0 rmc_rstack
-xd6 0 rbl8 0 sbl8 0 rmc_rstack
-xd7 0 rbl8 0 sbl8 0 rmc_rstack
-xd8 0 rbl8 0 sbl8 0 rmc_rstack
-xd9 0 rbl8 0 sbl8 0 rmc_rstack
-xd10 0 rbl8 0 sbl8 0 rmc_rstack
-xd11 0 rbl8 0 sbl8 0 rmc_rstack
-xd12 0 rbl8 0 sbl8 0 rmc_rstack
-xd13 0 rbl8 0 sbl8 0 rmc_rstack
-xd14 0 rbl8 0 sbl8 0 rmc_rstack
-xd15 0 rbl8 0 sbl8 0 rmc_rstack
+xdu rbl8 sbl8 0 rmc_rows1
 xe0 0 rwl0 rbl12 vdd vdd sbl12 vdd 0 tomxp_bitcell
-xe1 0 rbl12 0 sbl12 0 rmc_rstack
-xe2 0 rbl12 0 sbl12 0 rmc_rstack
-xe3 0 rbl12 0 sbl12 0 rmc_rstack
-xe4 0 rbl12 0 sbl12 0 rmc_rstack
-xe5 0 rbl12 0 sbl12 0 rmc_rstack
-xe6 0 rbl12 0 sbl12 0 rmc_rstack
-xe7 0 rbl12 0 sbl12 0 rmc_rstack
-xe8 0 rbl12 0 sbl12 0 rmc_rstack
-xe9 0 rbl12 0 sbl12 0 rmc_rstack
-xe10 0 rbl12 0 sbl12 0 rmc_rstack
-xe11 0 rbl12 0 sbl12 0 rmc_rstack
-xe12 0 rbl12 0 sbl12 0 rmc_rstack
-xe13 0 rbl12 0 sbl12 0 rmc_rstack
-xe14 0 rbl12 0 sbl12 0 rmc_rstack
-xe15 0 rbl12 0 sbl12 0 rmc_rstack
+xeu rbl12 sbl12 0 rmc_rows1
 * column 1: read 1 (row 0 stores 1, the 15 others 0 with X at 0 V); ammeter vmb between the cells and the line
 xb0 0 rwl0 rbl1 vdd vdd colb vdd 0 tomxp_bitcell
-xb1 0 rbl1 vdd colb 0 rmc_rstack
-xb2 0 rbl1 vdd colb 0 rmc_rstack
-xb3 0 rbl1 vdd colb 0 rmc_rstack
-xb4 0 rbl1 vdd colb 0 rmc_rstack
-xb5 0 rbl1 vdd colb 0 rmc_rstack
-xb6 0 rbl1 vdd colb 0 rmc_rstack
-xb7 0 rbl1 vdd colb 0 rmc_rstack
-xb8 0 rbl1 vdd colb 0 rmc_rstack
-xb9 0 rbl1 vdd colb 0 rmc_rstack
-xb10 0 rbl1 vdd colb 0 rmc_rstack
-xb11 0 rbl1 vdd colb 0 rmc_rstack
-xb12 0 rbl1 vdd colb 0 rmc_rstack
-xb13 0 rbl1 vdd colb 0 rmc_rstack
-xb14 0 rbl1 vdd colb 0 rmc_rstack
-xb15 0 rbl1 vdd colb 0 rmc_rstack
+xbu rbl1 vdd colb 0 rmc_rows
 vmb sbl1 colb 0
 * replica column
 xr0 rwl0 vdd rsbl vdd 0 tomxp_repcell
-xr1 0 vdd vdd rsbl 0 rmc_rstack
-xr2 0 vdd vdd rsbl 0 rmc_rstack
-xr3 0 vdd vdd rsbl 0 rmc_rstack
-xr4 0 vdd vdd rsbl 0 rmc_rstack
-xr5 0 vdd vdd rsbl 0 rmc_rstack
-xr6 0 vdd vdd rsbl 0 rmc_rstack
-xr7 0 vdd vdd rsbl 0 rmc_rstack
-xr8 0 vdd vdd rsbl 0 rmc_rstack
-xr9 0 vdd vdd rsbl 0 rmc_rstack
-xr10 0 vdd vdd rsbl 0 rmc_rstack
-xr11 0 vdd vdd rsbl 0 rmc_rstack
-xr12 0 vdd vdd rsbl 0 rmc_rstack
-xr13 0 vdd vdd rsbl 0 rmc_rstack
-xr14 0 vdd vdd rsbl 0 rmc_rstack
-xr15 0 vdd vdd rsbl 0 rmc_rstack
+xru vdd vdd rsbl 0 rmc_rows
 * wire load: WL15..0 RWL15..0 RBL15..0 RRBL BL15..0 BLB15..0 SBL15..0 RSBL VSS; BL, BLB and RRBL
 * held high
 xwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -324,21 +266,7 @@ xwsl 0 vdd sl vdd 0 tomxp_repcell
 .ic v(xd0.q)=0 v(xd0.qb)={vdd}
 .ic v(xe0.q)=0 v(xe0.qb)={vdd}
 .ic v(xb0.q)={vdd} v(xb0.qb)=0
-.ic v(xb1.x)=0
-.ic v(xb2.x)=0
-.ic v(xb3.x)=0
-.ic v(xb4.x)=0
-.ic v(xb5.x)=0
-.ic v(xb6.x)=0
-.ic v(xb7.x)=0
-.ic v(xb8.x)=0
-.ic v(xb9.x)=0
-.ic v(xb10.x)=0
-.ic v(xb11.x)=0
-.ic v(xb12.x)=0
-.ic v(xb13.x)=0
-.ic v(xb14.x)=0
-.ic v(xb15.x)=0
+.ic v(xbu.x)=0
 .ic v(xs.xl0.nl)={vdd} v(xs.xl1.nl)={vdd} v(xs.xl2.nl)={vdd} v(xs.xl3.nl)={vdd}
 * first guesses for the operating points (the trip sweep's first point and the transient's start):
 * the bistable parts at the states that .ic sets (the five whole cells, the output latches, RDL).
