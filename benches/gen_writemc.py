@@ -56,19 +56,23 @@ def deck():
 * both columns store the opposite of xa0's first value in column 0 (1, so that read 0 has no help)
 * and 0 in column 1. Line loads of the drawn array's extraction (the wire-load file).
 * Only what a write or a read of this slice moves is simulated; every line keeps its whole load:
-*   rows 1..15 of columns 0 and 1 (WL and RWL held low) are held cells, wmc_hcell: the bitcell's two
-*     access devices on BL and BLB and its read stack on SBL (its five devices and their names), with
-*     Q and QB tied to the stored value's rails. Their WL never rises, so the access devices stay off
-*     (pA against the pull-up's 0.18 uA at ss_cold) and their latches cannot move: the four latch
-*     devices load no line. They are therefore not checked for flips (xb0 and xa0 are whole cells);
-*   replica rows 1..15 are read stacks, wmc_rstack (the repcell's latch is unpowered and touches no
-*     line); row 0 a whole tomxp_repcell;
+*   rows 1..15 of columns 0 and 1 (WL and RWL held low) are held cells: the bitcell's two access
+*     devices on BL and BLB and its read stack on SBL (its five devices and their names), with Q and
+*     QB tied to the stored value's rails. Their WL never rises, so the access devices stay off (pA
+*     against the pull-up's 0.18 uA at ss_cold) and their latches cannot move: the four latch
+*     devices load no line. They are therefore not checked for flips (xb0 and xa0 are whole cells).
+*     The 15 rows of a column share every terminal but their stacks' inner nodes, which are equal
+*     by symmetry: one held cell, wmc_hcell15, each device m = 15 (the kit scales an m-fold
+*     device's mismatch as for the sum of m devices), stands for them. Their currents are leakage
+*     (two off devices in a stack, an off access device against the write driver) in every sample;
+*   replica rows 1..15 are read stacks, wmc_rows (the repcell's latch is unpowered and touches no
+*     line): they leak into RSBL, which times the write pulse, so each row keeps its own RWL device
+*     and mismatch draw, into one X node (equal by symmetry), and the 15 RRBL and QB devices are one
+*     device each, m = 15; row 0 a whole tomxp_repcell;
 *   the whole write-driver block (WSEL0 only): the row writemc_errors is about tomxp_wdrv, and
 *     signoff measures a row only on a bench that instantiates its cell (a slice of the block's own
 *     column subcircuits, 74 devices against 176, was 40 % faster but left the row unmeasured);
 *   the whole sense block (its 17 precharge devices load EVAL, its four latches SAE and SAEB).
-* This is 709 devices against 919 for whole cells and replica cells: 29 to 35 % less time a run at
-* ss_cold; nominal figures at ss_cold and sf_cold as before (the judged ones to the last digit).
 *
 * Control: the macro's order (the changed plan), from active-low window sources through a line
 * driver (NOR2, inverter, 2x inverter) on every line, so that the relative timing follows the corner:
@@ -104,13 +108,20 @@ def deck():
           "* line driver: OUT = (not INB) and (not OFF)",
           ".subckt wmc_drv INB OFF OUT VDD VSS", "x1 INB OFF d1 VDD VSS wmc_nor2",
           "x2 d1 d2 VDD VSS wmc_inv", "x3 d2 OUT VDD VSS wmc_inv2", ".ends wmc_drv", ""]
-    L += ["* held cell (rows 1..15 of columns 0 and 1): tomxp_bitcell's access devices and read stack, its",
-          "* names and sizes, Q and QB given by the instance (the stored value's rails)",
-          ".subckt wmc_hcell WL RWL RBL BL BLB SBL Q QB VSS"]
-    L += cell_lines("tomxp_bitcell.sp", "tomxp_bitcell", HELD) + [".ends wmc_hcell"]
-    L += ["* read stack (replica rows 1..15): tomxp_repcell's stack, its names and sizes, QB gate at VDDA",
-          ".subckt wmc_rstack RWL RRBL RSBL VDDA VSS"]
-    L += cell_lines("tomxp_array.sp", "tomxp_repcell", STACK) + [".ends wmc_rstack", ""]
+    L += ["* held cells (rows 1..15 of columns 0 and 1): tomxp_bitcell's access devices and read stack, its",
+          "* names and sizes, m = 15; Q and QB given by the instance (the stored value's rails)",
+          ".subckt wmc_hcell15 WL RWL RBL BL BLB SBL Q QB VSS"]
+    L += [f"{ln} m={ROWS - 1}" for ln in cell_lines("tomxp_bitcell.sp", "tomxp_bitcell", HELD)]
+    L += [".ends wmc_hcell15"]
+    L += ["* replica rows 1..15: tomxp_repcell's stack, its names and sizes; an RWL device a row (RWL at",
+          "* VSS), the RRBL and QB devices m = 15, QB gate at VDDA",
+          ".subckt wmc_rows RRBL RSBL VDDA VSS"]
+    rd_r, rd_c, rd_d = cell_lines("tomxp_array.sp", "tomxp_repcell", STACK)
+    words = rd_r.split()
+    if words[2] != "RWL":
+        raise SystemExit(f"gen_writemc: tomxp_repcell's xrd_r no longer has RWL as its gate: {rd_r}")
+    L += [" ".join([f"xrd_r{r}", words[1], "VSS"] + words[3:]) for r in range(1, ROWS)]
+    L += [f"{rd_c} m={ROWS - 1}", f"{rd_d} m={ROWS - 1}", ".ends wmc_rows", ""]
     L += ["* windows, active low: every cycle (gb), writes (gw), reads (gr); 'e' = two inverters later",
           f"vgb gb 0 {window(lambda op: True)}",
           f"vgw gw 0 {window(lambda op: op != 'r')}",
@@ -137,15 +148,12 @@ def deck():
     L += ["xsa1 rdl d5b rd saeb vdd 0 wmc_nand3", "xsa2 saeb sae vdd 0 wmc_inv2", "csae sae 0 6.4f", ""]
     L.append("* column 0 (written at row 0; rows 1..15 hold 1) and column 1 (half-selected at row 0; rows hold 0)")
     L.append("xa0 wl0 rwl0 rbl0 bl0 blb0 sbl0 vdd 0 tomxp_bitcell")
-    for r in range(1, ROWS):
-        L.append(f"xa{r} 0 0 rbl0 bl0 blb0 sbl0 vdd 0 0 wmc_hcell")
+    L.append("xah 0 0 rbl0 bl0 blb0 sbl0 vdd 0 0 wmc_hcell15")
     L.append("xb0 wl0 rwl0 0 bl1 blb1 sbl1 vdd 0 tomxp_bitcell")
-    for r in range(1, ROWS):
-        L.append(f"xb{r} 0 0 0 bl1 blb1 sbl1 0 vdd 0 wmc_hcell")
+    L.append("xbh 0 0 0 bl1 blb1 sbl1 0 vdd 0 wmc_hcell15")
     L.append("* replica column")
     L.append("xr0 rwl0 rrbl rsbl vdd 0 tomxp_repcell")
-    for r in range(1, ROWS):
-        L.append(f"xr{r} 0 rrbl rsbl vdd 0 wmc_rstack")
+    L.append("xrh rrbl rsbl vdd 0 wmc_rows")
     bl = " ".join(f"bl{c}" for c in range(15, -1, -1))
     blb = " ".join(f"blb{c}" for c in range(15, -1, -1))
     sbl = " ".join(f"sbl{c}" for c in range(15, -1, -1))
