@@ -861,3 +861,96 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   (CLK to RWL 9.5 ns and CLK to EVAL 12.0 ns at ss_cold, ctrl bench), the replica at r = 1.5 (EVAL to
   RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns at its
   sizes before the third energy attempt). CI1 on the reduced extraction: 40.98 ns.
+
+## Column slices and measurement tests (this release)
+
+Review finding E6 (CI's cost) and E5 (the measurement code's tests). Runs on this machine's shared
+8 cores, `signoff sim` with at most two ngspice at once; schematic slices (the column slices
+simulate schematic cells and the wire-load file, no extraction). Seeds are signoff's fixed seeds.
+
+- **Where a readmc run's time goes** (ss_cold seed 1 and ff_hot part 1 seed 1 of CI's deck, by hand
+  with `rusage all` after each analysis, commit 8fffe47): 12.6 s at ss_cold: reading and expanding
+  the netlist 1.4 s, the trip sweep 2.0 s (41 points, 573 Newton iterations, its first point by
+  dynamic gmin stepping), the transient's operating point 1.3 s (253 iterations, gmin stepping
+  again), the transient 7.8 s (503 time points, 113 rejected, 2233 iterations). ff_hot part 1:
+  9.0 s (sweep 1.9, operating point 1.1, transient 4.9 s: 359 points, 1513 iterations). Device
+  evaluation (matrix load) is 92 % of every analysis: a run costs its devices times its iterations.
+  The slice had 678 MOS devices: the unread rows' read stacks 270, the sense block 213, the line
+  drivers and strobe logic 102, five bitcells 45, the keeper-window copies 39, the replica cell 9.
+- **readmc's unread rows** (commit 4e5d401): the 15 unread rows of a column are 15 equal stacks in
+  parallel, whose inner nodes are equal by symmetry. In the read-0 columns they store 1 (two off
+  devices in series, pA against the read cell's 0.7 uA): one stack, m = 15 (rmc_rows1). In column 1
+  (the read-1 worst case) and the replica their leakage through the off RWL device is what the row
+  judges: each row keeps its own RWL device and mismatch draw, into one X node, and the 15 RBL and
+  QB devices are one device each, m = 15 (rmc_rows); the kit scales an m-fold device's threshold
+  and mobility mismatch by 1 / sqrt(m), as for the sum of m devices. 678 devices to 454; ss_cold seed 1 by hand 12.6 s
+  to 7.4 s (sweep 1.2 s, operating point 1.0 s, transient 4.2 s: 499 points, 2206 iterations);
+  ff_hot part 1 seed 1 9.0 to 4.8 s. The old deck's column-8 stacks and strobe inverters shared the
+  instance names xd1 to xd6 (their devices and nodes did not clash); the new names (xau, xbu, ...)
+  end that.
+- **Nominal figures, before and after** (`signoff sim signoff/tomxp.toml readmc --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`, and part 1 at ff_hot and fs_hot): the margins
+  within 0.02 % at every corner (ss_cold read-0 337.471 to 337.471 mV, read-1 233.190 to 233.183;
+  sf_cold 375.230 to 375.229 and 195.134 to 195.134; ff_hot part 1 read-1 275.227 to 275.228;
+  fs_hot part 1 319.487 to 319.494), q_errors 0; e_sense_fj within 0.05 % but at ss_cold (47.598
+  to 47.730 fJ, +0.28 %); t_eval_so_ns within 0.35 % (ss_cold 14.777 to 14.733 ns, -0.044 ns),
+  r_replica within 0.47 % (fs_hot 1.6183 to 1.6108), t_sae_q_ns within 0.24 %; i_col_strobe_na, a
+  net leakage near zero, by up to 0.3 nA (ss_cold 0.535 to 0.470). Cause, from single changes at
+  ss_cold: the read-0 rows alone move t_eval_so_ns by +0.005 % and i_col_strobe_na not at all, the
+  replica's rows alone change nothing in the last digit; column 1's rows give the whole move. With
+  reltol 1e-5 and abstol 1e-15 the old and new decks agree within 0.05 % (t_eval_so_ns 14.944 and
+  14.952 ns, i_col_strobe_na 0.4737 and 0.4747 nA), and both lie further from the reltol 1e-4 runs
+  than the two decks lie apart (t_eval_so_ns +1.1 %): the move is the solver's own scatter at the
+  cold corners, where the stacks' inner nodes carry currents below abstol, not a change of circuit.
+  e_sense_fj is still the whole sense block's supply energy over the 200 ns read-0 cycle.
+- **readmc under mismatch, before and after** (`signoff sim signoff/tomxp.toml readmc --samples 50
+  -j 2`, commits 8fffe47 and 4e5d401; the new device set draws differently, so samples do not pair):
+  read-0 margin at ss_cold mean 339.27 to 341.65 mV, sigma 11.30 to 12.62, mean - 3 sigma 305.37 to
+  303.80, least 308.07 to 310.26; at sf_cold 376.09 to 378.78, 11.89 to 12.97, 340.41 to 339.88,
+  346.47 to 346.60. Read-1 margin (part 1) at ff_hot 273.60 to 273.08, 11.24 to 11.26, 239.88 to
+  239.29, 254.23 to 246.70; at fs_hot 317.82 to 317.45, 11.23 to 11.59, 284.12 to 282.70, 298.07 to
+  289.03. q_errors 0 in all 400 runs. Latch inputs settled before SAE at mean - 3 sigma: 0.61 to
+  1.78 ns (ss_cold), 0.57 to 1.01 ns (sf_cold). Both rows met. Time a sample (run log's span, two
+  at once): ss_cold 11.7 to 7.9 s, sf_cold 12.2 to 7.1 s, ff_hot part 1 8.9 to 5.0 s, fs_hot part 1
+  9.3 to 5.0 s; the bench 35.2 to 20.8 bench-minutes (-41 %) by `tools/bench_minutes.py`.
+- **Where a writemc run's time goes** (ss_cold nominal, by hand with `rusage all`, commit 8fffe47):
+  18.6 s: the netlist 1.3 s, the operating point 1.3 s (308 iterations), the transient 16.0 s (820
+  ns, 1019 time points, 269 rejected, 4593 iterations). 701 MOS devices: the sense block 213, the
+  write-driver block 176, the held cells of rows 1 to 15 150, the line drivers and strobe logic 90,
+  the replica's unread stacks 45, two bitcells 18, the replica cell 9.
+- **writemc's held cells** (commit 71476d5): the 15 held rows of a column
+  share every terminal but their stacks' inner nodes (equal by symmetry), so one held cell with each
+  device m = 15 stands for them (currents: off devices' leakage in every sample); the replica's
+  unread rows as in readmc (their leakage into RSBL times the write pulse). 701 devices to 533;
+  ss_cold nominal by hand 18.6 to 13.6 s (4565 transient iterations, 1016 time points). Nominal
+  (`signoff sim signoff/tomxp.toml writemc --corner ss_cold,sf_cold --samples 0`): write_errors 0 and
+  0; flip_slack_ns 33.5897 to 33.5899 (ss_cold), 14.7720 to 14.7857 (sf_cold); wl_pulse_ns 42.0188
+  to 42.0495, 19.7700 to 19.7921 (within 0.12 %). Under mismatch (`--samples 50 -j 2`, commits 8fffe47
+  and 71476d5; draws differ, samples do not pair): write_errors 0 in all 200 runs; flip slack at
+  ss_cold mean 35.04 to 34.68 ns, sigma 4.38 to 4.14, mean - 3 sigma 21.91 to 22.26, least 26.45 to
+  23.04; at sf_cold 15.67 to 15.50, 1.81 to 1.77, 10.23 to 10.18, 12.48 to 11.76. Time a sample
+  (two at once): ss_cold 19.7 to 12.5 s, sf_cold 18.1 to 12.4 s; the bench 31.5 to 20.7
+  bench-minutes (-34 %). The two slices together 66.7 to 41.5 bench-minutes on this machine (-38 %;
+  CI7 counted 73.5 for them).
+- **Next lever, not taken**: in writemc the sense block is now 40 % of the devices, and only column
+  0, its merge and latch, the replica column and SAEB move in a write or read of the slice (about 50
+  of its 213 devices); the rest loads EVAL, SAE and SAEB. The deck keeps the whole block, as it says.
+- **Tests of the measurement code** (`make unit`, run first by `make test`; Python unittest, no
+  simulator, 30 tests in under a second): the setup and hold bisection driven through its own round
+  with fake trials of known edges (setup 3.2 ns and hold 0.4 ns on a rising A1, 2.7 and -1.0 ns on a
+  falling A0; each found within the 0.05 ns resolution, the pin-to-pin skew carried into the
+  figures, the worst of each group in both orders, a bracket that does not hold, a trial acting on
+  both values and a pin crossing twice or never all fail); the energy map's branch sums against the
+  block parts (tests/cases/energy_map: 0.3 % off passes, 2 % off fails, one read's branches against
+  the other's parts fail, a missing branch or part and a garbled number fail); the figure reader
+  (tests/cases/figures: the last value wins, a value with text after it is not a figure, a garbled
+  number raises); the model table through its own fields (round trip, values kept in their corner
+  and field, a missing field or corner in writing and a missing or garbled field in reading fail);
+  the bench-minute count on run folders made with known times (a folder with no log or no command
+  line fails). To call them without a simulator, benches/setuphold.py's bisection step, next trial
+  and worst-of-lanes, tools/energy_map.py's completeness check, block sums and larger read, and
+  tools/bench_minutes.py's span collection became functions. No change of behaviour: the old and
+  new setuphold rounds gave identical lanes (intervals, figures, warnings) on 200 random fake
+  circuits with non-monotonic trials; the old and new energy map gave identical output and exit
+  status on five runs' text (good, 2 % off, a branch missing, a part missing, the reads swapped);
+  bench_minutes printed the same table on a sign-off run folder.
