@@ -1,4 +1,4 @@
-# tests/unit/test_bench_minutes.py: the bench-minute count from run folders
+"""Tests of the bench-minute count from run folders."""
 import contextlib
 import importlib.util
 import io

@@ -1,4 +1,4 @@
-# tests/unit/test_energy_map.py: the energy map's branch sums against the block parts
+"""Tests of the energy map's branch sums against the block parts."""
 import importlib.util
 import unittest
 from pathlib import Path

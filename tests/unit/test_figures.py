@@ -1,4 +1,4 @@
-# tests/unit/test_figures.py: the figure reader
+"""Tests of the figure reader."""
 import importlib.util
 import unittest
 from pathlib import Path

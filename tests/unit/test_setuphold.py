@@ -1,4 +1,4 @@
-# tests/unit/test_setuphold.py: the setup and hold bisection on fake trials
+"""Tests of the setup and hold bisection on fake trials."""
 import importlib.util
 import tempfile
 import unittest

@@ -1,4 +1,4 @@
-# tests/unit/test_table.py: the model table's writer and reader, through its own fields
+"""Tests of the model table's writer and reader, through its own fields."""
 import importlib.util
 import re
 import tempfile
