@@ -40,9 +40,6 @@ def run(bench, label, corner, vdd, temp, jobs):
     out = OUT / tag
     cmd = ["signoff", "sim", "signoff/tomxp.toml", bench, "--corner", corner, "--samples", "0",
            "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(out)]
-    if bench == "read":
-        # the read bench's own CLK high phase only (the short-phase rows run at their own corners)
-        cmd[-2:-2] = ["--at", "clk_high=100n"]
     return subprocess.Popen(cmd, cwd=ROOT, stdout=open(OUT / f"{tag}.log", "w"), stderr=subprocess.STDOUT), out
 
 

@@ -99,7 +99,7 @@ def sweep_point(bench, vdd, temp):
     row, fig, more = BENCHES[bench]
     tag = f"{bench}_v{vdd:.2f}_t{temp}"
     out = BUILD / tag
-    at = [f"vdd={vdd:g}", f"temp={temp}"] + (["clk_high=100n"] if bench == "read" else [])
+    at = [f"vdd={vdd:g}", f"temp={temp}"]
     t0 = time.time()
     rc, text = signoff_sim(bench, "tt", out, at, BUILD / f"{tag}.log")
     folder = one_run_folder(out, bench)
@@ -148,7 +148,7 @@ def write_sweep(results, stamp):
 
 def wave(stamp):
     out = BUILD / "wave_ss_cold"
-    rc, text = signoff_sim("read", "ss_cold", out, ["clk_high=100n"], BUILD / "wave_ss_cold.log")
+    rc, text = signoff_sim("read", "ss_cold", out, [], BUILD / "wave_ss_cold.log")
     folder = one_run_folder(out, "read")
     check_run(rc, text, folder, None, None)
     signoff_access = log_figure((folder / "run.log").read_text(errors="replace"), "t_access_ns")
