@@ -243,7 +243,7 @@ def strobed_lines(ops, data, q0):
     """reads_strobed: the reads whose SAE rose and fell inside their own cycle and whose Q bits each
     crossed VDD/2 towards the expected word inside it and read right at its end. Q must change every
     bit from read to read (q0: Q before the first read), or a read could pass without a strobe."""
-    lines, oks, last = ["let reads_strobed = 0"], [], q0
+    lines, last = ["let reads_strobed = 0"], q0
     checks, _ = run_ops(data, ops)
     k_reads = [k for k, op in enumerate(ops, start=1) if op[0] == "r"]
     for k, (t, bits) in zip(k_reads, checks):
@@ -256,8 +256,8 @@ def strobed_lines(ops, data, q0):
                   f"let ok_{k} = (sr_{k} gt 0)*(sf_{k} gt sr_{k})"]
         for q, bit in zip(QS, bits):
             d = "rise" if bit == "1" else "fall"
-            lines += [f"let tq = -1", f"meas tran tq when v({q})=$&vh {d}=1 from={t0:g}n to={t1:g}n",
-                      f"let qv = -1", f"meas tran qv find v({q}) at={t:g}n",
+            lines += ["let tq = -1", f"meas tran tq when v({q})=$&vh {d}=1 from={t0:g}n to={t1:g}n",
+                      "let qv = -1", f"meas tran qv find v({q}) at={t:g}n",
                       f"let ok_{k} = ok_{k}*(tq gt 0)*(abs(qv - {bit}*2*vh) lt vh)"]
         lines.append(f"let reads_strobed = reads_strobed + ok_{k}")
         last = bits
@@ -291,9 +291,9 @@ def func():
              "both ways. Q starts at 0000 and every read changes every Q bit (each word is 0000 or 1111):",
              "reads 1, 0, 3, 2, 60, 61, 62, 63, then 0, 1, 2, 3, 61, 60, 63, 62. reads_strobed: reads whose",
              "SAE rose and fell inside their cycle and whose Q bits each crossed to the expected word inside",
-             "it; reads_missed = reads - reads_strobed. bit_errors = wrong Q bits of every read + cells whose stored value differs from the expected",
-             "one at the end (all 256 probed). flip_slack_ns: every cell flip of every write, WL fall minus",
-             "the cell's Q crossing, the smallest (review finding R9)."]
+             "it; reads_missed = reads - reads_strobed. bit_errors = wrong Q bits of every read + cells whose",
+             "stored value differs from the expected one at the end (all 256 probed). flip_slack_ns: every",
+             "cell flip of every write, WL fall minus the cell's Q crossing, the smallest (review finding R9)."]
     lines = header("func", about, "func.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"v({ic.node(r, c, 'q')})" for c in range(ic.COLS)) for r in range(ic.ROWS)]
     lines += [".save " + " ".join(sorted({f"v(xdut.wl{r})" for _, r, _ in flips}))]
