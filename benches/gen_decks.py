@@ -366,10 +366,10 @@ def read():
               (("w", NEAR, "0101"), 20),     # 5: near write, L20 (every address bit changes), 20 ns high
               (("r", NEAR), 20),             # 6: near read, 20 ns high
               (("r", FAR), 180),             # 7: 1010, timed; 180 ns high
-              (("r", NEAR), 180),            # 8: near read, L20 (the RBLs rise in the low phase), 180 ns high
+              (("r", NEAR), 180),            # 8: near read, L20 (after a read), 180 ns high
               (("idle",), 180),              # 9: CE = 0
-              (("r", FAR), 180),             # 10: L20 after CE = 0: the slowest access, timed; 180 ns high
-              (("w", FAR, "0101"), 20)]      # 11: far write, L20 (every address bit changes), 20 ns high
+              (("r", FAR), 180),             # 10: L20 after CE = 0, timed; 180 ns high
+              (("w", FAR, "0101"), 20)]      # 11: far write, L20 (after the far read: WE changes), 20 ns high
     ops = [op for op, _ in cycles]
     highs = [h for _, h in cycles]
     timed, short_low = (3, 7), 10
@@ -385,9 +385,9 @@ def read():
              "read, a CE = 0 cycle, a far read of 1010 after it, and 0101 written at the far word. CLK high",
              "100 ns in cycles 1-3 (the far read of cycle 3 has normal phases; cycle 7's, a 180 ns low phase),",
              "180 ns in cycles 4, 7, 8, 9 and 10, 20 ns in cycles 5, 6 and 11; so cycles 5, 8, 10 and 11 have",
-             "a 20 ns low phase before their edge: near write after far write, near read after far read (the",
-             "RBLs rise in the low phase), far read after CE = 0 (it waits for ARM, the RBLs and RDY after",
-             "the edge), far write after far read. t_access_ns: CLK pin at 50% to the last Q at 50%, the worse",
+             "a 20 ns low phase before their edge: near write after far write, near read after far read,",
+             "far read after CE = 0, far write after far read (the RBLs rise in the low phase where it is long",
+             "enough, else with ARM after the edge). t_access_ns: CLK pin at 50% to the last Q at 50%, the worse",
              "of the far reads of cycles 3 and 7; t_access_short_low_ns, the same for cycle 10 (every Q bit",
              "changes into it). read0_margin_mv: sense trip minus V(SBL) when the output latch closes (SAE",
              "falls), for the slowest discharging column of every read; the trip from a copy of the sense",

@@ -861,3 +861,91 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   (CLK to RWL 9.5 ns and CLK to EVAL 12.0 ns at ss_cold, ctrl bench), the replica at r = 1.5 (EVAL to
   RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns at its
   sizes before the third energy attempt). CI1 on the reduced extraction: 40.98 ns.
+
+## Function and read patterns (this release)
+
+Review of the energy release, E2, E3 and E6 (the read bench's short-phase runs).
+
+- **The function pattern** (func, 33 cycles against 27). Rows 0 and 15 (addresses 0-3 and 60-63) are
+  preset to the inverse checkerboard, every other cell to the checkerboard (cell (r, c) stores
+  (r + c) mod 2). Cycle 1: CE = 0. Cycles 2-9: the checkerboard written at 1, 0, 3, 2, 60, 61, 62, 63
+  (each write flips its four bits); cycles 10-17: read in the same order (1111, 0000, ...); cycles
+  18-25: the inverse written at 0, 1, 2, 3, 61, 60, 63, 62; cycles 26-33: read in that order. Writes
+  and reads are grouped, so each read also sees the seven other writes of its phase in its row (the
+  half-select disturbs that the locked row names). The output latches start at Q = 0000 (.ic on
+  their inner nodes: NL high, the level that the SAE-low latch holds while SAEB settles), so that the
+  first read, of 1111, moves every Q bit; the checkerboard phase ends on 63 (0000) and the inverse
+  phase starts on 0 (1111), so every read of the 16 changes every Q bit, and the generator stops if
+  a pattern breaks this. reads_strobed counts the reads whose SAE rose and fell inside their own
+  cycle and whose four Q bits each crossed VDD/2 towards the expected word inside it and read right
+  at its end (a failed measure counts as a miss); row function_strobes holds reads_missed = reads -
+  reads_strobed at 0 at every corner, from the function runs themselves. The bit-order word 0011 is
+  gone: the read bench's 0101 and 1010 and the fault swap_q_bits cover bit order. flip_slack_ns now
+  covers 64 flips (every tested cell, both ways).
+- **The read pattern** (read, 11 cycles against 7, one run a corner against eight runs in all). The
+  CLK is a PWL with a high time per cycle (the clk_high parameter and its runs are gone):
+
+  | cycle | operation | low phase before the edge | high phase | what it tests |
+  |---|---|---|---|---|
+  | 1 | CE = 0 | - | 100 | start |
+  | 2 | read 0 (1010) | 100 | 100 | near read |
+  | 3 | read 63 (0101) | 100 | 100 | far read, timed (t_access_ns) |
+  | 4 | write 63 (1010) | 100 | 180 | far write, long high phase |
+  | 5 | write 0 (0101) | 20 | 20 | near write after a far write (every address bit changes), both short phases |
+  | 6 | read 0 (0101) | 180 | 20 | near read, short high phase |
+  | 7 | read 63 (1010) | 180 | 180 | far read, timed (t_access_ns); long high phase |
+  | 8 | read 0 (0101) | 20 | 180 | near read after a far read (the RBLs rise in the low phase where it is long enough) |
+  | 9 | CE = 0 | 20 | 180 | |
+  | 10 | read 63 (1010) | 20 | 180 | far read after CE = 0 with a 20 ns low phase (E3), timed (t_access_short_low_ns); every Q bit changes |
+  | 11 | write 63 (0101) | 20 | 20 | far write after the far read (only WE changes), both short phases |
+
+  So each of the four operations (far and near read, far and near write) has a 20 ns high phase, a
+  20 ns low phase before its edge and a 180 ns high phase somewhere, as the three short-phase runs
+  had them (there in every cycle). Cycles 1-3 are the bench's pattern before, untouched, and cycle 7
+  follows a 20 ns high phase (a 180 ns low phase): a short phase before a timed read would move the
+  locked row's figure, and a slow cycle (one with a 20 ns low phase at ss_cold) ends late and opens
+  the next cycle's latches late, so none stands before cycle 3 or 7. The writes of cycles 4 and 5
+  are read in cycles 6, 7 and 8; the write of cycle 11 is not read, so bit_errors also counts the
+  stored bits of rows 0 and 15 at the end (cell_errors: the written word and its half-selected row
+  neighbours). read0_margin_mv, sbl_overshoot_mv, sbl_undershoot_mv and sae_width_ns now take every
+  read (2, 3, 6, 7, 8, 10); sbl_overshoot_short_low_mv the reads of cycles 8 and 10. The sense trip
+  comes from a ramp over the longer run (2.4 us against 1.6), so it reads about 3 mV lower at tt
+  (358.81 against 362.04 mV: the copy's delay times a slower slope), and read0_margin_mv with it.
+  Rows: function_short_clock is read.bit_errors at ss_cold without `at` (the run of every corner
+  row there; the fault swap_q_bits is aimed at it, one run); sbl_overshoot_short_low takes
+  sbl_overshoot_short_low_mv at every corner (ss_cold and ff_hot before); read_access_short_low
+  holds t_access_short_low_ns to 60 ns at every corner.
+- **The slowest access (E3) is not slower** (read ss_cold, commit 5d47364 of this section's work;
+  extracted array, schematic periphery): t_access_short_low_ns 43.551 against t_access_ns 43.625 (the
+  far reads of cycles 3 and 7; 43.62 in CI7). The same deck rerun by hand with the control's nodes
+  written (times from the edge): in cycle 10 (20 ns low after CE = 0) OPEN rises 8.2 ns after CLK
+  falls (-11.8 ns), CEL at -8.4, ARM only at +0.9, RDY at +8.6, the RBL at +9.7, GO at +8.7, RWL at
+  +14.3, EVAL at +19.6 (against +13.9 in cycle 3), RDONE at +38.3 and SAE at +40.8 (both as in cycle
+  3). Cause: RWL comes by CLK, SB and RWLEN and the replica runs from RWL, neither waits for ARM or
+  RDY, and the RBL (from ARM at the edge) is still up 4.6 ns before RWL; only EVAL waits for RDY, 5.7
+  ns, and the SBL of a reading-0 column is already at 0.41 V when it rises (the EVAL precharge is a
+  0.15 um pMOS behind the keeper switch, weaker than the stack). Cycle 8 (20 ns low after a read)
+  runs the same way at ss_cold: ARM at +1.0, its RBL at +10.3, EVAL at +19.5; so at ss_cold a 20 ns
+  low phase sets ARM after the edge after a read as well as after CE = 0. The row read_access_short_low
+  holds it to 60 ns at every corner all the same (tt 10.884 against 10.900, ff_hot 3.895 against
+  3.899 ns).
+- **Failure: signoff refused the folded read bench** while the rows function_short_clock and
+  sbl_overshoot_short_low still set clk_high ("the deck of bench read never uses {clk_high}, which
+  this row or its corners set"). Cause: the rows' `at` outlived the parameter. Fix: the rows lose their
+  `at` with the parameter; tools/curves.py and tools/crossings.py no longer pass clk_high=100n.
+- **Runs** (`signoff sim signoff/tomxp.toml BENCH --corner C -j 1`, extracted array, schematic
+  periphery; the machine shared with other work, load average 8 to 11 on 8 cores; minutes from each
+  run folder's run.log.cmd to its post.log):
+
+  | run | commit | minutes | figures |
+  |---|---|---|---|
+  | read tt, before (8 cycles) | 8fffe47 | 4.5 | t_access 10.900, t_strobe 12.640 / 12.645, read0_margin 361.70, overshoot 9.70, undershoot 17.76, rsbl_min -9.34, sae_width 3.349, trip 362.04, 0 bits; the 180 ns high run beside it: overshoot 9.71, undershoot 18.80, 0 bits |
+  | read tt | 5d47364 | 6.6 | t_access 10.900, short_low 10.884, t_strobe 12.640 / 12.649 / 12.639, read0_margin 358.46, overshoot 9.73, short-low overshoot 9.73, undershoot 17.74, rsbl_min -9.46, sae_width 3.342, trip 358.81, 0 bits |
+  | read ss_cold | 5d47364 | 6.5 | t_access 43.625, short_low 43.551, t_strobe 53.774 / 53.773 / 53.683, read0_margin 424.99, overshoot 8.34, short-low overshoot 6.77 (6.81 in CI7's 180 ns high run), undershoot 18.72, rsbl_min -8.69, sae_width 16.71, trip 424.99, 0 bits |
+  | read ff_hot | 5d47364 | 6.6 | t_access 3.899, short_low 3.895, t_strobe 4.449 / 4.448 / 4.446, read0_margin 378.38, overshoot 10.56, short-low overshoot 10.56 (10.60 in CI7), undershoot 8.21, rsbl_min -8.67, sae_width 1.128, trip 384.96, 0 bits |
+  | func tt (33 cycles) | 5d47364 | 19.5 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 5.605 ns |
+
+  The read bench's cost in CI: five runs of about 1.47 times the run before (6.6 against 4.5
+  minutes, the same load) against eight runs: about 7.3 of the old runs' time against 8 (32 against
+  35 bench-minutes at CI7's 4.4 minutes a run); ss_cold and ff_hot take one read run each (three
+  and two before). The function row: 33 cycles against 27, about 1.2 times its runs.
