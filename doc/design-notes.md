@@ -943,7 +943,14 @@ Review of the energy release, E2, E3 and E6 (the read bench's short-phase runs).
   | read tt | 5d47364 | 6.6 | t_access 10.900, short_low 10.884, t_strobe 12.640 / 12.649 / 12.639, read0_margin 358.46, overshoot 9.73, short-low overshoot 9.73, undershoot 17.74, rsbl_min -9.46, sae_width 3.342, trip 358.81, 0 bits |
   | read ss_cold | 5d47364 | 6.5 | t_access 43.625, short_low 43.551, t_strobe 53.774 / 53.773 / 53.683, read0_margin 424.99, overshoot 8.34, short-low overshoot 6.77 (6.81 in CI7's 180 ns high run), undershoot 18.72, rsbl_min -8.69, sae_width 16.71, trip 424.99, 0 bits |
   | read ff_hot | 5d47364 | 6.6 | t_access 3.899, short_low 3.895, t_strobe 4.449 / 4.448 / 4.446, read0_margin 378.38, overshoot 10.56, short-low overshoot 10.56 (10.60 in CI7), undershoot 8.21, rsbl_min -8.67, sae_width 1.128, trip 384.96, 0 bits |
+  | read sf_cold | 0aa274e | 6.8 | t_access 19.498, short_low 19.442, t_strobe 21.868 / 21.915 / 21.830, read0_margin 398.27, overshoot 8.97, short-low overshoot 8.91, undershoot 17.36, rsbl_min -7.87, sae_width 4.841, trip 398.37, 0 bits |
+  | read fs_hot | 0aa274e | 6.2 | t_access 6.190, short_low 6.186, t_strobe 7.315 / 7.308 / 7.298, read0_margin 343.59, overshoot 10.74, short-low overshoot 10.74, undershoot 19.45, rsbl_min -10.94, sae_width 2.076, trip 344.99, 0 bits |
   | func tt (33 cycles) | 5d47364 | 19.5 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 5.605 ns |
+  | func ss_cold | 5d47364 | 20.0 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 22.267 ns |
+
+  The fault swap_q_bits (Q1 and Q0 swapped in the top), its patch applied to a copy of commit
+  53de58d, read at ss_cold: 12 wrong bits (two in each of the six reads), row function_short_clock
+  missed, 5.8 minutes; every other figure as without the fault.
 
   The read bench's cost in CI: five runs of about 1.47 times the run before (6.6 against 4.5
   minutes, the same load) against eight runs: about 7.3 of the old runs' time against 8 (32 against
