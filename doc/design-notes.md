@@ -947,6 +947,7 @@ Review of the energy release, E2, E3 and E6 (the read bench's short-phase runs).
   | read fs_hot | 0aa274e | 6.2 | t_access 6.190, short_low 6.186, t_strobe 7.315 / 7.308 / 7.298, read0_margin 343.59, overshoot 10.74, short-low overshoot 10.74, undershoot 19.45, rsbl_min -10.94, sae_width 2.076, trip 344.99, 0 bits |
   | func tt (33 cycles) | 5d47364 | 19.5 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 5.605 ns |
   | func ss_cold | 5d47364 | 20.0 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 22.267 ns |
+  | func ff_hot | 53de58d | 17.9 | bit_errors 0, reads 16, reads_strobed 16, flip_slack 2.119 ns |
 
   The fault swap_q_bits (Q1 and Q0 swapped in the top), its patch applied to a copy of commit
   53de58d, read at ss_cold: 12 wrong bits (two in each of the six reads), row function_short_clock
