@@ -1,5 +1,5 @@
 # tomxp: 256-bit near-threshold 9T SRAM macro on IHP SG13G2.
-# make typ | corners | mc | layout | pex | crossings | energy-map | model | bist | bistpaths | curves | datasheet | test | netlists | check-generated
+# make typ | corners | mc | layout | pex | crossings | energy-map | setuphold | model | bist | bistpaths | curves | datasheet | test | netlists | check-generated
 # Every simulation goes through signoff (it supplies the kit's models, corners and seeds).
 
 CONFIG   := signoff/tomxp.toml
@@ -8,9 +8,10 @@ MACRO    := func read sbl energy power leak
 MISMATCH := snm wm readmc writemc
 PYTHON   ?= python3
 OUT      := build/signoff/make
+comma    := ,
 GENERATED := cells/tomxp_array.sp cells/tomxp_wireload.sp $(addprefix benches/,$(addsuffix .sp,$(MACRO))) benches/model.sp benches/writemc.sp benches/ic/*.ic
 
-.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings energy-map model bist bistpaths curves curves-png datasheet
+.PHONY: all typ corners mc test netlists check-generated tools layout layout-png pex crossings energy-map setuphold model bist bistpaths curves curves-png datasheet
 
 all: typ
 
@@ -85,17 +86,31 @@ test: tools check-generated pex
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-# The model's table (model/tomxp_corners.svh, generated): the model bench (column slice, model deck,
-# the model in Icarus), the control bench and the setup and hold search at the five corners, their
-# figures collected. CI runs the model and control benches and fails when the committed table differs
-# from what they give (rows model_table and ctrl_table).
-model: tools pex
+# The setup and hold search (benches/setuphold.py, about 50 minutes at -j 2 for the five corners), into
+# build/signoff/make/setuphold; rerun only when the control, the blocks it drives or the search change
+# (the stamp records a run that left a result at every corner).
+SETUPHOLD := $(OUT)/setuphold
+SETUPHOLD_DEPS := cells/tomxp_ctrl.sp cells/tomxp_rowdec.sp cells/tomxp_coldec.sp cells/tomxp_wdrv.sp \
+                  benches/setuphold.py benches/setuphold.sp
+setuphold: $(SETUPHOLD)/.stamp
+$(SETUPHOLD)/.stamp: $(SETUPHOLD_DEPS) | tools
+	-signoff sim $(CONFIG) setuphold --corner $(CORNERS) -j 2 --out $(SETUPHOLD)
+	@for c in $(subst $(comma), ,$(CORNERS)); do \
+	  test -f $(SETUPHOLD)/spec/setuphold/$$c/setuphold.json || { echo "error: the setup and hold search left no result at $$c"; exit 1; }; \
+	done
+	touch $@
+
+# The model's table (model/tomxp_corners.svh, generated): the model bench (column slice, short macro
+# read, the model in Icarus) and the control bench at the five corners, with the setup and hold
+# search's figures (make setuphold). CI runs the model and control benches and fails when the committed
+# table differs from what they give (rows model_table and ctrl_table).
+model: tools pex setuphold
 	@command -v iverilog >/dev/null || { echo "error: iverilog (Icarus Verilog) is not on PATH"; exit 1; }
-	@# signoff exits 1 when a row misses, as model_table does once the circuit has moved from the
-	@# committed table; the table is then written anew. A run that failed left no row file, and the
-	@# collection fails on it.
-	-signoff sim $(CONFIG) model ctrl setuphold --corner $(CORNERS) -j 5 --out $(OUT)/model
-	$(PYTHON) benches/model.py --collect $(OUT)/model
+	@# signoff exits 1 when a row misses, as model_table and ctrl_table do once the circuit has moved
+	@# from the committed table; the table is then written anew. A run that failed left no figures,
+	@# and the collection fails on it.
+	-signoff sim $(CONFIG) model ctrl --corner $(CORNERS) -j 2 --out $(OUT)/model
+	$(PYTHON) benches/model.py --collect $(OUT)/model $(SETUPHOLD)
 
 # The March C- controller: its Icarus benches on the model at the five model corners, the stock
 # OpenROAD flow (build/flow, two threads, about three minutes; it fails when the routed design's

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Post step of the control bench (second review of the plan, case 4): the control's times that the
-model takes from this bench (CLK to EVAL, RDONE to SAE, RDONE to WL falling, RDONE to the cycle's end)
-against the committed model table (model/tomxp_corners.svh) at the run's corner.
-
-Reads the figures that the deck printed ($SIGNOFF_DIR/run.log). At a corner of the table (the same
-process, supply and temperature) prints table_errors: the times that differ from the table by more
-than the model bench's tolerance (0.05 ns), and exits 1 if a figure is missing. At any other point
-(a crossing) it prints table_corner = 0 and judges nothing: the row on table_errors names the
-table's corners only, so a missing figure there fails it.
-"""
+"""ctrl_table.py: the control bench's figures against the model table"""
 import os
 import sys
 from pathlib import Path
@@ -18,7 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
 from figures import figures  # noqa: E402
-from model import CTRL_PAIRS, TOL_NS  # noqa: E402
+from model import CTRL_FIGS, FigureError, differences, pick  # noqa: E402
 
 
 def main():
@@ -34,18 +25,19 @@ def main():
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise SystemExit("ctrl_table: SIGNOFF_VDD or SIGNOFF_TEMP is not set")
+    # off the table's corners (a crossing) nothing is judged: the row names the table's corners only
     if row is None or abs(row["vdd_v"] - vdd) > 1e-6 or abs(row["temp_c"] - temp) > 1e-6:
         print("table_corner = 0")
         return 0
-    bad = 0
-    for name, fig in CTRL_PAIRS:
-        if fig not in figs:
-            raise SystemExit(f"ctrl_table: the control bench did not print {fig}")
-        if abs(figs[fig] - row[name]) > TOL_NS:
-            bad += 1
-            print(f"ctrl_table: {name} at {corner}: committed {row[name]:g} ns, bench {figs[fig]:g} ns", file=sys.stderr)
+    try:
+        built = pick(figs, CTRL_FIGS, "the control bench")
+        bad = differences(row, built, [f for f, _, _ in CTRL_FIGS])
+    except FigureError as e:
+        raise SystemExit(f"ctrl_table: {e}")
+    for n, a, b in bad:
+        print(f"ctrl_table: {n} at {corner}: committed {a:g}, bench {b:g}", file=sys.stderr)
     print("table_corner = 1")
-    print(f"table_errors = {bad}")
+    print(f"table_errors = {len(bad)}")
     return 0
 
 

@@ -27,6 +27,10 @@ EDGE = 1.0            # ns, input edges
 # 0.1 mV). The 1 ns limit of the first cut hid a 'timestep too small' at the old control's clock
 # buffer; the new control runs through with gear at reltol 1e-4 (design notes).
 TMAX = 20.0
+# ns, the model deck's standby tail after the far read's edge, and its last part, over which the
+# standby currents are averaged (the read ends 150 ns after its edge at ss_cold)
+TAIL = 1600.0
+TAIL_AVG = 1000.0
 FAR = 63              # row 15, position 3: the far row and the far column from decoder and sense
 NEAR = 0              # row 0, position 0
 INPUTS = ["ce", "we", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0"]
@@ -550,70 +554,37 @@ def leak():
 
 def model():
     """The model deck (benches/model.py runs it at each corner, through signoff's header and netlist):
-    the read bench's pattern for the transistors' access, then the energy bench's reads at two other
-    column positions, a CE = 0 cycle and a standby tail, in one transient."""
+    one short whole-macro read for the transistors' access, then a standby tail for the sense block's
+    own leakage."""
     data = ic.fill(1)
     ic.write_word(data, FAR, "0101")
     ic.write_word(data, NEAR, "1010")
-    e_near, e_far = 1, 62          # row 0 position 1, row 15 position 2
-    for a in range(64):
-        if a % 4 in (1, 2):
-            ic.write_word(data, a, "0000")
-    ic.write_word(data, e_near, "1111")
-    # cycles 10 and 11 idle after the read, 12 a write of 0000 over 1111 at address 1 (every address
-    # bit changes from 62 and four bits flip, as in the writes of cycles 4 and 5), 13 idle after it: an
-    # operation's energy is its window plus the idle window after it, less a quiet idle window
-    # (cycle 11, idle after idle), so that a cycle which ends past its own window (a read at ss_cold
-    # ends 121 ns after its edge) is counted whole (review finding D8)
-    ops = [("idle",), ("r", NEAR), ("r", FAR), ("w", FAR, "1010"), ("w", NEAR, "0101"), ("r", NEAR), ("r", FAR),
-           ("r", e_near), ("r", e_far), ("idle",), ("idle",), ("w", e_near, "0000"), ("idle",)]
+    ops = [("idle",), ("r", NEAR), ("r", FAR), ("idle",)]
     checks, _ = run_ops(data, ops)
-    write_ic("model", ic.ic_lines(data), "model: positions 0 and 3 as the read bench (0101 at 63, 1010 at 0, "
-             "others 1); positions 1 and 2 as the energy bench (every cell 0 but 1111 at address 1)")
+    write_ic("model", ic.ic_lines(data), "model: 0101 at address 63, 1010 at address 0, every other cell 1")
     about = ["Model deck (run by benches/model.py at each corner; it is not a sign-off bench of its own).",
-             "Cycles 1-7: the read bench's pattern at positions 0 and 3 (read 1010 at 0, 0101 at 63, write both",
-             "inverses, read 0101 at 0, 1010 at 63); t_access_ns as the read bench measures it (CLK pin at 50% to",
-             "the last Q at 50%, the worse far read). Cycles 8-9: the energy bench's read of 0000 after 1111 (the",
-             "larger of its two reads) at positions 1 and 2, whose cells store 0 but 1111 at address 1: 1111 at",
-             "1, then 0000 at 62 (row 15). Cycles 10 and 11: CE = 0; cycle 12: 0000 written over 1111 at 1",
-             "(four bits flip, every address bit changes); cycle 13: CE = 0. Each window is the 200 ns from the input change before its",
-             "edge; by part: each periphery block's VDD, VDDA (the array), the pins. Read energy: cycles 9 and",
-             "10 less cycle 11; write energy: cycles 12 and 13 less cycle 11; e_idle: cycle 11, a CE = 0 cycle",
-             "after a CE = 0 cycle; so each operation is counted whole where it ends past its window (review",
-             "finding D8). Then CLK stays low",
-             "with CE = 0: i_leak_ua is the mean of I(VDD) + I(VDDA) over 1 us after 2 us of settling."]
+             "A CE = 0 cycle, a read of 1010 at the near word (address 0), then a read of 0101 at the far word",
+             "(address 63: every Q bit changes); t_access_ns as the read bench measures it (CLK pin at 50% to",
+             "the last Q at 50%). Then CE = 0 with CLK held low: i_leak_sense_ua is the mean of the sense",
+             "block's VDD branch, i_leak_array_ua that of VDDA and i_leak_macro_ua that of VDD + VDDA, over",
+             f"the {TAIL_AVG:g} ns before the run's end ({TAIL:g} ns after the far read's edge)."]
     lines = header("model", about, "model.ic") + sources(ops, clk=None) + save_common()
-    n = len(ops)
     pts = ["0 0"]
-    for k in range(1, n + 1):
+    for k in (1, 2, 3):
         e = edge(k)
         pts.append(f"{e - 0.5:g}n 0 {e + 0.5:g}n {{vdd}} {e + 99.5:g}n {{vdd}} {e + 100.5:g}n 0")
     lines += pin_source("clk", f"pwl({' '.join(pts)})")
-    lines += [".save " + " ".join(f"i(v.xdut.vs_{b})" for b in ("ctrl", "rowdec", "coldec", "wdrv", "sense"))]
-    t_hold = edge(n) + TPER
-    t_from, t_to = t_hold + 2000.0, t_hold + 3000.0
-    lines += control_open(t_to) + energy_lets() + q_checks(checks)
-    acc = []
-    for k in (3, 7):
-        far, terms = far_access(k, clk_edge)
-        lines += far
-        acc += terms
-    lines += fold("max", "t_acc", acc) + ["let t_access_ns = t_acc*1e9", 'echo "t_access_ns = $&t_access_ns"']
-    parts = ["all", "ctrl", "rowdec", "coldec", "wdrv", "sense", "vdda", "in"]
-    for k in (9, 10, 11, 12, 13):
-        t0, t1 = window(k)
-        lines += [f"meas tran e_{p}_{k} integ p_{p} from={t0:g}n to={t1:g}n" for p in parts]
-    names = {"ctrl": "ctrl", "rowdec": "rowdec", "coldec": "coldec", "wdrv": "wdrv", "sense": "sense",
-             "vdda": "array", "in": "pins"}
-    # each operation: its window and the idle window after it, less the quiet idle window (cycle 11)
-    for op, (k, k1) in (("rd", (9, 10)), ("wr", (12, 13))):
-        for p, nm in list(names.items()) + [("all", "total")]:
-            lines += [f"let e_{op}_{nm} = (e_{p}_{k} + e_{p}_{k1} - e_{p}_11)*1e15", f'echo "e_{op}_{nm} = $&e_{op}_{nm}"']
-    lines += ["let e_idle = e_all_11*1e15", 'echo "e_idle = $&e_idle"',
-              "let i_sup = -(i(vvdd) + i(vvdda))",
-              f"meas tran i_lk avg i_sup from={t_from:g}n to={t_to:g}n",
-              "let i_leak_ua = i_lk*1e6", 'echo "i_leak_ua = $&i_leak_ua"',
-              "let bit_errors = read_errors", 'echo "bit_errors = $&bit_errors"']
+    lines += [".save i(v.xdut.vs_sense)"]
+    t_end = edge(3) + TAIL
+    lines += control_open(t_end) + q_checks(checks)
+    far, terms = far_access(3, clk_edge)
+    lines += far + fold("max", "t_acc", terms) + ["let t_access_ns = t_acc*1e9", 'echo "t_access_ns = $&t_access_ns"']
+    t0 = t_end - TAIL_AVG
+    for name, expr in (("sense", "i(v.xdut.vs_sense)"), ("array", "-i(vvdda)"), ("macro", "-(i(vvdd) + i(vvdda))")):
+        lines += [f"let i_{name} = {expr}",
+                  f"meas tran il_{name} avg i_{name} from={t0:g}n to={t_end:g}n",
+                  f"let i_leak_{name}_ua = il_{name}*1e6", f'echo "i_leak_{name}_ua = $&i_leak_{name}_ua"']
+    lines += ["let bit_errors = read_errors", 'echo "bit_errors = $&bit_errors"']
     write_deck("model", lines)
 
 

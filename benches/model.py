@@ -3,26 +3,19 @@
 
 At the corner that signoff sets (SIGNOFF_CORNER, with SIGNOFF_HEADER and SIGNOFF_NETLIST: the kit's
 models for the corner, and the blocks named in the bench's `cell` key, the array as its extraction):
-  1. runs the column slice (benches/readmc.sp, nominal: no mismatch is drawn), the block bench that
-     the model's cell, replica and strobe-to-Q times come from. Two benches of their own give the
-     rest: the control bench (benches/ctrl.sp: CLK to EVAL, RDONE to SAE, RDONE to WL falling, RDONE
-     to the cycle's end), which the sign-off runs at every corner anyway and checks against the
-     committed table (row ctrl_table, benches/ctrl_table.py), and the setup and hold search
-     (benches/setuphold.py, about 19 CPU minutes a corner), which CI does not run. Here both come
-     from the committed table; `make model` runs both benches beside this one and writes their
-     figures into the table (collect, below);
-  2. runs the model deck (benches/model.sp, generated): the read bench's pattern on the whole macro
-     for the transistors' access, the read and write energy by part, a CE = 0 cycle and the standby
-     current;
-  3. writes the corner's row of the model table and a whole table with it ($SIGNOFF_DIR), and runs
-     the model in Icarus on the read bench's pattern (model/tomxp_read_tb.sv) with that table;
-  4. prints access_error_pct = |model access - transistor access| / transistor access, and
-     table_errors: the committed table's figures at this corner (model/tomxp_corners.svh) that differ
-     from the ones just built by more than the tolerance below (second review of the plan, case 4);
-     every figure but the control's times (row ctrl_table) and setup and hold.
+  1. runs the column slice (benches/readmc.sp, nominal), for the cell, replica and strobe-to-Q times
+     and the sense block's read energy;
+  2. runs the model deck (benches/model.sp, generated): one short read on the whole macro for the
+     transistors' access, then the sense block's standby current; the array check as every macro
+     bench has it;
+  3. writes the corner's row of the fields that it builds (model_row.json) and a whole table with the
+     committed table's other fields: the control bench's (row ctrl_table checks those) and the setup
+     and hold search's; runs the model in Icarus on the model deck's pattern (model/tomxp_read_tb.sv);
+  4. prints access_error_pct and table_errors: the fields built here that differ from the committed
+     table (model/tomxp_corners.svh) by more than the tolerance below.
 Every ngspice run has one thread; a failed run, a missing figure or an Icarus error exits 1.
 
-    make model       runs it at the five corners and writes model/tomxp_corners.svh
+    make model       runs it and the control bench at the five corners and writes the table
 """
 import json
 import os
@@ -44,12 +37,84 @@ from figures import figures  # noqa: E402
 TOL_REL = 0.02
 TOL_NS = 0.05
 
-# The control's times in the table and the control bench's figures that give them (ctrl_table and
-# collect read them from the control bench's log).
-CTRL_PAIRS = [("t_clk_eval", "t_clk_eval_ns"), ("t_rdone_sae", "t_rdone_sae_ns"),
-              ("t_rdone_wlf", "t_rdone_wlf_ns"), ("t_rdone_end", "t_rdone_end_ns")]
-# Figures that this bench takes from the committed table rather than builds
-FROM_TABLE = [name for name, _ in CTRL_PAIRS] + ["t_setup", "t_hold"]
+# Table fields and the figures that give them: (field, figure, scale).
+CTRL_FIGS = ([("t_clk_eval", "t_clk_eval_ns", 1.0), ("t_rdone_sae", "t_rdone_sae_ns", 1.0),
+              ("t_rdone_wlf", "t_rdone_wlf_ns", 1.0), ("t_rdone_end", "t_rdone_end_ns", 1.0)]
+             + [(f"e_{op}_{p}", f"e_{op}_{p}_fj", 1.0) for op, _ in table.CTRL_OPS for p, _ in table.CTRL_PARTS]
+             + [("e_wr_rep", "e_wr_rep_fj", 1.0), ("e_wr_row", "e_wr_row_fj", 1.0),
+                ("e_idle_periph", "e_idle_periph_fj", 1.0),
+                ("i_leak_periph_ua", "i_leak_periph_na", 1e-3), ("i_leak_row_ua", "i_leak_row_na", 1e-3)])
+SLICE_FIGS = [("t_cell", "t_eval_so_ns", 1.0), ("r_replica", "r_replica", 1.0), ("t_sae_q", "t_sae_q_ns", 1.0),
+              ("e_rd_sense", "e_sense_fj", 1.0)]
+MACRO_FIGS = [("i_leak_sense_ua", "i_leak_sense_ua", 1.0), ("i_leak_array_ua", "i_leak_array_ua", 1.0)]
+BUILT = [f for f, _, _ in SLICE_FIGS + MACRO_FIGS]
+
+
+class FigureError(Exception):
+    pass
+
+
+def pick(figs, pairs, what):
+    """{field: figure * scale} for pairs [(field, figure, scale)]; a missing or non-finite figure
+    raises FigureError."""
+    out = {}
+    for field, fig, scale in pairs:
+        if fig not in figs:
+            raise FigureError(f"{what} did not print {fig}")
+        v = figs[fig]
+        if v != v or v in (float("inf"), float("-inf")):
+            raise FigureError(f"{what}: {fig} is not a number")
+        out[field] = v * scale
+    return out
+
+
+def built_row(slice_figs, macro_figs):
+    """The fields that the model bench builds, from the column slice's and the model deck's figures.
+    The slice must have read every bit right and the model deck too."""
+    if slice_figs.get("q_errors") != 0:
+        raise FigureError(f"the column slice read {slice_figs.get('q_errors')} wrong bits")
+    if macro_figs.get("bit_errors") != 0:
+        raise FigureError(f"the model deck read {macro_figs.get('bit_errors')} wrong bits")
+    row = pick(slice_figs, SLICE_FIGS, "readmc.sp")
+    row.update(pick(macro_figs, MACRO_FIGS, "model.sp"))
+    if row["t_cell"] <= 0 or row["r_replica"] <= 0 or row["t_sae_q"] <= 0:
+        raise FigureError("a time of the column slice is not positive")
+    return row
+
+
+def ctrl_row(figs):
+    """The fields that the control bench gives, from its printed figures (errors must be 0)."""
+    if figs.get("errors") != 0:
+        raise FigureError(f"the control bench counted {figs.get('errors')} errors")
+    return pick(figs, CTRL_FIGS, "the control bench")
+
+
+def access_error_pct(t_model, t_transistor):
+    """|model - transistors| / transistors, in %."""
+    if not t_transistor > 0 or not t_model > 0:
+        raise FigureError(f"access times must be positive (model {t_model}, transistors {t_transistor})")
+    return abs(t_model - t_transistor) / t_transistor * 100.0
+
+
+def within(name, committed, built):
+    """A committed figure against the one just built: times within TOL_NS, the rest within TOL_REL."""
+    if name.startswith("t_"):
+        return abs(committed - built) <= TOL_NS
+    if built == 0:
+        return committed == 0
+    return abs(committed - built) <= TOL_REL * abs(built)
+
+
+def differences(committed, built, names):
+    """[(name, committed, built)] of the names outside the tolerance; a name that either row lacks
+    raises FigureError."""
+    bad = []
+    for n in names:
+        if n not in committed or n not in built:
+            raise FigureError(f"{n} is missing from the {'committed' if n not in committed else 'built'} row")
+        if not within(n, committed[n], built[n]):
+            bad.append((n, committed[n], built[n]))
+    return bad
 
 
 def fail(msg):
@@ -112,12 +177,6 @@ def run_deck(deck, name, workdir, header, netlist):
     return figures(out), sp
 
 
-def need(figs, deck, names):
-    miss = [n for n in names if n not in figs]
-    if miss:
-        fail(f"{deck} did not print {', '.join(miss)}")
-
-
 def main():
     env = os.environ
     try:
@@ -138,117 +197,98 @@ def main():
     if corner not in committed:
         fail(f"the committed table has no row for {corner} (make model writes it)")
 
-    # 1. the column slice
+    # 1. the column slice; 2. the model deck on the whole macro, its array from the extraction
     mc, _ = run_deck("readmc.sp", "readmc", work, header, netlist)
-    need(mc, "readmc.sp", ["t_eval_so_ns", "r_replica", "t_sae_q_ns", "q_errors"])
-    if mc["q_errors"] != 0:
-        fail(f"the column slice read {mc['q_errors']:g} wrong bits")
-    # 2. the model deck on the whole macro (its array from the extraction: checked as every macro
-    # bench checks it)
     deck, sp = run_deck("model.sp", "run", work, header, netlist)
-    need(deck, "model.sp", ["t_access_ns", "bit_errors", "e_idle", "i_leak_ua"])
-    if deck["bit_errors"] != 0:
-        fail(f"the model deck read {deck['bit_errors']:g} wrong bits")
     chk = subprocess.run([sys.executable, str(ROOT / "benches" / "array_check.py")], env=dict(env, SIGNOFF_DIR=str(work)),
                          capture_output=True, text=True)
     sys.stdout.write(chk.stdout)
     if chk.returncode != 0:
         fail("array check: " + chk.stderr.strip())
+    try:
+        built = built_row(mc, deck)
+        t_tr = pick(deck, [("t", "t_access_ns", 1.0)], "model.sp")["t"]
+    except FigureError as e:
+        fail(str(e))
 
-    # 3. the table row, the whole table, the model in Icarus
-    row = {"vdd_v": vdd, "temp_c": temp,
-           "t_cell": mc["t_eval_so_ns"], "r_replica": mc["r_replica"], "t_sae_q": mc["t_sae_q_ns"],
-           "e_idle": deck["e_idle"], "i_leak_ua": deck["i_leak_ua"]}
-    for op in ("rd", "wr"):
-        for part in ("ctrl", "rowdec", "coldec", "wdrv", "sense", "array", "pins"):
-            need(deck, "model.sp", [f"e_{op}_{part}"])
-            row[f"e_{op}_{part}"] = deck[f"e_{op}_{part}"]
-    (work / "model_row.json").write_text(json.dumps({corner: row}, indent=1) + "\n")
-    # the control's times and setup and hold: the committed table's (step 1), left out of the check
-    for name in FROM_TABLE:
-        row[name] = committed[corner][name]
+    # 3. the row, the whole table, the model in Icarus
+    built.update({"vdd_v": vdd, "temp_c": temp})
+    (work / "model_row.json").write_text(json.dumps({corner: built}, indent=1) + "\n")
+    row = dict(committed[corner])
+    row.update(built)
     rows = {c: committed.get(c, row) for c in table.CORNERS}
     rows[corner] = row
     table.write(work / "tomxp_corners.svh", rows, f"benches/model.py at {corner} (this run) and the committed table")
 
-    vvp = work / "read_tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-I", str(work), f'-DTOMXP_CORNER="{corner}"', "-o", str(vvp),
+    vvdp = work / "read_tb.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-I", str(work), f'-DTOMXP_CORNER="{corner}"', "-o", str(vvdp),
                            str(ROOT / "model" / "tomxp.sv"), str(ROOT / "model" / "tomxp_read_tb.sv")],
                           capture_output=True, text=True)
     if comp.returncode != 0:
         fail("iverilog: " + comp.stderr.strip())
-    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    sim = subprocess.run(["vvp", "-n", str(vvdp)], capture_output=True, text=True)
     (work / "read_tb.log").write_text(sim.stdout + sim.stderr)
     icf = figures(sim.stdout)
     if sim.returncode != 0 or "t_access_ns" not in icf or "bit_errors" not in icf:
         fail("the model's read bench did not run through; see read_tb.log")
-
-    t_tr, t_mod = deck["t_access_ns"], icf["t_access_ns"]
-    err = abs(t_mod - t_tr) / t_tr * 100.0
-
-    # 4. the committed table against the one just built
-    bad, worst = [], 0.0
-    for name in table.NAMES:
-        if name in FROM_TABLE:
-            continue
-        a, b = committed[corner][name], row[name]
-        rel = abs(a - b) / abs(b) if b else (0.0 if a == b else 1.0)
-        tol_ok = abs(a - b) <= TOL_NS if name.startswith("t_") else rel <= TOL_REL
-        worst = max(worst, rel)
-        if not tol_ok:
-            bad.append(f"{name}: committed {a:g}, built {b:g}")
-    for b in bad:
-        print(f"model bench: table differs at {corner}: {b}", file=sys.stderr)
+    try:
+        err = access_error_pct(icf["t_access_ns"], t_tr)
+        # 4. the committed table against the fields just built
+        bad = differences(committed[corner], built, BUILT)
+    except FigureError as e:
+        fail(str(e))
+    for n, a, b in bad:
+        print(f"model bench: table differs at {corner}: {n}: committed {a:g}, built {b:g}", file=sys.stderr)
+    d = table.derived(row)
 
     print(f"t_access_transistor_ns = {t_tr:.4f}")
-    print(f"t_access_model_ns = {t_mod:.4f}")
+    print(f"t_access_model_ns = {icf['t_access_ns']:.4f}")
     print(f"access_error_pct = {err:.3f}")
     print(f"model_bit_errors = {icf['bit_errors']:g}")
     print(f"model_violations = {icf.get('violations', -1):g}")
     print(f"table_errors = {len(bad)}")
-    print(f"table_worst_pct = {worst * 100:.3f}")
-    for name in table.NAMES[2:]:
-        print(f"{name} = {row[name]:.6g}")
-    print(f"e_read_fj = {sum(row[f'e_rd_{p}'] for p in ('ctrl', 'rowdec', 'coldec', 'wdrv', 'sense', 'array', 'pins')):.4g}")
-    print(f"e_write_fj = {sum(row[f'e_wr_{p}'] for p in ('ctrl', 'rowdec', 'coldec', 'wdrv', 'sense', 'array', 'pins')):.4g}")
+    for n in BUILT:
+        print(f"{n} = {built[n]:.6g}")
+    print(f"e_read_fj = {d['e_read']:.4g}")
+    print(f"e_write_fj = {d['e_write']:.4g}")
+    print(f"e_idle_fj = {d['e_idle']:.4g}")
+    print(f"i_leak_ua = {d['i_leak_ua']:.6g}")
+    print(f"t_cycle_ns = {d['t_cycle']:.4f}")
+    # the model's standby current (its parts from two benches) against the model deck's whole macro
+    print(f"i_leak_macro_ua = {deck.get('i_leak_macro_ua', float('nan')):.6g}")
     return 0
 
 
-def collect(folder):
-    """make model: the table from one signoff run at the five corners (folder: its --out): each
-    corner's row from the model bench, the control's times from the control bench's log, setup and
-    hold from the setup and hold bench."""
+def collect(folder, shfolder, out=ROOT / "model" / "tomxp_corners.svh"):
+    """make model: the table from the model and control benches' runs at the five corners (folder:
+    their signoff --out) and the setup and hold search's (shfolder). Each corner's built fields from
+    the model bench, the control's from the control bench's log, setup and hold from the search."""
     rows, runs = {}, []
     for c in table.CORNERS:
-        f = Path(folder) / "spec" / "model" / c / "model_row.json"
-        if not f.is_file():
-            fail(f"{f} is missing: the model bench did not run through at {c}")
-        rows.update(json.loads(f.read_text()))
-        log = Path(folder) / "spec" / "ctrl" / c / "run.log"
-        if not log.is_file():
-            fail(f"{log} is missing: the control bench did not run at {c}")
-        ctrl = figures(log.read_text(errors="replace"))
-        need(ctrl, str(log), ["errors"] + [fig for _, fig in CTRL_PAIRS])
-        if ctrl["errors"] != 0:
-            fail(f"the control bench counted {ctrl['errors']:g} errors at {c}")
-        for name, fig in CTRL_PAIRS:
-            rows[c][name] = ctrl[fig]
-        s = Path(folder) / "spec" / "setuphold" / c / "setuphold.json"
-        if not s.is_file():
-            fail(f"{s} is missing: the setup and hold bench did not run through at {c}")
-        sh = json.loads(s.read_text())
-        fig = sh.get("figures", {})
-        if "setup_ns" not in fig or "hold_ns" not in fig:
-            fail(f"{s} has no setup_ns or hold_ns")
-        rows[c]["t_setup"], rows[c]["t_hold"] = fig["setup_ns"], fig["hold_ns"]
-        runs += [str(f.parent), str(log.parent), str(s.parent)]
-    table.write(ROOT / "model" / "tomxp_corners.svh", rows,
-                f"`signoff sim signoff/tomxp.toml model ctrl setuphold` at the five corners ({folder})")
-    print(f"model/tomxp_corners.svh written from {', '.join(runs)}")
+        try:
+            f = Path(folder) / "spec" / "model" / c / "model_row.json"
+            if not f.is_file():
+                raise FigureError(f"{f} is missing: the model bench did not run through at {c}")
+            rows.update(json.loads(f.read_text()))
+            log = Path(folder) / "spec" / "ctrl" / c / "run.log"
+            if not log.is_file():
+                raise FigureError(f"{log} is missing: the control bench did not run at {c}")
+            rows[c].update(ctrl_row(figures(log.read_text(errors="replace"))))
+            sh = Path(shfolder) / "spec" / "setuphold" / c / "setuphold.json"
+            if not sh.is_file():
+                raise FigureError(f"{sh} is missing: the setup and hold search did not run through at {c}")
+            fig = json.loads(sh.read_text()).get("figures", {})
+            rows[c].update(pick(fig, [("t_setup", "setup_ns", 1.0), ("t_hold", "hold_ns", 1.0)], str(sh)))
+        except FigureError as e:
+            fail(str(e))
+    table.write(out, rows,
+                f"`signoff sim signoff/tomxp.toml model ctrl` at the five corners ({folder}); "
+                f"`signoff sim signoff/tomxp.toml setuphold` at the five corners ({shfolder})")
+    print(f"{out} written from {folder} and {shfolder}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "--collect":
-        sys.exit(collect(sys.argv[2]))
+    if len(sys.argv) == 4 and sys.argv[1] == "--collect":
+        sys.exit(collect(sys.argv[2], sys.argv[3]))
     sys.exit(main())

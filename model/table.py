@@ -12,29 +12,85 @@ initial block includes:
 import re
 from pathlib import Path
 
-# (name, unit, where the figure comes from). Times in ns, energies in fJ, current in uA.
+# (name, unit, where the figure comes from). Times in ns, energies in fJ, currents in uA.
+# ctrl: the control bench (benches/ctrl.sp: the control, both decoders and the write drivers, each on
+# its own supply, with the extraction's line loads, row 15 as 16 real cells); readmc: the column slice
+# (benches/readmc.sp, nominal: the whole sense block, 5 data columns and the replica); macro: the model
+# bench's short whole-macro read (benches/model.sp, extracted array); setuphold: the setup and hold
+# search. Energies of an operation: its 200 ns window from the input change before its edge, plus the
+# CE = 0 window after it, less a quiet CE = 0 window.
+CTRL_OPS = (("rd", "read of 42 after 21 (every address bit changes)"),
+            ("wr", "write of 0101 over 1010 at 63 after a read of 0 (every address bit changes)"))
+CTRL_PARTS = (("ctrl", "control VDD"), ("rowdec", "row decoder VDD"), ("coldec", "column decoder VDD"),
+              ("wdrv", "write driver VDD"), ("pins", "VDD x charge into the input pins"))
 FIELDS = [
     ("vdd_v", "V", "the corner"),
     ("temp_c", "C", "the corner"),
-    ("t_clk_eval", "ns", "ctrl bench: CLK pin to EVAL (RWL rises with it), read of 42 after 21"),
-    ("t_cell", "ns", "readmc slice, nominal: EVAL to the sense output of a reading-0 column"),
-    ("r_replica", "", "readmc slice, nominal: EVAL to RDONE over EVAL to the sense output"),
-    ("t_rdone_sae", "ns", "ctrl bench: RDONE to SAE"),
-    ("t_sae_q", "ns", "readmc slice, nominal: SAE to the last Q (10 fF)"),
-    ("t_rdone_wlf", "ns", "ctrl bench: RDONE to WL falling in a write"),
-    ("t_rdone_end", "ns", "ctrl bench: RDONE to the read column's RBL falling (the last line back)"),
-    ("t_setup", "ns", "setuphold bench: worst setup of A, D, CE, WE"),
-    ("t_hold", "ns", "setuphold bench: worst hold of A, D, CE, WE"),
+    ("t_clk_eval", "ns", "ctrl: CLK pin to EVAL (RWL rises with it), read of 42 after 21"),
+    ("t_cell", "ns", "readmc: EVAL to the sense output of a reading-0 column"),
+    ("r_replica", "", "readmc: EVAL to RDONE over EVAL to the sense output"),
+    ("t_rdone_sae", "ns", "ctrl: RDONE to SAE"),
+    ("t_sae_q", "ns", "readmc: SAE to the last Q (10 fF)"),
+    ("t_rdone_wlf", "ns", "ctrl: RDONE to WL falling in a write"),
+    ("t_rdone_end", "ns", "ctrl: RDONE to the cycle's end: the control idle (RDONE low, RDLB high, GO low, "
+                          "M set, latches open) and then the row selects, RBL, RPRE, WSEL and DIN within 10 % "
+                          "of VDD of their rails; the worse of a read and a write with a 20 ns CLK high phase"),
+    ("t_setup", "ns", "setuphold: worst setup of A, D, CE, WE"),
+    ("t_hold", "ns", "setuphold: worst hold of A, D, CE, WE"),
 ] + [
-    (f"e_{op}_{part}", "fJ", f"model deck: the {what} cycle's {label}")
-    for op, what in (("rd", "0000-after-1111 read"), ("wr", "larger write"))
-    for part, label in (("ctrl", "control VDD"), ("rowdec", "row decoder VDD"),
-                        ("coldec", "column decoder VDD"), ("wdrv", "write driver VDD"),
-                        ("sense", "sense VDD"), ("array", "VDDA (array)"), ("pins", "input pins"))
+    (f"e_{op}_{part}", "fJ", f"ctrl: the {what}, {label}")
+    for op, what in CTRL_OPS for part, label in CTRL_PARTS
 ] + [
-    ("e_idle", "fJ", "model deck: a CE = 0 cycle, all supplies and pins"),
-    ("i_leak_ua", "uA", "model deck: VDD + VDDA, CE = 0 and CLK low, 1 us after 2 us of settling"),
+    ("e_rd_sense", "fJ", "readmc: the sense block's supply over the 200 ns read of 0000 after 1111 (the "
+                         "whole block, 16 columns and the replica; no scaling)"),
+    ("e_wr_rep", "fJ", "ctrl: the write's replica stand-in (precharge, sense inverter, RDONE pair), for the "
+                       "sense block in a write (its data columns stay precharged)"),
+    ("e_wr_row", "fJ", "ctrl: the write's row 15, 16 real cells on VDDA (four flip)"),
+    ("e_idle_periph", "fJ", "ctrl: a CE = 0 cycle after a CE = 0 cycle, control, decoders, drivers and pins"),
+    ("i_leak_periph_ua", "uA", "ctrl: control, decoders and drivers, CE = 0 and CLK low, 300 to 700 ns after "
+                               "the last cycle's window"),
+    ("i_leak_row_ua", "uA", "ctrl: row 15's 16 cells (VDDA) at rest, same window"),
+    ("i_leak_sense_ua", "uA", "macro: the sense block's VDD branch, CE = 0 and CLK low, mean over 1 us "
+                              "from 600 ns after the far read's edge"),
+    ("i_leak_array_ua", "uA", "macro: VDDA (the whole array, its replica column and edge cells), same window"),
 ]
+# Where each field comes from: the bench that builds it and checks it against the committed table.
+SOURCE = {n: d.split(":")[0] for n, _, d in FIELDS}
+T_CYCLE_E = 200.0   # ns: the cycle over which the energies are taken
+
+
+PARTS = ("ctrl", "rowdec", "coldec", "wdrv", "pins", "sense", "array")
+
+
+def parts(r):
+    """Energy of a read and a write by block (fJ), as the model sums them: the control bench's parts,
+    the sense block (a read: the column slice's; a write: the replica stand-in's and the sense's
+    leakage) and the array (a read: its leakage; a write: the written row and the other cells'
+    leakage), each over the 200 ns cycle."""
+    vt = r["vdd_v"] * T_CYCLE_E          # uA x V x ns = fJ
+    rd = {p: r[f"e_rd_{p}"] for p, _ in CTRL_PARTS}
+    wr = {p: r[f"e_wr_{p}"] for p, _ in CTRL_PARTS}
+    rd["sense"] = r["e_rd_sense"]
+    rd["array"] = r["i_leak_array_ua"] * vt
+    wr["sense"] = r["e_wr_rep"] + r["i_leak_sense_ua"] * vt
+    wr["array"] = r["e_wr_row"] + (r["i_leak_array_ua"] - r["i_leak_row_ua"]) * vt
+    return {"read": rd, "write": wr}
+
+
+def derived(r):
+    """The model's equations (model/tomxp.sv computes the same): times in ns, energies in fJ, uA."""
+    t_strobe = r["t_clk_eval"] + r["r_replica"] * r["t_cell"]
+    e = parts(r)
+    vt = r["vdd_v"] * T_CYCLE_E
+    return {"t_strobe": t_strobe,
+            "t_access": t_strobe + r["t_rdone_sae"] + r["t_sae_q"],
+            "t_write": t_strobe + r["t_rdone_wlf"],
+            "t_cycle": t_strobe + r["t_rdone_end"],
+            "e_read": sum(e["read"].values()), "e_write": sum(e["write"].values()),
+            "e_idle": r["e_idle_periph"] + (r["i_leak_array_ua"] + r["i_leak_sense_ua"]) * vt,
+            "i_leak_ua": r["i_leak_periph_ua"] + r["i_leak_array_ua"] + r["i_leak_sense_ua"]}
+
+
 NAMES = [f[0] for f in FIELDS]
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 HEAD = ("// tomxp model table (generated by benches/model.py through `make model`, from the block "

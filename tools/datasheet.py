@@ -13,17 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import table  # noqa: E402
 
 ORDER = table.CORNERS
-PARTS = ("ctrl", "rowdec", "coldec", "wdrv", "sense", "array", "pins")
-
-
-def derived(r):
-    strobe = r["t_clk_eval"] + r["r_replica"] * r["t_cell"]
-    return {"t_strobe": strobe,
-            "t_access": strobe + r["t_rdone_sae"] + r["t_sae_q"],
-            "t_write": strobe + r["t_rdone_wlf"],
-            "t_cycle": strobe + r["t_rdone_end"],
-            "e_read": sum(r[f"e_rd_{p}"] for p in PARTS),
-            "e_write": sum(r[f"e_wr_{p}"] for p in PARTS)}
+PARTS = table.PARTS
 
 
 def md(head, rows):
@@ -33,7 +23,8 @@ def md(head, rows):
 
 
 def tables(rows):
-    d = {c: derived(rows[c]) for c in ORDER}
+    d = {c: table.derived(rows[c]) for c in ORDER}
+    e = {c: table.parts(rows[c]) for c in ORDER}
     t = {}
     t["timing"] = md(["corner", "VDD (V)", "T (C)", "access (ns)", "write end (ns)", "cycle end (ns)",
                       "setup (ns)", "hold (ns)"],
@@ -49,12 +40,12 @@ def tables(rows):
     # is 1 uW, so fJ / 200 ns is uW / 200 (review finding D7: the column was once 1000 times too large)
     t["energy"] = md(["corner", "read (fJ)", "write (fJ)", "CE = 0 cycle (fJ)", "standby (uA)",
                       "power at 5 MHz, alternating write and read (uW)"],
-                     [[c, f"{d[c]['e_read']:.1f}", f"{d[c]['e_write']:.1f}", f"{rows[c]['e_idle']:.1f}",
-                       f"{rows[c]['i_leak_ua']:.4f}",
+                     [[c, f"{d[c]['e_read']:.1f}", f"{d[c]['e_write']:.1f}", f"{d[c]['e_idle']:.1f}",
+                       f"{d[c]['i_leak_ua']:.4f}",
                        f"{(d[c]['e_read'] + d[c]['e_write']) / 2 / 200.0:.3f}"] for c in ORDER])
     t["energy_parts"] = md(["corner", "op"] + list(PARTS),
-                           [[c, op] + [f"{rows[c][f'e_{k}_{p}']:.1f}" for p in PARTS]
-                            for c in ORDER for op, k in (("read", "rd"), ("write", "wr"))])
+                           [[c, op] + [f"{e[c][op][p]:.1f}" for p in PARTS]
+                            for c in ORDER for op in ("read", "write")])
     return t
 
 
