@@ -46,7 +46,7 @@ CTRL_FIGS = ([("t_clk_eval", "t_clk_eval_ns", 1.0), ("t_rdone_sae", "t_rdone_sae
                 ("i_leak_periph_ua", "i_leak_periph_na", 1e-3), ("i_leak_row_ua", "i_leak_row_na", 1e-3)])
 SLICE_FIGS = [("t_cell", "t_eval_so_ns", 1.0), ("r_replica", "r_replica", 1.0), ("t_sae_q", "t_sae_q_ns", 1.0),
               ("e_rd_sense", "e_sense_fj", 1.0)]
-MACRO_FIGS = [("i_leak_sense_ua", "i_leak_sense_ua", 1.0), ("i_leak_array_ua", "i_leak_array_ua", 1.0)]
+MACRO_FIGS = [("i_leak_sense_ua", "i_leak_sense_ua", 1.0)]
 BUILT = [f for f, _, _ in SLICE_FIGS + MACRO_FIGS]
 
 
@@ -254,8 +254,11 @@ def main():
     print(f"e_idle_fj = {d['e_idle']:.4g}")
     print(f"i_leak_ua = {d['i_leak_ua']:.6g}")
     print(f"t_cycle_ns = {d['t_cycle']:.4f}")
-    # the model's standby current (its parts from two benches) against the model deck's whole macro
+    # the model's standby current and the array's part against the model deck's whole macro (which
+    # holds its rshunt's current too: up to 0.66 pA a node)
     print(f"i_leak_macro_ua = {deck.get('i_leak_macro_ua', float('nan')):.6g}")
+    print(f"i_leak_array_model_ua = {table.ROWS * row['i_leak_row_ua']:.6g}")
+    print(f"i_leak_array_macro_ua = {deck.get('i_leak_array_ua', float('nan')):.6g}")
     return 0
 
 

@@ -49,14 +49,15 @@ FIELDS = [
     ("e_idle_periph", "fJ", "ctrl: a CE = 0 cycle after a CE = 0 cycle, control, decoders, drivers and pins"),
     ("i_leak_periph_ua", "uA", "ctrl: control, decoders and drivers, CE = 0 and CLK low, 300 to 700 ns after "
                                "the last cycle's window"),
-    ("i_leak_row_ua", "uA", "ctrl: row 15's 16 cells (VDDA) at rest, same window"),
+    ("i_leak_row_ua", "uA", "ctrl: row 15's 16 cells (VDDA) at rest, same window; the array is ROWS such "
+                            "rows (its replica column and edge cells left out)"),
     ("i_leak_sense_ua", "uA", "macro: the sense block's VDD branch, CE = 0 and CLK low, mean over 1 us "
                               "from 600 ns after the far read's edge"),
-    ("i_leak_array_ua", "uA", "macro: VDDA (the whole array, its replica column and edge cells), same window"),
 ]
 # Where each field comes from: the bench that builds it and checks it against the committed table.
 SOURCE = {n: d.split(":")[0] for n, _, d in FIELDS}
 T_CYCLE_E = 200.0   # ns: the cycle over which the energies are taken
+ROWS = 16           # the array's rows
 
 
 PARTS = ("ctrl", "rowdec", "coldec", "wdrv", "pins", "sense", "array")
@@ -71,9 +72,9 @@ def parts(r):
     rd = {p: r[f"e_rd_{p}"] for p, _ in CTRL_PARTS}
     wr = {p: r[f"e_wr_{p}"] for p, _ in CTRL_PARTS}
     rd["sense"] = r["e_rd_sense"]
-    rd["array"] = r["i_leak_array_ua"] * vt
+    rd["array"] = ROWS * r["i_leak_row_ua"] * vt
     wr["sense"] = r["e_wr_rep"] + r["i_leak_sense_ua"] * vt
-    wr["array"] = r["e_wr_row"] + (r["i_leak_array_ua"] - r["i_leak_row_ua"]) * vt
+    wr["array"] = r["e_wr_row"] + (ROWS - 1) * r["i_leak_row_ua"] * vt
     return {"read": rd, "write": wr}
 
 
@@ -87,8 +88,8 @@ def derived(r):
             "t_write": t_strobe + r["t_rdone_wlf"],
             "t_cycle": t_strobe + r["t_rdone_end"],
             "e_read": sum(e["read"].values()), "e_write": sum(e["write"].values()),
-            "e_idle": r["e_idle_periph"] + (r["i_leak_array_ua"] + r["i_leak_sense_ua"]) * vt,
-            "i_leak_ua": r["i_leak_periph_ua"] + r["i_leak_array_ua"] + r["i_leak_sense_ua"]}
+            "e_idle": r["e_idle_periph"] + (ROWS * r["i_leak_row_ua"] + r["i_leak_sense_ua"]) * vt,
+            "i_leak_ua": r["i_leak_periph_ua"] + ROWS * r["i_leak_row_ua"] + r["i_leak_sense_ua"]}
 
 
 NAMES = [f[0] for f in FIELDS]

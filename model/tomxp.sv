@@ -13,13 +13,13 @@
 //   t_write  = t_strobe + t_rdone_wlf                   (WL falls: the word holds D)
 //   t_cycle  = t_strobe + t_rdone_end                   (the control idle, the decoders' and column
 //                                                        lines settled: the earliest next edge)
-//   i_leak   = i_leak_periph + i_leak_array + i_leak_sense                       (uA)
+//   i_leak   = i_leak_periph + 16 * i_leak_row + i_leak_sense          (uA; the array is 16 rows)
 //   e_read   = e_rd_ctrl + e_rd_rowdec + e_rd_coldec + e_rd_wdrv + e_rd_pins + e_rd_sense
-//              + i_leak_array * VDD * 200 ns                           (the array: its leakage)
+//              + 16 * i_leak_row * VDD * 200 ns                        (the array: its leakage)
 //   e_write  = e_wr_ctrl + e_wr_rowdec + e_wr_coldec + e_wr_wdrv + e_wr_pins
 //              + e_wr_rep + i_leak_sense * VDD * 200 ns                (the sense: its replica)
-//              + e_wr_row + (i_leak_array - i_leak_row) * VDD * 200 ns (the written row, the rest)
-//   e_idle   = e_idle_periph + (i_leak_array + i_leak_sense) * VDD * 200 ns
+//              + e_wr_row + 15 * i_leak_row * VDD * 200 ns             (the written row, the rest)
+//   e_idle   = e_idle_periph + (16 * i_leak_row + i_leak_sense) * VDD * 200 ns
 //   each over one 200 ns cycle at 5 MHz (leakage included); a longer gap between edges adds
 //   i_leak * VDD for the time beyond 200 ns.
 // Checks (Q goes to X, a written word to X):
@@ -48,7 +48,7 @@ module tomxp #(parameter string CORNER = "tt") (
   real t_setup, t_hold;
   real e_rd_ctrl, e_rd_rowdec, e_rd_coldec, e_rd_wdrv, e_rd_pins, e_rd_sense;
   real e_wr_ctrl, e_wr_rowdec, e_wr_coldec, e_wr_wdrv, e_wr_pins, e_wr_rep, e_wr_row;
-  real e_idle_periph, i_leak_periph_ua, i_leak_row_ua, i_leak_sense_ua, i_leak_array_ua;
+  real e_idle_periph, i_leak_periph_ua, i_leak_row_ua, i_leak_sense_ua;
 
   // derived figures
   real t_strobe, t_access, t_write, t_cycle, e_read, e_write, e_idle, i_leak_ua;
@@ -57,6 +57,7 @@ module tomxp #(parameter string CORNER = "tt") (
   int  n_reads = 0, n_writes = 0, n_idle = 0, n_violations = 0;
 
   localparam real T_CYCLE_E = 200.0;   // ns: the cycle over which the energies were measured
+  localparam real ROWS = 16.0;
 
   initial begin
     case (CORNER)
@@ -67,13 +68,13 @@ module tomxp #(parameter string CORNER = "tt") (
     t_access = t_strobe + t_rdone_sae + t_sae_q;
     t_write  = t_strobe + t_rdone_wlf;
     t_cycle  = t_strobe + t_rdone_end;
-    i_leak_ua = i_leak_periph_ua + i_leak_array_ua + i_leak_sense_ua;
+    i_leak_ua = i_leak_periph_ua + ROWS * i_leak_row_ua + i_leak_sense_ua;
     e_read   = e_rd_ctrl + e_rd_rowdec + e_rd_coldec + e_rd_wdrv + e_rd_pins + e_rd_sense
-             + i_leak_array_ua * vdd_v * T_CYCLE_E;
+             + ROWS * i_leak_row_ua * vdd_v * T_CYCLE_E;
     e_write  = e_wr_ctrl + e_wr_rowdec + e_wr_coldec + e_wr_wdrv + e_wr_pins
              + e_wr_rep + i_leak_sense_ua * vdd_v * T_CYCLE_E
-             + e_wr_row + (i_leak_array_ua - i_leak_row_ua) * vdd_v * T_CYCLE_E;
-    e_idle   = e_idle_periph + (i_leak_array_ua + i_leak_sense_ua) * vdd_v * T_CYCLE_E;
+             + e_wr_row + (ROWS - 1.0) * i_leak_row_ua * vdd_v * T_CYCLE_E;
+    e_idle   = e_idle_periph + (ROWS * i_leak_row_ua + i_leak_sense_ua) * vdd_v * T_CYCLE_E;
     Q = 4'bxxxx;                         // the output latch powers up unknown
   end
 

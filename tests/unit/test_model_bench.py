@@ -26,7 +26,7 @@ class BuiltRow(unittest.TestCase):
     def test_fields_from_the_printed_figures(self):
         row = model.built_row(case("readmc.log"), case("macro.log"))
         want = {"t_cell": 3.8155, "r_replica": 1.65003, "t_sae_q": 1.7659, "e_rd_sense": 53.9486,
-                "i_leak_sense_ua": 0.0024711, "i_leak_array_ua": 0.0053128}
+                "i_leak_sense_ua": 0.0024711}
         self.assertEqual(set(row), set(want))
         for k, v in want.items():
             self.assertAlmostEqual(row[k], v, delta=1e-9 * v, msg=k)
@@ -143,14 +143,18 @@ class Derived(unittest.TestCase):
         r = full_row(vdd_v=0.5, e_rd_ctrl=10.0, e_rd_rowdec=20.0, e_rd_coldec=30.0, e_rd_wdrv=1.0,
                      e_rd_pins=2.0, e_rd_sense=50.0, e_wr_ctrl=11.0, e_wr_rowdec=21.0, e_wr_coldec=31.0,
                      e_wr_wdrv=100.0, e_wr_pins=3.0, e_wr_rep=7.0, e_wr_row=4.0, e_idle_periph=2.5,
-                     i_leak_periph_ua=0.01, i_leak_row_ua=0.002, i_leak_sense_ua=0.02,
-                     i_leak_array_ua=0.05)
+                     i_leak_periph_ua=0.01, i_leak_row_ua=0.003, i_leak_sense_ua=0.02)
         d = table.derived(r)
-        # uA x V x ns = fJ: the array's 0.05 uA at 0.5 V over 200 ns is 5 fJ
-        self.assertAlmostEqual(d["i_leak_ua"], 0.08)
-        self.assertAlmostEqual(d["e_read"], 113.0 + 5.0)
-        self.assertAlmostEqual(d["e_write"], 166.0 + 7.0 + 2.0 + 4.0 + 0.048 * 100.0)
-        self.assertAlmostEqual(d["e_idle"], 2.5 + 5.0 + 2.0)
+        # uA x V x ns = fJ: the array's 16 x 0.003 uA at 0.5 V over 200 ns is 4.8 fJ
+        self.assertAlmostEqual(d["i_leak_ua"], 0.01 + 0.048 + 0.02)
+        self.assertAlmostEqual(d["e_read"], 113.0 + 4.8)
+        self.assertAlmostEqual(d["e_write"], 166.0 + 7.0 + 2.0 + 4.0 + 4.5)
+        self.assertAlmostEqual(d["e_idle"], 2.5 + 4.8 + 2.0)
+        e = table.parts(r)
+        self.assertAlmostEqual(e["read"]["array"], 4.8)
+        self.assertAlmostEqual(e["write"]["array"], 8.5)
+        self.assertAlmostEqual(e["write"]["sense"], 9.0)
+        self.assertAlmostEqual(e["read"]["sense"], 50.0)
 
 
 class Collect(unittest.TestCase):
