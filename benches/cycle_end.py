@@ -13,9 +13,10 @@ import table  # noqa: E402
 from figures import figures  # noqa: E402
 from model import expand, fail, subckts  # noqa: E402
 
-# ns. The early edge comes EARLY before the table's cycle end: more than the lines' settling after
-# OPEN (25.7 ns at ss_cold), so that it falls while the control is still busy; between the control's
-# idle and the cycle end the model flags an edge that the transistors may still carry out.
+# ns. The early edge comes EARLY before the table's cycle end, more than the lines' settling after
+# OPEN (25.7 ns at ss_cold, the read; 24.9 after a write), so that the latches have not yet passed
+# the new address; past the control's idle, before the end, the model flags an edge that the
+# transistors may still carry out.
 EARLY = 30.0
 LATE = 5.0
 CLK_HIGH = 50.0
