@@ -861,3 +861,69 @@ held on with the first control trims 9.6 (to 205.3), the lighter control and dec
   (CLK to RWL 9.5 ns and CLK to EVAL 12.0 ns at ss_cold, ctrl bench), the replica at r = 1.5 (EVAL to
   RDONE 23 ns), SAE two gates after RDONE (3.1 ns) and a two-stage output latch (6.4 ns at its
   sizes before the third energy attempt). CI1 on the reduced extraction: 40.98 ns.
+
+## Model bench and the cycle end (this release)
+
+Review of the energy release, findings E1 and E6 (its first lever). Runs on the control bench and
+the cycle-end check are schematic (the control, decoders, drivers and row 15's cells); the model
+bench's access and standby currents are on the extracted array, the rest schematic.
+
+- **The model's energies and standby current now come from block benches.** The control bench
+  (benches/ctrl.sp) has a supply for each block (control, row decoder, column decoder, write drivers,
+  the replica stand-in, and a VDDA for row 15, now 16 real cells), an ammeter on each input pin, one
+  more write (0101 over 1010 at 63, every address bit changing, four cells flipping), two CE = 0
+  cycles after it and a standby tail (CE = 0, CLK low, to 3800 ns). An operation's energy is its
+  window plus the CE = 0 window after it less a quiet CE = 0 window (finding D8). The column slice
+  (readmc, nominal) gives the sense block's read energy (e_sense_fj: the whole block, no scaling).
+  The array's standby current is 16 times row 15's; its read energy is that leakage over 200 ns; its
+  write energy row 15's write plus the other 15 rows' leakage. The sense block's write energy is the
+  control bench's replica stand-in plus the sense block's standby current over 200 ns.
+- **The sense block's standby current comes from the macro.** No block bench gives it: the column
+  slice measures no rest current. The model deck's standby tail gives it from the sense block's own
+  VDD branch (i_leak_sense_ua). At the cold corners the branch is mostly the deck's rshunt (1e12 ohm
+  from every node, at most 0.66 pA a node): 0.18 nA at ss_cold, 0.02 fJ a cycle.
+- **The array's leakage from the macro's VDDA was rejected.** The model deck's VDDA in standby holds
+  the rshunt current of the array's nodes: 0.98 nA at ss_cold against 0.071 nA from 16 control-bench
+  rows, 5.31 against 2.49 nA at tt; at ff_hot, where leakage swamps rshunt, 108.4 against 107.5 nA.
+  So the table takes the control bench's row (no rshunt there), which leaves out the replica column
+  and edge cells.
+- **Standby current, model against the macro** (model deck's tail, VDD + VDDA, make model runs):
+  ff_hot 0.4505 against 0.5156 uA (-12.6 %); fs_hot 0.1083 against 0.1366 uA (-21 %). The sense and
+  array parts agree (above); the periphery is 0.2115 uA on the control bench against 0.2756 uA in the
+  macro (VDD less the sense branch). Likely cause: the bit lines of the other 15 rows leak through
+  their access devices into the write drivers' supply in the macro, and the control bench lumps
+  them as capacitors. The standby row stays on the leak bench (0.5536 uA in CI7); the datasheet
+  keeps the macro benches' energy, power and standby figures.
+- **Read energy, model against the energy bench** at tt: the model's e_read is 193.96 fJ (control
+  bench 139.71: control 62.79, row decoder 26.51, column decoder 44.33, drivers 0.14, pins 5.94;
+  sense 53.95 from the column slice; array 0.30), against read_fj 185.0 fJ (CI7; ENERGY_TT below):
+  +4.8 %, inside 10 %. The control bench's parts differ from the macro's by part (control +3.2,
+  row decoder +3.3, pins -2.2 fJ against the model table before): its lumped line loads and its
+  read of 42 after 21 against the energy bench's read of 63 after 0.
+- **Model bench cost.** One CE = 0 cycle, a read of 1010 at address 0, a read of 0101 at 63, then
+  1.6 us of standby (2.2 us of transient, against 5.8 us): 2.6 to 2.7 minutes a corner on the shared
+  machine (column slice 11 s, macro deck 130 s at tt), against 6.6 before. Access error 2.56 to
+  5.98 % (ss_cold 2.56, sf_cold 3.07, tt 4.93, fs_hot 5.86, ff_hot 5.98).
+- **The cycle end was 45 ns early at ss_cold (E1).** It stopped at the read column's RBL fall (RDONE
+  + 93.1 ns); the control is idle only when RDONE has fallen, RDLB has risen, GO has fallen, M is set
+  again and OPEN has risen, and the row selects, RBLs, RPRE, WSEL and DIN then settle. Fix: the
+  control bench measures t_rdone_end to the later of the idle and the last of those 41 nodes'
+  entries into 10 % of VDD of their final rail, in its two cycles with a 20 ns CLK high phase (a read
+  of 63 and a write of 21, so that CLK is low before the cycle ends), the worse of the two. ss_cold:
+  read RDONE + 107.2 ns to idle, + 25.7 ns settling = 132.7 ns; write 97.1 + 24.9 = 121.9 ns. The
+  model's t_cycle at ss_cold is 167.2 ns (t_strobe 34.5 + 132.7): 32.8 ns to the 200 ns cycle; on the
+  control bench, CLK pin to the end, 171.5 ns (28.5 ns spare; its replica stand-in strobes 4.4 ns
+  later than the model's r * t_cell). Other corners (t_cycle): tt 37.2, sf_cold 57.5, fs_hot 27.7,
+  ff_hot 26.5 ns; where the cycle ends before CLK falls (tt and the hot corners) OPEN waits for CLK's
+  fall 20 ns after the edge, so the figure is an upper bound there.
+- **Cycle-end check** (new bench cycleend, row cycle_end, ss_cold only, 1.5 minutes): on the control
+  bench's circuit, a write of 1010 at 63, a read of 0 30 ns before the table's cycle end (137.2 ns
+  after the write's edge), a write of 0101 at 0, a read of 63 5 ns after the cycle end (172.2 ns);
+  the model in Icarus on the same edges. The early read: the transistors ran the previous write again
+  (WL15 and RWL15 pulsed, no SAE: OPEN had risen 1.1 ns before the edge and the latches still passed
+  63 and 1010, so the word was rewritten with its own data), the model flagged it (Q = X, one
+  violation); the late read: both done. disagreements 0, row 15's cells right (cycleend at ss_cold,
+  1.1 minutes). Against the old cycle end (RDONE + 93.1 ns, t_cycle 127.7 ns; the table changed for
+  one run only) the check fails, disagreements 1: its early read (97.7 ns after the write) is dropped
+  (no RDONE) and flagged, but its late read (132.7 ns) runs the write again on the transistors while
+  the model reads 63.
