@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """cycle_end.py: the cycle's end, transistors against the model"""
-import math
 import os
 import subprocess
 import sys
@@ -11,7 +10,12 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
 from figures import figures  # noqa: E402
-from model import expand, fail, subckts  # noqa: E402
+from model import expand, subckts  # noqa: E402
+
+def fail(msg):
+    print(f"cycle-end check: {msg}", file=sys.stderr)
+    sys.exit(1)
+
 
 # ns. The early edge comes EARLY before the table's cycle end, more than the lines' settling after
 # OPEN (25.7 ns at ss_cold, the read; 24.9 after a write), so that the latches have not yet passed
