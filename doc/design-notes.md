@@ -896,10 +896,12 @@ bench's access and standby currents are on the extracted array, the rest schemat
   keeps the macro benches' energy, power and standby figures.
 - **Read energy, model against the energy bench** at tt: the model's e_read is 193.96 fJ (control
   bench 139.71: control 62.79, row decoder 26.51, column decoder 44.33, drivers 0.14, pins 5.94;
-  sense 53.95 from the column slice; array 0.30), against read_fj 185.0 fJ (CI7; ENERGY_TT below):
-  +4.8 %, inside 10 %. The control bench's parts differ from the macro's by part (control +3.2,
-  row decoder +3.3, pins -2.2 fJ against the model table before): its lumped line loads and its
-  read of 42 after 21 against the energy bench's read of 63 after 0.
+  sense 53.95 from the column slice; array 0.30), against read_fj 185.01 fJ (`signoff sim
+  signoff/tomxp.toml energy --corner tt`, commit 190a787; as CI7): +4.8 %, inside 10 %. By part,
+  model against the energy bench: control 62.79 / 57.33, row decoder 26.51 / 23.22, column decoder
+  44.33 / 40.92, sense 53.95 / 53.40, pins 5.94 / 8.17, array 0.30 / 1.38, drivers 0.14 / 0.59 fJ.
+  The control bench's blocks run 12 fJ above the macro's: its lumped line loads, and its read of 42
+  after 21 against the energy bench's read of 63 after 0 (both change every address bit).
 - **Model bench cost.** One CE = 0 cycle, a read of 1010 at address 0, a read of 0101 at 63, then
   1.6 us of standby (2.2 us of transient, against 5.8 us): 2.6 to 2.7 minutes a corner on the shared
   machine (column slice 11 s, macro deck 130 s at tt), against 6.6 before. Access error 2.56 to
