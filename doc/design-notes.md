@@ -897,7 +897,7 @@ bench's access and standby currents are on the extracted array, the rest schemat
 - **Read energy, model against the energy bench** at tt: the model's e_read is 193.96 fJ (control
   bench 139.71: control 62.79, row decoder 26.51, column decoder 44.33, drivers 0.14, pins 5.94;
   sense 53.95 from the column slice; array 0.30), against read_fj 185.01 fJ (`signoff sim
-  signoff/tomxp.toml energy --corner tt`, commit 190a787; as CI7): +4.8 %, inside 10 %. By part,
+  signoff/tomxp.toml energy --corner tt`, commit d42a055; as CI7): +4.8 %, inside 10 %. By part,
   model against the energy bench: control 62.79 / 57.33, row decoder 26.51 / 23.22, column decoder
   44.33 / 40.92, sense 53.95 / 53.40, pins 5.94 / 8.17, array 0.30 / 1.38, drivers 0.14 / 0.59 fJ.
   The control bench's blocks run 12 fJ above the macro's: its lumped line loads, and its read of 42
