@@ -86,7 +86,7 @@ test: tools check-generated pex
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-# The setup and hold search (benches/setuphold.py, about 50 minutes at -j 2 for the five corners), into
+# The setup and hold search (benches/setuphold.py, five corners at -j 2: 80 minutes on a busy machine), into
 # build/signoff/make/setuphold; rerun only when the control, the blocks it drives or the search change
 # (the stamp records a run that left a result at every corner).
 SETUPHOLD := $(OUT)/setuphold

@@ -83,10 +83,10 @@ bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 11.42 | 13.69 | 37.23 | 4.23 | 1.45 |
-| ss_cold | 0.57 | 0 | 44.72 | 54.07 | 167.22 | 24.38 | 5.97 |
+| tt | 0.60 | 27 | 11.42 | 13.69 | 37.23 | 4.23 | 1.43 |
+| ss_cold | 0.57 | 0 | 44.72 | 54.07 | 167.22 | 24.38 | 5.94 |
 | ff_hot | 0.66 | 70 | 4.13 | 4.97 | 26.52 | 1.38 | 0.57 |
-| sf_cold | 0.57 | 0 | 20.08 | 24.66 | 57.49 | 5.77 | 2.59 |
+| sf_cold | 0.57 | 0 | 20.08 | 24.66 | 57.49 | 5.77 | 2.50 |
 | fs_hot | 0.66 | 70 | 6.55 | 7.73 | 27.67 | 2.72 | 0.91 |
 
 Block delays behind the access (model table, run M4: the control bench and the column slice,

@@ -929,3 +929,9 @@ bench's access and standby currents are on the extracted array, the rest schemat
   one run only) the check fails, disagreements 1: its early read (97.7 ns after the write) is dropped
   (no RDONE) and flagged, but its late read (132.7 ns) runs the write again on the transistors while
   the model reads 63.
+- **Setup and hold, collected from the search's own folder** (`make setuphold`: `signoff sim
+  signoff/tomxp.toml setuphold` at the five corners, 22:27 to 23:47 on a busy machine, copied into
+  build/signoff/make/setuphold): setups as before within 0.0001 ns; holds 0.003 to 0.093 ns shorter
+  than the table before (sf_cold 2.5946 to 2.5015, ss_cold 5.9714 to 5.9397, tt 1.4472 to 1.4314,
+  ff_hot 0.5744 to 0.5717, fs_hot 0.9076 to 0.9073 ns), with no change to the control or the
+  search since that table; cause not looked into.
