@@ -77,7 +77,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests/unit -t .
 
 # The README's test command: the unit tests, then the whole sign-off of the macro and of the drawn
-# array, then the list of what is not met or not built yet. The array's sign-off (a few minutes of
+# array, then the list of what is not met or not built yet and the sign-off's bench-minutes. The array's sign-off (a few minutes of
 # DRC, LVS and extraction) runs beside the macro's, its output kept in build/signoff/array.log and
 # printed after; either failing fails the target.
 test: unit tools check-generated pex
@@ -89,6 +89,8 @@ test: unit tools check-generated pex
 	test $$mrc -eq 0 && test $$arc -eq 0
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
+	@echo "---- bench-minutes of this sign-off (tools/bench_minutes.py) ----"
+	@$(PYTHON) tools/bench_minutes.py --ratio build/signoff/tomxp/spec
 
 # The setup and hold search (benches/setuphold.py, five corners at -j 2: 80 minutes on a busy machine), into
 # build/signoff/make/setuphold; rerun only when the control, the blocks it drives or the search change

@@ -25,10 +25,10 @@ def run_folder(spec, bench, run, files):
         os.utime(d / name, (T0 + t, T0 + t))
 
 
-def report(spec):
+def report(spec, *flags):
     out = io.StringIO()
     argv = sys.argv
-    sys.argv = ["bench_minutes.py", str(spec)]
+    sys.argv = ["bench_minutes.py", *flags, str(spec)]
     try:
         with contextlib.redirect_stdout(out):
             bm.main()
@@ -62,6 +62,22 @@ class BenchMinutes(unittest.TestCase):
         self.assertIn("total 14.0 bench-minutes over 11.7 minutes of runs", text)
         # the larger bench first
         self.assertLess(text.index("\nmodel"), text.index("\nreadmc"))
+
+    def test_ratio_to_func(self):
+        # func: two runs of 600 s (20.0 bench-minutes); readmc 240 s (4.0): ratio 24 / 20 = 1.2,
+        # not its inverse nor readmc's share
+        run_folder(self.spec, "func", "tt", {"run.log.cmd": 0, "run.log": 600})
+        run_folder(self.spec, "func", "ss_cold", {"run.log.cmd": 60, "run.log": 660})
+        run_folder(self.spec, "readmc", "ss_cold_sample_1", {"run.log.cmd": 0, "run.log": 240})
+        self.assertAlmostEqual(bm.ratio(bm.bench_spans(self.spec)), 1.2)
+        text = report(self.spec, "--ratio")
+        self.assertIn("ratio 1.20 of the function row's own runs (func: 2 runs, 20.0 bench-minutes)", text)
+        self.assertNotIn("ratio", report(self.spec))
+
+    def test_ratio_without_func_fails(self):
+        run_folder(self.spec, "readmc", "ss_cold_sample_1", {"run.log.cmd": 0, "run.log": 240})
+        with self.assertRaises(SystemExit):
+            report(self.spec, "--ratio")
 
     def test_longest_in_both_orders(self):
         for first, second in ((120, 300), (300, 120)):
