@@ -77,9 +77,9 @@ unit:
 	$(PYTHON) -m unittest discover -s tests/unit -t .
 
 # The README's test command: the unit tests, then the whole sign-off of the macro and of the drawn
-# array, then the list of what is not met or not built yet and the sign-off's bench-minutes. The array's sign-off (a few minutes of
-# DRC, LVS and extraction) runs beside the macro's, its output kept in build/signoff/array.log and
-# printed after; either failing fails the target.
+# array, then the list of what is not met or not built yet and the sign-off's bench-minutes. The
+# array's sign-off (a few minutes of DRC, LVS and extraction) runs beside the macro's, its output kept
+# in build/signoff/array.log and printed after; either failing fails the target.
 test: unit tools check-generated pex
 	@mkdir -p build/signoff
 	@signoff run signoff/array.toml > build/signoff/array.log 2>&1 & apid=$$!; \
