@@ -2,47 +2,47 @@
 // figures from: `signoff sim signoff/tomxp.toml model ctrl` at the five corners (build/signoff/make/model); `signoff sim signoff/tomxp.toml setuphold` at the five corners (build/signoff/make/setuphold)
 // fields: vdd_v [V], temp_c [C], t_clk_eval [ns], t_cell [ns], r_replica, t_rdone_sae [ns], t_sae_q [ns], t_rdone_wlf [ns], t_rdone_end [ns], t_setup [ns], t_hold [ns], e_rd_ctrl [fJ], e_rd_rowdec [fJ], e_rd_coldec [fJ], e_rd_wdrv [fJ], e_rd_pins [fJ], e_wr_ctrl [fJ], e_wr_rowdec [fJ], e_wr_coldec [fJ], e_wr_wdrv [fJ], e_wr_pins [fJ], e_rd_sense [fJ], e_wr_rep [fJ], e_wr_row [fJ], e_idle_periph [fJ], i_leak_periph_ua [uA], i_leak_row_ua [uA], i_leak_sense_ua [uA]
       "tt": begin
-        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.604; t_cell = 3.8155;
-        r_replica = 1.65001; t_rdone_sae = 0.752; t_sae_q = 1.7658; t_rdone_wlf = 4.7889;
-        t_rdone_end = 28.3292; t_setup = 4.22726; t_hold = 1.43135; e_rd_ctrl = 62.7895;
-        e_rd_rowdec = 26.5089; e_rd_coldec = 44.333; e_rd_wdrv = 0.138967; e_rd_pins = 5.94477;
-        e_wr_ctrl = 70.2993; e_wr_rowdec = 39.7232; e_wr_coldec = 13.5617; e_wr_wdrv = 165.122;
-        e_wr_pins = 10.3726; e_rd_sense = 53.9492; e_wr_rep = 14.4878; e_wr_row = 4.39276;
-        e_idle_periph = 2.91478; i_leak_periph_ua = 0.0040137; i_leak_row_ua = 0.000155632; i_leak_sense_ua = 0.0024711;
+        vdd_v = 0.6; temp_c = 27; t_clk_eval = 2.611; t_cell = 3.8156;
+        r_replica = 1.65002; t_rdone_sae = 0.771; t_sae_q = 1.766; t_rdone_wlf = 4.7832;
+        t_rdone_end = 28.5043; t_setup = 4.22726; t_hold = 1.43135; e_rd_ctrl = 64.6417;
+        e_rd_rowdec = 26.5155; e_rd_coldec = 44.2722; e_rd_wdrv = 0.135122; e_rd_pins = 5.86504;
+        e_wr_ctrl = 70.2952; e_wr_rowdec = 39.671; e_wr_coldec = 13.4699; e_wr_wdrv = 165.199;
+        e_wr_pins = 10.2335; e_rd_sense = 53.9497; e_wr_rep = 14.4762; e_wr_row = 4.39285;
+        e_idle_periph = 2.9199; i_leak_periph_ua = 0.00402461; i_leak_row_ua = 0.000155632; i_leak_sense_ua = 0.0024712;
       end
       "ss_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 10.304; t_cell = 14.7771;
-        r_replica = 1.64019; t_rdone_sae = 2.845; t_sae_q = 7.3343; t_rdone_wlf = 19.5251;
-        t_rdone_end = 132.681; t_setup = 24.3799; t_hold = 5.93974; e_rd_ctrl = 57.7535;
-        e_rd_rowdec = 23.0835; e_rd_coldec = 44.0852; e_rd_wdrv = 1.67798; e_rd_pins = 4.70159;
-        e_wr_ctrl = 64.3999; e_wr_rowdec = 35.249; e_wr_coldec = 17.9161; e_wr_wdrv = 153.723;
-        e_wr_pins = 8.09602; e_rd_sense = 47.598; e_wr_rep = 24.4655; e_wr_row = 4.04811;
-        e_idle_periph = 1.96694; i_leak_periph_ua = 0.000529871; i_leak_row_ua = 4.421170e-06; i_leak_sense_ua = 0.000179875;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 10.304; t_cell = 14.733;
+        r_replica = 1.64578; t_rdone_sae = 2.882; t_sae_q = 7.3332; t_rdone_wlf = 19.5261;
+        t_rdone_end = 134.351; t_setup = 24.3799; t_hold = 5.93974; e_rd_ctrl = 59.9327;
+        e_rd_rowdec = 23.0623; e_rd_coldec = 44.092; e_rd_wdrv = 1.67804; e_rd_pins = 4.69389;
+        e_wr_ctrl = 65.0717; e_wr_rowdec = 35.2744; e_wr_coldec = 17.9001; e_wr_wdrv = 153.723;
+        e_wr_pins = 8.10534; e_rd_sense = 47.7303; e_wr_rep = 24.4706; e_wr_row = 4.04498;
+        e_idle_periph = 1.96823; i_leak_periph_ua = 0.000529; i_leak_row_ua = 4.421170e-06; i_leak_sense_ua = 0.000179962;
       end
       "ff_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.969; t_cell = 1.3654;
-        r_replica = 1.63696; t_rdone_sae = 0.289; t_sae_q = 0.6378; t_rdone_wlf = 1.7672;
-        t_rdone_end = 23.3163; t_setup = 1.38171; t_hold = 0.571659; e_rd_ctrl = 88.3399;
-        e_rd_rowdec = 44.8366; e_rd_coldec = 62.612; e_rd_wdrv = 3.93856; e_rd_pins = 6.67275;
-        e_wr_ctrl = 97.8817; e_wr_rowdec = 60.9671; e_wr_coldec = 23.177; e_wr_wdrv = 201.791;
-        e_wr_pins = 12.2784; e_rd_sense = 79.3976; e_wr_rep = 17.4686; e_wr_row = 6.28962;
-        e_idle_periph = 30.0177; i_leak_periph_ua = 0.211453; i_leak_row_ua = 0.00671672; i_leak_sense_ua = 0.13157;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 0.969; t_cell = 1.3655;
+        r_replica = 1.63669; t_rdone_sae = 0.293; t_sae_q = 0.6381; t_rdone_wlf = 1.7696;
+        t_rdone_end = 23.3193; t_setup = 1.38171; t_hold = 0.571659; e_rd_ctrl = 90.9194;
+        e_rd_rowdec = 44.86; e_rd_coldec = 62.6099; e_rd_wdrv = 3.94397; e_rd_pins = 6.67313;
+        e_wr_ctrl = 97.9595; e_wr_rowdec = 60.9765; e_wr_coldec = 23.0844; e_wr_wdrv = 201.7;
+        e_wr_pins = 12.2888; e_rd_sense = 79.3995; e_wr_rep = 17.4321; e_wr_row = 6.28304;
+        e_idle_periph = 30.183; i_leak_periph_ua = 0.212708; i_leak_row_ua = 0.00671672; i_leak_sense_ua = 0.13157;
       end
       "sf_cold": begin
-        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.374; t_cell = 6.8559;
-        r_replica = 1.71059; t_rdone_sae = 1.239; t_sae_q = 2.7353; t_rdone_wlf = 8.5566;
-        t_rdone_end = 41.384; t_setup = 5.76964; t_hold = 2.50153; e_rd_ctrl = 55.8074;
-        e_rd_rowdec = 23.2703; e_rd_coldec = 38.6886; e_rd_wdrv = 0.0521857; e_rd_pins = 5.11287;
-        e_wr_ctrl = 62.3713; e_wr_rowdec = 34.3407; e_wr_coldec = 11.7983; e_wr_wdrv = 155.106;
-        e_wr_pins = 8.7424; e_rd_sense = 49.4981; e_wr_rep = 13.0122; e_wr_row = 5.05671;
-        e_idle_periph = 2.51369; i_leak_periph_ua = 0.00271541; i_leak_row_ua = 2.223150e-05; i_leak_sense_ua = 0.00081145;
+        vdd_v = 0.57; temp_c = 0; t_clk_eval = 4.375; t_cell = 6.8634;
+        r_replica = 1.70886; t_rdone_sae = 1.261; t_sae_q = 2.7307; t_rdone_wlf = 8.5581;
+        t_rdone_end = 41.5117; t_setup = 5.76964; t_hold = 2.50153; e_rd_ctrl = 57.302;
+        e_rd_rowdec = 23.2116; e_rd_coldec = 38.7299; e_rd_wdrv = 0.0501653; e_rd_pins = 5.10039;
+        e_wr_ctrl = 62.2624; e_wr_rowdec = 34.3322; e_wr_coldec = 11.8521; e_wr_wdrv = 155.32;
+        e_wr_pins = 8.74986; e_rd_sense = 49.4911; e_wr_rep = 13.0037; e_wr_row = 5.05652;
+        e_idle_periph = 2.51724; i_leak_periph_ua = 0.00271725; i_leak_row_ua = 2.223150e-05; i_leak_sense_ua = 0.000811687;
       end
       "fs_hot": begin
-        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.53; t_cell = 2.1688;
-        r_replica = 1.61831; t_rdone_sae = 0.454; t_sae_q = 1.0592; t_rdone_wlf = 2.6897;
-        t_rdone_end = 22.6331; t_setup = 2.71554; t_hold = 0.907257; e_rd_ctrl = 79.1261;
-        e_rd_rowdec = 34.1051; e_rd_coldec = 56.0678; e_rd_wdrv = 1.64118; e_rd_pins = 6.72961;
-        e_wr_ctrl = 88.3366; e_wr_rowdec = 50.2515; e_wr_coldec = 17.4406; e_wr_wdrv = 178.16;
-        e_wr_pins = 11.9683; e_rd_sense = 68.3452; e_wr_rep = 17.5737; e_wr_row = 5.06071;
-        e_idle_periph = 6.35209; i_leak_periph_ua = 0.0291465; i_leak_row_ua = 0.00265472; i_leak_sense_ua = 0.0366752;
+        vdd_v = 0.66; temp_c = 70; t_clk_eval = 1.53; t_cell = 2.1764;
+        r_replica = 1.61078; t_rdone_sae = 0.462; t_sae_q = 1.0567; t_rdone_wlf = 2.6877;
+        t_rdone_end = 22.6343; t_setup = 2.71554; t_hold = 0.907257; e_rd_ctrl = 81.413;
+        e_rd_rowdec = 34.1128; e_rd_coldec = 56.1526; e_rd_wdrv = 1.64113; e_rd_pins = 6.71935;
+        e_wr_ctrl = 88.3237; e_wr_rowdec = 50.1789; e_wr_coldec = 17.386; e_wr_wdrv = 178.241;
+        e_wr_pins = 11.9705; e_rd_sense = 68.3761; e_wr_rep = 17.5233; e_wr_row = 5.05978;
+        e_idle_periph = 6.3975; i_leak_periph_ua = 0.0294583; i_leak_row_ua = 0.00265472; i_leak_sense_ua = 0.0366753;
       end
