@@ -50,11 +50,6 @@ MACRO_FIGS = [("i_leak_sense_ua", "i_leak_sense_ua", 1.0)]
 BUILT = [f for f, _, _ in SLICE_FIGS + MACRO_FIGS]
 
 
-# collect's second folder as KEEP: setup and hold from the table being replaced (the control and the
-# search unchanged since it was written), its header's runs named
-KEEP = "keep"
-
-
 class FigureError(Exception):
     pass
 
@@ -272,9 +267,6 @@ def collect(folder, shfolder, out=ROOT / "model" / "tomxp_corners.svh"):
     their signoff --out) and the setup and hold search's (shfolder). Each corner's built fields from
     the model bench, the control's from the control bench's log, setup and hold from the search."""
     rows = {}
-    if shfolder == KEEP:
-        committed = table.read(out, need=["t_setup", "t_hold"])
-        sh_from = table.runs(out)
     for c in table.CORNERS:
         try:
             f = Path(folder) / "spec" / "model" / c / "model_row.json"
@@ -285,9 +277,6 @@ def collect(folder, shfolder, out=ROOT / "model" / "tomxp_corners.svh"):
             if not log.is_file():
                 raise FigureError(f"{log} is missing: the control bench did not run at {c}")
             rows[c].update(ctrl_row(figures(log.read_text(errors="replace"))))
-            if shfolder == KEEP:
-                rows[c].update({n: committed[c][n] for n in ("t_setup", "t_hold")})
-                continue
             sh = Path(shfolder) / "spec" / "setuphold" / c / "setuphold.json"
             if not sh.is_file():
                 raise FigureError(f"{sh} is missing: the setup and hold search did not run through at {c}")
@@ -295,8 +284,7 @@ def collect(folder, shfolder, out=ROOT / "model" / "tomxp_corners.svh"):
             rows[c].update(pick(fig, [("t_setup", "setup_ns", 1.0), ("t_hold", "hold_ns", 1.0)], str(sh)))
         except (FigureError, KeyError) as e:
             fail(str(e))
-    sh_runs = (f"setup and hold kept from the table before ({sh_from})" if shfolder == KEEP else
-               f"`signoff sim signoff/tomxp.toml setuphold` at the five corners ({shfolder})")
+    sh_runs = f"`signoff sim signoff/tomxp.toml setuphold` at the five corners ({shfolder})"
     table.write(out, rows, f"`signoff sim signoff/tomxp.toml model ctrl` at the five corners ({folder}); {sh_runs}")
     print(f"{out} written from {folder} and {shfolder}")
     return 0

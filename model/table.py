@@ -123,17 +123,8 @@ def write(path, rows, runs=""):
     Path(path).write_text("\n".join(out) + "\n")
 
 
-def runs(path):
-    """The runs that a written table names (its header's second line)."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 2 or not lines[1].startswith("// figures from: "):
-        raise SystemExit(f"model table {path}: no line naming its runs")
-    return lines[1][len("// figures from: "):]
-
-
-def read(path, need=None):
-    """{corner: {name: value}} from a written table; every corner must hold the fields in need (all
-    fields unless given)."""
+def read(path):
+    """{corner: {name: value}} from a written table; every corner must hold every field."""
     rows, cur = {}, None
     for line in Path(path).read_text().splitlines():
         m = re.match(r'\s*"(\w+)": begin', line)
@@ -144,7 +135,7 @@ def read(path, need=None):
             for n, v in re.findall(r"(\w+) = ([-+0-9.eE]+);", line):
                 cur[n] = float(v)
     for c, row in rows.items():
-        miss = [n for n in (NAMES if need is None else need) if n not in row]
+        miss = [n for n in NAMES if n not in row]
         if miss:
             raise SystemExit(f"model table {path}: corner {c} lacks {', '.join(miss)}")
     return rows

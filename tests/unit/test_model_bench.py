@@ -199,22 +199,6 @@ class Collect(unittest.TestCase):
         self.assertIn(str(self.run_dir), head)
         self.assertIn(str(self.sh_dir), head)
 
-    def test_setup_and_hold_kept(self):
-        rows = {c: full_row(t_setup=2.0 + i, t_hold=-0.5 - i) for i, c in enumerate(table.CORNERS)}
-        table.write(self.out, rows, "the runs before")
-        with redirect_stderr(io.StringIO()), io.StringIO() as so:
-            sys_stdout, sys.stdout = sys.stdout, so
-            try:
-                model.collect(self.run_dir, model.KEEP, self.out)
-            finally:
-                sys.stdout = sys_stdout
-        back = table.read(self.out)
-        for i, c in enumerate(table.CORNERS):
-            self.assertAlmostEqual(back[c]["t_setup"], 2.0 + i)
-            self.assertAlmostEqual(back[c]["t_hold"], -0.5 - i)
-            self.assertAlmostEqual(back[c]["t_rdone_end"], 22.433, places=5)
-        self.assertIn("kept from the table before (the runs before)", table.runs(self.out))
-
     def test_a_missing_run_fails(self):
         for victim in (self.run_dir / "spec" / "ctrl" / "ff_hot" / "run.log",
                        self.sh_dir / "spec" / "setuphold" / "sf_cold" / "setuphold.json",
