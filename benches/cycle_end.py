@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
-from figures import figures  # noqa: E402
-from model import expand, subckts  # noqa: E402
+from model import FigureError, expand, run_model, subckts  # noqa: E402
 
 def fail(msg):
     print(f"cycle-end check: {msg}", file=sys.stderr)
@@ -201,18 +200,13 @@ def main():
     w["time"] = [x * 1e9 for x in w["time"]]
 
     # the model on the same edges
-    vvp = work / "cycle_tb.vvp"
-    defs = [f'-DTOMXP_CORNER="{corner}"'] + [f"-DE{k}={es[k]:.4f}" for k in (1, 2, 3, 4)]
-    comp = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), *defs, "-o", str(vvp),
-                           str(ROOT / "model" / "tomxp.sv"), str(ROOT / "model" / "tomxp_cycle_tb.sv")],
-                          capture_output=True, text=True)
-    if comp.returncode != 0:
-        fail("iverilog: " + comp.stderr.strip())
-    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
-    (work / "cycle_tb.log").write_text(sim.stdout + sim.stderr)
-    mf = figures(sim.stdout)
-    if sim.returncode != 0 or any(f"model_ok_{k}" not in mf for k in (1, 2, 3, 4)):
-        fail("the model's cycle bench did not run through; see cycle_tb.log")
+    try:
+        rc, mf = run_model("tomxp_cycle_tb", work, corner, ROOT / "model",
+                           [f"-DE{k}={es[k]:.4f}" for k in (1, 2, 3, 4)])
+    except FigureError as e:
+        fail(str(e))
+    if rc != 0 or any(f"model_ok_{k}" not in mf for k in (1, 2, 3, 4)):
+        fail("the model's cycle bench did not run through; see tomxp_cycle_tb.log")
 
     dis = 0
     for k, op in enumerate(OPS, start=1):

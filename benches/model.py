@@ -122,6 +122,21 @@ def fail(msg):
     sys.exit(1)
 
 
+def run_model(tb, work, corner, include, defines=()):
+    """Compiles model/tomxp.sv with the bench model/TB in Icarus (the table from the folder include)
+    and runs it; returns (exit code, its printed figures); the log is work/TB.log. A compile error
+    raises FigureError."""
+    vvp = work / f"{tb}.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-I", str(include), f'-DTOMXP_CORNER="{corner}"', *defines,
+                           "-o", str(vvp), str(ROOT / "model" / "tomxp.sv"), str(ROOT / "model" / f"{tb}.sv")],
+                          capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise FigureError("iverilog: " + comp.stderr.strip())
+    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    (work / f"{tb}.log").write_text(sim.stdout + sim.stderr)
+    return sim.returncode, figures(sim.stdout)
+
+
 def subckts(path):
     names = set()
     for line in Path(path).read_text(errors="replace").splitlines():
@@ -220,17 +235,12 @@ def main():
     rows[corner] = row
     table.write(work / "tomxp_corners.svh", rows, f"benches/model.py at {corner} (this run) and the committed table")
 
-    vvdp = work / "read_tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-I", str(work), f'-DTOMXP_CORNER="{corner}"', "-o", str(vvdp),
-                           str(ROOT / "model" / "tomxp.sv"), str(ROOT / "model" / "tomxp_read_tb.sv")],
-                          capture_output=True, text=True)
-    if comp.returncode != 0:
-        fail("iverilog: " + comp.stderr.strip())
-    sim = subprocess.run(["vvp", "-n", str(vvdp)], capture_output=True, text=True)
-    (work / "read_tb.log").write_text(sim.stdout + sim.stderr)
-    icf = figures(sim.stdout)
-    if sim.returncode != 0 or "t_access_ns" not in icf or "bit_errors" not in icf:
-        fail("the model's read bench did not run through; see read_tb.log")
+    try:
+        rc, icf = run_model("tomxp_read_tb", work, corner, work)
+    except FigureError as e:
+        fail(str(e))
+    if rc != 0 or "t_access_ns" not in icf or "bit_errors" not in icf:
+        fail("the model's read bench did not run through; see tomxp_read_tb.log")
     try:
         err = access_error_pct(icf["t_access_ns"], t_tr)
         # 4. the committed table against the fields just built
