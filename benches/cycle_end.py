@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
-from model import FigureError, expand, run_model, subckts  # noqa: E402
+from model import FigureError, expand, run_model, spiceinit, subckts  # noqa: E402
 
 def fail(msg):
     print(f"cycle-end check: {msg}", file=sys.stderr)
@@ -163,10 +163,10 @@ def main():
     except (KeyError, ValueError) as e:
         fail(f"{e} is not set (run through signoff)")
     work.mkdir(parents=True, exist_ok=True)
-    osdi = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    if not (osdi / "psp103.osdi").is_file():
-        fail(f"the kit's compiled PSP model is missing under {osdi}")
-    (work / ".spiceinit").write_text("".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "psp103_nqs.osdi")))
+    try:
+        spiceinit(work)
+    except FigureError as e:
+        fail(str(e))
     rows = table.read(ROOT / "model" / "tomxp_corners.svh")
     if corner not in rows:
         fail(f"the model table has no row for {corner}")

@@ -122,6 +122,14 @@ def fail(msg):
     sys.exit(1)
 
 
+def spiceinit(work):
+    """ngspice reads .spiceinit from the folder that it runs in: the kit's PSP model (OSDI)."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    if not (osdi / "psp103.osdi").is_file():
+        raise FigureError(f"the kit's compiled PSP model is missing under {osdi}")
+    (work / ".spiceinit").write_text("".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "psp103_nqs.osdi")))
+
+
 def run_model(tb, work, corner, include, defines=()):
     """Compiles model/tomxp.sv with the bench model/TB in Icarus (the table from the folder include)
     and runs it; returns (exit code, its printed figures); the log is work/TB.log. A compile error
@@ -201,11 +209,10 @@ def main():
     except KeyError as e:
         fail(f"{e} is not set (run through signoff)")
     work.mkdir(parents=True, exist_ok=True)
-    # ngspice reads .spiceinit from the folder that it runs in: the kit's PSP model (OSDI)
-    osdi = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    if not (osdi / "psp103.osdi").is_file():
-        fail(f"the kit's compiled PSP model is missing under {osdi}")
-    (work / ".spiceinit").write_text("".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "psp103_nqs.osdi")))
+    try:
+        spiceinit(work)
+    except FigureError as e:
+        fail(str(e))
 
     committed_path = ROOT / "model" / "tomxp_corners.svh"
     committed = table.read(committed_path) if committed_path.is_file() else {}
