@@ -35,7 +35,7 @@ CHECKS = {
 FIG = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
 # Rows that check the committed model table have no figure off the table's corners: there the
 # control bench's post step prints table_corner = 0 and signoff exits 1 with the row "not measured".
-OFF_TABLE_ROWS = {"ctrl_table"}
+OFF_TABLE_ROWS = {"ctrl_table", "ctrl_table_typical"}
 
 
 def exit_misses(rc, log, figs):

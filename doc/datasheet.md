@@ -83,22 +83,22 @@ bisection on the control block with its decoders and drivers, schematic):
 
 | corner | VDD (V) | T (C) | access (ns) | write end (ns) | cycle end (ns) | setup (ns) | hold (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.60 | 27 | 11.42 | 13.69 | 37.23 | 4.23 | 1.43 |
-| ss_cold | 0.57 | 0 | 44.72 | 54.07 | 167.22 | 24.38 | 5.94 |
-| ff_hot | 0.66 | 70 | 4.13 | 4.97 | 26.52 | 1.38 | 0.57 |
-| sf_cold | 0.57 | 0 | 20.08 | 24.66 | 57.49 | 5.77 | 2.50 |
-| fs_hot | 0.66 | 70 | 6.55 | 7.73 | 27.67 | 2.72 | 0.91 |
+| tt | 0.60 | 27 | 11.44 | 13.69 | 37.41 | 4.23 | 1.43 |
+| ss_cold | 0.57 | 0 | 44.77 | 54.08 | 168.90 | 24.38 | 5.94 |
+| ff_hot | 0.66 | 70 | 4.14 | 4.97 | 26.52 | 1.38 | 0.57 |
+| sf_cold | 0.57 | 0 | 20.10 | 24.66 | 57.62 | 5.77 | 2.50 |
+| fs_hot | 0.66 | 70 | 6.55 | 7.72 | 27.67 | 2.72 | 0.91 |
 
 Block delays behind the access (model table, run M4: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 | corner | CLK to EVAL | cell and sense | replica ratio r | RDONE to SAE | SAE to Q | RDONE to WL fall | RDONE to cycle end |
 |---|---|---|---|---|---|---|---|
-| tt | 2.60 | 3.82 | 1.65 | 0.75 | 1.77 | 4.79 | 28.33 |
-| ss_cold | 10.30 | 14.78 | 1.64 | 2.85 | 7.33 | 19.53 | 132.68 |
+| tt | 2.61 | 3.82 | 1.65 | 0.77 | 1.77 | 4.78 | 28.50 |
+| ss_cold | 10.30 | 14.73 | 1.65 | 2.88 | 7.33 | 19.53 | 134.35 |
 | ff_hot | 0.97 | 1.37 | 1.64 | 0.29 | 0.64 | 1.77 | 23.32 |
-| sf_cold | 4.37 | 6.86 | 1.71 | 1.24 | 2.74 | 8.56 | 41.38 |
-| fs_hot | 1.53 | 2.17 | 1.62 | 0.45 | 1.06 | 2.69 | 22.63 |
+| sf_cold | 4.38 | 6.86 | 1.71 | 1.26 | 2.73 | 8.56 | 41.51 |
+| fs_hot | 1.53 | 2.18 | 1.61 | 0.46 | 1.06 | 2.69 | 22.63 |
 
 Access on the transistors (the read bench on the extracted array, run CI7): 10.90 ns at tt, 43.62 ns at ss_cold, 3.90 ns at ff_hot, 19.48 ns at sf_cold, 6.19 ns at fs_hot (limit 60 ns).
 The model agrees with the transistors within the 15 % of the specification at every corner (the
@@ -138,26 +138,26 @@ VDDA and the charge that the pins take; read: the larger of reading 0000 after 1
 
 | corner | read (fJ) | write (fJ) | CE = 0 cycle (fJ) | standby (uA) | power at 5 MHz, alternating write and read (uW) |
 |---|---|---|---|---|---|
-| tt | 194.0 | 318.5 | 3.5 | 0.0090 | 1.281 |
-| ss_cold | 178.9 | 307.9 | 2.0 | 0.0008 | 1.217 |
-| ff_hot | 300.0 | 450.5 | 61.6 | 0.4505 | 1.876 |
-| sf_cold | 172.5 | 290.6 | 2.6 | 0.0039 | 1.158 |
-| fs_hot | 251.6 | 378.9 | 16.8 | 0.1083 | 1.576 |
+| tt | 195.7 | 318.3 | 3.5 | 0.0090 | 1.285 |
+| ss_cold | 181.2 | 308.6 | 2.0 | 0.0008 | 1.225 |
+| ff_hot | 302.6 | 450.4 | 61.7 | 0.4517 | 1.882 |
+| sf_cold | 173.9 | 290.7 | 2.7 | 0.0039 | 1.162 |
+| fs_hot | 254.0 | 378.8 | 16.8 | 0.1086 | 1.582 |
 
 By part (fJ; model table, run M4):
 
 | corner | op | ctrl | rowdec | coldec | wdrv | pins | sense | array |
 |---|---|---|---|---|---|---|---|---|
-| tt | read | 62.8 | 26.5 | 44.3 | 0.1 | 5.9 | 53.9 | 0.3 |
-| tt | write | 70.3 | 39.7 | 13.6 | 165.1 | 10.4 | 14.8 | 4.7 |
-| ss_cold | read | 57.8 | 23.1 | 44.1 | 1.7 | 4.7 | 47.6 | 0.0 |
-| ss_cold | write | 64.4 | 35.2 | 17.9 | 153.7 | 8.1 | 24.5 | 4.1 |
-| ff_hot | read | 88.3 | 44.8 | 62.6 | 3.9 | 6.7 | 79.4 | 14.2 |
-| ff_hot | write | 97.9 | 61.0 | 23.2 | 201.8 | 12.3 | 34.8 | 19.6 |
-| sf_cold | read | 55.8 | 23.3 | 38.7 | 0.1 | 5.1 | 49.5 | 0.0 |
-| sf_cold | write | 62.4 | 34.3 | 11.8 | 155.1 | 8.7 | 13.1 | 5.1 |
-| fs_hot | read | 79.1 | 34.1 | 56.1 | 1.6 | 6.7 | 68.3 | 5.6 |
-| fs_hot | write | 88.3 | 50.3 | 17.4 | 178.2 | 12.0 | 22.4 | 10.3 |
+| tt | read | 64.6 | 26.5 | 44.3 | 0.1 | 5.9 | 53.9 | 0.3 |
+| tt | write | 70.3 | 39.7 | 13.5 | 165.2 | 10.2 | 14.8 | 4.7 |
+| ss_cold | read | 59.9 | 23.1 | 44.1 | 1.7 | 4.7 | 47.7 | 0.0 |
+| ss_cold | write | 65.1 | 35.3 | 17.9 | 153.7 | 8.1 | 24.5 | 4.1 |
+| ff_hot | read | 90.9 | 44.9 | 62.6 | 3.9 | 6.7 | 79.4 | 14.2 |
+| ff_hot | write | 98.0 | 61.0 | 23.1 | 201.7 | 12.3 | 34.8 | 19.6 |
+| sf_cold | read | 57.3 | 23.2 | 38.7 | 0.1 | 5.1 | 49.5 | 0.0 |
+| sf_cold | write | 62.3 | 34.3 | 11.9 | 155.3 | 8.7 | 13.1 | 5.1 |
+| fs_hot | read | 81.4 | 34.1 | 56.2 | 1.6 | 6.7 | 68.4 | 5.6 |
+| fs_hot | write | 88.3 | 50.2 | 17.4 | 178.2 | 12.0 | 22.4 | 10.3 |
 
 Locked rows on the transistors (run CI7, extracted array): read energy 185.01 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
