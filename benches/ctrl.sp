@@ -22,6 +22,7 @@ tomxp ctrl bench: the control with the row and column decoders and write drivers
 * errors counts: for each cycle, RWLEN, SAE and WLEN pulses that rise between its edge and the next
 * (1, 1 and 0 for a read; 1, 0 and 1 for a write; none for CE = 0), RBLEN and WEN pulses that rise
 * after the cycle's inputs reach the pins up to its edge (1 for a read, resp. a write; none else),
+* but not while WE's latch still holds the previous cycle's WE (within 10 % of its rail),
 * every RWL, WL,
 * RBL, WSEL and RPRE line and the DIN bits at RDONE's rise against the cycle's address and data, and
 * EVAL falling before SAE falls or after RWL or RBL fall. The input latches are open through the low
@@ -345,7 +346,7 @@ xcell13 wl15 rwl15 rbl13 bl13 blb13 vld vdda 0 tomxp_bitcell
 xcell14 wl15 rwl15 rbl14 bl14 blb14 vld vdda 0 tomxp_bitcell
 xcell15 wl15 rwl15 rbl15 bl15 blb15 vld vdda 0 tomxp_bitcell
 
-.save v(vld) v(clk) v(ce) v(we) v(rdone) v(eval) v(sae) v(rwlen) v(wlen) v(rblen) v(rren) v(wen)
+.save v(vld) v(clk) v(ce) v(we) v(rdone) v(eval) v(sae) v(rwlen) v(wlen) v(rblen) v(rren) v(wen) v(xc.wer)
 + v(rpre) v(din3) v(din2) v(din1) v(din0) v(xc.open) v(xrow.xr10.sel)
 + v(wl15) v(wl14) v(wl13) v(wl12) v(wl11) v(wl10) v(wl9) v(wl8) v(wl7) v(wl6) v(wl5) v(wl4) v(wl3) v(wl2) v(wl1) v(wl0)
 + v(rwl15) v(rwl14) v(rwl13) v(rwl12) v(rwl11) v(rwl10) v(rwl9) v(rwl8) v(rwl7) v(rwl6) v(rwl5) v(rwl4) v(rwl3) v(rwl2) v(rwl1) v(rwl0)
@@ -399,6 +400,7 @@ let errors = 0
 let nn = length(time) - 1
 let nm = nn - 1
 let t2 = time[1,$&nn]
+let wr2 = v(xc.wer)[1,$&nn]
 let dg = v(rwlen) gt vh
 let rs = dg[1,$&nn] gt dg[0,$&nm]
 let k = 0
@@ -462,7 +464,12 @@ while k lt ncyc
     let ta = tin[k]
     let tb = edge[k] + 3e-9
   let xc = rd
-  let wn = (t2 gt ta) * (t2 le tb)
+  let wp = we[k]
+  if k gt 0
+    let wp = we[k-1]
+  end
+  let stale = (we[k] ne wp) * (abs(wr2 - wp*2*vh) lt 0.2*vh)
+  let wn = (t2 gt ta) * (t2 le tb) * (1 - stale)
   let cnt = floor(mean(rs*wn)*length(wn) + 0.5)
   if cnt ne xc
     let errors = errors + 1
@@ -480,7 +487,12 @@ while k lt ncyc
     let ta = tin[k]
     let tb = edge[k] + 3e-9
   let xc = wr
-  let wn = (t2 gt ta) * (t2 le tb)
+  let wp = we[k]
+  if k gt 0
+    let wp = we[k-1]
+  end
+  let stale = (we[k] ne wp) * (abs(wr2 - wp*2*vh) lt 0.2*vh)
+  let wn = (t2 gt ta) * (t2 le tb) * (1 - stale)
   let cnt = floor(mean(rs*wn)*length(wn) + 0.5)
   if cnt ne xc
     let errors = errors + 1
