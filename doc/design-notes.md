@@ -1124,3 +1124,78 @@ bench's access and standby currents are on the extracted array, the rest schemat
   than the table before (sf_cold 2.5946 to 2.5015, ss_cold 5.9714 to 5.9397, tt 1.4472 to 1.4314,
   ff_hot 0.5744 to 0.5717, fs_hot 0.9076 to 0.9073 ns), with no change to the control or the
   search since that table; cause not looked into.
+
+## The strobe's end, crossings and CI time (this release)
+
+Review of the energy release, E4 and E6; runs named as in the README (E4a, E4c, E4m: the read deck
+of a `signoff sim ... read --corner tt` run folder on commit 8fffe47, its reltol or control edited and
+rerun by hand with ngspice, every node written; V: `signoff sim signoff/tomxp.toml BENCH --corner C`
+on commit ac3f283, the mended control; all on the extracted array with the periphery's schematic
+transistors, or the control bench's schematic).
+
+- **The reads depended on the solver's tolerance (review of the energy release, E4).** The read deck
+  at tt with reltol 1e-3 (in place of 1e-4, nothing else changed; run E4a: CI7's deck through
+  `signoff sim ... read --corner tt --at clk_high=100n` on commit 8fffe47, rerun by hand with ngspice
+  and every node saved, extracted array) read 2 wrong bits: the first read (cycle 2, address 0,
+  1010 expected) left Q at 0000, Q3 and Q1 wrong; SAE never rose in that cycle (SAEB stayed at 0.60 V),
+  and the three later reads strobed. The solver's points through RDONE's rise in that cycle, at
+  each tolerance (V):
+
+  | reltol | t (ns) | RDONE | RDL | END1 | RGO | SAEB | SAE |
+  |---|---|---|---|---|---|---|---|
+  | 1e-3 | 409.61 | -0.02 | 0.00 | 0.00 | 0.60 | 0.60 | 0.00 |
+  | 1e-3 | 411.55 | 0.58 | 0.45 | 0.47 | 0.23 | 0.60 | 0.00 |
+  | 1e-3 | 413.62 | 0.60 | 0.60 | 0.60 | 0.00 | 0.60 | 0.00 |
+  | 1e-4 | 409.79 | 0.57 | -0.01 | 0.00 | 0.60 | 0.44 | -0.02 |
+  | 1e-4 | 410.72 | 0.60 | 0.23 | 0.00 | 0.60 | 0.00 | 0.59 |
+  | 1e-4 | 412.04 | 0.60 | 0.60 | 0.58 | 0.16 | -0.03 | 0.60 |
+  | 1e-4 | 413.44 | 0.60 | 0.60 | 0.60 | 0.00 | 0.57 | 0.40 |
+
+  Cause: a race in the control, which the tight tolerance hid. The strobe SAE = RDONE and RGO was
+  ended by END1, RDONE's own copy five gates on (RDLB, RDL, e1, END1, RGO): the pulse existed only
+  because that copy was slower than the one gate from RDONE to SAEB, with nothing tying its end to
+  its start. At reltol 1e-3 the solver took a 1.94 ns step across RDONE's rise (8 points from 407
+  to 415.5 ns, against 109 at 1e-4); in one implicit step the whole chain settled, RGO fell with
+  RDONE, and SAEB never saw both inputs high. The control's nodes hold a few fF, whose charge lies
+  under chgtol (1e-14 C), so the step's error estimate hardly sees them: the same deck at reltol
+  1e-3 with chgtol 1e-16 read right (0 wrong bits, access 10.80 ns against 10.90 at 1e-4, run
+  E4c) but took 674 s against 275 s. Fix: SAE ends from itself: SEND, a set-reset latch set by SAE
+  and cleared with RDL while ARMB is high, takes END1's place in RGO, so the pulse ends only after
+  it has risen (two NOR2s off the timed paths). The read deck at tt with reltol 1e-3 on the mended
+  control (run E4m) reads 0 wrong bits, SAE 3.63 ns wide, in 228 s; the solver now steps through
+  SAE's rise (SAE 0.58 V at 411.44 ns before RGO falls at 412.33). The benches keep reltol 1e-4.
+- **What the mend cost and moved** (runs V, against the same benches on commit 8fffe47): the control
+  bench reads 0 errors at tt, ss_cold and ff_hot and at its crossing row's point (0.57 V, 70 C);
+  the SAE pulse 3.621 ns at tt (3.563 before), 1.251 ns at ff_hot, 17.40 ns at ss_cold; RDONE to SAE
+  0.771 ns at tt (0.759), 2.882 at ss_cold (2.845), 0.293 at ff_hot (0.289); RDONE to the read
+  column's RBL fall 19.53 ns at tt (19.17), 94.93 at ss_cold (93.12), 6.53 at ff_hot (6.41). The read
+  bench at tt (eight cycles, the bench before this release's pattern): access 10.925 ns (10.900),
+  read-0 margin 361.79 mV (361.70), SAE 3.286 ns wide (3.349), 0 wrong bits. The energy bench at tt:
+  read_fj 187.07 fJ (185.01), the control's part 59.07 fJ (57.33): SEND's two NOR2s, their gate loads
+  on SAE and ARMB and the latch's nodes cost 1.7 fJ a read, and the read energy stays under the
+  read-energy issue's 190 fJ with 2.9 fJ to spare. The setup and hold search was run again on the
+  mended control (make setuphold, run S5): setups equal to the table before within 0.0001 ns, holds
+  0.003 to 0.093 ns shorter; the search's program was split into callable parts afterwards (the
+  unit tests' refactor, shown to give the same answers on 200 fake circuits), so S5 ran the program
+  before that split.
+- **`make crossings` counted the control as missing at all six crossings** (run X7, the section on
+  macro benches above): mended. tools/crossings.py now reads the post steps' figures too, and a
+  control run's exit 1 is no miss where its only unmet row is ctrl_table "not measured" and the
+  bench's post step printed table_corner = 0 (the point is off the table's corners); any other
+  non-zero exit stays a miss. Checked on one crossing run (ctrl at ss, 0.66 V, 70 C: errors 0,
+  ctrl_table not measured): no miss; the same log with another exit code or without table_corner: a
+  miss. `make crossings` itself was not run again.
+- **`make crossings` on this release (run X8) counted one control error at ff, 0.57 V, 0 C**: "rblen
+  rose 1 times in the cycle of the edge at 1800 ns, expected 0" (the write after a short-phase read,
+  whose inputs change 5 ns after CLK falls). The same deck with the control before SEND read 0
+  errors; both were rerun by hand with the control's nodes written. In both, the read's cycle ends
+  after CLK falls, OPEN rises at about 1623 ns, ARM sets at about 1625.4 ns while WE's latch still
+  holds the read's WE = 0 (the new WE reaches the pin at about 1625.7 ns and WER at about 1626.8), so
+  RBLEN pulses for about 1.5 ns in the write's low phase: the pulse that the bench's header allows
+  (no WL, RWL, EVAL or SAE moves in the low phase). The bench counted pulses from the source's input
+  change (1625.5 ns); with SEND's gate on ARMB the pulse rose 0.2 ns later, 0.06 ns past that time,
+  and was counted. Cause: the bench's window told the allowed pulse from a wrong one by time alone.
+  Fix: the bench leaves out an RBLEN or WEN rise while WER still holds the previous cycle's WE
+  (within 10 % of its rail), where WE changes; a pulse after WER has taken the cycle's WE is still
+  counted. Rerun (`signoff sim`, commit 0f2900f's bench): errors 0 at ff, 0.57 V, 0 C; at tt errors
+  0 and ctrl_table met; the control at all six crossings again in run X8b (the README's crossings).
