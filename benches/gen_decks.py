@@ -186,8 +186,8 @@ CTRL_IC = (".ic v(xdut.xctrl.go)=0 v(xdut.xctrl.xgo.s1)={vdd} v(xdut.xctrl.rdl)=
            "v(xdut.xctrl.rdlb)={vdd} v(xdut.xctrl.wer)=0")
 
 
-def control_open(tstop, trip=False, tstep=0.2):
-    out = [CTRL_IC, ".control", "set num_threads=1", f"tran {tstep:g}n {tstop:g}n 0 {TMAX:g}n uic",
+def control_open(tstop, trip=False, tstep=0.2, tmax=TMAX):
+    out = [CTRL_IC, ".control", "set num_threads=1", f"tran {tstep:g}n {tstop:g}n 0 {tmax:g}n uic",
            "let vh = v(vdd)[0]*0.5", "let nlast = length(time)-1"]
     return out + (trip_control() if trip else [])
 
@@ -301,7 +301,9 @@ def func():
     lines = header("func", about, "func.ic") + sources(ops) + save_common()
     lines += [".save " + " ".join(f"v({ic.node(r, c, 'q')})" for c in range(ic.COLS)) for r in range(ic.ROWS)]
     lines += [".save " + " ".join(sorted({f"v(xdut.wl{r})" for _, r, _ in flips}))]
-    lines += [Q_IC] + control_open(t_stop(ops)) + q_checks(checks) + cell_checks(final) + flip_lines(flips)
+    # a 10 ns step limit: with 20 ns the run at sf_cold stopped on 'timestep too small' at 6.01 us
+    # (node xdut.xctrl.clkl; design notes)
+    lines += [Q_IC] + control_open(t_stop(ops), tmax=10.0) + q_checks(checks) + cell_checks(final) + flip_lines(flips)
     lines += strobed
     lines += ["let bit_errors = read_errors + cell_errors",
               f'echo "n_read_bits = {4 * len(checks)}"',

@@ -1199,3 +1199,16 @@ transistors, or the control bench's schematic).
   (within 10 % of its rail), where WE changes; a pulse after WER has taken the cycle's WE is still
   counted. Rerun (`signoff sim`, commit 0f2900f's bench): errors 0 at ff, 0.57 V, 0 C; at tt errors
   0 and ctrl_table met; the control at all six crossings again in run X8b (the README's crossings).
+- **CI8 failed: the function run at sf_cold stopped on 'timestep too small'** at 6.01 us of its
+  6.8 us (node xdut.xctrl.clkl, 13 ns after the edge of cycle 30, a read of the inverse phase;
+  `.ci/run` on commit 9d395c0, exit 2, every other row met). Neither the function pattern of this
+  release nor the mended control had been run at sf_cold together before (the pattern's runs were at
+  tt, ss_cold and ff_hot on the control before SEND). Cause, as far as found: the near-singular
+  circuit matrix of the nodes that only off devices touch, which rshunt covers in most runs (the
+  section on macro benches above), here with the solver's 20 ns step limit. The same deck rerun by
+  hand from CI8's run folder: with vntol 1e-5 it stopped earlier (2.41 us, the same node); with a
+  10 ns step limit it ran through (0 bit errors, 16 of 16 reads strobed, slowest flip 11.443 ns, the
+  figure that CI8's partial run had printed), in about 18.5 minutes beside two other runs; a 5 ns
+  limit was stopped unfinished. Fix: the function deck alone takes a 10 ns step limit (the
+  generator's control_open(tmax=...)); its figures at the other four corners are compared with
+  CI8's in CI9 (README).
