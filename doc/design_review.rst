@@ -395,3 +395,71 @@ one reviewer then read the plan for closing the read energy. Eleven findings.
      - setup 38.9 % spare at ss_cold (worst register-to-register path), hold 103 % at ff_hot; path_diffs 0 (CI7)
      - CI7 (bistpath and bist_paths)
      - open on signoff/pending (tool:), the own check met
+
+
+Review of the energy release
+----------------------------
+
+One reviewer read the circuits, benches, model and datasheet of the release in which the read
+energy was met; three more findings came from the runs and the design notes. Severity as the review
+rated it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - figure
+     - run
+     - state
+   * - E1 the model's and the datasheet's cycle end about 45 ns early at ss_cold
+     - ss_cold: a write at 0, the next edge 140 ns after it: END2 still holds M low, GO never sets and the edge is lost, while the model sees no busy violation and writes the next word
+     - medium
+     - the cycle end measured on the control bench to the control's idle (RDONE low, RDLB high, GO low, M set, OPEN high) plus the lines' settling (the last of 41 decoder, column and data nodes within 10 % of its rail), the worse of a read and a write with 20 ns CLK high phases; the model's busy check and the datasheet's timing table on it
+     - bench cycleend (row cycle_end, ss_cold): a write, then edges at the model's cycle end less 30 ns and plus 5 ns, the control bench's circuit against the model on the same edges; ctrl_table and ctrl_table_typical hold the figure against the table
+     - cycle end 168.9 ns after the edge at ss_cold (127.7 before), 31.1 ns inside the 200 ns cycle; cycle_end 0 edges where the transistors and the model differ; with the old cycle end (RDONE to end 93.1 ns) the same check gave 1
+     - M5 and S5 (model table); CI9 (cycleend, schematic control and model); L (the check with the old cycle end, the model bench's design notes)
+     - fixed
+   * - E2 the function pattern could pass a read that never strobes, and never wrote the checkerboard
+     - reads of 3 and 60 back to back with the same word (1111): a read of 60 that never strobes, or returns word 3, passes; the checkerboard is preset and read, never written
+     - medium
+     - rows 0 and 15 preset to the inverse; the checkerboard written and read at the eight words, then the inverse; each read changes every Q bit (Q latches start at 0000); reads_strobed counts the reads whose SAE pulsed and whose Q bits all moved to the expected word inside their cycle
+     - locked row function (every corner) and project row function_strobes (reads_missed, every corner), both from the function runs
+     - 0 bit errors and 16 of 16 reads strobed at every corner; slowest flip before WL falls 2.1 ns (ff_hot) to 22.3 ns (ss_cold), 64 flips
+     - CI9 (extracted)
+     - fixed
+   * - E3 the slowest access that the README named was never timed
+     - a read after a CE = 0 cycle with a 20 ns CLK low phase at ss_cold waits for ARM, the RBLs and RDY after the edge; the short-phase runs checked only its bits
+     - low
+     - the read bench's cycle 10 times it (t_access_short_low_ns); it is not slower, since RWL and the replica do not wait for the column lines (only EVAL does), so the model's access serves it and the model has no term of its own; the datasheet says so
+     - project row read_access_short_low (max 60 ns, every corner)
+     - 43.66 ns at ss_cold against 43.74 ns for the far reads after normal phases (10.92/10.93 tt, 3.906/3.907 ff_hot, 19.49/19.54 sf_cold, 6.202/6.205 fs_hot)
+     - CI9 (extracted)
+     - fixed
+   * - E4 the reads depended on the solver's tolerance
+     - read deck at tt with reltol 1e-3: the first read never strobed (Q3 and Q1 wrong); the strobe's end (END1, RDONE's copy five gates on) settled with RDONE in one 1.94 ns step
+     - medium
+     - SAE ends from itself: SEND, a set-reset latch set by SAE and cleared with RDL, takes END1's place in RGO (the cause and the waveform in the design notes); the benches keep reltol 1e-4
+     - the read deck at tt with reltol 1e-3 on the mended control (run E4m); every row at every corner in CI
+     - 0 wrong bits at reltol 1e-3 (2 before); SAE 3.63 ns wide there; read energy 187.07 fJ at tt (185.01 before, the latch's 1.7 fJ)
+     - E4a, E4m (extracted, by hand); V (energy at tt); CI9 (every row)
+     - fixed
+   * - E5 the project's own measurement code had no tests
+     - the model bench's extraction and access error, the setup and hold bisection, the energy map's sums, the figure and table readers and the bench-minute count had no known-answer test
+     - medium
+     - tests/unit (Python unittest), run by make unit and first by make test: known answers tight enough to catch a factor of 2 or a swapped edge or sign, worsts picked in both orders, missing or garbled inputs that must fail
+     - make unit in make test
+     - 47 tests, under a second
+     - CI9 (make test's first step)
+     - fixed
+   * - E6 CI cost 3.2 times the function row's own runs
+     - 255 bench-minutes and 38 minutes on an idle 8-core machine; 133 minutes with two cores against CI's 120
+     - high
+     - the model bench from block benches (the control bench, the column slice) and one short macro read a corner; the read bench's short phases folded into one pattern (five runs, not eight); the slices' unread rows merged (readmc 678 to 454 devices, writemc 701 to 533); the faults aimed at one-run rows; make test prints the bench-minutes and the ratio
+     - tools/bench_minutes.py --ratio on the CI run
+     - CI9: 217.9 bench-minutes over 27.9 minutes of runs, ratio 2.22 (func 98.0 in its five runs; read 32.2, writemc 20.6, readmc 20.4, ctrl 15.1, model 9.4, the rest 22.3); 33.6 minutes in all on 8 idle cores
+     - CI9 (tools/bench_minutes.py --ratio, printed by make test)
+     - NOT met: 2.22 against the bar of 2.0 (3.17 before); the levers left are in the design notes

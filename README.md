@@ -10,15 +10,20 @@ each self-timed cycle.
 
 State: every block is closed at the five corners, and the array is drawn (`layout/tomxp_array.py`),
 checked (DRC, LVS) and extracted; every macro bench simulates the whole macro with the extracted
-array. Every locked row of the specification is met, the read energy among them (185.0 fJ at tt,
-run CI7, after two redraws of the core cell, the held replica and a control that moves fewer nodes;
-the design notes give each attempt and the energy map). The timed SystemVerilog model
-(`model/tomxp.sv`) agrees with the transistors' read access within 6.0 % at every corner (CI7); the March C- self-test controller
-(`rtl/tomxp_bist.sv`) passes its Icarus benches and closes the stock OpenROAD flow at the kit's
-1.08 and 1.32 V corners, and an own check simulates its worst paths at 0.6 V; the datasheet is
-`doc/datasheet.md`. Only a last line `SIGNOFF PASS` from `signoff run` is signed off: the macro's
-and the array's sign-off end `SIGNOFF PASS` in CI7; `signoff/pending` still lists two items (below
-the table). CI takes 71 minutes on 8 cores, over the 45-minute bar (CI time, below).
+array. Every locked row of the specification is met (run CI9), the read energy among them (187.07 fJ
+at tt; the design notes give each attempt and the energy map). The timed SystemVerilog model
+(`model/tomxp.sv`) takes its energies and leakage from block benches and agrees with the
+transistors' read access within 5.9 % at every corner (CI9); its cycle end is the control's
+idle plus the lines' settling (168.9 ns at ss_cold), checked against the transistors at ss_cold. The
+March C- self-test controller (`rtl/tomxp_bist.sv`) passes its Icarus benches and closes the stock
+OpenROAD flow at the kit's 1.08 and 1.32 V corners, and an own check simulates its worst paths at
+0.6 V; the datasheet is `doc/datasheet.md`. Only a last line `SIGNOFF PASS` from `signoff run` is
+signed off: the macro's and the array's sign-off end `SIGNOFF PASS` in CI9; `signoff/pending` still
+lists two items (below the table).
+
+CI (`.ci/run`, run CI9 on a fresh clone beside the project, 8 idle cores): 33.6 minutes, 217.9
+bench-minutes, 2.22 times the function row's own five runs (98.0 bench-minutes). The bar
+of 2.0 is NOT met (3.2 before this release); the section CI time below says where the minutes go.
 
 ## Block diagram
 
@@ -55,28 +60,29 @@ the gates that CLK drives. A, D, CE and WE are sampled on the rising CLK edge: t
 are open while CLK is low and the previous cycle has ended, so the row and column decoders and the
 column lines settle before the edge. Q changes once per read, at the strobe, and holds through writes
 and idle cycles. A cycle, once started, is ended only by the replica (RDONE), whatever the clock's
-duty cycle; a CLK low phase too short to settle the column lines before the edge (20 ns at ss_cold
-after a CE = 0 cycle) lengthens that cycle's access, and EVAL waits for the lines.
+duty cycle; where a CLK low phase is too short to raise the column lines before the edge (20 ns at
+ss_cold after a CE = 0 cycle or a read), EVAL waits for them, but RWL and the replica do not, and
+that read is no slower (43.66 ns at ss_cold against 43.74 ns, read bench, CI9).
 
 ## Results at a glance
 
-The specification's rows and their worst figures (run CI7 below unless named; "extracted" is the
+The specification's rows and their worst figures (run CI9 below unless named; "extracted" is the
 extracted array in the whole macro with the periphery's schematic transistors):
 
 | row | limit | worst figure | where | source, run | met? |
 |---|---|---|---|---|---|
-| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI7 | met |
-| read access | max 60 ns | 43.62 ns | ss_cold | extracted, CI7 | met |
-| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI7 | met |
-| SBL read-1 margin, 15 cells leaking | min 100 mV | 271.2 mV | ff_hot | extracted, CI7 | met |
-| read energy | max 200 fJ | 185.01 fJ | tt | extracted, CI7 | met |
-| unselected SBL droop | max 20 mV | 1.10 mV | tt | extracted, CI7 | met |
-| average power at 5 MHz | max 2 uW | 1.10 uW | tt | extracted, CI7 | met |
-| standby leakage | max 2 uA | 0.554 uA | ff_hot | extracted, CI7 | met |
-| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI7 | met |
-| model read access against the transistors | max 15 % | 5.98 % | ff_hot | model against extracted, CI7 | met |
-| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI7 | met |
-| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI7 | met |
+| function | 0 bit errors, every corner | 0 at every corner | all five | extracted, CI9 | met |
+| read access | max 60 ns | 43.74 ns | ss_cold | extracted, CI9 | met |
+| hold SNM, mean - 3 sigma | min 60 mV | 218.0 mV | ss_cold, 70 C | bitcell schematic, mismatch, CI9 | met |
+| SBL read-1 margin, 15 cells leaking | min 100 mV | 271.2 mV | ff_hot | extracted, CI9 | met |
+| read energy | max 200 fJ | 187.07 fJ | tt | extracted, CI9 | met |
+| unselected SBL droop | max 20 mV | 1.09 mV | tt | extracted, CI9 | met |
+| average power at 5 MHz | max 2 uW | 1.11 uW | tt | extracted, CI9 | met |
+| standby leakage | max 2 uA | 0.555 uA | ff_hot | extracted, CI9 | met |
+| write margin (stretch), mean - 3 sigma | min 40 mV | 50.5 mV | ss_cold, 0 C | bitcell schematic, mismatch, CI9 | met |
+| model read access against the transistors | max 15 % | 5.85 % | ff_hot | model against extracted, CI9 | met |
+| self-test bench, reset test | 0 failures | 0, 0 | one run | model, Icarus, CI9 | met |
+| self-test flow: setup, hold slack; DRC; clock period | min 0 ns; 0; max 200 ns | 38.09 ns, 0.086 ns; 0; 200 ns | 1.08 V slow, 1.32 V fast | OpenROAD, CI9 | met |
 
 Not met or not built (`signoff/pending`, which CI prints): the controller's timing at 0.6 V cannot
 be timed by the flow (a `tool:` row: the kit's standard cells have no Liberty below 1.08 V; the own
@@ -209,81 +215,107 @@ slices with the extraction's line loads. Only the rows marked model come from th
   below gives its figures.
 - **EMF**: `make energy-map` on commit def7361 (the design notes give its top 15 against EM0's);
   **EM7**: the same on commit 5327c4a (this release).
+- Runs of this release (2026-12-25 and 26), each named where its figures stand:
+  - **L**: `signoff sim signoff/tomxp.toml BENCH --corner C` runs while designing (the design notes
+    give each with its commit), among them **V** (the control with SEND: ctrl at tt, ss_cold and
+    ff_hot, read and energy at tt, commit ac3f283) and **E4a, E4c, E4m** (the read deck of a read run
+    at tt rerun by hand at reltol 1e-3, with chgtol 1e-16, and with the mended control).
+  - **S5**: `make setuphold`'s search at the five corners on the mended control (commit ac3f283,
+    52 minutes one corner at a time). **M5**: `make model`'s simulations (model and ctrl at the five
+    corners, 13 minutes at four at once, on commit 19f1c23), collected with S5 into
+    `model/tomxp_corners.svh`.
+  - **C2**: `make curves` (24 sweep points and the ss_cold waveform, 45.3 minutes at three at once).
+  - **X8, X8b**: `make crossings` and the control bench at the crossings again (Crossings, below).
+  - **CI8**: `.ci/run` on a fresh clone of commit 9d395c0 beside the project, empty HOME, idle 8
+    cores: exit 2 in 33.7 minutes. The function run at sf_cold stopped on 'timestep too small' at
+    6.01 us (node xdut.xctrl.clkl) and gave no figure, so rows function and function_strobes were
+    not measured there; every other row was met at every corner, the faults caught (3 of 3, 344 s),
+    the array's SIGNOFF PASS. The design notes give the cause and the fix.
+  - **CI9**: the same on commit d40dc7c after that fix: exit 0 in 33.6 minutes
+    (2014 s), empty HOME, idle 8 cores; SIGNOFF PASS (38 of 38 rows met at every corner, 1680 s; the
+    three faults caught, 326 s), the array's SIGNOFF PASS (its layout fault caught), then the
+    pending list and the bench-minutes: 217.9 over 27.9 minutes of runs, ratio 2.22. Every figure
+    but the function runs' equals CI8's; the function row at tt moved its slowest flip by 0.002 ns
+    with the 10 ns step limit (5.606 against 5.608 ns) and equals CI8's at the other three corners
+    that CI8 ran.
 
 Mismatch rows give mean - 3 sigma of 50 fixed-seed samples; the write Monte Carlo row needs every
 sample to hold.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | source | met? |
 |---|---|---|---|---|---|---|---|---|
-| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI7 | met |
-| read_access (read.t_access_ns) | max 60 ns | 10.90 | 43.62 | 3.899 | 19.48 | 6.190 | extracted, CI7 | met |
-| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI7 | met |
-| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 271.2 |  | 309.9 | extracted, CI7 | met |
-| read_energy (energy.read_fj) | max 200 fJ, tt | 185.0 |  |  |  |  | extracted, CI7 | met |
-| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.099 |  |  |  |  | extracted, CI7 | met |
-| average_power (power.avg_uw) | max 2 uW, tt | 1.102 |  |  |  |  | extracted, CI7 | met |
-| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5536 |  |  | extracted, CI7 | met |
-| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI7 | met |
-| model_read_access (model.access_error_pct) | max 15 % | 4.853 | 2.510 | 5.977 | 3.049 | 5.857 | model against extracted, CI7 | met |
-| (model's read access, ns) |  | 11.43 | 44.72 | 4.13 | 20.08 | 6.55 | model, CI7 (table of M4) |  |
-| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI7 | met |
-| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI7 | met |
-| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI7 | met |
-| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI7 | met |
-| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI7 | met |
-| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI7 | met |
-| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI7 | met |
-| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, CI7 | met |
-| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, CI7 | met |
-| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table (M4), CI7 | met |
-| ctrl_table (project) | max 0 figures outside 0.05 ns | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table (M4), CI7 | met |
-| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI7 | met |
-| function_short_clock (project) | max 0 bits, ss_cold, CLK high 20 and 180 ns |  | 0, 0 |  |  |  | extracted, CI7 | met |
-| sbl_overshoot (project) | max 30 mV | 9.70 | 8.35 | 9.83 | 8.98 | 10.70 | extracted, CI7 | met |
-| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase |  | 6.81 | 10.60 |  |  | extracted, CI7 | met |
-| sbl_undershoot (project) | max 50 mV below VSS | 17.76 | 18.74 | 8.24 | 17.36 | 19.55 | extracted, CI7 | met |
-| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI7 | met |
-| read0_margin (project) | min 50 mV | 361.7 | 437.6 | 378.7 | 404.4 | 344.8 | extracted, CI7 | met |
-| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 226.6 |  | 257.3 | extracted, CI7 | met |
-| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI7 | met |
-| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI7 | met |
-| readmc_read0 (project) | min 30 mV |  | 305.4 |  | 340.4 |  | schematic slice, CI7 | met |
-| readmc_read1 (project) | min 30 mV |  |  | 239.9 |  | 284.1 | schematic slice, CI7 | met |
-| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice (held unselected rows), CI7 | met |
-| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI7 | met |
+| function (func.bit_errors) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI9 | met |
+| read_access (read.t_access_ns) | max 60 ns | 10.925 | 43.744 | 3.907 | 19.540 | 6.205 | extracted, CI9 | met |
+| hold_snm (snm.hold_snm_mv) | min 60 mV, ss_cold 0 and 70 C |  | 231.5 (0 C), 218.0 (70 C) |  |  |  | schematic, CI9 | met |
+| read1_margin (sbl.read1_margin_mv) | min 100 mV, ff_hot and fs_hot |  |  | 271.2 |  | 309.8 | extracted, CI9 | met |
+| read_energy (energy.read_fj) | max 200 fJ, tt | 187.07 |  |  |  |  | extracted, CI9 | met |
+| sbl_unselected_droop (energy.sbl_droop_mv) | max 20 mV, tt | 1.087 |  |  |  |  | extracted, CI9 | met |
+| average_power (power.avg_uw) | max 2 uW, tt | 1.106 |  |  |  |  | extracted, CI9 | met |
+| standby_leakage (leak.i_standby_ua) | max 2 uA, ff_hot |  |  | 0.5549 |  |  | extracted, CI9 | met |
+| write_margin, stretch (wm.write_margin_mv) | min 40 mV, ss_cold 0 and 70 C |  | 50.5 (0 C), 94.4 (70 C) |  |  |  | schematic, CI9 | met |
+| model_read_access (model.access_error_pct) | max 15 % | 4.803 | 2.378 | 5.852 | 2.992 | 5.619 | model against extracted, CI9 | met |
+| (model's read access, ns) |  | 11.44 | 44.77 | 4.14 | 20.10 | 6.55 | model, CI9 (table of M5, S5) |  |
+| bist_bench (bist.failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI9 | met |
+| bist_reset (bist.reset_failures) | max 0 | 0 |  |  |  |  | model, Icarus, CI9 | met |
+| bist_setup_slack (flow.setup_slack_ns) | min 0 ns | 38.09 |  |  |  |  | OpenROAD, 1.08 V slow, CI9 | met |
+| bist_hold_slack (flow.hold_slack_ns) | min 0 ns | 0.0855 |  |  |  |  | OpenROAD, 1.32 V fast, CI9 | met |
+| bist_drc (flow.drc_violations) | max 0 | 0 |  |  |  |  | OpenROAD routed, CI9 | met |
+| bist_clock_period (flow.clock_period_ns) | max 200 ns | 200 |  |  |  |  | OpenROAD, CI9 | met |
+| bist_paths (project) | max 0 lines | 0 |  |  |  |  | OpenROAD against the committed paths, CI9 | met |
+| bist_setup_0v6 (project) | min 20 %, ss_cold |  | 38.9 |  |  |  | kit transistor netlists, CI9 | met |
+| bist_hold_0v6 (project) | min 20 %, ff_hot |  |  | 103.0 |  |  | kit transistor netlists, CI9 | met |
+| model_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | model bench against the committed table (M5), CI9 | met |
+| ctrl_table (project) | max 0 figures outside 2 % (times 0.05 ns) | 0 | 0 | 0 | 0 | 0 | schematic control against the committed table (M5), CI9 | met |
+| ctrl_table_typical (project) | max 0, tt (the fault's row) | 0 |  |  |  |  | schematic control against the committed table (M5), CI9 | met |
+| cycle_end (project) | max 0 edges, ss_cold |  | 0 |  |  |  | schematic control against the model, CI9 | met |
+| function_typical (project) | max 0 bits, tt | 0 |  |  |  |  | extracted, CI9 | met |
+| function_strobes (project) | max 0 reads missed | 0 | 0 | 0 | 0 | 0 | extracted, CI9 | met |
+| function_short_clock (project) | max 0 bits, ss_cold (read bench, short phases) |  | 0 |  |  |  | extracted, CI9 | met |
+| sbl_overshoot (project) | max 30 mV | 9.73 | 8.34 | 10.57 | 8.97 | 10.74 | extracted, CI9 | met |
+| sbl_overshoot_short_low (project) | max 30 mV, 20 ns low phase | 9.73 | 6.66 | 10.57 | 8.91 | 10.74 | extracted, CI9 | met |
+| sbl_undershoot (project) | max 50 mV below VSS | 17.35 | 18.64 | 15.11 | 16.25 | 19.38 | extracted, CI9 | met |
+| read_access_short_low (project) | max 60 ns, after CE = 0 with a 20 ns low phase | 10.915 | 43.657 | 3.906 | 19.493 | 6.202 | extracted, CI9 | met |
+| read_errors (project) | max 0 bits | 0 | 0 | 0 | 0 | 0 | extracted, CI9 | met |
+| read0_margin (project) | min 50 mV | 358.4 | 425.0 | 378.2 | 398.3 | 343.6 | extracted, CI9 | met |
+| read1_margin_low_supply (project) | min 100 mV at 0.57 V |  |  | 226.6 |  | 257.5 | extracted, CI9 | met |
+| halfsel_snm (project) | min 20 mV at 0.57 V, 0 and 70 C |  | 88.4 (0 C), 78.3 (70 C) |  |  | 64.8 (0 C), 50.2 (70 C) | schematic, CI9 | met |
+| write_margin_sf (project) | min 0 mV |  |  |  | 46.1 |  | schematic, CI9 | met |
+| readmc_read0 (project) | min 30 mV |  | 303.8 |  | 339.9 |  | schematic slice, CI9 | met |
+| readmc_read1 (project) | min 30 mV |  |  | 239.3 |  | 282.7 | schematic slice, CI9 | met |
+| control_crossing_sf_hot (project) | max 0 errors, sf 0.57 V 70 C |  |  |  | 0 |  | schematic, CI9 | met |
+| writemc_errors (project) | max 0, every sample |  | 0 of 50 |  | 0 of 50 |  | schematic slice, CI9 | met |
 
-The drawn array alone (`signoff/array.toml`, CI7): DRC 0 markers, LVS match, extraction 1853.4 fF,
-its locked read-1 row met (269.6 mV at ff_hot, 308.3 mV at fs_hot, on Magic's full extraction),
+The drawn array alone (`signoff/array.toml`, CI9): DRC 0 markers, LVS match, extraction 1853.4 fF,
+its locked read-1 row met (269.6 mV at ff_hot, 308.2 mV at fs_hot, on Magic's full extraction),
 the layout fault caught; area 7,397 um2.
 
-The model rows' figures are CI7's, with the table of run M4; the bist rows are judged once (one
-Icarus run covers every model corner, and the flow times the kit's own standard-cell corners).
+The model rows' figures are CI9's, with the table of runs M5 and S5; the bist rows are judged once
+(one Icarus run covers every model corner, and the flow times the kit's own standard-cell corners).
 
-Other figures (CI7, tt unless named): write energy 292.5 fJ and read energy 148.5 fJ a cycle in the
-power bench (the mean of two each); func's slowest cell flip 2.1 ns (ff_hot) to 22.3 ns (ss_cold)
-before WL falls; the write Monte Carlo's slowest flip 26.5 ns (ss_cold) and 12.5 ns (sf_cold) before
-WL falls over its 50 samples each. Replica ratio r = 1.65 at ss_cold (readmc nominal, M4). Control at
-ss_cold (ctrl bench, CI7): CLK to RWL 10.39 ns, CLK to EVAL 10.30 ns, RDONE to SAE 2.85 ns. The read
-bench's RSBL lowest -7.9 (sf_cold) to -10.9 mV (fs_hot), SAE 1.13 ns (ff_hot) to 16.8 ns (ss_cold)
-wide.
+Other figures (CI9, tt unless named): write energy 292.4 fJ and read energy 150.2 fJ a cycle in the
+power bench (the mean of two each), WL pulse 8.81 ns; func's slowest cell flip 2.1 ns (ff_hot) to 22.3 ns (ss_cold) before WL
+falls; the write Monte Carlo's slowest flip 23.0 ns (ss_cold) and 11.8 ns (sf_cold) before WL falls
+over its 50 samples each. Replica ratio r = 1.65 at ss_cold (readmc nominal, M5). Control at ss_cold
+(ctrl bench, CI9): CLK to RWL 10.39 ns, CLK to EVAL 10.30 ns, RDONE to SAE 2.88 ns. The read bench's
+RSBL lowest -7.9 (sf_cold) to -10.9 mV (fs_hot), SAE 1.11 ns (ff_hot) to 16.4 ns (ss_cold) wide.
 
 ### Read energy against the plan's budget
 
 Energy bench at tt, extracted array, reading 0000 at address 63 after 1111 at address 0 (every
 address bit changes), by the top's per-block VDD branches: CI1 (the first drawn array), CI5 (the
-first redraw, the held replica, the first control trims) and CI7 (this release). The control block drives the EVAL line; the sense block holds the
+first redraw, the held replica, the first control trims), CI7 (the release before) and CI9 (this release). The control block drives the EVAL line; the sense block holds the
 SBLs, their precharge and the replica sense.
 
-| part (the plan's budget lines) | budget fJ | CI1 fJ | CI5 fJ | CI7 fJ |
-|---|---|---|---|---|
-| control: input latches, one-shot, clock input; the EVAL, SAE, RWLEN lines | 30 (+ EVAL line, in the 10 below) | 70.7 | 62.3 | 57.3 |
-| input pins | (in the 30 above) | 8.3 | 8.4 | 8.2 |
-| row decoder: predecode, SEL, RWL gate, driver and line | 25 | 23.8 | 24.5 | 23.2 |
-| column decoder: four RBL drivers and lines, RRBL (now RPRE) | 30 (+ RRBL, in the 20 below) | 66.5 | 45.9 | 40.9 |
-| sense: precharge, four SBLs, sense inverters, merge, latches, Q; replica RSBL and its sense | 10 + 25 + 20 + 20 = 75 | 67.4 | 55.7 | 53.4 |
-| write drivers (idle in a read) | - | 0.7 | 0.5 | 0.6 |
-| array supply VDDA (leakage; the SBL charge comes through the sense block's VDD) | (leakage 5) | 1.1 | 1.2 | 1.4 |
-| total | 165 (35 reserve) | 238.5 | 198.6 | **185.0** |
+| part (the plan's budget lines) | budget fJ | CI1 fJ | CI5 fJ | CI7 fJ | CI9 fJ |
+|---|---|---|---|---|---|
+| control: input latches, one-shot, clock input; the EVAL, SAE, RWLEN lines | 30 (+ EVAL line, in the 10 below) | 70.7 | 62.3 | 57.3 | 59.1 |
+| input pins | (in the 30 above) | 8.3 | 8.4 | 8.2 | 8.2 |
+| row decoder: predecode, SEL, RWL gate, driver and line | 25 | 23.8 | 24.5 | 23.2 | 23.2 |
+| column decoder: four RBL drivers and lines, RRBL (now RPRE) | 30 (+ RRBL, in the 20 below) | 66.5 | 45.9 | 40.9 | 41.2 |
+| sense: precharge, four SBLs, sense inverters, merge, latches, Q; replica RSBL and its sense | 10 + 25 + 20 + 20 = 75 | 67.4 | 55.7 | 53.4 | 53.6 |
+| write drivers (idle in a read) | - | 0.7 | 0.5 | 0.6 | 0.5 |
+| array supply VDDA (leakage; the SBL charge comes through the sense block's VDD) | (leakage 5) | 1.1 | 1.2 | 1.4 | 1.3 |
+| total | 165 (35 reserve) | 238.5 | 198.6 | 185.0 | **187.1** |
 
 The row is met (limit 200 fJ) after eight recorded attempts (the design notes, with the energy map
 before and after, `make energy-map`): the read stack reordered and RBL moved to Metal4 (review D1,
@@ -293,74 +325,81 @@ cell redrawn at 7.17 um with 0.20/0.25 RWL and RBL read devices and RBL on Metal
 replica's load chosen again from the 50-sample readmc), lighter WEN, EVALB and RWL driver, and a
 control in which GO sets ARM, so that the column enables and RDL's reset take ARM alone (D3). The
 control is still about twice its budget line; the RBL lines (D6 keeps their drivers) and the read
-row's RWL are the largest single branches. The aim of 170 fJ is not reached.
+row's RWL are the largest single branches. The aim of 170 fJ is not reached. This release's control
+ends the strobe from itself (SEND, review finding E4), at 1.7 fJ a read in the control (CI9).
 
 ### CI time
 
-Each bench's time in CI1, the sum over its runs (8 runs at once on 8 cores, so each run takes about
-1.6 times its time alone): func 117.5 minutes (5 runs, the longest 24.8), readmc 72.4 (200), writemc
-50.2 (100), read 35.4 (8), leak 8.2 (1), power 7.5 (1), sbl 5.1 (4), wm 3.4 (350), energy 2.7 (1),
-ctrl 1.6 (1), snm 0.7 (100): 305 minutes; the R5 fault 5.0 minutes (two read runs), the drawn
-array's sign-off 2.5 minutes. CI1 took 48.6 minutes, over the 45-minute bar. Then the read-1 half of
-readmc runs only its read (the row's `part = 1`, 160 ns instead of 365 ns of transient), the rows
-whose runs are long come first, and the array's sign-off runs beside the macro's: CI2 (commit 526f077, fresh clone beside the project): 42.4 minutes, SIGNOFF OPEN and the array's
-SIGNOFF PASS, the same figures as CI1 (readmc read 1: 210.0 mV at ff_hot, 258.6 mV at fs_hot).
+CI's cost is judged as a ratio, CI's bench-minutes (`tools/bench_minutes.py --ratio` on the run's
+folders, which `make test` prints at its end) over the function row's own five runs: machines of
+this kind differ by 2x in minutes, and a later one may have two cores, on which CI takes about half
+its bench-minutes plus the faults. The bar is 2.0; it was 3.2 before this release (255 bench-minutes
+and 38 minutes on an idle machine, 487 and 71.3 minutes in CI7 on a busy one).
 
-CI5's release took 84.5 minutes in the project's CI; CI6 (commit 8164eaf) 84.7 minutes, both over
-the 45-minute bar. CI6's benches, the sum over each one's runs with eight runs at once
-(`tools/bench_minutes.py` on its run folders): func 180.3 (5 runs, the longest 38.5), readmc 93.1
-(200), writemc 86.6 (100), read 74.9 (8), model 73.6 (5), ctrl 26.1 (6), power 10.1, leak 9.8,
-sbl 9.4 (4), wm 9.1 (350), energy 5.9, bistpath 2.9 (2), flow 2.8, snm 2.0 (100), bist 0.1: 587
-bench-minutes over 74.3 minutes of runs, then the faults (9.8 minutes). This release cut func to 27 cycles
-(37), leak to two transients (four), power to four measured cycles (eight), and the column slices'
-work (readmc's cold operating points, writemc's unselected rows), each checked against the figures
-before (design notes). In CI they saved little: a macro run is memory-bound (about 350 MB and 4179
-PSP devices, each with its own model copies, streamed at every Newton iteration), and with eight at
-once each runs about 1.5 times slower than beside three to five others (func at tt 36 minutes in
-CI6 against 24.9 in run L; leak 9.8 against 6.2; power 10.1 against 6.5). What is left is
-structural: the macro rows' own runs (func, read, model, power, leak, sbl, energy: about 365
-bench-minutes in CI6) on this machine's memory; the design notes list the levers measured and
-those left.
+| bench | runs | CI9 bench-minutes | before (idle machine) | what it simulates |
+|---|---|---|---|---|
+| func | 5 | 98.0 (longest 21.1) | 80.5 | the function row: 33 cycles of the whole macro a corner (27 before) |
+| read | 5 | 32.2 | 35.3 (8 runs) | the whole macro, 11 cycles with the short CLK phases folded in |
+| writemc | 100 | 20.6 | 32.6 | the write slice under mismatch |
+| readmc | 200 | 20.4 | 40.9 | the read slice under mismatch |
+| ctrl | 6 | 15.1 | 10.6 | the control bench, now also the model's energies and standby |
+| model | 5 | 9.4 | 32.8 | the column slice, one short macro read, Icarus |
+| the rest | | 22.3 | 22.7 | sbl, leak, power, energy, wm, snm, bistpath, flow, cycleend, bist |
+| total | | 217.9 in 27.9 min of runs | 255.4 in 32.8 | ratio 2.22 (3.17) |
 
-CI7 (commit 5327c4a, this release) took 71.3 minutes, still over the 45-minute bar: 487
-bench-minutes over 61.8 minutes of runs (func 153.2 in 5 runs, the longest 33.1; readmc 75.1 in
-200; writemc 70.1 in 100; read 64.1 in 8; model 59.2 in 5; ctrl 21.2 in 6; leak 8.3; wm 8.0 in
-350; sbl 8.0 in 4; power 8.0; energy 4.9; bistpath 2.5 in 2; flow 2.2; snm 1.7 in 100; bist 0.1),
-then the faults (9.1 minutes) and the pending list. The benches are CI6's, the circuits this
-release's; every bench took 14 to 21 % less than in CI6 on the same machine, though no bench
-changed its length and the device count is the same (the cause was not measured). The floor that the
-rows set, counted in the design notes: the locked function row alone is 28 us of whole-macro
-transient (5.6 us at each of five corners), about 125 bench-minutes alone and 153 here, so neither
-the 45-minute bar on 8 cores nor the 200 bench-minutes that a two-core machine would need within
-CI's 120 minutes is within reach of these benches on this simulator; both stay unmet.
+CI9 took 33.6 minutes in all (the sign-off's checks 1680 s, the faults 326 s), over the 30-minute
+aim and within the 45-minute bar on 8 cores. On two cores it would take about half its
+bench-minutes plus the faults, about 115 minutes by that rule (an estimate: no two-core run was
+made), against CI's 120.
+
+What this release cut, each measured where it was made (design notes): the model bench's whole-macro
+pattern (5.8 us of transient a corner) gave way to one short macro read (2.2 us) with its energies
+and leakage from the control bench and the column slice (model 32.8 to about 9.4); the read bench's
+three short-phase runs are folded into its one pattern at every corner (eight runs to five, 11
+cycles a run against 8: 35.3 to 32.5); the slices' 15 unread rows of a column are one stack (or one
+held cell) with its own RWL devices where the column's leakage is judged (readmc 40.9 to about 19,
+writemc 32.6 to about 23); the faults are aimed at one-run rows (the swap fault at one read run at
+ss_cold, the SAE driver fault at the control's table check at tt alone). What grew: the function
+pattern of the specification (27 cycles to 33, the denominator) and the control bench, which now
+gives the model's energies, write and standby as well (2600 to 3800 ns a run, six runs: 10.6 to
+17.0).
+
+The bar is NOT met: 2.22 against 2.0. Besides the function runs, the read bench (five runs, its
+locked row at every corner), the two slices (300 samples that their rows fix), the control bench
+and the model bench are most of what is left; the levers measured or named and not built are in the
+design notes (the write slice's sense block, 40 % of its devices with about 50 that move; the control
+bench's standby tail at its 0.5 ns step; the read slice's read-0 rows running their read alone).
 
 ## Crossings
 
 `make crossings` (outside CI) runs each block's shortest bench, nominal, at six crossings of process,
 supply and temperature that the five corners do not take; the read bench runs on the extracted
-array. Run **X7** (2026-12-25, on commit 150dd1c, this release's circuits, `tools/crossings.py -j 6`);
-run X (2026-12-24, the first drawn array) in brackets where it differs:
+array. Run **X8** (2026-12-26, `tools/crossings.py -j 4` on commit 0a85ca5, this release's circuits
+and benches: the mended control, the leaner slices, the folded read pattern) and **X8b** (the control
+bench at the six crossings again, `signoff sim ... ctrl --samples 0 --at vdd=V --at temp=T` on commit
+0f2900f, after the bench's window was mended); run X7 (2026-12-25, the release before) in brackets
+where it differs by more than its last digit:
 
 | block (bench) | ss 0.57 V 70 C | ss 0.66 V 70 C | ff 0.57 V 0 C | ff 0.66 V 0 C | sf 0.57 V 70 C | fs 0.66 V 0 C |
 |---|---|---|---|---|---|---|
 | bitcell: hold SNM, mV (snm) | 234.6 | 275.9 | 240.0 | 274.7 | 237.0 | 260.7 |
 | bitcell: write margin / half-select SNM, mV (wm) | 147.6 / 112.1 | 198.6 / 133.0 | 173.6 / 117.1 | 230.6 / 133.3 | 142.6 / 125.8 | 234.6 / 121.6 |
-| sense and replica: read-0 / read-1 margin, mV; Q errors (readmc) | 345.4 / 225.9; 0 (343.9 / 207.5) | 388.8 / 273.4; 0 (380.4 / 252.6) | 324.7 / 246.6; 0 (315.3 / 228.3) | 368.7 / 292.8; 0 (345.0 / 272.9) | 382.3 / 186.8; 0 (359.9 / 163.4) | 331.9 / 331.7; 0 (328.5 / 318.6) |
-| write path: errors; slowest flip before WL falls, ns (writemc) | 0; 18.0 (17.3) | 0; 8.1 (7.8) | 0; 5.3 (5.6) | 0; 3.0 (3.1) | 0; 8.9 (8.2) | 0; 5.1 (5.4) |
-| control with decoders and write drivers: errors (ctrl) | 0 | 0 | 0 | 0 | 0 (X: **1**, then 0 after the bench fix) | 0 |
+| sense and replica: read-0 / read-1 margin, mV; Q errors (readmc) | 345.4 / 225.8; 0 | 388.8 / 273.4; 0 | 324.7 / 246.6; 0 | 368.7 / 292.8; 0 | 382.3 / 186.8; 0 | 331.9 / 331.7; 0 |
+| write path: errors; slowest flip before WL falls, ns (writemc) | 0; 18.0 | 0; 8.1 | 0; 5.3 | 0; 3.0 | 0; 8.9 | 0; 5.1 |
+| control with decoders and write drivers: errors (ctrl; X8b) | 0 | 0 | 0 (X8: **1**, the bench's window; see below) | 0 | 0 | 0 |
 | decoders and write drivers: errors (periph) | 0 | 0 | 0 | 0 | 0 | 0 |
-| macro, extracted array: access ns; bit errors; read-0 margin, overshoot mV (read) | 25.0; 0; 378.8, 9.2 (23.9; 0; 378.5, 1.6) | 11.8; 0; 408.1, 11.0 (11.4; 0; 405.8, 2.4) | 7.8; 0; 330.5, 9.0 (8.1; 0; 327.0, 2.2) | 4.5; 0; 370.9, 11.0 (4.7; 0; 360.6, 2.8) | 12.7; 0; 389.9, 9.2 (12.2; 0; 380.6, 2.0) | 7.6; 0; 346.0, 10.7 (7.8; 0; 345.2, 2.4) |
+| macro, extracted array: access ns; bit errors; read-0 margin, overshoot mV (read) | 25.0; 0; 371.8, 9.4 (378.8, 9.2) | 11.9; 0; 403.6, 11.0 (408.1) | 7.8; 0; 328.7, 9.1 (330.5) | 4.5; 0; 370.2, 11.1 | 12.7; 0; 387.7, 9.3 (389.9) | 7.6; 0; 342.5, 10.8 (346.0) |
 
-Every block's figure meets its check at every crossing in X7. The script still reports the six ctrl
-runs as misses: each `signoff sim` of the ctrl bench exits 1 there, because the bench's other row,
-ctrl_table, is not measured off the five corners (its check against the committed model table has
-no table row at a crossing), and the script counts any non-zero exit as a miss. Not mended in this
-step (the script's verdict, not the control; the control's errors are 0 at all six). In run X the
-ctrl bench at sf, 0.57 V, 70 C counted a pulse of RBLEN while it settled from its start state (no
-SBL, WL or cell moves then); the bench was mended (its first window starts after that settling; the
-design notes say why) and the case is kept as the project row control_crossing_sf_hot. The snm,
-wm, readmc and writemc figures here are nominal; their mismatch rows run at the corners. The
-bitcell rows are the same in both runs (the latch did not change).
+Every block's figure meets its check at every crossing (X8, and X8b for the control). In X8 the
+script still reported the control at all six crossings: at five of them only because the new row
+ctrl_table_typical, like ctrl_table, has no figure off the table's corners (the script now counts
+both rows as off-table rows there), and at ff, 0.57 V, 0 C because the control bench counted one
+RBLEN pulse in a write's low phase, the pulse on the previous cycle's WE that its header allows,
+0.06 ns after the time from which it counted; the bench now leaves out a rise while WE's latch still
+holds the previous WE (design notes), and X8b reads 0 errors at all six. The read bench's read-0
+margins are a few mV lower than X7's: the sense trip is read from a ramp over the longer, folded
+pattern. The snm, wm, readmc and writemc figures here are nominal; their mismatch rows run at the
+corners.
 
 ## Commands
 

@@ -1,13 +1,12 @@
 # tomxp datasheet: 256-bit (64 x 4) near-threshold SRAM macro, IHP SG13G2
 
 Every figure names the run that made it and whether it comes from the schematic, the extracted
-layout or the model. Runs: **CI7** is the sign-off as `.ci/run` ran it on a fresh clone of commit
-5327c4a beside the project (the circuits of this release; SIGNOFF PASS, every row met); **M4** is
-`make model` on the same circuits (the model bench, the control bench and the setup and hold search
-at the five corners: the array's extraction with the periphery's schematic, and the model in
-Icarus); **C** is
-`make curves` (the read and energy benches on the extracted array at typical process, swept in VDD
-and temperature), run on the circuits before the read-energy redraw and not run again;
+layout or the model. Runs: **CI9** is the sign-off as `.ci/run` ran it on a fresh clone of commit
+d40dc7c beside the project (the circuits of this release; SIGNOFF PASS, every row met); **M5** is `make model`'s simulations on
+the same circuits (the model bench and the control bench at the five corners: the array's extraction
+with the periphery's schematic, and the model in Icarus), with the setup and hold search **S5** on
+the same control; **C2** is `make curves` (the read and energy benches on the extracted array at
+typical process, swept in VDD and temperature, and one read at ss_cold) on this release's circuits;
 **B** is `make bist`. The tables marked "model table" are written from `model/tomxp_corners.svh`
 by `tools/datasheet.py`.
 
@@ -76,37 +75,51 @@ The access equations of the model are:
     t_write  = t_clk_eval + r * t_cell + t_rdone_wlf      (the word holds D)
     t_cycle  = t_clk_eval + r * t_cell + t_rdone_end      (earliest next rising edge)
 
-Timing at each corner (model table, run M4; times in ns from the CLK pin at VDD/2, the inputs driven
+Timing at each corner (model table, runs M5 and S5; times in ns from the CLK pin at VDD/2, the inputs driven
 by a small inverter pair; setup and hold the worst of A, D, CE and WE, both data values, found by
 bisection on the control block with its decoders and drivers, schematic):
 
 @TABLE timing@
 
-Block delays behind the access (model table, run M4: the control bench and the column slice,
+Block delays behind the access (model table, run M5: the control bench and the column slice,
 schematic, the slice with the extracted array's line loads; ns, r without unit):
 
 @TABLE access_parts@
 
-Access on the transistors (the read bench on the extracted array, run CI7): 10.90 ns at tt, 43.62 ns at ss_cold, 3.90 ns at ff_hot, 19.48 ns at sf_cold, 6.19 ns at fs_hot (limit 60 ns).
-The model agrees with the transistors within the 15 % of the specification at every corner (the
-model bench of run CI7, with the table of run M4: the model in Icarus on the read bench's pattern
-against the same pattern on the extracted macro):
+Access on the transistors (the read bench on the extracted array, run CI9): 10.93 ns at tt, 43.74 ns
+at ss_cold, 3.91 ns at ff_hot, 19.54 ns at sf_cold, 6.21 ns at fs_hot (limit 60 ns). The model agrees
+with the transistors within the 15 % of the specification at every corner (the model bench of run
+CI9, with the table of runs M5 and S5: the model in Icarus against the same two reads, a near read
+and then a far one, on the extracted macro):
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 10.90 | 11.43 | 4.9 % |
-| ss_cold | 43.63 | 44.72 | 2.5 % |
-| ff_hot | 3.90 | 4.13 | 6.0 % |
-| sf_cold | 19.48 | 20.08 | 3.0 % |
-| fs_hot | 6.19 | 6.55 | 5.9 % |
+| tt | 10.92 | 11.44 | 4.8 % |
+| ss_cold | 43.73 | 44.77 | 2.4 % |
+| ff_hot | 3.91 | 4.14 | 5.9 % |
+| sf_cold | 19.51 | 20.10 | 3.0 % |
+| fs_hot | 6.21 | 6.55 | 5.6 % |
 
 The model is slower than the transistors at every corner: its CLK to EVAL comes from the control
 bench, whose lumped line loads and replica stand-in differ from the macro's, and its cell-and-sense
 time from the column slice.
 
-At 5 MHz the cycle is 200 ns; the longest cycle end above (127.7 ns at ss_cold) is inside it. Setup
-is longest at ss_cold (24.4 ns, the worst of A, D, CE and WE), so an input launched on the falling
-CLK edge needs a CLK low phase of at least that; hold is at most 6.0 ns (ss_cold). A rising edge before the
+The cycle end is the control's idle (RDONE low, RDLB high, GO low, the input latches open again)
+plus the decoders' and column lines' settling (the last of them within 10 % of its rail), the worse
+of a read and a write, measured on the control bench. At 5 MHz the cycle is 200 ns; the longest
+cycle end above (168.9 ns at ss_cold) leaves 31.1 ns of it. At tt and the hot corners the cycle ends
+before CLK falls, and the latches then open only when CLK falls, so the figure there is an upper
+bound for a 20 ns CLK high phase. Setup is longest at ss_cold (24.4 ns, the worst of A, D, CE and
+WE), so an input launched on the falling CLK edge needs a CLK low phase of at least that; hold is at
+most 5.9 ns (ss_cold).
+
+A read after a CE = 0 cycle with a CLK low phase of only 20 ns before its edge, the case in which
+the column lines rise after the edge (the read bench's cycle 10, far word, run CI9): 43.66 ns at
+ss_cold against 43.74 ns for the far reads after normal phases (10.92 against 10.93 ns at tt, 3.906
+against 3.907 at ff_hot, 19.49 against 19.54 at sf_cold, 6.202 against 6.205 at fs_hot).
+It is not slower than a far read after a normal low phase: RWL and the replica that ends the read do
+not wait for the column lines, and only EVAL does (by a few ns at ss_cold). The model gives every
+read the access above and has no term of its own for this case. A rising edge before the
 previous cycle has ended makes the model's Q (or the written word) unknown, as it would leave the
 macro's. A self-test controller or any logic driving the pins should launch A, D, CE and WE on the
 falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
@@ -117,28 +130,30 @@ falling CLK edge, which gives them half a cycle (100 ns) of setup and hold.
 
 ## 4 Energy and leakage
 
-Energy at each corner (model table, run M4; the whole macro on the extracted array, periphery
-schematic; each over one 200 ns cycle from the input change half a cycle before its edge, VDD,
-VDDA and the charge that the pins take; read: the larger of reading 0000 after 1111 and 1111 after
-0000, the energy bench's data; write: a word written over its inverse; standby: CE = 0 and CLK low,
-1 us after 2 us of settling, with the model deck's stored data):
+Energy at each corner (model table, run M5; from block benches: the control bench for the control,
+the decoders, the write drivers, the pins and the array's row (16 cells, times 16 for the array's
+standby), the column slice for the sense block in a read; each operation over its 200 ns window from
+the input change half a cycle before its edge and the CE = 0 window after it, less a quiet CE = 0
+window; standby: CE = 0 and CLK low, the sense block's share from the model bench's short macro
+read, the only part not from a block bench):
 
 @TABLE energy@
 
-By part (fJ; model table, run M4):
+By part (fJ; model table, run M5):
 
 @TABLE energy_parts@
 
-Locked rows on the transistors (run CI7, extracted array): read energy 185.01 fJ at tt (energy bench,
+Locked rows on the transistors (run CI9, extracted array): read energy 187.07 fJ at tt (energy bench,
 one 200 ns window from the input change before the edge to the next; limit 200 fJ); average power at
-5 MHz, alternating write and read, 1.10 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
-all-zeros, all-ones, CLK high and low, 0.554 uA (limit 2 uA). The model table counts each operation
+5 MHz, alternating write and read, 1.11 uW at tt (limit 2 uW); standby leakage at ff_hot, the worst of
+all-zeros, all-ones, CLK high and low, 0.555 uA (limit 2 uA). The model table counts each operation
 whole: its window and the CE = 0 window after it, less a quiet CE = 0 window (which is the table's CE =
-0 figure), so a cycle that ends past its window (a read at ss_cold ends 128 ns after its edge) is
-not split between two windows (review finding D8). The model deck's read (0000 after 1111, at other
-column positions) gives 188.7 fJ at tt that way, 3.7 fJ more than the energy bench's one window, the
-part of the read that falls after it. The energy map (`make energy-map`, the design notes) splits
-the read energy at tt gate by gate.
+0 figure), so a cycle that ends past its window is not split between two windows (review finding
+D8). From its block benches the model gives 195.7 fJ for the read at tt, 4.6 % over the energy
+bench's 187.07 fJ: the control bench's lumped line loads and replica stand-in cost more than the
+macro's (control 64.6 against 59.1 fJ, row decoder 26.5 against 23.2, column decoder 44.3 against
+41.2), and the part of the read that falls after the energy bench's one window is counted. The
+energy map (`make energy-map`, the design notes) splits the read energy at tt gate by gate.
 
 ![read energy against VDD](read_energy_vs_vdd.png)
 
@@ -146,20 +161,20 @@ the read energy at tt gate by gate.
 
 | margin | condition | figure | limit | source, run |
 |---|---|---|---|---|
-| hold SNM, mean - 3 sigma of 50 samples | ss, 0.57 V, 0 C and 70 C | 231.5 mV (0 C), 218.0 mV (70 C) | min 60 mV | bitcell schematic with mismatch, CI |
-| write margin, mean - 3 sigma of 50 samples | ss, 0.57 V, 0 C and 70 C | 50.5 mV (0 C), 94.4 mV (70 C) | min 40 mV (stretch) | bitcell schematic with mismatch, CI |
-| write margin, mean - 3 sigma | sf_cold | 46.1 mV | min 0 mV (project) | bitcell schematic with mismatch, CI |
-| half-selected cell SNM, mean - 3 sigma | ss_cold and fs_hot, 0.57 V, 0 and 70 C | 50.2 mV worst (fs, 70 C) | min 20 mV (project) | bitcell schematic with mismatch, CI |
-| read-1 margin, 15 leaking cells with their stack nodes at 0 V | ff_hot, fs_hot at 0.66 V | 271.2 mV, 309.9 mV | min 100 mV | extracted array, CI |
-| the same at 0.57 V | ff, fs, 70 C | 226.6 mV, 257.3 mV | min 100 mV (project) | extracted array, CI |
-| read-0 margin (sense trip minus SBL at the strobe) | five corners | 344.8 mV (fs_hot) to 437.6 mV (ss_cold) | min 50 mV (project) | extracted array, CI |
-| read-0 margin, column slice, mean - 3 sigma of 50 samples | ss_cold, sf_cold | 305.4 mV, 340.4 mV | min 30 mV (project) | schematic slice with the extraction's line loads, mismatch, CI |
-| read-1 margin, column slice, mean - 3 sigma of 50 samples | ff_hot, fs_hot | 239.9 mV, 284.1 mV | min 30 mV (project) | as above, CI |
-| replica-timed write under mismatch | ss_cold, sf_cold, 50 samples each | 0 errors in 100 | max 0 (project) | schematic slice, CI |
+| hold SNM, mean - 3 sigma of 50 samples | ss, 0.57 V, 0 C and 70 C | 231.5 mV (0 C), 218.0 mV (70 C) | min 60 mV | bitcell schematic with mismatch, CI9 |
+| write margin, mean - 3 sigma of 50 samples | ss, 0.57 V, 0 C and 70 C | 50.5 mV (0 C), 94.4 mV (70 C) | min 40 mV (stretch) | bitcell schematic with mismatch, CI9 |
+| write margin, mean - 3 sigma | sf_cold | 46.1 mV | min 0 mV (project) | bitcell schematic with mismatch, CI9 |
+| half-selected cell SNM, mean - 3 sigma | ss_cold and fs_hot, 0.57 V, 0 and 70 C | 50.2 mV worst (fs, 70 C) | min 20 mV (project) | bitcell schematic with mismatch, CI9 |
+| read-1 margin, 15 leaking cells with their stack nodes at 0 V | ff_hot, fs_hot at 0.66 V | 271.2 mV, 309.8 mV | min 100 mV | extracted array, CI9 |
+| the same at 0.57 V | ff, fs, 70 C | 226.6 mV, 257.5 mV | min 100 mV (project) | extracted array, CI9 |
+| read-0 margin (sense trip minus SBL at the strobe) | five corners | 343.6 mV (fs_hot) to 425.0 mV (ss_cold) | min 50 mV (project) | extracted array, CI9 |
+| read-0 margin, column slice, mean - 3 sigma of 50 samples | ss_cold, sf_cold | 303.8 mV, 339.9 mV | min 30 mV (project) | schematic slice with the extraction's line loads, mismatch, CI9 |
+| read-1 margin, column slice, mean - 3 sigma of 50 samples | ff_hot, fs_hot | 239.3 mV, 282.7 mV | min 30 mV (project) | as above, CI9 |
+| replica-timed write under mismatch | ss_cold, sf_cold, 50 samples each | 0 errors in 100 | max 0 (project) | schematic slice, CI9 |
 
 The keeper window (the column slice's keeper against a read stack, nominal devices): a read stack at
 the sense trip carries 7.3 (sf_cold) to 26.5 (fs_hot) times the keeper's current (16.4 at tt; 18.1
-at ss_cold, 16.6 at ff_hot) (run M4, the model bench's column slice at each corner, schematic with the
+at ss_cold, 16.6 at ff_hot) (run CI9, the model bench's column slice at each corner, schematic with the
 extraction's line loads). The keeper's other side, against the column's leakage, is no longer a
 useful ratio: with the RWL device next to SBL, a read-1 column's 16 cells draw a net current near
 zero at the strobe (of either sign at tt and fs_hot), so the read-1 margin rows above judge it
@@ -179,10 +194,10 @@ tiled 16 x 16 with the replica column at the far end of the rows and a ring of d
 selected row's device sits on SBL. Metal2 carries the columns BL, BLB and SBL, Metal3 the rows WL and
 RWL, Metal5 the column select RBL (and the replica's RRBL, held at VDDA) over each cell's read stack;
 no SBL lies beside another SBL. The read stack's RWL and RBL devices are 0.20/0.25 um, its QB device
-0.30/0.25 um. Line capacitances (wiring only, `make pex` in run CI7): RBL 12.08 fF, SBL 9.42 fF, RSBL
+0.30/0.25 um. Line capacitances (wiring only, `make pex` in run CI9): RBL 12.08 fF, SBL 9.42 fF, RSBL
 7.29 fF, RWL 23.64 fF, WL 28.37 fF, BL 10.15 fF. The drawn array passes the kit's KLayout DRC deck
 with no marker and matches its schematic in LVS (3,078 devices), and Magic's capacitance extraction
-gives 1853.4 fF of wiring (run CI7, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
+gives 1853.4 fF of wiring (run CI9, `signoff/array.toml`). The periphery (control, decoders, write drivers, sense) is not
 drawn: it is simulated as schematic transistors, and its area is not given here.
 
 ![the 9T cell](array_cell.png)
@@ -223,8 +238,8 @@ worst hold slack 0.086 ns at the fast corner (run B). **The kit's standard cells
 only**, so the controller's timing is judged at those two corners, with 5 % derates early and late
 on cells and nets. At 0.6 V its gates are several times slower, and the flow cannot time it there
 (no Liberty below 1.08 V; a `tool:` row on the pending list). An own check stands in (bench
-bistpath; its figures here from run CI7 at ss_cold and ff_hot on the flow's paths, with the model
-table of run M4): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
+bistpath; its figures here from run CI9 at ss_cold and ff_hot on the flow's paths, with the model
+table of runs M5 and S5): the flow's worst paths, committed in `flow/bistpath_paths.txt` and compared with
 each flow run (row bist_paths), are rebuilt from the kit's transistor netlists with their routed wire
 and fan-out loads, clock tree and capturing flop, and simulated. At ss, 0.57 V, 0 C the worst
 register-to-register path (read data to FAIL_ADDR) leaves 38.9 % of the 100 ns half cycle spare,
@@ -246,25 +261,26 @@ Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
 
-Made, and named above: CI7 (the whole sign-off on a fresh clone: the transistor rows, the model
-rows, the bistpath check), M4 (`make model`: the model bench, the control bench and the setup and
-hold search at the five corners), C
-(`make curves`: 24 sweep runs and one ss_cold waveform, 2026-12-24, on the earlier circuits), B
-(`make bist`). The README lists
-the later CI runs of this release and their verdicts.
+Made, and named above: CI9 (the whole sign-off on a fresh clone: the transistor rows, the model
+rows, the cycle-end check, the bistpath check), M5 (`make model`'s simulations: the model bench and
+the control bench at the five corners), S5 (`make setuphold`: the setup and hold search at the five
+corners on this release's control), C2 (`make curves`: 24 sweep points and one ss_cold waveform,
+2026-12-25 to 26, on this release's circuits), B (`make bist`). The README lists the runs of the
+releases before.
 
 Not made, plainly:
-- The curves (access and read energy against VDD, the ss_cold waveform) are those of run C, on the
-  circuits before the read-energy redraws (the read stack's order, RBL on Metal4 and then Metal5,
-  the narrower read devices, the held replica, the lighter control); `make curves` was not run again
-  for lack of time.
 - The periphery is not drawn: every figure but the array's is on schematic periphery; no periphery
   area is given.
 - The column-slice Monte Carlo rows (read margins, write) run on slices with the extraction's line
-  loads, not on the extracted array itself.
+  loads, not on the extracted array itself; their unread rows are merged into one stack (or one held
+  cell) a column, each with its own RWL device where the column's leakage is judged.
 - The model's setup and hold are found on the control block (schematic, with lumped line loads), not
-  on the whole macro; CI does not rerun that search (about 19 CPU minutes a corner), so the committed
-  table's setup and hold are checked only when `make model` is run.
+  on the whole macro; CI does not rerun that search (about 20 CPU minutes a corner), so the committed
+  table's setup and hold are checked only when `make setuphold` runs (after a change to the control,
+  the decoders, the write drivers or the search).
+- The model's standby current takes the sense block's share from the short macro read's tail, not
+  from a block bench; at ff_hot the model's standby (0.452 uA) is under the leak bench's 0.555 uA
+  (section 4): the control bench lumps the other rows' bit-line leakage into the write drivers.
 - The controller's timing is closed by the flow at the kit's 1.08 V and 1.32 V standard-cell corners
   only; at 0.6 V, where it runs, an own check stands in (section 7): its worst paths simulated from
   the kit's transistor netlists, not a full timing analysis.

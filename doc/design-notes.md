@@ -1212,3 +1212,20 @@ transistors, or the control bench's schematic).
   limit was stopped unfinished. Fix: the function deck alone takes a 10 ns step limit (the
   generator's control_open(tmax=...)); its figures at the other four corners are compared with
   CI8's in CI9 (README).
+- **CI time against the function row's runs (review of the energy release, E6): 2.22, NOT within
+  the bar of 2.0.** CI9 (`.ci/run` on a fresh clone of commit d40dc7c beside the project, empty
+  HOME, nothing else running on the 8 cores): exit 0 in 33.6 minutes, SIGNOFF PASS for the macro and
+  the array; `tools/bench_minutes.py --ratio` on its run folders: 217.9 bench-minutes over 27.9
+  minutes of runs, func 98.0 in its five runs (the denominator: the specification's pattern, 33
+  cycles against 27, and now a 10 ns step limit), read 32.2 (five runs of 11 cycles; 35.3 in eight
+  before), writemc 20.6 (32.6), readmc 20.4 (40.9), ctrl 15.1 (10.6: the longer bench that gives the
+  model's energies and standby), model 9.4 (32.8), the rest 22.3 (22.7); the faults 326 s. Before
+  this release: 255.4 bench-minutes, 3.17, on an idle machine. What is left, and what would move it,
+  measured or estimated and not built: the write slice's sense block (213 of its 533 devices, about
+  50 of which move in a write; an estimated quarter of writemc's 20.6); the control bench's standby
+  tail (800 ns at its 0.5 ns step, about a fifth of a run: some 3 bench-minutes); the read slice's
+  read-0 rows running their read alone with the output latches preset (its read-1 rows already do:
+  some 5); the read bench's pattern on fewer cycles (each of its four operations takes each short
+  phase once in 11 cycles). Together about 14 bench-minutes, a ratio near 2.08: the bar needs
+  either more of the macro benches' runs folded together or a cheaper macro run (the memory-bound
+  PSP devices, the section on CI7 above).
