@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """cycle_end.py: the cycle's end, transistors against the model"""
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import table  # noqa: E402
-from model import FigureError, expand, run_model, spiceinit, subckts  # noqa: E402
+from model import FigureError, expand, run_folder, run_model, subckts  # noqa: E402
 
 def fail(msg):
     print(f"cycle-end check: {msg}", file=sys.stderr)
@@ -155,16 +154,8 @@ def transistor_ok(w, vdd, ta, tb, op):
 
 
 def main():
-    env = os.environ
     try:
-        corner, header, netlist = env["SIGNOFF_CORNER"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        work = Path(env["SIGNOFF_DIR"])
-        vdd = float(env["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as e:
-        fail(f"{e} is not set (run through signoff)")
-    work.mkdir(parents=True, exist_ok=True)
-    try:
-        spiceinit(work)
+        corner, header, netlist, work, vdd, _ = run_folder()
     except FigureError as e:
         fail(str(e))
     rows = table.read(ROOT / "model" / "tomxp_corners.svh")

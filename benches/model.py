@@ -122,13 +122,23 @@ def fail(msg):
     sys.exit(1)
 
 
-def spiceinit(work):
-    """ngspice reads .spiceinit from the folder that it runs in: the kit's PSP model (OSDI)."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+def run_folder():
+    """The run that signoff set up: (corner, header, netlist, work folder, vdd, temp), with the folder
+    made and its .spiceinit written (ngspice reads it from the folder that it runs in: the kit's PSP
+    model, OSDI). A variable that is not set or not a number, or a missing model, raises FigureError."""
+    env = os.environ
+    try:
+        corner, header, netlist = env["SIGNOFF_CORNER"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        work = Path(env["SIGNOFF_DIR"])
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as e:
+        raise FigureError(f"{e} is not set (run through signoff)")
+    work.mkdir(parents=True, exist_ok=True)
+    osdi = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     if not (osdi / "psp103.osdi").is_file():
         raise FigureError(f"the kit's compiled PSP model is missing under {osdi}")
     (work / ".spiceinit").write_text("".join(f"osdi '{osdi / n}'\n" for n in ("psp103.osdi", "psp103_nqs.osdi")))
-
+    return corner, header, netlist, work, vdd, temp
 
 def run_model(tb, work, corner, include, defines=()):
     """Compiles model/tomxp.sv with the bench model/TB in Icarus (the table from the folder include)
@@ -203,14 +213,7 @@ def run_deck(deck, name, workdir, header, netlist):
 def main():
     env = os.environ
     try:
-        corner, header, netlist = env["SIGNOFF_CORNER"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        work = Path(env["SIGNOFF_DIR"])
-        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    except KeyError as e:
-        fail(f"{e} is not set (run through signoff)")
-    work.mkdir(parents=True, exist_ok=True)
-    try:
-        spiceinit(work)
+        corner, header, netlist, work, vdd, temp = run_folder()
     except FigureError as e:
         fail(str(e))
 
