@@ -463,3 +463,26 @@ rated it.
      - CI9: 217.9 bench-minutes over 27.9 minutes of runs, ratio 2.22 (func 98.0 in its five runs; read 32.2, writemc 20.6, readmc 20.4, ctrl 15.1, model 9.4, the rest 22.3); 33.6 minutes in all on 8 idle cores
      - CI9 (tools/bench_minutes.py --ratio, printed by make test)
      - NOT met: 2.22 against the bar of 2.0 (3.17 before); the levers left are in the design notes
+
+Finding after the energy release
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - figure
+     - run
+     - state
+   * - P1 the datasheet's power-up condition was false
+     - ss_cold, 10 ns supply ramp: a first-edge write lost
+     - not rated
+     - datasheet: CE low two cycles
+     - none
+     - control not idle after one cycle
+     - one run from 0 V, extracted array
+     - open: not characterised

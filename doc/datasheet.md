@@ -213,8 +213,12 @@ highest (fs_hot, ff_hot) for the first and where the stack is weakest against th
 for the second; the read-1 and read-0 margins above are judged at exactly those corners.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
-applies; its one power-up condition is that one CLK low phase brings the control to idle (every bench
-starts with one CE = 0 cycle).
+applies. The control has no reset. At power-up it can come up part-way into a cycle, which then ends
+by itself as a cycle does. The time that this takes is not characterised. At ss_cold with a 10 ns
+supply ramp, the control was still not idle at the end of the first cycle, and a write on the first
+rising edge after power-up was lost (one run of the whole macro from 0 V: the extracted array, the
+periphery as schematic transistors, one mismatch sample; not one of the project's benches). Keep CE
+low for at least the first two cycles after the supplies settle.
 
 ## 6 Layout
 
@@ -287,6 +291,7 @@ It writes D at t_write after the edge, drives Q with the word at t_access, drive
 written) to X on a setup or hold violation at its pins or on a cycle that starts before the previous
 one has ended, and keeps `energy_fj`, the energy used up to the last clock edge (each cycle's
 energy from the table, and the standby current times VDD for any time beyond 200 ns between edges).
+It does not check the power-up condition.
 Its array `mem[0:63]` may be read and written by a bench.
 
 ## 9 Runs made and not made
@@ -314,4 +319,6 @@ Not made, plainly:
 - The controller's timing is closed by the flow at the kit's 1.08 V and 1.32 V standard-cell corners
   only; at 0.6 V, where it runs, an own check stands in (section 7): its worst paths simulated from
   the kit's transistor netlists, not a full timing analysis.
+- Power-up from 0 V is not characterised. Every bench starts the control at idle, and the case in
+  section 5 fails.
 - No stability or start-up row applies (section 5).

@@ -67,6 +67,11 @@ line loads), schematic.
   reasons once and one instance a row or column (the first cut typed 312 devices one by one); the row
   select SEL = NOR2(PLB, PHB) settles in the low phase, and after the edge only the enable travels
   (one NAND2 and the driver).
+- **The datasheet's power-up condition did not hold** (one run of the whole macro from 0 V at
+  ss_cold, outside the project's benches: a write on the first rising edge was lost). Cause: the
+  control has no reset, and a GO latch that comes up part-way starts a weak false cycle that ends
+  only through the replica. Fix: none in the circuit; the datasheet (section 5) asks for CE low in
+  the first two cycles after the supplies settle.
 
 ## Bitcell (tomxp_bitcell)
 
